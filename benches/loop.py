@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import corner as corners  # noqa: E402
 from measure import MeasureError, end_tap_record, read_waves  # noqa: E402
+from measure.__main__ import frequency  # noqa: E402
 from measure.loop import loop_figures  # noqa: E402
 
 LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "mux2", "interpolator",
@@ -29,6 +30,7 @@ HIERARCHY = ["delay_line", "mux_tree", "phase_window", "strobe"]
 CONTROLS = ["bt1", "bt2", "bt3", "bt4", "bt5", "trim0", "trim1", "trim2", "trim3", "force_slow", "force_fast",
             "osel0", "osel1", "osel2", "esel0", "esel1", "esel2", *(f"w{n}" for n in range(8))]
 TAPS = [f"tap{n}" for n in range(9)]
+SELECTS = CONTROLS[11:]
 PROBES = [("v(clk_p)", "clk_p"), ("v(clk_n)", "clk_n"),
           *((f"v(xdut.{tap}{side})", f"{tap}_{side}") for tap in TAPS for side in "pn"),
           ("v(vcp)", "vcp"), ("v(vcn)", "vcn"), ("v(strobe_p)", "strobe"), ("v(clk_div)", "clk_div"),
@@ -84,7 +86,7 @@ def tree_select(phase):
     return (tap // 2) | (4 if inverted else 0)
 
 
-def deck(header, cells, fref, preset, cycles, state, tops):
+def deck(header, cells, fref, preset, cycles, state, tops, core=False):
     period = 1 / fref
     edge = 0.06 * period
     vd = float(preset["vd"])
@@ -103,15 +105,13 @@ def deck(header, cells, fref, preset, cycles, state, tops):
              "rclkp clk_p_src clk_p 100",
              "rclkn clk_n_src clk_n 100",
              "",
-             "* static controls through inverter pairs",
+             "* static controls, each through an inverter",
              ".subckt driver in out vdd vss",
-             "Nn1 mid in vss vss nmos_rvt nfin=2 l=21n",
-             "Np1 mid in vdd vdd pmos_rvt nfin=2 l=21n",
-             "Nn2 out mid vss vss nmos_rvt nfin=2 l=21n",
-             "Np2 out mid vdd vdd pmos_rvt nfin=2 l=21n",
+             "Nn1 out in vss vss nmos_rvt nfin=2 l=21n",
+             "Np1 out in vdd vdd pmos_rvt nfin=2 l=21n",
              ".ends"]
     for name in CONTROLS:
-        lines.append(f"vset_{name} set_{name} 0 {{{'vdd' if state[name] else '0'}}}")
+        lines.append(f"vset_{name} set_{name} 0 {{{'0' if state[name] else 'vdd'}}}")
         lines.append(f"xdrive_{name} set_{name} {name} vdd 0 driver")
     lines += ["",
               "* device under test",
@@ -126,10 +126,16 @@ def deck(header, cells, fref, preset, cycles, state, tops):
     for name in ("strobe_p", "strobe_n", "clk_div", "early", "late"):
         lines.append(f"xload_{name} {name} vdd 0 load")
     vcm = float(preset.get("vcm", 0.35))
+    summing = float(preset.get("summing", 0))
     probes = [probe for probe, _ in PROBES]
     lines += ["",
-              "* preset control",
-              f".ic v(vcp)={vcm + vd / 2:.4f} v(vcn)={vcm - vd / 2:.4f}",
+              "* preset control: the integrator's outputs and its two summing nodes, as the pump leaves them in hold",
+              f".ic v(vcp)={vcm + vd / 2:.4f} v(vcn)={vcm - vd / 2:.4f}"
+              + (f" v(xdut.xpump.sp)={summing:.4f} v(xdut.xpump.sn)={summing:.4f}" if summing else ""),
+              "",
+              "* the divider has no reset and its dynamic nodes have no dc solution, so it starts from state 0, and",
+              "* the select flops start holding their static inputs, since their keeper loops stall the operating point",
+              *([] if core else [".ic v(xdut.xdiv.qb1)=0 v(xdut.xdiv.qb2)=0", *flop_states(state)]),
               f".tran 1p {stop:.6g} 0 1p",
               ".control",
               "run",
@@ -140,18 +146,33 @@ def deck(header, cells, fref, preset, cycles, state, tops):
     return "\n".join(lines) + "\n"
 
 
+def flop_states(state):
+    lines = []
+    for name in SELECTS:
+        high = "{vdd}" if state[name] else "0"
+        low = "0" if state[name] else "{vdd}"
+        lines.append(f".ic v(xdut.xrt_{name}.m)={high} v(xdut.xrt_{name}.s)={low}")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
-    parser.add_argument("--fref", type=float, default=float(os.environ.get("SIGNOFF_FREF", 3.2e9)))
+    parser.add_argument("--fref", type=frequency, default=os.environ.get("SIGNOFF_FREF", "3.2e9"))
     parser.add_argument("--cycles", type=int, default=0)
     parser.add_argument("--out", help="run folder outside signoff")
     parser.add_argument("--behavioural", default="", help="comma-separated leaves replaced by bring-up models")
+    parser.add_argument("--band", type=int, help="bring-up: band in place of the preset's")
+    parser.add_argument("--vd", type=float, help="bring-up: starting vcp - vcn in place of the preset's")
     parser.add_argument("--core", action="store_true", help="bring-up: the loop core alone in place of the strobe")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     args = parser.parse_args()
     name = corners.ALIASES.get(args.corner, args.corner)
     preset = presets(name, args.fref)
+    if args.band is not None or args.vd is not None:
+        if "SIGNOFF_DIR" in os.environ:
+            raise SystemExit("loop.py: a preset is never overridden under signoff")
+        preset = preset | {key: value for key, value in (("band", args.band), ("vd", args.vd)) if value is not None}
     cycles = args.cycles or int(preset.get("cycles", 150))
 
     if "SIGNOFF_DIR" in os.environ:
@@ -169,7 +190,7 @@ def main():
     tops = [ROOT / "analog" / f"{name}.sp" for name in HIERARCHY]
     if args.core:
         tops = [ROOT / "benches" / "bringup" / "core.sp"]
-    (folder / "loop.sp").write_text(deck(header, cells, args.fref, preset, cycles, levels(preset), tops))
+    (folder / "loop.sp").write_text(deck(header, cells, args.fref, preset, cycles, levels(preset), tops, args.core))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

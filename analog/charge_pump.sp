@@ -1,0 +1,176 @@
+.subckt charge_pump xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 ibias vcp vcn vdd vss
+
+* tail copy in, scaled by band
+Npsd sd vss vdd vdd pmos_lvt nfin=100 l=21n $ always on, matches the band switches
+Npd ibias ibias sd vdd pmos_lvt nfin=100 l=42n $ takes the tail copy at low vsg
+Nps0 s0 vss vdd vdd pmos_lvt nfin=22 l=21n $ always on
+Npb0 i1 ibias s0 vdd pmos_lvt nfin=22 l=42n $ band 5 share, 0.22
+Nps1 s1 bt1 vdd vdd pmos_lvt nfin=26 l=21n $ off from band 1
+Npb1 i1 ibias s1 vdd pmos_lvt nfin=26 l=42n $ 1.00 - 0.74
+Nps2 s2 bt2 vdd vdd pmos_lvt nfin=19 l=21n $ off from band 2
+Npb2 i1 ibias s2 vdd pmos_lvt nfin=19 l=42n $ 0.74 - 0.55
+Nps3 s3 bt3 vdd vdd pmos_lvt nfin=14 l=21n $ off from band 3
+Npb3 i1 ibias s3 vdd pmos_lvt nfin=14 l=42n $ 0.55 - 0.41
+Nps4 s4 bt4 vdd vdd pmos_lvt nfin=11 l=21n $ off from band 4
+Npb4 i1 ibias s4 vdd pmos_lvt nfin=11 l=42n $ 0.41 - 0.30
+Nps5 s5 bt5 vdd vdd pmos_lvt nfin=8 l=21n $ off from band 5
+Npb5 i1 ibias s5 vdd pmos_lvt nfin=8 l=42n $ 0.30 - 0.22
+
+* pump current, Icp = i1 * (8 + trim) / 64
+Nnsd i1 vdd nd vss nmos_lvt nfin=64 l=21n $ always on, matches the trim switches
+Nnd nd i1 vss vss nmos_lvt nfin=64 l=42n $ sets Icp/C, 4:1 at trim 8
+
+* tail of pair a, trim fingers
+Nas0 ta vdd ma0 vss nmos_lvt nfin=8 l=21n $ always on
+Nam0 ma0 i1 vss vss nmos_lvt nfin=8 l=42n $ base, 8 of 16
+Nas1 ta trim0 ma1 vss nmos_lvt nfin=1 l=21n $ trim0
+Nam1 ma1 i1 vss vss nmos_lvt nfin=1 l=42n $ 1 of 16
+Nas2 ta trim1 ma2 vss nmos_lvt nfin=2 l=21n $ trim1
+Nam2 ma2 i1 vss vss nmos_lvt nfin=2 l=42n $ 2 of 16
+Nas3 ta trim2 ma3 vss nmos_lvt nfin=4 l=21n $ trim2
+Nam3 ma3 i1 vss vss nmos_lvt nfin=4 l=42n $ 4 of 16
+Nas4 ta trim3 ma4 vss nmos_lvt nfin=8 l=21n $ trim3
+Nam4 ma4 i1 vss vss nmos_lvt nfin=8 l=42n $ 8 of 16
+
+* tail of pair b, trim fingers
+Nbs0 tb vdd mb0 vss nmos_lvt nfin=8 l=21n $ always on
+Nbm0 mb0 i1 vss vss nmos_lvt nfin=8 l=42n $ base, 8 of 16
+Nbs1 tb trim0 mb1 vss nmos_lvt nfin=1 l=21n $ trim0
+Nbm1 mb1 i1 vss vss nmos_lvt nfin=1 l=42n $ 1 of 16
+Nbs2 tb trim1 mb2 vss nmos_lvt nfin=2 l=21n $ trim1
+Nbm2 mb2 i1 vss vss nmos_lvt nfin=2 l=42n $ 2 of 16
+Nbs3 tb trim2 mb3 vss nmos_lvt nfin=4 l=21n $ trim2
+Nbm3 mb3 i1 vss vss nmos_lvt nfin=4 l=42n $ 4 of 16
+Nbs4 tb trim3 mb4 vss nmos_lvt nfin=8 l=21n $ trim3
+Nbm4 mb4 i1 vss vss nmos_lvt nfin=8 l=42n $ 8 of 16
+
+* force decode
+Npfi ffb force_fast vdd vdd pmos_rvt nfin=1 l=21n $ logic
+Nnfi ffb force_fast vss vss nmos_rvt nfin=1 l=21n $ logic
+Npsi fsb force_slow vdd vdd pmos_rvt nfin=1 l=21n $ logic
+Nnsi fsb force_slow vss vss nmos_rvt nfin=1 l=21n $ logic
+Npe1 e1 force_slow vdd vdd pmos_rvt nfin=2 l=21n $ nor: run
+Npe2 run force_fast e1 vdd pmos_rvt nfin=2 l=21n $ nor: run
+Nne1 run force_slow vss vss nmos_rvt nfin=1 l=21n $ nor: run
+Nne2 run force_fast vss vss nmos_rvt nfin=1 l=21n $ nor: run
+Npf1 f1 force_slow vdd vdd pmos_rvt nfin=2 l=21n $ nor: fast only
+Npf2 fast ffb f1 vdd pmos_rvt nfin=2 l=21n $ nor: fast only
+Nnf1 fast force_slow vss vss nmos_rvt nfin=1 l=21n $ nor: fast only
+Nnf2 fast ffb vss vss nmos_rvt nfin=1 l=21n $ nor: fast only
+Npl1 l1 force_fast vdd vdd pmos_rvt nfin=2 l=21n $ nor: slow only
+Npl2 slow fsb l1 vdd pmos_rvt nfin=2 l=21n $ nor: slow only
+Nnl1 slow force_fast vss vss nmos_rvt nfin=1 l=21n $ nor: slow only
+Nnl2 slow fsb vss vss nmos_rvt nfin=1 l=21n $ nor: slow only
+Nph1 holdb force_slow vdd vdd pmos_rvt nfin=1 l=21n $ nand: hold
+Nph2 holdb force_fast vdd vdd pmos_rvt nfin=1 l=21n $ nand: hold
+Nnh1 holdb force_slow h1 vss nmos_rvt nfin=2 l=21n $ nand: hold
+Nnh2 h1 force_fast vss vss nmos_rvt nfin=2 l=21n $ nand: hold
+Nphi hold holdb vdd vdd pmos_rvt nfin=1 l=21n $ logic
+Nnhi hold holdb vss vss nmos_rvt nfin=1 l=21n $ logic
+
+* tail routing: steering pair, or straight into one summing node
+Nar ta run csa vss nmos_lvt nfin=8 l=21n $ low drop at the largest Icp
+Naf ta fast sp vss nmos_lvt nfin=8 l=21n $ force fast
+Nal ta slow sn vss nmos_lvt nfin=8 l=21n $ force slow
+Nbr tb run csb vss nmos_lvt nfin=8 l=21n $ low drop at the largest Icp
+Nbf tb fast sp vss nmos_lvt nfin=8 l=21n $ force fast
+Nbl tb slow sn vss nmos_lvt nfin=8 l=21n $ force slow
+
+* steering pairs into the summing nodes
+Nsap sp xap csa vss nmos_lvt nfin=12 l=21n $ full steering from 0.15 v
+Nsan sn xan csa vss nmos_lvt nfin=12 l=21n $ matches Nsap
+Nsbp sp xbp csb vss nmos_lvt nfin=12 l=21n $ matches Nsap
+Nsbn sn xbn csb vss nmos_lvt nfin=12 l=21n $ matches Nsap
+
+* standing current into the summing nodes, set by their common mode
+Npgp gp hold vdd vdd pmos_lvt nfin=16 l=21n $ off in hold
+Npgn gn hold vdd vdd pmos_lvt nfin=16 l=21n $ off in hold
+rdp gp dp {5k*res_scale}
+rdn gn dn {5k*res_scale}
+Npsp sp vsc dp vdd pmos_slvt nfin=48 l=21n $ low vsg leaves room for the pairs below
+Npsn sn vsc dn vdd pmos_slvt nfin=48 l=21n $ matches Npsp
+rscp sp vsc {200k*res_scale}
+rscn sn vsc {200k*res_scale}
+
+* integrator amplifier bias
+rbo vdd vbo {15k*res_scale}
+Nbo vbo vbo vss vss nmos_lvt nfin=4 l=42n $ diode, 20 ua
+
+* first stage
+Nt1 st vbo vss vss nmos_lvt nfin=8 l=42n $ 40 ua, slew of 1.3 v/ns into cc
+Ni1 a1 sp st vss nmos_slvt nfin=8 l=21n $ slvt for headroom at the summing level
+Ni2 a2 sn st vss nmos_slvt nfin=8 l=21n $ matches Ni1
+Npa1 a1 vgl vdd vdd pmos_lvt nfin=8 l=21n $ load
+Npa2 a2 vgl vdd vdd pmos_lvt nfin=8 l=21n $ load
+rgl1 a1 vgl {100k*res_scale}
+rgl2 a2 vgl {100k*res_scale}
+
+* output stage, common mode set by the sinks
+Npo1 vcn a1 vdd vdd pmos_lvt nfin=24 l=21n $ 3x the load, 60 ua
+Npo2 vcp a2 vdd vdd pmos_lvt nfin=24 l=21n $ 3x the load, 60 ua
+Nk1 vcn vgk vss vss nmos_lvt nfin=12 l=21n $ vgs near vdd/2 at 60 ua
+Nk2 vcp vgk vss vss nmos_lvt nfin=12 l=21n $ matches Nk1
+rk1 vcp vgk {100k*res_scale}
+rk2 vcn vgk {100k*res_scale}
+
+* compensation
+cc1 a1 z1 {30f*cap_scale}
+rz1 z1 vcn {2k*res_scale}
+cc2 a2 z2 {30f*cap_scale}
+rz2 z2 vcp {2k*res_scale}
+
+* integrating capacitors, C of the loop; Icp/C is set here or by the fins of Nnd
+* an .ic on vcp and vcn needs one on sp and sn too, because the operating point leaves the summing nodes apart
+cfp vcp sp {50f*cap_scale}
+cfn vcn sn {50f*cap_scale}
+
+cw_sd sd vss {0.15f*wire_scale*cap_scale}
+cw_s0 s0 vss {0.15f*wire_scale*cap_scale}
+cw_i1 i1 vss {0.15f*wire_scale*cap_scale}
+cw_s1 s1 vss {0.15f*wire_scale*cap_scale}
+cw_s2 s2 vss {0.15f*wire_scale*cap_scale}
+cw_s3 s3 vss {0.15f*wire_scale*cap_scale}
+cw_s4 s4 vss {0.15f*wire_scale*cap_scale}
+cw_s5 s5 vss {0.15f*wire_scale*cap_scale}
+cw_nd nd vss {0.15f*wire_scale*cap_scale}
+cw_ta ta vss {0.15f*wire_scale*cap_scale}
+cw_ma0 ma0 vss {0.15f*wire_scale*cap_scale}
+cw_ma1 ma1 vss {0.15f*wire_scale*cap_scale}
+cw_ma2 ma2 vss {0.15f*wire_scale*cap_scale}
+cw_ma3 ma3 vss {0.15f*wire_scale*cap_scale}
+cw_ma4 ma4 vss {0.15f*wire_scale*cap_scale}
+cw_tb tb vss {0.15f*wire_scale*cap_scale}
+cw_mb0 mb0 vss {0.15f*wire_scale*cap_scale}
+cw_mb1 mb1 vss {0.15f*wire_scale*cap_scale}
+cw_mb2 mb2 vss {0.15f*wire_scale*cap_scale}
+cw_mb3 mb3 vss {0.15f*wire_scale*cap_scale}
+cw_mb4 mb4 vss {0.15f*wire_scale*cap_scale}
+cw_ffb ffb vss {0.15f*wire_scale*cap_scale}
+cw_fsb fsb vss {0.15f*wire_scale*cap_scale}
+cw_e1 e1 vss {0.15f*wire_scale*cap_scale}
+cw_run run vss {0.15f*wire_scale*cap_scale}
+cw_f1 f1 vss {0.15f*wire_scale*cap_scale}
+cw_fast fast vss {0.15f*wire_scale*cap_scale}
+cw_l1 l1 vss {0.15f*wire_scale*cap_scale}
+cw_slow slow vss {0.15f*wire_scale*cap_scale}
+cw_holdb holdb vss {0.15f*wire_scale*cap_scale}
+cw_h1 h1 vss {0.15f*wire_scale*cap_scale}
+cw_hold hold vss {0.15f*wire_scale*cap_scale}
+cw_csa csa vss {0.15f*wire_scale*cap_scale}
+cw_sp sp vss {0.15f*wire_scale*cap_scale}
+cw_sn sn vss {0.15f*wire_scale*cap_scale}
+cw_csb csb vss {0.15f*wire_scale*cap_scale}
+cw_gp gp vss {0.15f*wire_scale*cap_scale}
+cw_gn gn vss {0.15f*wire_scale*cap_scale}
+cw_dp dp vss {0.15f*wire_scale*cap_scale}
+cw_dn dn vss {0.15f*wire_scale*cap_scale}
+cw_vsc vsc vss {0.15f*wire_scale*cap_scale}
+cw_vbo vbo vss {0.15f*wire_scale*cap_scale}
+cw_st st vss {0.15f*wire_scale*cap_scale}
+cw_a1 a1 vss {0.15f*wire_scale*cap_scale}
+cw_a2 a2 vss {0.15f*wire_scale*cap_scale}
+cw_vgl vgl vss {0.15f*wire_scale*cap_scale}
+cw_vgk vgk vss {0.15f*wire_scale*cap_scale}
+cw_z1 z1 vss {0.15f*wire_scale*cap_scale}
+cw_z2 z2 vss {0.15f*wire_scale*cap_scale}
+.ends charge_pump
