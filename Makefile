@@ -8,15 +8,11 @@ HIERARCHY := delay_line mux_tree phase_window strobe
 
 all: netlist
 
-# every leaf and hierarchy file parsed by ngspice in one deck
-netlist: build/strobe.spice build/netlist.ok
+# every leaf and hierarchy file in one deck, its operating point and two reference cycles
+netlist: build/netlist.ok
 
-build/strobe.spice: $(LEAVES:%=analog/%.sp) $(HIERARCHY:%=analog/%.sp)
-	mkdir -p build
-	cat $^ > $@
-
-build/netlist.ok: build/strobe.spice tools/check_netlist.py
-	$(PYTHON) tools/check_netlist.py build/strobe.spice
+build/netlist.ok: $(LEAVES:%=analog/%.sp) $(HIERARCHY:%=analog/%.sp) benches/loop.py
+	$(PYTHON) benches/loop.py --check --out build/netcheck
 	touch $@
 
 loop: netlist

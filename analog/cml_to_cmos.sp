@@ -11,13 +11,13 @@ Nin2 x2 inn tail vss nmos_lvt nfin=4 l=21n $ matches Nin1
 Npd1 x1 x1 vdd vdd pmos_slvt nfin=8 l=21n $ low vsg keeps the pair out of triode
 Npd2 x2 x2 vdd vdd pmos_slvt nfin=8 l=21n $ matches Npd1
 
-* true side: push from x1, pull from a copy of x2
+* true side, pushed by x1 and pulled by a copy of x2
 Npua a x1 vdd vdd pmos_slvt nfin=8 l=21n $ 1:1 copy of x1
 Npcb nb x2 vdd vdd pmos_slvt nfin=8 l=21n $ 1:1 copy of x2
 Ndb nb nb vss vss nmos_lvt nfin=4 l=21n $ diode for the pull mirror
 Nla a nb vss vss nmos_lvt nfin=4 l=21n $ 1:1 pull
 
-* complement side: push from x2, pull from a copy of x1
+* complement side, pushed by x2 and pulled by a copy of x1
 Npub b x2 vdd vdd pmos_slvt nfin=8 l=21n $ 1:1 copy of x2
 Npca na x1 vdd vdd pmos_slvt nfin=8 l=21n $ 1:1 copy of x1
 Nda na na vss vss nmos_lvt nfin=4 l=21n $ diode for the pull mirror

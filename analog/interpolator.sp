@@ -2,10 +2,10 @@
 
 * tail bias
 rbias vdd vbn {24k*res_scale}
-Nbias vbn vbn vss vss nmos_lvt nfin=4 l=42n $ diode, 4:5 into each half tail
+Nbias vbn vbn vss vss nmos_slvt nfin=4 l=42n $ diode, 4:5 into each half tail, slvt as in mux2
 
 * output and the replica that takes the idle pairs
-rloadp vdd outp {1.2k*res_scale} $ 0.28 v swing from eight 30 ua units
+rloadp vdd outp {1.2k*res_scale} $ eight 38 ua units give about 0.27 v through the degeneration
 rloadn vdd outn {1.2k*res_scale} $ matches rloadp
 rdumpp vdd dumpp {1.2k*res_scale} $ replica of rloadp
 rdumpn vdd dumpn {1.2k*res_scale} $ replica of rloadn
@@ -15,11 +15,11 @@ cdumpn dumpn vss {0.5f*cap_scale} $ output buffer input and wire
 * unit 0
 Nwn0 wb0 w0 vss vss nmos_lvt nfin=1 l=21n $ local complement of the weight
 Nwp0 wb0 w0 vdd vdd pmos_lvt nfin=1 l=21n $ local complement of the weight
-Ntoa0 toa0 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Ntob0 tob0 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntoa0 toa0 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Ntob0 tob0 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdego0 toa0 tob0 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
-Ntea0 tea0 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Nteb0 teb0 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntea0 tea0 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Nteb0 teb0 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdege0 tea0 teb0 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
 No10 do10 op toa0 vss nmos_lvt nfin=2 l=21n $ odd pair, never switched off
 No20 do20 on tob0 vss nmos_lvt nfin=2 l=21n $ matches the odd pair
@@ -37,11 +37,11 @@ Nke20 dumpp w0 de20 vss nmos_slvt nfin=4 l=21n $ same as the output switch
 * unit 1
 Nwn1 wb1 w1 vss vss nmos_lvt nfin=1 l=21n $ local complement of the weight
 Nwp1 wb1 w1 vdd vdd pmos_lvt nfin=1 l=21n $ local complement of the weight
-Ntoa1 toa1 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Ntob1 tob1 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntoa1 toa1 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Ntob1 tob1 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdego1 toa1 tob1 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
-Ntea1 tea1 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Nteb1 teb1 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntea1 tea1 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Nteb1 teb1 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdege1 tea1 teb1 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
 No11 do11 op toa1 vss nmos_lvt nfin=2 l=21n $ odd pair, never switched off
 No21 do21 on tob1 vss nmos_lvt nfin=2 l=21n $ matches the odd pair
@@ -59,11 +59,11 @@ Nke21 dumpp w1 de21 vss nmos_slvt nfin=4 l=21n $ same as the output switch
 * unit 2
 Nwn2 wb2 w2 vss vss nmos_lvt nfin=1 l=21n $ local complement of the weight
 Nwp2 wb2 w2 vdd vdd pmos_lvt nfin=1 l=21n $ local complement of the weight
-Ntoa2 toa2 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Ntob2 tob2 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntoa2 toa2 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Ntob2 tob2 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdego2 toa2 tob2 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
-Ntea2 tea2 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Nteb2 teb2 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntea2 tea2 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Nteb2 teb2 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdege2 tea2 teb2 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
 No12 do12 op toa2 vss nmos_lvt nfin=2 l=21n $ odd pair, never switched off
 No22 do22 on tob2 vss nmos_lvt nfin=2 l=21n $ matches the odd pair
@@ -81,11 +81,11 @@ Nke22 dumpp w2 de22 vss nmos_slvt nfin=4 l=21n $ same as the output switch
 * unit 3
 Nwn3 wb3 w3 vss vss nmos_lvt nfin=1 l=21n $ local complement of the weight
 Nwp3 wb3 w3 vdd vdd pmos_lvt nfin=1 l=21n $ local complement of the weight
-Ntoa3 toa3 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Ntob3 tob3 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntoa3 toa3 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Ntob3 tob3 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdego3 toa3 tob3 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
-Ntea3 tea3 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Nteb3 teb3 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntea3 tea3 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Nteb3 teb3 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdege3 tea3 teb3 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
 No13 do13 op toa3 vss nmos_lvt nfin=2 l=21n $ odd pair, never switched off
 No23 do23 on tob3 vss nmos_lvt nfin=2 l=21n $ matches the odd pair
@@ -103,11 +103,11 @@ Nke23 dumpp w3 de23 vss nmos_slvt nfin=4 l=21n $ same as the output switch
 * unit 4
 Nwn4 wb4 w4 vss vss nmos_lvt nfin=1 l=21n $ local complement of the weight
 Nwp4 wb4 w4 vdd vdd pmos_lvt nfin=1 l=21n $ local complement of the weight
-Ntoa4 toa4 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Ntob4 tob4 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntoa4 toa4 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Ntob4 tob4 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdego4 toa4 tob4 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
-Ntea4 tea4 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Nteb4 teb4 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntea4 tea4 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Nteb4 teb4 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdege4 tea4 teb4 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
 No14 do14 op toa4 vss nmos_lvt nfin=2 l=21n $ odd pair, never switched off
 No24 do24 on tob4 vss nmos_lvt nfin=2 l=21n $ matches the odd pair
@@ -125,11 +125,11 @@ Nke24 dumpp w4 de24 vss nmos_slvt nfin=4 l=21n $ same as the output switch
 * unit 5
 Nwn5 wb5 w5 vss vss nmos_lvt nfin=1 l=21n $ local complement of the weight
 Nwp5 wb5 w5 vdd vdd pmos_lvt nfin=1 l=21n $ local complement of the weight
-Ntoa5 toa5 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Ntob5 tob5 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntoa5 toa5 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Ntob5 tob5 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdego5 toa5 tob5 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
-Ntea5 tea5 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Nteb5 teb5 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntea5 tea5 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Nteb5 teb5 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdege5 tea5 teb5 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
 No15 do15 op toa5 vss nmos_lvt nfin=2 l=21n $ odd pair, never switched off
 No25 do25 on tob5 vss nmos_lvt nfin=2 l=21n $ matches the odd pair
@@ -147,11 +147,11 @@ Nke25 dumpp w5 de25 vss nmos_slvt nfin=4 l=21n $ same as the output switch
 * unit 6
 Nwn6 wb6 w6 vss vss nmos_lvt nfin=1 l=21n $ local complement of the weight
 Nwp6 wb6 w6 vdd vdd pmos_lvt nfin=1 l=21n $ local complement of the weight
-Ntoa6 toa6 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Ntob6 tob6 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntoa6 toa6 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Ntob6 tob6 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdego6 toa6 tob6 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
-Ntea6 tea6 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Nteb6 teb6 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntea6 tea6 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Nteb6 teb6 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdege6 tea6 teb6 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
 No16 do16 op toa6 vss nmos_lvt nfin=2 l=21n $ odd pair, never switched off
 No26 do26 on tob6 vss nmos_lvt nfin=2 l=21n $ matches the odd pair
@@ -169,11 +169,11 @@ Nke26 dumpp w6 de26 vss nmos_slvt nfin=4 l=21n $ same as the output switch
 * unit 7
 Nwn7 wb7 w7 vss vss nmos_lvt nfin=1 l=21n $ local complement of the weight
 Nwp7 wb7 w7 vdd vdd pmos_lvt nfin=1 l=21n $ local complement of the weight
-Ntoa7 toa7 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Ntob7 tob7 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntoa7 toa7 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Ntob7 tob7 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdego7 toa7 tob7 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
-Ntea7 tea7 vbn vss vss nmos_lvt nfin=5 l=42n $ 15 ua half tail, long for matching between units
-Nteb7 teb7 vbn vss vss nmos_lvt nfin=5 l=42n $ matches the other half
+Ntea7 tea7 vbn vss vss nmos_slvt nfin=5 l=42n $ 19 ua half tail, long for matching between units
+Nteb7 teb7 vbn vss vss nmos_slvt nfin=5 l=42n $ matches the other half
 rdege7 tea7 teb7 {6k*res_scale} $ linear over the tree's swing, so the edges add and do not clip
 No17 do17 op toa7 vss nmos_lvt nfin=2 l=21n $ odd pair, never switched off
 No27 do27 on tob7 vss nmos_lvt nfin=2 l=21n $ matches the odd pair

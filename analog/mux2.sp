@@ -2,15 +2,15 @@
 
 * tail bias
 rbias vdd vbn {24k*res_scale}
-Nbias vbn vbn vss vss nmos_lvt nfin=2 l=42n $ diode, 1:4 into each tail
-Ntaila taila vbn vss vss nmos_lvt nfin=8 l=42n $ long for output resistance at 0.15 v headroom
-Ntailb tailb vbn vss vss nmos_lvt nfin=8 l=42n $ matches Ntaila
+Nbias vbn vbn vss vss nmos_slvt nfin=2 l=42n $ diode, 1:4 into each tail, slvt so the swing holds at low supply
+Ntaila taila vbn vss vss nmos_slvt nfin=8 l=42n $ long for output resistance at 0.15 v headroom
+Ntailb tailb vbn vss vss nmos_slvt nfin=8 l=42n $ matches Ntaila
 
 * input pairs, never switched off
-Na1 da1 ap taila vss nmos_lvt nfin=4 l=21n $ full steering from a 0.2 v swing
-Na2 da2 an taila vss nmos_lvt nfin=4 l=21n $ matches Na1
-Nb1 db1 bp tailb vss nmos_lvt nfin=4 l=21n $ same input load as the a side
-Nb2 db2 bn tailb vss nmos_lvt nfin=4 l=21n $ matches Nb1
+Na1 da1 ap taila vss nmos_lvt nfin=8 l=21n $ low current density keeps the gain above one when slow and hot
+Na2 da2 an taila vss nmos_lvt nfin=8 l=21n $ matches Na1
+Nb1 db1 bp tailb vss nmos_lvt nfin=8 l=21n $ same input load as the a side
+Nb2 db2 bn tailb vss nmos_lvt nfin=8 l=21n $ matches Nb1
 
 * common-gate switches to the output
 Nca1 outn sel da1 vss nmos_slvt nfin=6 l=21n $ low vgs leaves the pair 0.1 v of drain headroom
@@ -30,7 +30,7 @@ cdumpp dumpp vss {1.3f*cap_scale} $ phase bus and next input
 cdumpn dumpn vss {1.3f*cap_scale} $ phase bus and next input
 
 * loads
-rloadp vdd outp {5.6k*res_scale} $ 0.28 v swing at 50 ua
+rloadp vdd outp {5.6k*res_scale} $ 0.3 v swing at 55 ua
 rloadn vdd outn {5.6k*res_scale} $ matches rloadp
 
 cw_vbn vbn vss {0.15f*wire_scale*cap_scale}

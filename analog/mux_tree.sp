@@ -19,10 +19,10 @@ cw_pairn pairn vss {1f*wire_scale*cap_scale}
 * the interpolator is linear only for input edges of 3 to 4.5 phase steps, so the last two nodes are
 * slowed into a two-pole edge, which is symmetric enough to interpolate, by gate capacitance whose
 * corner spread partly cancels that of the load resistors
-Nshapepairp vss pairp base vss nmos_slvt nfin=15 l=84n $ about 3 fF, one of two equal poles
-Nshapepairn vss pairn base vss nmos_slvt nfin=15 l=84n $ matches Nshapepairp
-Nshapep vss outp base vss nmos_slvt nfin=19 l=84n $ about 3.7 fF, the second pole with the interpolator input
-Nshapen vss outn base vss nmos_slvt nfin=19 l=84n $ matches Nshapep
+Nshapepairp vss pairp base vss nmos_slvt nfin=18 l=84n $ about 3.5 fF, one of two equal poles
+Nshapepairn vss pairn base vss nmos_slvt nfin=18 l=84n $ matches Nshapepairp
+Nshapep vss outp base vss nmos_slvt nfin=22 l=84n $ about 4.3 fF, the second pole with the interpolator input
+Nshapen vss outn base vss nmos_slvt nfin=22 l=84n $ matches Nshapep
 
 * with source and drain both on vss the capacitors' internal nodes leave the operating point singular,
 * so a trickle of about 0.6 ua is passed through their channels

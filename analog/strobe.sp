@@ -4,9 +4,10 @@
 xline clk_p clk_n tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n vbn vbp bt1 bt2 bt3 bt4 bt5 vdd vss delay_line
 xbias vcp vcn vbn vbp ibias vdd vss bias_vi
 
-* detectors and pump
+* detectors and pump: detector b sees tap8 inverted with its outputs swapped, so the two pulse in
+* opposite halves of the cycle, which cancels the ripple and the offset of each detector
 xxora tap0p tap0n tap4p tap4n xap xan vdd vss xor_detector
-xxorb tap4p tap4n tap8p tap8n xbp xbn vdd vss xor_detector
+xxorb tap4p tap4n tap8n tap8p xbn xbp vdd vss xor_detector
 xpump xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 ibias vcp vcn vdd vss charge_pump
 
 * detector dummies: every tap drives one a and one b input, each against a tap 90 degrees away, as the
@@ -30,13 +31,18 @@ xcdum5 tap5p tap5n dconv5 dconv5b vdd vss cml_to_cmos
 xcdum6 tap6p tap6n dconv6 dconv6b vdd vss cml_to_cmos
 xcdum7 tap7p tap7n dconv7 dconv7b vdd vss cml_to_cmos
 
-* logic clock and phase window
+* logic clock and phase window, with a dummy divider so the end converter is loaded like the reference one
 xdiv ref_cmos clk_div vdd vss tspc_div4
 xwin ref_cmos ref_cmos_b end_cmos early late vdd vss phase_window
+xdivdum end_cmos_b divdum vdd vss tspc_div4
 
 * select retiming on the falling edge of clk_div
-Nclkn clk_div_b clk_div vss vss nmos_rvt nfin=2 l=21n $ drives 14 flop clocks at 800 MHz
-Nclkp clk_div_b clk_div vdd vdd pmos_rvt nfin=3 l=21n $ pmos wider for equal edges
+Nck1n clk_div_1 clk_div vss vss nmos_lvt nfin=2 l=21n $ light load on the divider output
+Nck1p clk_div_1 clk_div vdd vdd pmos_lvt nfin=3 l=21n $ pmos wider for equal edges
+Nck2n clk_div_2 clk_div_1 vss vss nmos_lvt nfin=6 l=21n $ fanout 3
+Nck2p clk_div_2 clk_div_1 vdd vdd pmos_lvt nfin=9 l=21n $ fanout 3
+Nck3n clk_div_b clk_div_2 vss vss nmos_lvt nfin=20 l=21n $ drives the 14 flop clock inputs, 168 fins
+Nck3p clk_div_b clk_div_2 vdd vdd pmos_lvt nfin=30 l=21n $ drives the 14 flop clock inputs, 168 fins
 xrt_osel0 osel0 clk_div_b osel0_q vdd vss retime_flop
 xrt_osel1 osel1 clk_div_b osel1_q vdd vss retime_flop
 xrt_osel2 osel2 clk_div_b osel2_q vdd vss retime_flop
@@ -94,6 +100,9 @@ cw_ref_cmos_b ref_cmos_b vss {0.15f*wire_scale*cap_scale}
 cw_end_cmos end_cmos vss {0.15f*wire_scale*cap_scale}
 cw_end_cmos_b end_cmos_b vss {0.15f*wire_scale*cap_scale}
 cw_clk_div_b clk_div_b vss {0.15f*wire_scale*cap_scale}
+cw_clk_div_1 clk_div_1 vss {0.15f*wire_scale*cap_scale}
+cw_clk_div_2 clk_div_2 vss {0.15f*wire_scale*cap_scale}
+cw_divdum divdum vss {0.15f*wire_scale*cap_scale}
 cw_dxor0p dxor0p vss {0.15f*wire_scale*cap_scale}
 cw_dxor0n dxor0n vss {0.15f*wire_scale*cap_scale}
 cw_dxor1p dxor1p vss {0.15f*wire_scale*cap_scale}

@@ -30,6 +30,21 @@ Nno1 ob qb2 vss vss nmos_lvt nfin=1 l=21n $ light load on the dynamic qb2
 Npo2 out ob vdd vdd pmos_lvt nfin=4 l=21n $ drives the logic clock tree
 Nno2 out ob vss vss nmos_lvt nfin=4 l=21n $ drives the logic clock tree
 
+* bleeders give the dynamic nodes a dc level, without which the operating point of a static clock
+* does not solve, and move a held node by under 1 mV in a 625 ps half cycle
+rb_x1 x1 vss {10g*res_scale}
+rb_a1 a1 vss {10g*res_scale}
+rb_b1 b1 vss {10g*res_scale}
+rb_y1 y1 vss {10g*res_scale}
+rb_z1 z1 vss {10g*res_scale}
+rb_qb1 qb1 vss {10g*res_scale}
+rb_x2 x2 vss {10g*res_scale}
+rb_a2 a2 vss {10g*res_scale}
+rb_b2 b2 vss {10g*res_scale}
+rb_y2 y2 vss {10g*res_scale}
+rb_z2 z2 vss {10g*res_scale}
+rb_qb2 qb2 vss {10g*res_scale}
+
 cw_x1 x1 vss {0.15f*wire_scale*cap_scale}
 cw_a1 a1 vss {0.15f*wire_scale*cap_scale}
 cw_b1 b1 vss {0.15f*wire_scale*cap_scale}

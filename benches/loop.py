@@ -166,21 +166,24 @@ def main():
     parser.add_argument("--vd", type=float, help="bring-up: starting vcp - vcn in place of the preset's")
     parser.add_argument("--core", action="store_true", help="bring-up: the loop core alone in place of the strobe")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--check", action="store_true", help="parse the netlist and run two cycles, no figures")
     args = parser.parse_args()
     name = corners.ALIASES.get(args.corner, args.corner)
     preset = presets(name, args.fref)
+    if os.environ.get("SIGNOFF_RIPPLE_V"):
+        raise SystemExit("loop.py: the supply-ripple run is not built yet, so pp_jitter_ps is not measured")
     if args.band is not None or args.vd is not None:
         if "SIGNOFF_DIR" in os.environ:
             raise SystemExit("loop.py: a preset is never overridden under signoff")
         preset = preset | {key: value for key, value in (("band", args.band), ("vd", args.vd)) if value is not None}
-    cycles = args.cycles or int(preset.get("cycles", 150))
+    cycles = 2 if args.check else args.cycles or int(preset["cycles"])
 
     if "SIGNOFF_DIR" in os.environ:
         folder, header, cells = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         if args.behavioural:
             raise SystemExit("loop.py: bring-up models never run under signoff")
     else:
-        folder = Path(args.out or ROOT / "build" / "loop" / f"{name}_{args.fref / 1e9:g}g")
+        folder = Path(args.out or ROOT / "build" / "loop" / f"{name}_{args.fref / 1e9:g}g").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text(corners.header(name))
@@ -200,6 +203,9 @@ def main():
     if run.returncode or bad:
         print("\n".join(log.splitlines()[-30:]), file=sys.stderr)
         raise SystemExit(f"loop.py: ngspice failed ({run.returncode}): {bad[:3]}")
+    if args.check:
+        print(f"netlist check: the strobe's operating point and {cycles} cycles ran in {cpu:.1f} s", file=sys.stderr)
+        return
     report(folder, args, preset, cycles, cpu)
 
 

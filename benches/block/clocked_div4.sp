@@ -32,13 +32,10 @@ cl ol 0 1f
 .ic v(xdut.qb1)={state1*vdd} v(xdut.a1)={state1*vdd} v(xdut.b1)={(1-state1)*vdd} v(xdut.clk2)={(1-state1)*vdd}
 .ic v(xdut.qb2)={state2*vdd} v(xdut.a2)={state2*vdd} v(xdut.b2)={(1-state2)*vdd} v(xdut.ob)={(1-state2)*vdd} v(out)={state2*vdd}
 
-* the operating point fails at ff -40 C on nodes held only by off devices,
-* so every node gets 1 Tohm to ground
-.options method=trap rshunt=1e12
+.options method=trap
 .control
 setplot const
 let vh = 0.35
-let worst_ratio_error = 0
 let fails = 0
 let runs = 0
 let count = 0

@@ -16,13 +16,14 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 DECK = ROOT / "benches" / "block" / "line.sp"
 VI_DECK = ROOT / "benches" / "block" / "line_vi.sp"
-VI_FIELDS = ["vd", "tail", "ibias", "vbn", "vbp", "low", "high"]
+VI_FIELDS = ["vd", "tail", "ibias", "bias", "vbn", "vbp", "low", "high"]
 VI_POINTS = 15
 CELLS = ["delay_cell", "bias_vi", "delay_line"]
 COLUMNS = (["clk_p", "clk_n"] + [f"tap{k}{side}" for k in range(9) for side in "pn"]
            + ["vcp", "vcn", "iline", "vbn", "vbp"])
 TUNE_LEVELS = [-0.35, -0.3, -0.15, 0.0, 0.15, 0.3, 0.35]
 BAND_STEP = 1.3
+FAILURE_MARKS = ("no convergence", "singular matrix", "timestep too small", "simulation(s) aborted", "doanalyses")
 
 
 class MeasureError(Exception):
@@ -124,10 +125,10 @@ def stimulus(band, levels, period):
         start = index * hold + (period if index else 0.0)
         ramp = start + 50e-12 if index else 0.0
         if index:
-            points_p.append(f"{start:.6e} {{vdd/2+{levels[index - 1] / 2:.6f}}}")
-            points_n.append(f"{start:.6e} {{vdd/2-{levels[index - 1] / 2:.6f}}}")
-        points_p.append(f"{ramp:.6e} {{vdd/2+{level / 2:.6f}}}")
-        points_n.append(f"{ramp:.6e} {{vdd/2-{level / 2:.6f}}}")
+            points_p.append(f"{start:.6e} {{vdd/2+({levels[index - 1] / 2:.6f})}}")
+            points_n.append(f"{start:.6e} {{vdd/2-({levels[index - 1] / 2:.6f})}}")
+        points_p.append(f"{ramp:.6e} {{vdd/2+({level / 2:.6f})}}")
+        points_n.append(f"{ramp:.6e} {{vdd/2-({level / 2:.6f})}}")
     stop = period + len(levels) * hold
     text = [f".param tclk={period:.6e} {bits}",
             "vcp vcp 0 pwl(" + " ".join(points_p) + ")",
@@ -171,6 +172,10 @@ def simulate(args, folder, deck, done):
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
     if run.returncode or done not in run.stdout:
         raise MeasureError(f"ngspice did not finish, see {folder / 'ngspice.log'}")
+    failed = [line for line in (run.stdout + run.stderr).splitlines()
+              if any(mark in line.lower() for mark in FAILURE_MARKS)]
+    if failed:
+        raise MeasureError(f"ngspice reported {failed[0].strip()!r}, see {folder / 'ngspice.log'}")
     return run.stdout
 
 
@@ -273,10 +278,11 @@ def control_for(rows, band, target_ps):
     raise MeasureError(f"band {band} does not reach {target_ps} ps")
 
 
-def plot(rows, path):
+def plot(rows, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     for band in sorted({row["band"] for row in rows}):
         points = sorted((row["vd"], row["delay_ps"]) for row in rows if row["band"] == band)
@@ -284,12 +290,16 @@ def plot(rows, path):
                   label=f"band {band}")
     for delay, label in ((156.25, "3.2 GHz"), (312.5, "1.6 GHz")):
         axis.axhline(delay, color="grey", linewidth=0.6, linestyle="--")
-        axis.text(0.36, delay, label, fontsize=7, va="bottom", ha="right")
+        axis.text(-0.36, delay, label, fontsize=7, va="bottom", ha="left")
     axis.set_xlabel("vd = vcp - vcn (V)")
     axis.set_ylabel("line delay tap0 to tap8 (ps)")
     axis.set_yscale("log")
+    axis.set_yticks([80, 100, 150, 200, 300, 400, 600])
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
+    axis.set_title(title, fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
 
@@ -359,7 +369,7 @@ def self_test():
         check("garbled waveform fails", raises(read_wrdata, missing, ["a", "b"]))
         missing.write_text("0 1 0 2 0 3\n")
         check("short line fails", raises(read_wrdata, missing, ["a", "b"]))
-    good = "\n".join(f"point vd {index / 10:.2f} tail 1e-4 ibias 1e-4 vbn 0.4 vbp 0.35 low 0.4 high 0.7"
+    good = "\n".join(f"point vd {index / 10:.2f} tail 1e-4 ibias 1e-4 bias 2e-4 vbn 0.4 vbp 0.35 low 0.4 high 0.7"
                       for index in range(VI_POINTS))
     check("known vi table", len(parse_vi(good)) == VI_POINTS and parse_vi(good)[3]["vd"] == 0.3)
     check("short vi table fails", raises(parse_vi, good.rsplit("\n", 1)[0]))
@@ -374,7 +384,7 @@ def self_test():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["tune", "point", "taps", "vi", "self-test"])
+    parser.add_argument("mode", choices=["tune", "point", "taps", "vi", "plot", "self-test"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--set", action="append", default=[], help="corner parameter override, name=value")
     parser.add_argument("--temp", type=float)
@@ -383,6 +393,7 @@ def main():
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--bands", default="0,1,2,3,4,5")
     parser.add_argument("--vd", type=float, default=0.0, help="control for point mode")
+    parser.add_argument("--levels", help="controls for tune mode, comma separated")
     parser.add_argument("--target-ps", type=float, default=156.25, help="line delay for taps mode")
     parser.add_argument("--band", type=int, help="band for taps mode")
     parser.add_argument("--tuning", help="rows of an earlier tune run for taps mode")
@@ -398,11 +409,17 @@ def main():
 
     bands = [int(band) for band in args.bands.split(",")]
     try:
+        if args.mode == "plot":
+            if not args.tuning or not args.plot:
+                raise MeasureError("plot needs --tuning and --plot")
+            plot(json.loads(Path(args.tuning).read_text()), args.plot, f"line.sp, {args.corner}, schematic")
+            return
         if args.mode == "vi":
             folder = Path(args.run or tempfile.mkdtemp(prefix="line_vi_"))
             points = parse_vi(simulate(args, folder, VI_DECK, "line vi bench done"))
             for point in points:
                 print(f"vd {point['vd']:+.3f} tail_ua {point['tail'] * 1e6:.2f} ibias_ua {point['ibias'] * 1e6:.2f} "
+                      f"bias_vi_ua {point['bias'] * 1e6:.1f} "
                       f"vbn {point['vbn']:.4f} vbp {point['vbp']:.4f} low_v {point['low']:.4f} "
                       f"high_v {point['high']:.4f}")
             tails = [point["tail"] for point in points]
@@ -414,7 +431,8 @@ def main():
                 Path(args.json).write_text(json.dumps(points, indent=1))
             return
         if args.mode == "tune":
-            rows = run_all(args, [(f"band{band}", band, TUNE_LEVELS, clock_period(band, args.slowdown))
+            levels = [float(level) for level in args.levels.split(",")] if args.levels else TUNE_LEVELS
+            rows = run_all(args, [(f"band{band}", band, levels, clock_period(band, args.slowdown))
                                   for band in bands])
         elif args.mode == "point":
             rows = run_all(args, [(f"band{band}", band, [args.vd], clock_period(band, args.slowdown))
@@ -426,7 +444,22 @@ def main():
                 tune = run_all(args, [(f"band{args.band}", args.band, TUNE_LEVELS,
                                        clock_period(args.band, args.slowdown))])
             control = control_for(tune, args.band, args.target_ps)
-            rows = run_all(args, [(f"taps{args.band}", args.band, [control], 2 * args.target_ps * 1e-12)])
+            points = sorted((row["vd"], row["delay_ps"]) for row in tune if row["band"] == args.band)
+            for attempt in range(3):
+                rows = run_all(args, [(f"taps{args.band}_{attempt}", args.band, [control],
+                                       2 * args.target_ps * 1e-12)])
+                error = rows[0]["delay_ps"] - args.target_ps
+                if abs(error) < 0.5:
+                    break
+
+                # step on the slope of the tuning segment that holds the control
+                segment = next((pair for pair in zip(points, points[1:]) if pair[0][0] <= control <= pair[1][0]), None)
+                if segment is None:
+                    raise MeasureError(f"band {args.band}: control {control:.4f} V outside the tuning run")
+                (vd_low, slow), (vd_high, fast) = segment
+                control -= error * (vd_high - vd_low) / (fast - slow)
+            else:
+                raise MeasureError(f"band {args.band}: delay {rows[0]['delay_ps']:.2f} ps after three steps")
         for row in rows:
             steps = " ".join(f"{value:.2f}" for value in row["steps_ps"])
             print(f"band {row['band']} vd {row['vd']:+.4f} delay_ps {row['delay_ps']:.2f} "
@@ -444,7 +477,7 @@ def main():
                 for name, value in summary(table).items():
                     print(f"{name} {value:.3f}")
             if args.plot:
-                plot(rows, args.plot)
+                plot(rows, args.plot, f"line.sp, {args.corner}, schematic")
         if args.json:
             Path(args.json).write_text(json.dumps(rows, indent=1))
     except MeasureError as error:

@@ -30,6 +30,7 @@ IBIAS_UA = [40, 60, 100]
 PERIODS = 20
 DUTY = 0.7
 SEEDS = ["alder", "birch", "cedar"]
+SUM_DROPS = [0.26, 0.28, 0.24, 0.30]
 
 
 class BenchError(Exception):
@@ -122,12 +123,18 @@ class Bench:
         return text
 
     def run(self, name, params, names, straight=False, seed=None):
-        self.count += 1
-        stem = f"{name}_{self.count:03d}"
-        (self.folder / f"{stem}.sp").write_text(self.deck(name, params, straight, seed))
-        run = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=self.folder, capture_output=True, text=True)
-        log = run.stdout + run.stderr
-        (self.folder / f"{stem}.log").write_text(log)
+        # the preset operating point is found or not depending on the summing-node guess, so a few are tried
+        presets = SUM_DROPS if "sumdrop=" in (HERE / f"{name}.sp").read_text() else [None]
+        for drop in presets:
+            self.count += 1
+            stem = f"{name}_{self.count:03d}"
+            deck = self.deck(name, {**params, **({"sumdrop": drop} if drop else {})}, straight, seed)
+            (self.folder / f"{stem}.sp").write_text(deck)
+            run = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=self.folder, capture_output=True, text=True)
+            log = run.stdout + run.stderr
+            (self.folder / f"{stem}.log").write_text(log)
+            if "operating point could not be simulated" not in log:
+                break
         # a measure that finds no crossing is reported by the missing result, if that result is asked for
         bad = [line for line in log.splitlines()
                if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|no convergence", line)

@@ -2,7 +2,7 @@ pump: detectors and charge pump driven by line-like taps
 .include header.spice
 .include ../../analog/xor_detector.sp
 .include ../../analog/charge_pump.sp
-.param per=312.5p off=0 vd0=0 ib=60u tapr=1.9k tapc=4f
+.param per=312.5p off=0 vd0=0 sumdrop=0.26 ib=60u tapr=1.9k tapc=4f
 .param ff=0 fs=0 b1=0 b2=0 b3=0 b4=0 b5=0 t0=0 t1=0 t2=0 t3=1
 .options method=trap
 
@@ -88,7 +88,7 @@ cwp vcp 0 {1f*wire_scale*cap_scale}
 cwn vcn 0 {1f*wire_scale*cap_scale}
 
 * preset: the summing nodes need a preset too, or the operating point leaves them apart
-.ic v(vcp)={0.35+vd0/2} v(vcn)={0.35-vd0/2} v(xcp.sp)={vdd-0.26} v(xcp.sn)={vdd-0.26}
+.ic v(vcp)={0.35+vd0/2} v(vcn)={0.35-vd0/2} v(xcp.sp)={vdd-sumdrop} v(xcp.sn)={vdd-sumdrop}
 
 .tran 0.5p {20*per}
 .control

@@ -1,7 +1,7 @@
 pump icp: pump ramp at a fixed detector duty or under force, against band, trim and tail copy
 .include header.spice
 .include ../../analog/charge_pump.sp
-.param per=312.5p duty=0.5 tfirst=0.5n tstop=2.5n ib=60u ff=1 fs=0 b1=0 b2=0 b3=0 b4=0 b5=0 t0=0 t1=0 t2=0 t3=1 vd0=-0.45
+.param per=312.5p duty=0.5 sumdrop=0.26 tfirst=0.5n tstop=2.5n ib=60u ff=1 fs=0 b1=0 b2=0 b3=0 b4=0 b5=0 t0=0 t1=0 t2=0 t3=1 vd0=-0.45
 .options method=trap
 
 vsup vdd 0 {vdd}
@@ -54,7 +54,7 @@ cwn vcn 0 {1f*wire_scale*cap_scale}
 * probe of the control, loads nothing
 bdiff vdiff 0 v=v(vcp)-v(vcn)
 
-.ic v(vcp)={0.35+vd0/2} v(vcn)={0.35-vd0/2} v(xcp.sp)={vdd-0.26} v(xcp.sn)={vdd-0.26}
+.ic v(vcp)={0.35+vd0/2} v(vcn)={0.35-vd0/2} v(xcp.sp)={vdd-sumdrop} v(xcp.sn)={vdd-sumdrop}
 
 .tran 0.5p {tstop}
 .meas tran vd_early avg v(vdiff) from={tfirst} to={tfirst+per}

@@ -6,7 +6,9 @@ selector interpolator: delay against the units on the odd input, two trees at 3.
 .include ../../analog/cml_to_cmos.sp
 .include selector_source.sp
 .include selector_chain.sp
-.options method=trap
+* the off legs of fully switched pairs are left at leakage level, and without a shunt the operating point
+* failed for one of the sixteen tree settings
+.options method=trap rshunt=1e12
 .tran 0.5p 2.5n
 
 .control

@@ -6,7 +6,9 @@ selector mux_tree: every select and polarity passes its own tap with its own sig
 .include ../../analog/cml_to_cmos.sp
 .include selector_source.sp
 .include selector_chain.sp
-.options method=trap
+* the off legs of fully switched pairs are left at leakage level, and without a shunt the operating point
+* failed for one of the sixteen tree settings
+.options method=trap rshunt=1e12
 .tran 0.5p 1.75n
 
 .control
