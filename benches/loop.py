@@ -34,7 +34,8 @@ SELECTS = CONTROLS[11:]
 PROBES = [("v(clk_p)", "clk_p"), ("v(clk_n)", "clk_n"),
           *((f"v(xdut.{tap}{side})", f"{tap}_{side}") for tap in TAPS for side in "pn"),
           ("v(vcp)", "vcp"), ("v(vcn)", "vcn"), ("v(strobe_p)", "strobe"), ("v(clk_div)", "clk_div"),
-          ("v(vdd)", "supply_v"), ("i(vsup)", "supply_i")]
+          ("v(vdd)", "supply_v"), ("i(vsup)", "supply_i"), ("v(xdut.vbn)", "vbn"), ("v(xdut.vbp)", "vbp"),
+          ("v(xdut.xpump.sp)", "summing_p"), ("v(xdut.xpump.sn)", "summing_n")]
 # partial figures: the specification's spe_ps waits for the detector and pump mismatch
 RENAMED = {"spe_ps": "spe_nominal_ps"}
 
@@ -133,9 +134,14 @@ def deck(header, cells, fref, preset, cycles, state, tops, core=False):
               f".ic v(vcp)={vcm + vd / 2:.4f} v(vcn)={vcm - vd / 2:.4f}"
               + (f" v(xdut.xpump.sp)={summing:.4f} v(xdut.xpump.sn)={summing:.4f}" if summing else ""),
               "",
-              "* the divider has no reset and its dynamic nodes have no dc solution, so it starts from state 0, and",
+              "* the dividers have no reset and their dynamic nodes no dc solution, so they start from state 0, and",
               "* the select flops start holding their static inputs, since their keeper loops stall the operating point",
-              *([] if core else [".ic v(xdut.xdiv.qb1)=0 v(xdut.xdiv.qb2)=0", *flop_states(state)]),
+              *([] if core else [".ic v(xdut.xdiv.qb1)=0 v(xdut.xdiv.qb2)=0 v(xdut.xdivdum.qb1)=0 v(xdut.xdivdum.qb2)=0",
+                                  *flop_states(state)]),
+              "",
+              "* at ff and -40 C the output converter's first flip diverged to several volts without a leak on",
+              "* every node, so each node gets 1 Tohm, which draws under 1 pA",
+              ".options rshunt=1e12",
               f".tran 1p {stop:.6g} 0 1p",
               ".control",
               "run",
@@ -232,7 +238,9 @@ def report(folder, args, preset, cycles, cpu):
            f"initial phase error {start_error:+.2f} deg",
            "tap-to-tap delays over the last 16 cycles, ps: "
            + " ".join(f"{values[name]:.2f}" for name in values if name.startswith("delay_")),
-           f"vcp {vcp[-1]:.4f} V, vcn {vcn[-1]:.4f} V, vd {vcp[-1] - vcn[-1]:+.4f} V at the end",
+           f"pump outputs vcp {vcp[-1]:.4f} V, vcn {vcn[-1]:.4f} V (vd {vcp[-1] - vcn[-1]:+.4f} V), summing nodes "
+           f"{waves['summing_p'][-1]:.4f} and {waves['summing_n'][-1]:.4f} V at the end",
+           f"line control vbn {waves['vbn'][-1]:.4f} V, vbp {waves['vbp'][-1]:.4f} V at the end",
            f"ngspice cpu time {cpu:.1f} s"]
     for line in log:
         print(line, file=sys.stderr)

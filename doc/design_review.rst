@@ -38,7 +38,7 @@ Findings on the plan
      - serious
      - A dummy delay-cell input, mux input, detector input and converter input on tap8, and DNL and INL budgets
        that carry the static phase error.
-     - The loop run logs the nine tap-to-tap delays at lock (see the datasheet's loop results); the selector
+     - The loop run logs the nine tap-to-tap delays at lock (see the README's results); the selector
        bench is pending.
    * - 4
      - With the 20% capacitor spread the fastest band reached only about 3.0 GHz at ss and the slowest about
@@ -46,7 +46,7 @@ Findings on the plan
      - serious
      - The bands at tt reach about 0.9 to 5.6 GHz and step by at most 1.35, and the first delay_cell bench at ss
        and ff replaces the ring ratios.
-     - The first delay_cell bench at ss and ff (ratios in the datasheet); the bands bench rows band_low,
+     - The first delay_cell bench at ss and ff (ratios in the Blocks document); the bands bench rows band_low,
        band_high and band_overlap are pending.
    * - 5
      - With the early sample alone a band whose slow end lies 10 ps short of the lock point was kept, and the
@@ -104,3 +104,41 @@ Findings on the plan
      - minor
      - Each bridge input is loaded by a transistor gate like the logic's own input.
      - The loop run loads clk_div, early and late with one inverter each; d_cosim is pending.
+
+Cases from the second review
+----------------------------
+
+A second review worked further cases through the plan by arithmetic. Each was checked against the design as
+built; the runs named are in the blocks document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The search keeps a band only if its longest delay exceeds T/2 + w and its shortest is below T/2 - w. With
+       1.5:1 bands stepped by 1.35 every band is rejected at some reference frequencies once w exceeds 5.3% of
+       T/2, for example at 3.0 GHz with w = 10 ps.
+     - serious
+     - Adjacent kept ranges overlap when w is at most Dmin (R - s) / 2 for a band of ratio R stepped by s. The line
+       has bands of 2.09 to 2.22 at tt (1.76 to 1.82 at ss) stepped by 1.30, which allows w up to 0.23 Dmin, about
+       20 ps at 3.2 GHz. The lock window measures +-4.45 ps at tt, +-6.16 ps at ss, +-3.47 ps at ff and +-7.56 ps
+       at ss with doubled wire loads.
+     - The line's tuning at tt, ss and ff and the phase window bench. pending: the project row for the overlap of
+       the kept ranges, which needs the bands bench.
+   * - 16
+     - Approached from short delays, the search keeps the first band whose longest delay is late, so the lock
+       lies in the top 23% of that band, at least w but possibly only w from its long end. The line's delay then
+       falls by up to 5.6% from 25 to 125 C and by 7.7% from 0.7 to 0.735 V, and the control saturates short of
+       lock.
+     - serious
+     - The search must keep the band one step slower than the first late band. There the lock lies between 0.29
+       and 0.64 of the band's range on a log scale, at least 24% from either end at tt, against a combined drift of
+       about 15%, and the longest delay stays below one period. This is a rule for the logic.
+     - Drift of band 1 over temperature and supply, line bench. pending: the logic, and the model case that locks
+       at one extreme and drifts to the other.

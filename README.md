@@ -20,7 +20,35 @@ apart at 3.2 GHz.
  selects and weights -> retime_flop (falling edge of clk_div) -> trees and interpolator
 ```
 
-RESULTS
+## Results
+
+The first closed loop stands in transistors at the typical corner: every block of the plan is a kit-transistor
+subcircuit, the resistors and capacitors are ideal, and the loop runs with static controls in place of the logic,
+which is not built yet. Every figure below comes from the schematic with estimated wire loads; none comes from a
+layout or from the model, which is not built yet either. `loop` is the loop bench (benches/loop.py) at
+tt_0p70v_25c, run as `make loop CORNER=tt FREF=...` and by `signoff run` with the same deck; the block benches are
+described in doc/blocks.md.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| lock_typical, end tap error over the last 16 cycles | at most 5 deg | 1.00 deg, from +90.6 deg in 13 cycles | loop, 3.2 GHz, band 2 |
+| lock_corners at tt, 1.6 GHz | at most 5 deg | 0.67 deg, from -39.6 deg in 11 cycles | loop, 1.6 GHz, band 4 (signoff run) |
+| lock_corners at ss and ff | at most 5 deg | not yet locked | see signoff/pending |
+| static phase error, no mismatch | (spe_ps, at most 3 ps, needs mismatch) | 0.87 ps | loop, 3.2 GHz |
+| detector and pump zero offset, worst of three mismatch seeds | | 1.17 ps tt, 2.79 ps ss, 0.88 ps ff | pump bench |
+| duty cycle of the strobe | 47 to 53% | 50.27% | loop, 3.2 GHz |
+| analog power | (power_mw, at most 20 mW with the logic) | 3.84 mW | loop, 3.2 GHz |
+| band range at tt | 1.6 to 3.2 GHz at every corner | 0.72 to 6.04 GHz, overlap 70 to 75% | line tuning bench |
+| band range at ss and ff | | 0.56 to 4.41 GHz, 1.14 to 8.24 GHz | line tuning bench, five control levels |
+| interpolator shape DNL | (dnl, +-0.5 LSB over 128 codes) | +0.158 / -0.223 LSB | selector interpolator bench |
+| lock window w | | +-4.45 ps tt, +-6.16 ps ss, +-3.47 ps ff | phase window bench |
+
+![lock transient](doc/plots/lock_tt_3.2G.png)
+
+The loop at 3.2 GHz settles from a preset 90 degrees slow to within 1 degree in 13 reference cycles, and the
+nine tap-to-tap delays at lock are 17.19 ps (clock input to tap0) and 19.56 to 19.77 ps for the eight stages.
+One run takes 12 to 13 CPU minutes at 3.2 GHz and about 21 at 1.6 GHz. The rows that are not met yet, and every
+part of the specification that is not built yet, are listed in signoff/pending, which `make test` prints.
 
 ## Use
 
@@ -44,5 +72,5 @@ runs the loop core with chosen blocks as behavioural models (BEHAVIOURAL=delay_c
 | benches/ | the loop bench and its presets, block benches (block/), behavioural bring-up models (bringup/) |
 | measure/ | phase error, lock error, tap delays, duty cycle and power from ngspice waveforms |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, block ports, design review table, design failures, plots |
+| doc/ | block ports and results, design review table, design failures, plots |
 | tests/ | unit tests and their cases |

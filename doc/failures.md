@@ -41,6 +41,14 @@ first in the TSPC divider, whose dynamic nodes have no dc level with the clock s
 whose keeper loops stall the Newton iteration. Fix: a 10 Gohm bleeder on each dynamic node of the divider, and the
 loop bench starts the select flops holding their static inputs.
 
+**The loop run at ss found no operating point.** First signoff run, loop bench at ss_0p665v_125c: gmin and source
+stepping failed at t = 0. Removing groups of the strobe showed the dummy divider on end_cmos_b, whose dynamic nodes
+had no start state while the real divider's had. Fix: both dividers start from state 0.
+
+**The loop run at ff diverged.** First signoff run, loop bench at ff_0p735v_m40c: at the output converter's first
+flip, 0.89 ns into the run, its nodes ran to 4 to 11 V and ngspice stopped with the time step too small. Fix: the
+loop deck gives every node 1 Tohm to ground (rshunt), which draws under 1 pA; the same run then went through.
+
 ## Delay line
 
 **vbp settled slowly.** Line bench after a control step: with 20 fF on vbp and a 15 uA amplifier the time constant
