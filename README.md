@@ -22,22 +22,24 @@ apart at 3.2 GHz.
 
 ## Results
 
-The first closed loop stands in transistors at the typical corner: every block of the plan is a kit-transistor
-subcircuit, the resistors and capacitors are ideal, and the loop runs with static controls in place of the logic,
-which is not built yet. Every figure below comes from the schematic with estimated wire loads; none comes from a
-layout or from the model, which is not built yet either. `loop` is the loop bench (benches/loop.py) at
-tt_0p70v_25c, run as `make loop CORNER=tt FREF=...` and by `signoff run` with the same deck; the block benches are
-described in doc/blocks.md.
+The first closed loop stands in transistors at the typical corner, and it locks at ss and at ff at 3.2 GHz as
+well. Every block of the plan is a kit-transistor subcircuit, the resistors and capacitors are ideal, and the loop
+runs with static controls in place of the logic, which is not built yet. Every figure below comes from the
+schematic with estimated wire loads; none comes from a layout or from the model, which is not built yet either.
+`loop` is the loop bench (benches/loop.py), run as `make loop CORNER=... FREF=...` and by `signoff run` with the
+same deck, at tt_0p70v_25c unless a corner is named. The block benches are described in the Blocks document.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | lock_typical, end tap error over the last 16 cycles | at most 5 deg | 1.00 deg, from +90.6 deg in 13 cycles | loop, 3.2 GHz, band 2 |
 | lock_corners at tt, 1.6 GHz | at most 5 deg | 0.67 deg, from -39.6 deg in 11 cycles | loop, 1.6 GHz, band 4 (signoff run) |
-| lock_corners at ss and ff | at most 5 deg | not yet locked | see signoff/pending |
+| lock_corners at ss, 3.2 and 1.6 GHz | at most 5 deg | 1.90 deg from +84.0 deg; 1.53 deg from +50.7 deg | loop, bands 1 and 3 |
+| lock_corners at ff, 3.2 GHz | at most 5 deg | 0.58 deg from -47.5 deg | loop, band 3 |
+| lock_corners at ff, 1.6 GHz | at most 5 deg | no figure: ngspice stops 7.3 ns into the run | see signoff/pending |
 | static phase error, no mismatch | (spe_ps, at most 3 ps, needs mismatch) | 0.87 ps | loop, 3.2 GHz |
 | detector and pump zero offset, worst of three mismatch seeds | | 1.17 ps tt, 2.79 ps ss, 0.88 ps ff | pump bench |
-| duty cycle of the strobe | 47 to 53% | 50.27% | loop, 3.2 GHz |
-| analog power | (power_mw, at most 20 mW with the logic) | 3.84 mW | loop, 3.2 GHz |
+| duty cycle of the strobe | 47 to 53% | 50.27% tt, 50.43% ss, 50.13% ff | loop, 3.2 GHz |
+| analog power | (power_mw, at most 20 mW at tt with the logic) | 3.84 mW tt (2.83 ss, 5.37 ff) | loop, 3.2 GHz |
 | band range at tt | 1.6 to 3.2 GHz at every corner | 0.72 to 6.04 GHz, overlap 70 to 75% | line tuning bench |
 | band range at ss and ff | | 0.56 to 4.41 GHz, 1.14 to 8.24 GHz | line tuning bench, five control levels |
 | interpolator shape DNL | (dnl, +-0.5 LSB over 128 codes) | +0.158 / -0.223 LSB | selector interpolator bench |
