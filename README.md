@@ -27,12 +27,13 @@ well. Every block of the plan is a kit-transistor subcircuit, the resistors and 
 runs with static controls in place of the logic, which is not built yet. Every figure below comes from the
 schematic with estimated wire loads; none comes from a layout or from the model, which is not built yet either.
 `loop` is the loop bench (benches/loop.py), run as `make loop CORNER=... FREF=...` and by `signoff run` with the
-same deck, at tt_0p70v_25c unless a corner is named. The block benches are described in the Blocks document.
+same deck, at tt_0p70v_25c unless a corner is named; the loop figures are those of the `signoff run` that CI made
+on this commit. The block benches are described in the Blocks document.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | lock_typical, end tap error over the last 16 cycles | at most 5 deg | 1.00 deg, from +90.6 deg in 13 cycles | loop, 3.2 GHz, band 2 |
-| lock_corners at tt, 1.6 GHz | at most 5 deg | 0.67 deg, from -39.6 deg in 11 cycles | loop, 1.6 GHz, band 4 (signoff run) |
+| lock_corners at tt, 1.6 GHz | at most 5 deg | 0.67 deg, from -39.6 deg in 11 cycles | loop, 1.6 GHz, band 4 |
 | lock_corners at ss, 3.2 and 1.6 GHz | at most 5 deg | 1.90 deg from +84.0 deg; 1.53 deg from +50.7 deg | loop, bands 1 and 3 |
 | lock_corners at ff, 3.2 GHz | at most 5 deg | 0.58 deg from -47.5 deg | loop, band 3 |
 | lock_corners at ff, 1.6 GHz | at most 5 deg | no figure: ngspice stops 7.3 ns into the run | see signoff/pending |
@@ -44,6 +45,7 @@ same deck, at tt_0p70v_25c unless a corner is named. The block benches are descr
 | band range at ss and ff | | 0.56 to 4.41 GHz, 1.14 to 8.24 GHz | line tuning bench, five control levels |
 | interpolator shape DNL | (dnl, +-0.5 LSB over 128 codes) | +0.158 / -0.223 LSB | selector interpolator bench |
 | lock window w | | +-4.45 ps tt, +-6.16 ps ss, +-3.47 ps ff | phase window bench |
+| lock_wire2 (stretch), ss, doubled wire loads | at most 5 deg | 10.58 deg: band 1 runs short of range | loop, 3.2 GHz |
 
 ![lock transient](doc/plots/lock_tt_3.2G.png)
 
