@@ -27,8 +27,8 @@ well. Every block of the plan is a kit-transistor subcircuit, the resistors and 
 runs with static controls in place of the logic, which is not built yet. Every figure below comes from the
 schematic with estimated wire loads; none comes from a layout or from the model, which is not built yet either.
 `loop` is the loop bench (benches/loop.py), run as `make loop CORNER=... FREF=...` and by `signoff run` with the
-same deck, at tt_0p70v_25c unless a corner is named; the loop figures are those of the `signoff run` that CI made
-on this commit. The block benches are described in the Blocks document.
+same deck, at tt_0p70v_25c unless a corner is named; the loop figures come from a whole `signoff run` of this
+design on a clean clone. The block benches are described in the Blocks document.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
