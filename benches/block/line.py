@@ -13,6 +13,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, read_waves  # noqa: E402
+from measure.timing import differential_crossings  # noqa: E402
 
 DECK = ROOT / "benches" / "block" / "line.sp"
 VI_DECK = ROOT / "benches" / "block" / "line_vi.sp"
@@ -26,47 +30,17 @@ BAND_STEP = 1.3
 FAILURE_MARKS = ("no convergence", "singular matrix", "timestep too small", "simulation(s) aborted", "doanalyses")
 
 
-class MeasureError(Exception):
-    pass
-
-
-# waveform measurement
+# waveform measurement, on the project's reader and crossings
 
 def read_wrdata(path, columns=COLUMNS):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path}")
-    time, traces = [], {name: [] for name in columns}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * len(columns):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(columns)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from None
-        time.append(values[0])
-        for index, name in enumerate(columns):
-            traces[name].append(values[2 * index + 1])
-    if len(time) < 3:
-        raise MeasureError(f"{path}: {len(time)} time points")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    return time, traces
+    waves = read_waves(path, columns)
+    if len(waves.time) < 3:
+        raise MeasureError(f"{path}: {len(waves.time)} time points")
+    return list(waves.time), {name: list(waves[name]) for name in columns}
 
 
 def crossings(time, positive, negative, rising=True):
-    """Times at which positive - negative crosses zero, linearly interpolated."""
-    found = []
-    for index in range(len(time) - 1):
-        before = positive[index] - negative[index]
-        after = positive[index + 1] - negative[index + 1]
-        if (rising and before < 0 <= after) or (not rising and before > 0 >= after):
-            share = before / (before - after)
-            found.append(time[index] + share * (time[index + 1] - time[index]))
-    return found
+    return list(differential_crossings(time, positive, negative, "rise" if rising else "fall"))
 
 
 def first_after(times, start, stop=math.inf):
