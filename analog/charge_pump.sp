@@ -1,4 +1,4 @@
-.subckt charge_pump xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 ibias vcp vcn vdd vss
+.subckt charge_pump xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 trim4 ibias vcp vcn vdd vss
 
 * tail copy in, scaled by band
 Npsd sd vss vdd vdd pmos_lvt nfin=100 l=21n $ always on, matches the band switches
@@ -16,7 +16,7 @@ Npb4 i1 ibias s4 vdd pmos_lvt nfin=11 l=42n $ 0.41 - 0.30
 Nps5 s5 bt5 vdd vdd pmos_lvt nfin=8 l=21n $ off from band 5
 Npb5 i1 ibias s5 vdd pmos_lvt nfin=8 l=42n $ 0.30 - 0.22
 
-* pump current, Icp = i1 * (8 + trim) / 64
+* pump current, Icp = i1 * (8 + trim) / 64, trim 0 to 31
 Nnsd i1 vdd nd vss nmos_lvt nfin=64 l=21n $ always on, matches the trim switches
 Nnd nd i1 vss vss nmos_lvt nfin=64 l=42n $ sets Icp/C, 4:1 at trim 8
 
@@ -31,6 +31,8 @@ Nas3 ta trim2 ma3 vss nmos_lvt nfin=4 l=21n $ trim2
 Nam3 ma3 i1 vss vss nmos_lvt nfin=4 l=42n $ 4 of 16
 Nas4 ta trim3 ma4 vss nmos_lvt nfin=8 l=21n $ trim3
 Nam4 ma4 i1 vss vss nmos_lvt nfin=8 l=42n $ 8 of 16
+Nas5 ta trim4 ma5 vss nmos_lvt nfin=16 l=21n $ trim4
+Nam5 ma5 i1 vss vss nmos_lvt nfin=16 l=42n $ 16 of 16
 
 * tail of pair b, trim fingers
 Nbs0 tb vdd mb0 vss nmos_lvt nfin=8 l=21n $ always on
@@ -43,6 +45,8 @@ Nbs3 tb trim2 mb3 vss nmos_lvt nfin=4 l=21n $ trim2
 Nbm3 mb3 i1 vss vss nmos_lvt nfin=4 l=42n $ 4 of 16
 Nbs4 tb trim3 mb4 vss nmos_lvt nfin=8 l=21n $ trim3
 Nbm4 mb4 i1 vss vss nmos_lvt nfin=8 l=42n $ 8 of 16
+Nbs5 tb trim4 mb5 vss nmos_lvt nfin=16 l=21n $ trim4
+Nbm5 mb5 i1 vss vss nmos_lvt nfin=16 l=42n $ 16 of 16
 
 * force decode
 Npfi ffb force_fast vdd vdd pmos_rvt nfin=1 l=21n $ logic
@@ -139,12 +143,14 @@ cw_ma1 ma1 vss {0.15f*wire_scale*cap_scale}
 cw_ma2 ma2 vss {0.15f*wire_scale*cap_scale}
 cw_ma3 ma3 vss {0.15f*wire_scale*cap_scale}
 cw_ma4 ma4 vss {0.15f*wire_scale*cap_scale}
+cw_ma5 ma5 vss {0.15f*wire_scale*cap_scale}
 cw_tb tb vss {0.15f*wire_scale*cap_scale}
 cw_mb0 mb0 vss {0.15f*wire_scale*cap_scale}
 cw_mb1 mb1 vss {0.15f*wire_scale*cap_scale}
 cw_mb2 mb2 vss {0.15f*wire_scale*cap_scale}
 cw_mb3 mb3 vss {0.15f*wire_scale*cap_scale}
 cw_mb4 mb4 vss {0.15f*wire_scale*cap_scale}
+cw_mb5 mb5 vss {0.15f*wire_scale*cap_scale}
 cw_ffb ffb vss {0.15f*wire_scale*cap_scale}
 cw_fsb fsb vss {0.15f*wire_scale*cap_scale}
 cw_e1 e1 vss {0.15f*wire_scale*cap_scale}

@@ -1,4 +1,4 @@
-.subckt strobe clk_p clk_n strobe_p strobe_n clk_div early late bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 force_slow force_fast osel0 osel1 osel2 esel0 esel1 esel2 w0 w1 w2 w3 w4 w5 w6 w7 vcp vcn vdd vss
+.subckt strobe clk_p clk_n strobe_p strobe_n clk_div early late rc_done bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 trim4 force_slow force_fast rc_start osel0 osel1 osel2 esel0 esel1 esel2 w0 w1 w2 w3 w4 w5 w6 w7 vcp vcn vdd vss
 
 * line and bias
 xline clk_p clk_n tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n vbn vbp bt1 bt2 bt3 bt4 bt5 vdd vss delay_line
@@ -8,7 +8,10 @@ xbias vcp vcn vbn vbp ibias vdd vss bias_vi
 * opposite halves of the cycle, which cancels the ripple and the offset of each detector
 xxora tap0p tap0n tap4p tap4n xap xan vdd vss xor_detector
 xxorb tap4p tap4n tap8n tap8p xbn xbp vdd vss xor_detector
-xpump xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 ibias vcp vcn vdd vss charge_pump
+xpump xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 trim4 ibias vcp vcn vdd vss charge_pump
+
+* pump trim calibration
+xrc rc_start rc_done vdd vss rc_timer
 
 * detector dummies: every tap drives one a and one b input, each against a tap 90 degrees away, as the
 * real detectors do, so the dummies switch like them

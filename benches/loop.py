@@ -23,14 +23,14 @@ from measure import MeasureError, end_tap_record, read_waves  # noqa: E402
 from measure.__main__ import frequency  # noqa: E402
 from measure.loop import loop_figures  # noqa: E402
 
-LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "mux2", "interpolator",
+LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "rc_timer", "mux2", "interpolator",
           "cml_to_cmos", "tspc_div4", "retime_flop", "window_delay"]
 CORE = ["delay_cell", "bias_vi", "xor_detector", "charge_pump"]
 HIERARCHY = ["delay_line", "mux_tree", "phase_window", "strobe"]
-CONTROLS = ["bt1", "bt2", "bt3", "bt4", "bt5", "trim0", "trim1", "trim2", "trim3", "force_slow", "force_fast",
-            "osel0", "osel1", "osel2", "esel0", "esel1", "esel2", *(f"w{n}" for n in range(8))]
+CONTROLS = ["bt1", "bt2", "bt3", "bt4", "bt5", "trim0", "trim1", "trim2", "trim3", "trim4", "force_slow", "force_fast",
+            "rc_start", "osel0", "osel1", "osel2", "esel0", "esel1", "esel2", *(f"w{n}" for n in range(8))]
 TAPS = [f"tap{n}" for n in range(9)]
-SELECTS = CONTROLS[11:]
+SELECTS = CONTROLS[13:]
 PROBES = [("v(clk_p)", "clk_p"), ("v(clk_n)", "clk_n"),
           *((f"v(xdut.{tap}{side})", f"{tap}_{side}") for tap in TAPS for side in "pn"),
           ("v(vcp)", "vcp"), ("v(vcn)", "vcn"), ("v(strobe_p)", "strobe"), ("v(clk_div)", "clk_div"),
@@ -63,8 +63,8 @@ def levels(preset):
     code = int(preset.get("code", 0))
     odd, even, units = selects(code)
     state = {f"bt{n}": n <= band for n in range(1, 6)}
-    state |= {f"trim{n}": bool(trim >> n & 1) for n in range(4)}
-    state |= {"force_slow": False, "force_fast": False}
+    state |= {f"trim{n}": bool(trim >> n & 1) for n in range(5)}
+    state |= {"force_slow": False, "force_fast": False, "rc_start": False}
     state |= {f"osel{n}": bool(odd >> n & 1) for n in range(3)}
     state |= {f"esel{n}": bool(even >> n & 1) for n in range(3)}
     state |= {f"w{n}": n < units for n in range(8)}
@@ -116,15 +116,14 @@ def deck(header, cells, fref, preset, cycles, state, tops, core=False):
         lines.append(f"xdrive_{name} set_{name} {name} vdd 0 driver")
     lines += ["",
               "* device under test",
-              "xdut clk_p clk_n strobe_p strobe_n clk_div early late " + " ".join(CONTROLS[:11]) + " "
-              + " ".join(CONTROLS[11:]) + " vcp vcn vdd 0 strobe",
+              "xdut clk_p clk_n strobe_p strobe_n clk_div early late rc_done " + " ".join(CONTROLS) + " vcp vcn vdd 0 strobe",
               "",
               "* output loads, one inverter each",
               ".subckt load in vdd vss",
               "Nn1 out in vss vss nmos_rvt nfin=2 l=21n",
               "Np1 out in vdd vdd pmos_rvt nfin=2 l=21n",
               ".ends"]
-    for name in ("strobe_p", "strobe_n", "clk_div", "early", "late"):
+    for name in ("strobe_p", "strobe_n", "clk_div", "early", "late", "rc_done"):
         lines.append(f"xload_{name} {name} vdd 0 load")
     vcm = float(preset.get("vcm", 0.35))
     summing = float(preset.get("summing", 0))

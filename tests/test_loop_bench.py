@@ -29,4 +29,4 @@ def test_inverted_half():
 def test_band_is_thermometer():
     state = loop.levels({"band": 3, "trim": 5, "code": 0})
     assert [state[f"bt{n}"] for n in range(1, 6)] == [True, True, True, False, False]
-    assert [state[f"trim{n}"] for n in range(4)] == [True, False, True, False]
+    assert [state[f"trim{n}"] for n in range(5)] == [True, False, True, False, False]

@@ -13,7 +13,7 @@ vbn bn 0 {vdd-swing/2}
 xdut ap an bp bn outp outn vdd 0 xor_detector
 
 * pump pair as the load
-xcp outp outn vdd 0 0 0 0 0 0 0 0 0 0 0 vdd ibias vcp vcn vdd 0 charge_pump
+xcp outp outn vdd 0 0 0 0 0 0 0 0 0 0 0 vdd 0 ibias vcp vcn vdd 0 charge_pump
 rib ibias 0 {12k*res_scale}
 
 .control

@@ -42,7 +42,7 @@ rvt2 trim2_drive trim2 1k
 vt3 trim3_drive 0 {t3*vdd}
 rvt3 trim3_drive trim3 1k
 
-xcp xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 ibias vcp vcn vpump 0 charge_pump
+xcp xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 0 ibias vcp vcn vpump 0 charge_pump
 Nlp lp vcp ls 0 nmos_lvt nfin=8 l=42n
 Nln ln vcn ls 0 nmos_lvt nfin=8 l=42n
 rlp vdd lp {5k*res_scale}

@@ -1,8 +1,8 @@
 * behavioural charge pump for loop bring-up
-.subckt charge_pump xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 ibias vcp vcn vdd vss
+.subckt charge_pump xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 trim4 ibias vcp vcn vdd vss
 vib vdd ibias 0
 bband band vss v = pwr(1.35, -min(5, max(0, (v(bt1)+v(bt2)+v(bt3)+v(bt4)+v(bt5)) / 0.7)))
-btrim trim vss v = (8 + (v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3)) / 0.7) / 16
+btrim trim vss v = (8 + (v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4)) / 0.7) / 16
 bicp icp vss v = i(vib) * 1.2 * v(band) * v(trim)
 bfast fast vss v = v(force_fast) > 0.35 ? 1 : 0
 bslow slow vss v = v(force_slow) > 0.35 ? 1 : 0

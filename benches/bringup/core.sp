@@ -1,5 +1,5 @@
 * loop core for bring-up: line, bias, detectors and pump, with the strobe's ports
-.subckt strobe clk_p clk_n strobe_p strobe_n clk_div early late bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 force_slow force_fast osel0 osel1 osel2 esel0 esel1 esel2 w0 w1 w2 w3 w4 w5 w6 w7 vcp vcn vdd vss
+.subckt strobe clk_p clk_n strobe_p strobe_n clk_div early late rc_done bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 trim4 force_slow force_fast rc_start osel0 osel1 osel2 esel0 esel1 esel2 w0 w1 w2 w3 w4 w5 w6 w7 vcp vcn vdd vss
 xrx clk_p clk_n tap0p tap0n vbn vbp bt1 bt2 bt3 bt4 bt5 vdd vss delay_cell
 xd1 tap0p tap0n tap1p tap1n vbn vbp bt1 bt2 bt3 bt4 bt5 vdd vss delay_cell
 xd2 tap1p tap1n tap2p tap2n vbn vbp bt1 bt2 bt3 bt4 bt5 vdd vss delay_cell
@@ -13,7 +13,7 @@ xdummy tap8p tap8n dump dumn vbn vbp bt1 bt2 bt3 bt4 bt5 vdd vss delay_cell
 xbias vcp vcn vbn vbp ibias vdd vss bias_vi
 xxa tap0p tap0n tap4p tap4n xap xan vdd vss xor_detector
 xxb tap4p tap4n tap8p tap8n xbp xbn vdd vss xor_detector
-xpump xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 ibias vcp vcn vdd vss charge_pump
+xpump xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 trim4 ibias vcp vcn vdd vss charge_pump
 cwp0 tap0p vss {1f*wire_scale*cap_scale}
 cwn0 tap0n vss {1f*wire_scale*cap_scale}
 cwp1 tap1p vss {1f*wire_scale*cap_scale}

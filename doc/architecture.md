@@ -1,0 +1,220 @@
+# Architecture
+
+miyu-strobe is a delay-locked strobe generator. A differential clock of 1.6 to 3.2 GHz drives a line of eight
+differential delay stages that two modified XOR detectors and one fully differential charge pump hold at 180
+degrees. The taps and their complements give sixteen phases 22.5 degrees apart, two mux trees pick an adjacent odd
+and even phase, a 3-bit interpolator splits the interval into eight steps, and a CML-to-CMOS buffer drives the
+strobe. The 7-bit code selects one of 128 positions per cycle. The logic strobe_ctrl, clocked at fref/4, searches
+the band, measures an on-chip RC time constant against its clock to set the pump current, detects lock and moves the
+code without glitches.
+
+This document is the design's own record of the plan. It follows the timing generator of Wu and Tsao (A 100MHz
+Timing Generator for Impulse Radio Applications, sections II to V) scaled to 3.2 GHz, and it carries the changes
+that the review of the first loop asked for: the loop gain set by an RC measurement (review case 26), the leaves
+clock_driver, select_inverter and edge_shaper (case 22) and a supply-independent bias reference (case 23).
+
+## Block diagram
+
+```
+ clk_p/n -> receiver (delay_cell) -> tap0 -> 8 x delay_cell -> tap1 .. tap8 -> dummy delay_cell input
+                                       |          ^ vbn, vbp, band bt1..bt5
+ xor_detector A (tap0, tap4) -+        |      bias_vi (differential V-I, replica bias, pump current copy)
+ xor_detector B (tap4, tap8b) +-> charge_pump (CMFB, band scale, trim0..4, force) -> vcp, vcn -> bias_vi
+ tap0 -> cml_to_cmos -> ref_cmos -> tspc_div4 -> clk_div (fref/4) -> strobe_ctrl
+ tap8 -> cml_to_cmos -> end_cmos -> phase_window (early, late) ------> strobe_ctrl
+ strobe_ctrl -> rc_start -> rc_timer -> rc_done -------------------> strobe_ctrl
+ taps 1,3,5,7 -> odd tree  (4 x mux2, edge_shaper) --+
+ taps 0,2,4,6 -> even tree (4 x mux2, edge_shaper) --+-> interpolator -> cml_to_cmos -> strobe_p, strobe_n
+ strobe_ctrl -> retime_flop (clock_driver: falling edge of clk_div) -> select_inverter -> trees, interpolator
+```
+
+## Blocks
+
+Every device of the IP stands in a leaf. Hierarchy files (delay_line, mux_tree, phase_window, strobe) hold only
+instances and wire capacitors. Resistors and capacitors are ideal and scale with res_scale and cap_scale; every
+internal net of a leaf carries 0.15 fF and every phase bus 1 fF, both times wire_scale and cap_scale.
+
+| Leaf | Ports | Function |
+|---|---|---|
+| delay_cell | inp inn outp outn vbn vbp bt1 bt2 bt3 bt4 bt5 vdd vss | source-coupled pair with symmetric loads and five switched loads for six bands; also the receiver |
+| bias_vi | vcp vcn vbn vbp ibias vdd vss | differential V-I converter with a replica cell that sets vbp, a reference current that does not follow vdd, and ibias, a copy of the tail current for the pump |
+| xor_detector | ap an bp bn outp outn vdd vss | modified XOR with differential output that steers the pump fully at every corner |
+| charge_pump | xap xan xbp xbn force_slow force_fast bt1 .. bt5 trim0 .. trim4 ibias vcp vcn vdd vss | two steering pairs into a differential integrator with CMFB, current scaled by band and by (8 + trim)/64 |
+| rc_timer | start done vdd vss | charges a capacitor through a resistor from start and raises done after one time constant |
+| mux2 | ap an bp bn sel selb outp outn vdd vss | common-gate buffered 2:1 mux whose input pairs never turn off |
+| edge_shaper | p n vdd vss | MOS capacitors that slow a tree's node into the two-pole edge that the interpolator needs |
+| interpolator | op on ep en w0 .. w7 outp outn vdd vss | eight equal current units, each steered to the odd (w = 1) or even input |
+| cml_to_cmos | inp inn out outb vdd vss | differential to rail-to-rail with balanced duty cycle |
+| tspc_div4 | clk out vdd vss | two TSPC divide-by-2 stages |
+| retime_flop | d clk q vdd vss | transistor D flop for the select retiming and the phase window |
+| window_delay | in out vdd vss | short CMOS delay that sets the lock window |
+| clock_driver | in out vdd vss | inverting driver that makes the falling-edge clock of the select flops from clk_div |
+| select_inverter | in out vdd vss | static complement of a retimed select for the mux trees |
+
+## Ports
+
+Analog top strobe:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_p, clk_n | in | reference clock, differential |
+| strobe_p, strobe_n | out | shifted clock, CMOS, complementary |
+| clk_div | out | fref/4, clock of the logic |
+| early, late | out | phase window samples |
+| rc_done | out | end of the RC time constant |
+| bt1 .. bt5 | in | band, thermometer |
+| trim0 .. trim4 | in | pump current trim |
+| force_slow, force_fast | in | pump forced toward the longest or shortest delay; both hold |
+| rc_start | in | starts the RC time constant, discharges it while low |
+| osel0 .. osel2, esel0 .. esel2 | in | odd and even tree selects |
+| w0 .. w7 | in | interpolator unit steering |
+| vcp, vcn | inout | loop control |
+| vdd, vss | supply | 0.7 V |
+
+Logic top strobe_ctrl, synthesisable SystemVerilog clocked by clk_div:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk, rst_n | in | fref/4; reset asserted asynchronously and released synchronously |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | register write, synchronous to clk |
+| reg_rdata[7:0] | out | register read, combinational from reg_addr |
+| early, late, rc_done | in | asynchronous, each through a two-flop synchroniser |
+| band_therm[4:0], trim[4:0], force_slow, force_fast, rc_start | out | to the line, pump and RC timer |
+| odd_sel[2:0], even_sel[2:0], weight[7:0] | out | to the retime flops |
+| lock, lock_lost, cal_fail | out | status |
+
+## Registers
+
+| Address | Register | Fields |
+|---|---|---|
+| 0x0 | CODE | [6:0] target code |
+| 0x1 | MODE | [0] enable (reset 0), [1] band override, [4:2] band, [5] trim override, [6] relock after loss, [7] track start |
+| 0x2 | TRIM_OVERRIDE | [4:0] trim used under trim override and track start |
+| 0x3 to 0x8 | TRIM_BAND0 to TRIM_BAND5 | [5:0] scale of the RC count for each band, reset to the characterised values |
+| 0x9 | LOCK_COUNT | [5:0] in-window samples to lock (reset 32); 0 acts as 1 |
+| 0xA | LOSS_COUNT | [3:0] out-of-window samples to loss (reset 8); 0 acts as 1 |
+| 0xB | STATUS (read only) | [0] lock, [1] lock_lost, [2] cal_fail, [5:3] band, [6] busy |
+| 0xC | APPLIED_CODE (read only) | [6:0] code now at the output |
+| 0xD | RC_COUNT (read only) | [6:0] logic cycles of the last RC measurement |
+
+Unused addresses read 0 and ignore writes.
+
+## Operation
+
+### Code
+
+Phase p (0 to 15) is tap (p mod 8), inverted for p of 8 or more, and all phase arithmetic is modulo 16. Code c selects
+p = c[6:3] and step k = c[2:0]. For even p the even tree holds p and the odd tree p + 1, and n = k units sit on the
+odd input; for odd p the odd tree holds p, the even tree p + 1, and n = 8 - k. A tree select is (tap / 2) in bits
+[1:0] and the inversion in bit 2. weight[i] is 1 for i < n.
+
+The applied code moves toward CODE by one step per logic cycle, the shorter way round the 128 codes (up on a tie). A
+step into or out of k = 0 takes two logic cycles, so that a tree's select changes only while its weight is zero:
+going up the weight moves first and the idle tree's select follows, going down the select moves first. Weight and a
+select never change on one edge. The retime flops take the outputs on the falling edge of clk_div. After reset the
+applied code is 0, and the strobe is not valid while rst_n is low.
+
+### Start-up and band search
+
+After reset the pump holds (force_slow and force_fast both high) and the sequencer waits for MODE.enable. A search
+starts when enable is set without track start, and on loss of lock with relock enabled. It raises rc_start, and
+the RC count runs beside the search. The search starts in the fastest band, or tests only the band of MODE.band
+under band override.
+
+For each band the pump is forced toward the longest delay for 8 logic cycles, and then 8 late samples are taken
+while the force continues; a majority of 5 or more counts as late. While the line is not late the search moves to
+the next slower band, so it approaches 180 degrees from short delays, where a sample is unambiguous. In the first
+band that is late, the pump is forced toward the shortest delay in the same way and the band is a candidate only if
+a majority of 8 early samples is then high. The search then tests the next slower band under force_fast and keeps
+it if it is early, which puts the lock inside that band, away from both of its ends; otherwise it keeps the
+candidate. Under band override the band's own two tests decide and no slower band is tried. If no band is late, or
+the first late band is not early, the search fails.
+
+### RC calibration and trim
+
+rc_timer charges a capacitor through a resistor from the rise of rc_start and raises rc_done when the capacitor
+reaches 1 - 1/e of vdd, one time constant Rt Ct later whatever the supply. The logic counts its own cycles from
+rc_start to the synchronised rc_done, less the two cycles of the synchroniser, into RC_COUNT. A count that reaches
+127 fails the calibration. When the search has kept a band and the count is done, the trim is loaded, rc_start
+falls and the pump is released:
+
+    trim = min(31, max(0, ((RC_COUNT x TRIM_BANDb + 16) >> 5) - 8))
+
+or TRIM_OVERRIDE under trim override. The trim outputs hold their last value during a search (16 after reset).
+
+### Lock and loss
+
+After release, consecutive in-window samples (early and late both low) are counted; after LOCK_COUNT of them the lock
+flag is set. LOSS_COUNT out-of-window samples in a row clear it and set lock_lost, and with relock enabled a new
+search and RC count start. Without relock the loop stays released and the in-window count starts again. The lock
+flag needs at least one in-window sample and its loss at least one out-of-window sample, whatever the count
+registers hold. If lock is not reached within LOCK_COUNT + 32 logic cycles of release, or the search or the RC count
+fails, cal_fail is set, the pump holds and the sequencer waits until enable is cleared. lock_lost and cal_fail are
+cleared when enable is cleared. busy is high from the start of a search until release.
+
+### Track start
+
+With MODE.track start and enable, the band of MODE.band and TRIM_OVERRIDE are applied at once, the pump is released
+without forcing and the in-window count starts. No RC count is made. Track start skips the two force checks, so it
+serves a relock from known-good settings and the loop bench. A band whose shortest delay exceeds 1.5 periods can
+then settle at 900 degrees and raise the lock flag there.
+
+### Lock window
+
+The window w must exceed the largest static phase error with mismatch plus the window's own offset at every corner,
+and stay below about 0.23 of a band's shortest delay for the search. The lock flag means an error within w.
+
+## Loop bandwidth
+
+Each XOR averages D/T for a line delay D, so the pump's differential current is (4 Icp / T)(D - T/2) and the loop is
+first order with
+
+    f_bw / fref = 2 Icp K_DL / (pi C)
+
+for a line delay gain K_DL (s/V) and the capacitance C that the differential current charges. The cells' delay goes
+as 1/I for a tail current I, so K_DL = D G_vi / I, where G_vi is the V-I converter's transconductance. The pump
+current is a copy of the tail current, Icp = m I / (64 b) with m = 8 + trim and a band scale b that grows by the band
+step for each slower band. At lock D = T/2, so
+
+    f_bw / fref = m T G_vi / (32 pi b C)
+
+The cells' load capacitance cancels, but G_vi is set by ideal degeneration resistors and C is an ideal capacitor,
+and with a fixed trim their product alone moves f_bw / fref by 2.25:1 between ss and ff, while T moves by the 1.3:1
+of a band's share. The trim therefore comes from rc_timer, whose resistor and capacitor are of the same kinds as the
+V-I converter's degeneration and the integrator's capacitors. Its count goes as Rt Ct / (4 T), so a trim
+proportional to RC_COUNT x TRIM_BANDb holds m T / (b R C) fixed over corners, supply and the band's share, and
+TRIM_BANDb, which grows by the band step from band to band, takes out b and the residual of each band. What is left
+is the spread of the transistors: the part of G_vi that the degeneration leaves to the input devices, and the
+detectors, which must steer the pump fully at every corner. The design is centred on fref/35, the geometric centre
+of fref/60 to fref/20, and the time constant is about 60 ns at tt, so the count stays between about 15 (1.6 GHz, ff) and 70 (3.2 GHz, ss).
+
+## Bias reference
+
+The tail current at zero control comes from a reference current in bias_vi that does not follow vdd, so that the
+line's delay moves by at most 3% over 0.665 to 0.735 V at fixed control. The replica holds the low level of every
+cell a fixed swing below vdd. The bands span about 2:1 or more at every corner, which leaves the search rule drift
+margin at both ends of the kept band.
+
+## Lock-time budget
+
+Reset synchronisation and the enable write take 3 logic cycles. The search takes 16 cycles for each rejected band,
+32 for the candidate's two tests and 16 for the next slower band's early test, at most 5 x 16 + 32 + 16 = 128
+cycles. The RC count runs beside it and ends within about 72 cycles at 3.2 GHz and ss, so release comes at most 131
+cycles after reset. Settling takes about 20 cycles at fref/35 and the lock count 32, so lock comes within 183 logic
+cycles, 732 reference cycles, against the 1,024 of the specification. A search that keeps a band but never locks
+ends with cal_fail after 131 + 64 = 195 logic cycles, 780 reference cycles.
+
+## Verification
+
+| Bench | Runs | Figures |
+|---|---|---|
+| bands | the line with its real tap loads against control for each band | fref_low_ghz, fref_high_ghz, overlap_pct, K_DL at both ends, the overlap of the kept ranges against the window |
+| model | block benches at the corner, the model fitted to them, the Verilator model with the logic | fref_over_bw for every band at both ends of its share, lock_cycles at 1.6 and 3.2 GHz |
+| loop | the same block benches and the model's search at the bench's fref, then the transistor loop with the logic in d_cosim under Icarus in track start, and the model from the same preset | lock_error_deg, lock_flag, duty_pct, settling_error_pct, cpu_seconds |
+| logic | Verilator bench of the logic around the model | failures |
+| reset | Icarus reset test | unknown_outputs |
+
+In the loop run the logic runs in d_cosim with one input vector and one output vector, through bridges of 15 ps,
+and each bridge input is loaded by a transistor gate like the logic's own input. A bench wrapper writes LOCK_COUNT
+to 8, TRIM_OVERRIDE and MODE through the register port before enable. Transients that judge timing use trap
+integration with a step of at most T/200.
