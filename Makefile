@@ -33,7 +33,28 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: netlist unit signoff pending
+test: rtl-lint rtl-synth netlist unit signoff pending
+
+# logic lint, and synthesis for the asap7 typical library of the flow
+RTL_FILES := $(shell cat rtl/strobe_ctrl.f)
+RTL_LIB_SOURCE = $(FLOW_HOME)/platforms/asap7/lib/NLDM
+RTL_LIBS := asap7sc7p5t_AO_RVT_TT_nldm_211120 asap7sc7p5t_INVBUF_RVT_TT_nldm_220122 \
+	asap7sc7p5t_OA_RVT_TT_nldm_211120 asap7sc7p5t_SEQ_RVT_TT_nldm_220123 asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120
+
+.PHONY: rtl-lint rtl-synth
+
+rtl-lint: $(RTL_FILES)
+	verilator --lint-only -Wall --top-module strobe_ctrl -f rtl/strobe_ctrl.f
+
+# the libraries are unpacked into build/ at every run, never into the repository
+rtl-synth: $(RTL_FILES) rtl/synth.tcl
+	rm -rf build/rtl
+	mkdir -p build/rtl/lib
+	for lib in $(RTL_LIBS); do \
+	  if [ -f $(RTL_LIB_SOURCE)/$$lib.lib.gz ]; then gunzip -c $(RTL_LIB_SOURCE)/$$lib.lib.gz > build/rtl/lib/$$lib.lib || exit 1; \
+	  else cp $(RTL_LIB_SOURCE)/$$lib.lib build/rtl/lib/ || exit 1; fi; \
+	done
+	TMPDIR=/tmp RTL_LIB_DIR=build/rtl/lib RTL_BUILD_DIR=build/rtl yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
 
 clean:
 	rm -rf build

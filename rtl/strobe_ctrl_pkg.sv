@@ -1,0 +1,33 @@
+`timescale 1ps/1fs
+
+package strobe_ctrl_pkg;
+
+  // characterised scale of the rc count, band 0 in the low six bits
+  // kept flat because Icarus has no packed array parameters
+  localparam logic [35:0] TRIM_BAND_RESET = {6'd59, 6'd46, 6'd35, 6'd27, 6'd21, 6'd16};
+
+  localparam logic [4:0] TRIM_RESET = 5'd16;
+  localparam logic [5:0] LOCK_COUNT_RESET = 6'd32;
+  localparam logic [3:0] LOSS_COUNT_RESET = 4'd8;
+  localparam logic [2:0] SLOWEST_BAND = 3'd5;
+
+  localparam logic [3:0] ADDR_CODE = 4'h0;
+  localparam logic [3:0] ADDR_MODE = 4'h1;
+  localparam logic [3:0] ADDR_TRIM_OVERRIDE = 4'h2;
+  localparam logic [3:0] ADDR_TRIM_BAND0 = 4'h3;
+  localparam logic [3:0] ADDR_TRIM_BAND1 = 4'h4;
+  localparam logic [3:0] ADDR_TRIM_BAND2 = 4'h5;
+  localparam logic [3:0] ADDR_TRIM_BAND3 = 4'h6;
+  localparam logic [3:0] ADDR_TRIM_BAND4 = 4'h7;
+  localparam logic [3:0] ADDR_TRIM_BAND5 = 4'h8;
+  localparam logic [3:0] ADDR_LOCK_COUNT = 4'h9;
+  localparam logic [3:0] ADDR_LOSS_COUNT = 4'hA;
+  localparam logic [3:0] ADDR_STATUS = 4'hB;
+  localparam logic [3:0] ADDR_APPLIED_CODE = 4'hC;
+  localparam logic [3:0] ADDR_RC_COUNT = 4'hD;
+
+  function automatic logic [4:0] thermometer(input logic [2:0] band);
+    return ~(5'h1f << band);
+  endfunction
+
+endpackage

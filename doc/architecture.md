@@ -97,7 +97,8 @@ Logic top strobe_ctrl, synthesisable SystemVerilog clocked by clk_div:
 | 0xC | APPLIED_CODE (read only) | [6:0] code now at the output |
 | 0xD | RC_COUNT (read only) | [6:0] logic cycles of the last RC measurement |
 
-Unused addresses read 0 and ignore writes.
+Unused addresses read 0 and ignore writes. TRIM_OVERRIDE resets to 16, CODE and every MODE field to 0. MODE.band
+values 6 and 7 act as 5.
 
 ## Operation
 
@@ -109,9 +110,9 @@ odd input; for odd p the odd tree holds p, the even tree p + 1, and n = 8 - k. A
 [1:0] and the inversion in bit 2. weight[i] is 1 for i < n.
 
 The applied code moves toward CODE by one step per logic cycle, the shorter way round the 128 codes (up on a tie). A
-step into or out of k = 0 takes two logic cycles, so that a tree's select changes only while its weight is zero:
+step between k = 7 and the next k = 0 takes two logic cycles, so that a tree's select changes only while its weight is zero:
 going up the weight moves first and the idle tree's select follows, going down the select moves first. Weight and a
-select never change on one edge. The retime flops take the outputs on the falling edge of clk_div. After reset the
+select never change on one edge. A step between k = 0 and k = 1 changes only the weight. The retime flops take the outputs on the falling edge of clk_div. After reset the
 applied code is 0, and the strobe is not valid while rst_n is low.
 
 ### Start-up and band search
@@ -133,10 +134,13 @@ the first late band is not early, the search fails.
 ### RC calibration and trim
 
 rc_timer charges a capacitor through a resistor from the rise of rc_start and raises rc_done when the capacitor
-reaches 1 - 1/e of vdd, one time constant Rt Ct later whatever the supply. The logic counts its own cycles from
-rc_start to the synchronised rc_done, less the two cycles of the synchroniser, into RC_COUNT. A count that reaches
-127 fails the calibration. When the search has kept a band and the count is done, the trim is loaded, rc_start
-falls and the pump is released:
+reaches 1 - 1/e of vdd, one time constant Rt Ct later whatever the supply. The logic counts its clock edges from
+the one that raises rc_start to the one that takes the synchronised rc_done, less the two of the synchroniser, so
+RC_COUNT is Rt Ct over the logic's period, rounded up. A count that reaches 127, or an rc_done already high at the
+start, fails the calibration. When the search has kept a band and the count is done, the trim is loaded, rc_start
+falls and the pump is released, on the edge of the last test's decision if the count is already done. While a kept
+band waits for the count, force_fast stays high. rc_start also falls when the search fails or enable is cleared.
+The trim is
 
     trim = min(31, max(0, ((RC_COUNT x TRIM_BANDb + 16) >> 5) - 8))
 
@@ -154,8 +158,10 @@ cleared when enable is cleared. busy is high from the start of a search until re
 
 ### Track start
 
-With MODE.track start and enable, the band of MODE.band and TRIM_OVERRIDE are applied at once, the pump is released
-without forcing and the in-window count starts. No RC count is made. Track start skips the two force checks, so it
+With MODE.track start and enable, the band of MODE.band and TRIM_OVERRIDE are applied one edge after the MODE
+write, the pump is released without forcing and the in-window count starts. No RC count is made. Track start is
+taken only from idle, the release timeout applies to it as well, and a loss with relock enabled always starts a
+full search. Track start skips the two force checks, so it
 serves a relock from known-good settings and the loop bench. A band whose shortest delay exceeds 1.5 periods can
 then settle at 900 degrees and raise the lock flag there.
 
