@@ -1,6 +1,8 @@
 `timescale 1ps/1fs
 
-module rc_counter (
+module rc_counter
+  import strobe_ctrl_pkg::*;
+(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
@@ -17,7 +19,8 @@ module rc_counter (
 
   // at the edge that takes the synchronised rc_done, cycles is one less than
   // the edges since rc_start rose, and the synchroniser's two come off
-  assign result = 7'(cycles - 8'd1);
+  // (an rc_done already high at the start reads as 0)
+  assign result = cycles == 8'd0 ? 7'd0 : 7'(cycles - 8'd1);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -32,13 +35,17 @@ module rc_counter (
       ok <= 1'b0;
       failed <= 1'b0;
     end else if (!rc_start) begin
+      // clear the flags while rc_start is low, because the next search runs
+      // 16 cycles before its own count starts and must not see an old failure
       running <= 1'b0;
+      ok <= 1'b0;
+      failed <= 1'b0;
     end else if (running) begin
       if (rc_done || cycles == 8'd128) begin
         running <= 1'b0;
         count <= result;
-        ok <= result != 7'd127;
-        failed <= result == 7'd127;
+        ok <= result >= RC_COUNT_MIN && result != 7'd127;
+        failed <= result < RC_COUNT_MIN || result == 7'd127;
       end else begin
         cycles <= cycles + 8'd1;
       end

@@ -44,7 +44,7 @@ module strobe_ctrl (
   logic [4:0] trim_override_value;
   logic [5:0] lock_count;
   logic [3:0] loss_count;
-  logic [5:0] band_scale;
+  logic [7:0] band_scale;
 
   logic [2:0] band;
   logic [2:0] scale_band;

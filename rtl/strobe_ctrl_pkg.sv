@@ -2,14 +2,17 @@
 
 package strobe_ctrl_pkg;
 
-  // characterised scale of the rc count, band 0 in the low six bits
+  // characterised scale of the rc count, band 0 in the low byte
   // kept flat because Icarus has no packed array parameters
-  localparam logic [35:0] TRIM_BAND_RESET = {6'd59, 6'd46, 6'd35, 6'd27, 6'd21, 6'd16};
+  localparam logic [47:0] TRIM_BAND_RESET = {8'd236, 8'd184, 8'd140, 8'd108, 8'd84, 8'd64};
 
   localparam logic [4:0] TRIM_RESET = 5'd16;
   localparam logic [5:0] LOCK_COUNT_RESET = 6'd32;
   localparam logic [3:0] LOSS_COUNT_RESET = 4'd8;
   localparam logic [2:0] SLOWEST_BAND = 3'd5;
+
+  // the shortest real count is about 15, so a count below 8 means a capacitor left charged
+  localparam logic [6:0] RC_COUNT_MIN = 7'd8;
 
   localparam logic [3:0] ADDR_CODE = 4'h0;
   localparam logic [3:0] ADDR_MODE = 4'h1;

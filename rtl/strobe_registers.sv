@@ -21,7 +21,7 @@ module strobe_registers
   output logic [5:0] lock_count,
   output logic [3:0] loss_count,
   input  logic [2:0] scale_band,
-  output logic [5:0] band_scale,
+  output logic [7:0] band_scale,
 
   input  logic       lock,
   input  logic       lock_lost,
@@ -33,7 +33,7 @@ module strobe_registers
 );
 
   logic [7:0]      mode;
-  logic [5:0] trim_band [6];
+  logic [7:0] trim_band [6];
 
   assign enable = mode[0];
   assign band_override = mode[1];
@@ -48,7 +48,7 @@ module strobe_registers
       mode <= 8'd0;
       trim_override_value <= TRIM_RESET;
       for (int b = 0; b < 6; b++)
-        trim_band[b] <= TRIM_BAND_RESET[6 * b +: 6];
+        trim_band[b] <= TRIM_BAND_RESET[8 * b +: 8];
       lock_count <= LOCK_COUNT_RESET;
       loss_count <= LOSS_COUNT_RESET;
     end else if (reg_we) begin
@@ -56,12 +56,12 @@ module strobe_registers
         ADDR_CODE: code <= reg_wdata[6:0];
         ADDR_MODE: mode <= reg_wdata;
         ADDR_TRIM_OVERRIDE: trim_override_value <= reg_wdata[4:0];
-        ADDR_TRIM_BAND0: trim_band[0] <= reg_wdata[5:0];
-        ADDR_TRIM_BAND1: trim_band[1] <= reg_wdata[5:0];
-        ADDR_TRIM_BAND2: trim_band[2] <= reg_wdata[5:0];
-        ADDR_TRIM_BAND3: trim_band[3] <= reg_wdata[5:0];
-        ADDR_TRIM_BAND4: trim_band[4] <= reg_wdata[5:0];
-        ADDR_TRIM_BAND5: trim_band[5] <= reg_wdata[5:0];
+        ADDR_TRIM_BAND0: trim_band[0] <= reg_wdata;
+        ADDR_TRIM_BAND1: trim_band[1] <= reg_wdata;
+        ADDR_TRIM_BAND2: trim_band[2] <= reg_wdata;
+        ADDR_TRIM_BAND3: trim_band[3] <= reg_wdata;
+        ADDR_TRIM_BAND4: trim_band[4] <= reg_wdata;
+        ADDR_TRIM_BAND5: trim_band[5] <= reg_wdata;
         ADDR_LOCK_COUNT: lock_count <= reg_wdata[5:0];
         ADDR_LOSS_COUNT: loss_count <= reg_wdata[3:0];
         default: ;
@@ -83,12 +83,12 @@ module strobe_registers
       ADDR_CODE: reg_rdata = {1'b0, code};
       ADDR_MODE: reg_rdata = mode;
       ADDR_TRIM_OVERRIDE: reg_rdata = {3'd0, trim_override_value};
-      ADDR_TRIM_BAND0: reg_rdata = {2'd0, trim_band[0]};
-      ADDR_TRIM_BAND1: reg_rdata = {2'd0, trim_band[1]};
-      ADDR_TRIM_BAND2: reg_rdata = {2'd0, trim_band[2]};
-      ADDR_TRIM_BAND3: reg_rdata = {2'd0, trim_band[3]};
-      ADDR_TRIM_BAND4: reg_rdata = {2'd0, trim_band[4]};
-      ADDR_TRIM_BAND5: reg_rdata = {2'd0, trim_band[5]};
+      ADDR_TRIM_BAND0: reg_rdata = trim_band[0];
+      ADDR_TRIM_BAND1: reg_rdata = trim_band[1];
+      ADDR_TRIM_BAND2: reg_rdata = trim_band[2];
+      ADDR_TRIM_BAND3: reg_rdata = trim_band[3];
+      ADDR_TRIM_BAND4: reg_rdata = trim_band[4];
+      ADDR_TRIM_BAND5: reg_rdata = trim_band[5];
       ADDR_LOCK_COUNT: reg_rdata = {2'd0, lock_count};
       ADDR_LOSS_COUNT: reg_rdata = {4'd0, loss_count};
       ADDR_STATUS: reg_rdata = {1'b0, busy, band, cal_fail, lock_lost, lock};

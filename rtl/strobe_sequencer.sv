@@ -51,6 +51,7 @@ module strobe_sequencer
   logic [3:0] votes;
   logic [5:0] window_count;
   logic       armed;
+  logic       rc_pending;
 
   state_t     state_next;
   logic [2:0] band_next;
@@ -66,6 +67,7 @@ module strobe_sequencer
   logic [3:0] votes_next;
   logic [5:0] window_count_next;
   logic       armed_next;
+  logic       rc_pending_next;
 
   logic       start_search;
   logic       keep_band;
@@ -110,6 +112,7 @@ module strobe_sequencer
     votes_next = votes;
     window_count_next = window_count;
     armed_next = armed;
+    rc_pending_next = rc_pending;
     start_search = 1'b0;
     keep_band = 1'b0;
     release_loop = 1'b0;
@@ -132,6 +135,13 @@ module strobe_sequencer
         count_next = count + 7'd1;
         if (count >= 7'd8)
           votes_next = votes + {3'd0, sample};
+
+        // the rc count starts one test into the search, so the capacitor has been
+        // emptied for at least 16 cycles whatever came before
+        if (rc_pending && count == 7'd15) begin
+          rc_start_next = 1'b1;
+          rc_pending_next = 1'b0;
+        end
         if (rc_failed) begin
           fail = 1'b1;
         end else if (count == 7'd15) begin
@@ -218,7 +228,8 @@ module strobe_sequencer
       band_next = band_override ? chosen_band : 3'd0;
       force_slow_next = 1'b1;
       force_fast_next = 1'b0;
-      rc_start_next = 1'b1;
+      rc_start_next = 1'b0;
+      rc_pending_next = 1'b1;
       busy_next = 1'b1;
       count_next = 7'd0;
       votes_next = 4'd0;
@@ -229,6 +240,7 @@ module strobe_sequencer
       force_slow_next = 1'b0;
       force_fast_next = 1'b0;
       rc_start_next = 1'b0;
+      rc_pending_next = 1'b0;
       busy_next = 1'b0;
       count_next = 7'd0;
       window_count_next = 6'd0;
@@ -240,6 +252,7 @@ module strobe_sequencer
       force_slow_next = 1'b1;
       force_fast_next = 1'b1;
       rc_start_next = 1'b0;
+      rc_pending_next = 1'b0;
       busy_next = 1'b0;
       lock_next = 1'b0;
       cal_fail_next = 1'b1;
@@ -250,6 +263,7 @@ module strobe_sequencer
       force_slow_next = 1'b1;
       force_fast_next = 1'b1;
       rc_start_next = 1'b0;
+      rc_pending_next = 1'b0;
       busy_next = 1'b0;
       lock_next = 1'b0;
       lock_lost_next = 1'b0;
@@ -257,7 +271,7 @@ module strobe_sequencer
     end
   end
 
-  assign rc_begin = start_search && enable;
+  assign rc_begin = rc_start_next && !rc_start;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -276,6 +290,7 @@ module strobe_sequencer
       votes <= 4'd0;
       window_count <= 6'd0;
       armed <= 1'b0;
+      rc_pending <= 1'b0;
     end else begin
       state <= state_next;
       band <= band_next;
@@ -292,6 +307,7 @@ module strobe_sequencer
       votes <= votes_next;
       window_count <= window_count_next;
       armed <= armed_next;
+      rc_pending <= rc_pending_next;
     end
 
 endmodule

@@ -2,15 +2,15 @@
 
 module trim_calc (
   input  logic [6:0] rc_count,
-  input  logic [5:0] band_scale,
+  input  logic [7:0] band_scale,
   output logic [4:0] trim
 );
 
-  logic [12:0] product;
+  logic [14:0] product;
   logic [7:0]  scaled;
 
-  assign product = {6'd0, rc_count} * {7'd0, band_scale};
-  assign scaled = 8'((product + 13'd16) >> 5);
+  assign product = {8'd0, rc_count} * {7'd0, band_scale};
+  assign scaled = 8'((product + 15'd64) >> 7);
 
   always_comb
     if (scaled < 8'd8)

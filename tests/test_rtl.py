@@ -19,7 +19,7 @@ TESTBENCH = ROOT / "tests" / "rtl" / "strobe_ctrl_tb.sv"
 CODE, MODE, TRIM_OVERRIDE, TRIM_BAND0, LOCK_COUNT, LOSS_COUNT = 0x0, 0x1, 0x2, 0x3, 0x9, 0xA
 STATUS, APPLIED_CODE, RC_COUNT = 0xB, 0xC, 0xD
 ENABLE, BAND_OVERRIDE, USE_TRIM_OVERRIDE, RELOCK, TRACK_START = 0x01, 0x02, 0x20, 0x40, 0x80
-TRIM_BAND_RESET = [16, 21, 27, 35, 46, 59]
+TRIM_BAND_RESET = [64, 84, 108, 140, 184, 236]
 
 FIELDS = ["cycle", "rc_start", "force_slow", "force_fast", "band_therm", "trim", "lock", "lock_lost", "cal_fail",
           "odd_sel", "even_sel", "weight", "status", "applied", "rc_count", "early", "late", "rc_done"]
@@ -49,7 +49,7 @@ def mapping(code):
 
 
 def expected_trim(rc_count, scale):
-    return min(31, max(0, ((rc_count * scale + 16) >> 5) - 8))
+    return min(31, max(0, ((rc_count * scale + 64) >> 7) - 8))
 
 
 def band_of(trace):
@@ -231,7 +231,15 @@ def test_register_fields_and_read_only(simulate):
     lines += [f"read {address}" for address in range(16)]
     lines += [write(CODE, 0xFF), f"read {CODE}"]
     run = simulate(lines)
-    assert run.reads == [0x00, 0xFE, 0x1F] + [0x3F] * 6 + [0x3F, 0x0F, 0, 0, 0, 0, 0, 0x7F]
+    assert run.reads == [0x00, 0xFE, 0x1F] + [0xFF] * 6 + [0x3F, 0x0F, 0, 0, 0, 0, 0, 0x7F]
+
+
+def test_trim_band_read_back(simulate):
+    values = [0x80, 0x41, 0xC2, 0x23, 0xA4, 0x7F]
+    lines = ["reset"] + [write(TRIM_BAND0 + band, value) for band, value in enumerate(values)]
+    lines += [f"read {address}" for address in range(TRIM_OVERRIDE, LOCK_COUNT + 1)]
+    run = simulate(lines)
+    assert run.reads == [16] + values + [32]
 
 
 def track_start(lock_count, inputs, band=2, trim=5, extra=()):
@@ -239,8 +247,20 @@ def track_start(lock_count, inputs, band=2, trim=5, extra=()):
             write(MODE, ENABLE | TRACK_START | band << 2), "run 120"]
 
 
-def released(run):
-    return run.first(lambda t: t["force_slow"] == 0 and t["force_fast"] == 0)
+def released(run, after=0):
+    return run.first(lambda t: t["force_slow"] == 0 and t["force_fast"] == 0, after)
+
+
+def search_start(run, after=0):
+    return run.first(lambda t: t["force_slow"] == 1 and t["force_fast"] == 0, after)["cycle"]
+
+
+def rc_rise(run, after=0):
+    return run.first(lambda t: t["rc_start"] == 1, after)["cycle"]
+
+
+def rc_high(run):
+    return [t["cycle"] for t in run.traces if t["rc_start"] == 1]
 
 
 def test_track_start(simulate):
@@ -290,10 +310,31 @@ def test_loss_count(simulate, loss_count, cycles):
 
 def test_relock_starts_a_search(simulate):
     run = simulate(["reset", write(LOCK_COUNT, 1), write(LOSS_COUNT, 1), "fixed 0 0",
-                    write(MODE, ENABLE | TRACK_START | RELOCK | 3 << 2), "run 20", "fixed 1 0", "run 10"])
+                    write(MODE, ENABLE | TRACK_START | RELOCK | 3 << 2), "run 20", "fixed 1 0", "run 30"])
     lost = run.first(lambda t: t["lock_lost"] == 1)
-    assert lost["rc_start"] == 1 and lost["force_slow"] == 1 and lost["force_fast"] == 0
+    assert lost["rc_start"] == 0 and lost["force_slow"] == 1 and lost["force_fast"] == 0
     assert band_of(lost) == 0 and lost["status"] >> 6 == 1
+    assert search_start(run) == lost["cycle"]
+    assert rc_rise(run) - lost["cycle"] == 16
+    first_test = run.at(lost["cycle"] + 16)
+    assert band_of(first_test) == 1 and first_test["force_slow"] == 1 and first_test["force_fast"] == 0
+
+
+def test_relock_repeats_the_search_and_the_count(simulate):
+    run = simulate(["reset", f"rc {round(30.5 * PERIOD_PS)}", "line 2 3", write(LOCK_COUNT, 1), write(LOSS_COUNT, 1),
+                    write(MODE, ENABLE | RELOCK), "run 100", "fixed 1 0", "run 4", "line 2 3", "run 120"])
+    start = search_start(run)
+    release = released(run)
+    assert release["cycle"] - start == 80 and band_of(release) == 3 and release["trim"] == 26
+    lock = run.first(lambda t: t["lock"] == 1)["cycle"]
+    lost = run.first(lambda t: t["lock_lost"] == 1)["cycle"]
+    assert release["cycle"] < lock < lost
+    assert search_start(run, after=release["cycle"]) == lost
+    assert rc_high(run) == list(range(start + 16, release["cycle"])) + list(range(lost + 16, lost + 80))
+    again = released(run, after=lost)
+    assert again["cycle"] - lost == 80 and band_of(again) == 3
+    assert again["rc_count"] == 31 and again["trim"] == 26 and again["lock_lost"] == 1 and again["cal_fail"] == 0
+    assert {t["trim"] for t in run.traces if release["cycle"] <= t["cycle"] <= again["cycle"]} == {26}
 
 
 def search(late_band, early_band, override=None, rc_cycles=30.5, extra=(), mode=0, run=200):
@@ -304,31 +345,41 @@ def search(late_band, early_band, override=None, rc_cycles=30.5, extra=(), mode=
             write(MODE, value), f"run {run}"]
 
 
-def search_start(run):
-    return run.first(lambda t: t["rc_start"] == 1)["cycle"]
-
-
-@pytest.mark.parametrize("late_band, early_band, override, kept", [
-    (0, 0, None, 0),
-    (2, 3, None, 3),
-    (2, 2, None, 2),
-    (4, 5, None, 5),
-    (5, 5, None, 5),
-    (2, 5, 3, 3),
-    (5, 5, 7, 5),
+@pytest.mark.parametrize("late_band, early_band, override, kept, cycles, trim", [
+    (0, 0, None, 0, 50, 8),
+    (2, 3, None, 3, 80, 26),
+    (2, 2, None, 2, 80, 18),
+    (4, 5, None, 5, 112, 31),
+    (5, 5, None, 5, 112, 31),
+    (2, 5, 3, 3, 50, 26),
+    (5, 5, 7, 5, 50, 31),
 ])
-def test_band_kept(simulate, late_band, early_band, override, kept):
+def test_band_kept(simulate, late_band, early_band, override, kept, cycles, trim):
+    assert expected_trim(31, TRIM_BAND_RESET[kept]) == trim
     run = simulate(search(late_band, early_band, override))
     start = search_start(run)
     assert run.at(start)["trim"] == 16
     release = released(run)
+    assert release["cycle"] - start == cycles
     assert band_of(release) == kept and (release["status"] >> 3) & 7 == kept
     assert release["rc_start"] == 0 and release["status"] >> 6 == 0 and release["cal_fail"] == 0
     assert release["rc_count"] == 31
-    assert release["trim"] == expected_trim(31, TRIM_BAND_RESET[kept])
+    assert release["trim"] == trim
+    assert rc_high(run) == list(range(start + 16, release["cycle"]))
     assert run.first(lambda t: t["lock"] == 1)["cycle"] > release["cycle"]
     busy = [t for t in run.traces if t["status"] >> 6]
     assert busy[0]["cycle"] == start and busy[-1]["cycle"] == release["cycle"] - 1
+
+
+@pytest.mark.parametrize("late_band, early_band, kept", [(2, 3, 3), (2, 2, 2)])
+def test_kept_band_scale(simulate, late_band, early_band, kept):
+    scales = [0] * 6
+    scales[kept] = 200
+    extra = [write(TRIM_BAND0 + band, scale) for band, scale in enumerate(scales)]
+    run = simulate(search(late_band, early_band, rc_cycles=19.5, extra=extra))
+    release = released(run)
+    assert band_of(release) == kept and release["rc_count"] == 20
+    assert release["trim"] == 23
 
 
 @pytest.mark.parametrize("late_band, early_band, override, cycles", [
@@ -344,6 +395,7 @@ def test_band_search_fails(simulate, late_band, early_band, override, cycles):
     assert failed["cycle"] - start == cycles
     assert failed["force_slow"] == 1 and failed["force_fast"] == 1
     assert failed["rc_start"] == 0 and failed["lock"] == 0 and failed["status"] >> 6 == 0
+    assert rc_high(run) == list(range(start + 16, failed["cycle"]))
     assert max(t["lock"] for t in run.traces) == 0
     last = run.traces[-1]
     assert last["cal_fail"] == 0 and last["force_slow"] == 1 and last["force_fast"] == 1
@@ -355,11 +407,11 @@ def test_search_timeline(simulate):
     timeline = []
     for trace in run.traces:
         if trace["cycle"] >= start:
-            state = (band_of(trace), trace["force_slow"], trace["force_fast"])
+            state = (band_of(trace), trace["force_slow"], trace["force_fast"], trace["rc_start"])
             if not timeline or timeline[-1][1] != state:
                 timeline.append((trace["cycle"] - start, state))
-    assert timeline == [(0, (0, 1, 0)), (16, (1, 1, 0)), (32, (2, 1, 0)), (48, (2, 0, 1)), (64, (3, 0, 1)),
-                        (80, (3, 0, 0))]
+    assert timeline == [(0, (0, 1, 0, 0)), (16, (1, 1, 0, 1)), (32, (2, 1, 0, 1)), (48, (2, 0, 1, 1)),
+                        (64, (3, 0, 1, 1)), (80, (3, 0, 0, 0))]
 
 
 @pytest.mark.parametrize("first, count, late", [(8, 5, True), (7, 5, False), (11, 5, True), (12, 5, False),
@@ -377,39 +429,95 @@ def test_late_majority(simulate, first, count, late):
         assert after_test["cal_fail"] == 1
 
 
-@pytest.mark.parametrize("rc_cycles, scale, count, trim", [
-    (30.5, 16, 31, 8),
-    (30.5, 37, 31, 28),
-    (0.5, 16, 1, 0),
-    (12.5, 21, 13, 1),
-    (15.5, 63, 16, 24),
-    (125.5, 16, 126, 31),
+@pytest.mark.parametrize("rc_cycles, scale, count, trim, cycles", [
+    (30.5, 64, 31, 8, 50),
+    (30.5, 148, 31, 28, 50),
+    (12.5, 84, 13, 1, 32),
+    (15.5, 252, 16, 24, 35),
+    (125.5, 64, 126, 31, 145),
+    (7.5, 64, 8, 0, 32),
+    (9.5, 255, 10, 12, 32),
+    (19.5, 99, 20, 7, 39),
+    (19.5, 100, 20, 8, 39),
+    (19.5, 200, 20, 23, 39),
+    (38.5, 128, 39, 31, 58),
+    (39.5, 128, 40, 31, 59),
 ])
-def test_rc_count_and_trim(simulate, rc_cycles, scale, count, trim):
+def test_rc_count_and_trim(simulate, rc_cycles, scale, count, trim, cycles):
     assert expected_trim(count, scale) == trim
     run = simulate(search(0, 0, 0, rc_cycles=rc_cycles, extra=[write(TRIM_BAND0, scale)]))
+    start = search_start(run)
     release = released(run)
     assert release["rc_count"] == count
     assert release["trim"] == trim
-    assert release["cycle"] - search_start(run) == max(32, count + 3)
+    assert release["cycle"] - start == cycles
+    assert rc_high(run) == list(range(start + 16, release["cycle"]))
+    waiting = [t for t in run.traces if start + 32 <= t["cycle"] < release["cycle"]]
+    assert all(t["force_slow"] == 0 and t["force_fast"] == 1 for t in waiting)
 
 
-@pytest.mark.parametrize("rc_cycles, cycles", [(126.5, 130), (None, 130)])
-def test_rc_count_fails(simulate, rc_cycles, cycles):
+@pytest.mark.parametrize("rc_cycles, cycles, count", [(126.5, 130, 127), (None, 130, 127), (0.5, 4, 1), (6.5, 10, 7)])
+def test_rc_count_fails(simulate, rc_cycles, cycles, count):
     lines = search(0, 0, 0, rc_cycles=rc_cycles or 0)
     if rc_cycles is None:
         lines[1] = "rc -1"
     run = simulate(lines)
+    start = search_start(run)
     failed = run.first(lambda t: t["cal_fail"] == 1)
-    assert failed["cycle"] - search_start(run) == cycles
-    assert failed["rc_count"] == 127
+    assert rc_rise(run) - start == 16
+    assert failed["cycle"] - start == 16 + cycles
+    assert failed["rc_count"] == count
+    assert failed["rc_start"] == 0 and failed["force_slow"] == 1 and failed["force_fast"] == 1
     assert not any(t["force_slow"] == 0 and t["force_fast"] == 0 for t in run.traces)
+
+
+def test_rc_done_already_high(simulate):
+    run = simulate(search(0, 0, 0, extra=["held 1"]))
+    start = search_start(run)
+    failed = run.first(lambda t: t["cal_fail"] == 1)
+    assert rc_rise(run) - start == 16
+    assert failed["cycle"] - start == 18
+    assert failed["rc_count"] < 8
+    assert failed["rc_start"] == 0 and failed["force_slow"] == 1 and failed["force_fast"] == 1
+    assert not any(t["force_slow"] == 0 and t["force_fast"] == 0 for t in run.traces)
+
+
+@pytest.mark.parametrize("fault", ["rc -1", "held 1"])
+def test_search_after_failed_count(simulate, fault):
+    lines = search(0, 0, 0, extra=[fault])
+    lines += [write(MODE, 0), "run 4", "held 0", f"rc {round(20.5 * PERIOD_PS)}", write(MODE, ENABLE | BAND_OVERRIDE),
+              "run 80"]
+    run = simulate(lines)
+    failed = run.first(lambda t: t["cal_fail"] == 1)["cycle"]
+    cleared = run.first(lambda t: t["cal_fail"] == 0, after=failed)["cycle"]
+    start = search_start(run, after=cleared)
+    release = released(run, after=start)
+    assert rc_rise(run, after=start) - start == 16
+    assert release["cycle"] - start == 40
+    assert release["rc_count"] == 21 and release["trim"] == 3
+    assert max(t["cal_fail"] for t in run.traces if t["cycle"] >= cleared) == 0
+
+
+def test_enable_cleared_during_count(simulate):
+    run = simulate(search(0, 0, 0, rc_cycles=40.5, run=30)
+                   + [write(MODE, 0), "run 3", write(MODE, ENABLE | BAND_OVERRIDE), "run 80"])
+    start = search_start(run)
+    cleared = run.first(lambda t: t["status"] >> 6 == 0, after=start)
+    assert cleared["rc_start"] == 0 and cleared["force_slow"] == 1 and cleared["force_fast"] == 1
+    again = search_start(run, after=cleared["cycle"])
+    release = released(run)
+    assert rc_high(run) == list(range(start + 16, cleared["cycle"])) + list(range(again + 16, release["cycle"]))
+    assert release["cycle"] - again == 60
+    assert release["rc_count"] == 41 and release["trim"] == 13 and release["cal_fail"] == 0
 
 
 def test_trim_override(simulate):
     run = simulate(search(2, 3, mode=USE_TRIM_OVERRIDE, extra=[write(TRIM_OVERRIDE, 3)]))
+    start = search_start(run)
     release = released(run)
     assert band_of(release) == 3 and release["trim"] == 3
+    assert release["cycle"] - start == 80 and release["rc_count"] == 31
+    assert rc_high(run) == list(range(start + 16, release["cycle"]))
 
 
 def test_run_rejects_garbled_output():

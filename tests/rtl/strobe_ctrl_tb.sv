@@ -11,7 +11,7 @@ module strobe_ctrl_tb;
   logic       reg_we = 1'b0;
   logic       early = 1'b0;
   logic       late = 1'b0;
-  logic       rc_done = 1'b0;
+  logic       rc_done;
 
   wire  [7:0] reg_rdata;
   wire  [4:0] band_therm;
@@ -82,16 +82,24 @@ module strobe_ctrl_tb;
     end
   end
 
-  // rc_done follows rc_start by rc_delay picoseconds, never if negative
-  int rc_delay = -1;
+  // rc_done follows each rise of rc_start by rc_delay picoseconds, never if
+  // negative, or is held high like a timer whose capacitor stays charged
+  int   rc_delay = -1;
+  int   rise = 0;
+  int   due = 0;
+  logic fired = 1'b0;
+  logic held = 1'b0;
 
-  always @(posedge rc_start)
-    if (rc_delay >= 0) begin
-      #(rc_delay);
-      if (rc_start) rc_done = 1'b1;
-    end
+  // a rise that a fall has cancelled must not fire, so each rise is numbered
+  always @(posedge rc_start) begin
+    rise++;
+    if (rc_delay >= 0) due <= #(rc_delay) rise;
+  end
 
-  always @(negedge rc_start) rc_done = 1'b0;
+  always @(due) if (due == rise && rc_start === 1'b1) fired = 1'b1;
+  always @(negedge rc_start) fired = 1'b0;
+
+  assign rc_done = fired || held;
 
   logic       tracing = 1'b0;
   logic [7:0] status;
@@ -180,6 +188,9 @@ module strobe_ctrl_tb;
       end else if (command == "rc") begin
         found = $fscanf(script, "%d", first);
         rc_delay = first;
+      end else if (command == "held") begin
+        found = $fscanf(script, "%d", first);
+        held = first[0];
       end else begin
         $display("error unknown command %0s", command);
         $finish;

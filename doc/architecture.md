@@ -90,7 +90,7 @@ Logic top strobe_ctrl, synthesisable SystemVerilog clocked by clk_div:
 | 0x0 | CODE | [6:0] target code |
 | 0x1 | MODE | [0] enable (reset 0), [1] band override, [4:2] band, [5] trim override, [6] relock after loss, [7] track start |
 | 0x2 | TRIM_OVERRIDE | [4:0] trim used under trim override and track start |
-| 0x3 to 0x8 | TRIM_BAND0 to TRIM_BAND5 | [5:0] scale of the RC count for each band, reset to the characterised values |
+| 0x3 to 0x8 | TRIM_BAND0 to TRIM_BAND5 | [7:0] scale of the RC count for each band, reset to the characterised values |
 | 0x9 | LOCK_COUNT | [5:0] in-window samples to lock (reset 32); 0 acts as 1 |
 | 0xA | LOSS_COUNT | [3:0] out-of-window samples to loss (reset 8); 0 acts as 1 |
 | 0xB | STATUS (read only) | [0] lock, [1] lock_lost, [2] cal_fail, [5:3] band, [6] busy |
@@ -118,8 +118,9 @@ applied code is 0, and the strobe is not valid while rst_n is low.
 ### Start-up and band search
 
 After reset the pump holds (force_slow and force_fast both high) and the sequencer waits for MODE.enable. A search
-starts when enable is set without track start, and on loss of lock with relock enabled. It raises rc_start, and
-the RC count runs beside the search. The search starts in the fastest band, or tests only the band of MODE.band
+starts when enable is set without track start, and on loss of lock with relock enabled. rc_start rises after the
+first band's late test, 16 cycles into the search, so the timing capacitor has been emptied for at least 16 cycles
+whatever came before, and the RC count runs beside the rest of the search. The search starts in the fastest band, or tests only the band of MODE.band
 under band override.
 
 For each band the pump is forced toward the longest delay for 8 logic cycles, and then 8 late samples are taken
@@ -134,15 +135,17 @@ the first late band is not early, the search fails.
 ### RC calibration and trim
 
 rc_timer charges a capacitor through a resistor from the rise of rc_start and raises rc_done when the capacitor
-reaches 1 - 1/e of vdd, one time constant Rt Ct later whatever the supply. The logic counts its clock edges from
+reaches 1 - 1/e of vdd, one time constant Rt Ct later whatever the supply. The threshold comes from a divider of the
+same resistor kind, the comparator's input pair is large enough that its offset moves the count by under 3% at
+3 sigma, and a switch of its own empties the capacitor within 2 ns while rc_start is low. The logic counts its clock edges from
 the one that raises rc_start to the one that takes the synchronised rc_done, less the two of the synchroniser, so
-RC_COUNT is Rt Ct over the logic's period, rounded up. A count that reaches 127, or an rc_done already high at the
-start, fails the calibration. When the search has kept a band and the count is done, the trim is loaded, rc_start
+RC_COUNT is Rt Ct over the logic's period, rounded up. A count below 8 (a capacitor left charged, or an rc_done
+already high at the start) or one that reaches 127 fails the calibration. When the search has kept a band and the count is done, the trim is loaded, rc_start
 falls and the pump is released, on the edge of the last test's decision if the count is already done. While a kept
 band waits for the count, force_fast stays high. rc_start also falls when the search fails or enable is cleared.
 The trim is
 
-    trim = min(31, max(0, ((RC_COUNT x TRIM_BANDb + 16) >> 5) - 8))
+    trim = min(31, max(0, ((RC_COUNT x TRIM_BANDb + 64) >> 7) - 8))
 
 or TRIM_OVERRIDE under trim override. The trim outputs hold their last value during a search (16 after reset).
 
@@ -182,33 +185,52 @@ as 1/I for a tail current I, so K_DL = D G_vi / I, where G_vi is the V-I convert
 current is a copy of the tail current, Icp = m I / (64 b) with m = 8 + trim and a band scale b that grows by the band
 step for each slower band. At lock D = T/2, so
 
-    f_bw / fref = m T G_vi / (32 pi b C)
+    f_bw / fref = m T G_vi / (64 pi b C)
 
 The cells' load capacitance cancels, but G_vi is set by ideal degeneration resistors and C is an ideal capacitor,
 and with a fixed trim their product alone moves f_bw / fref by 2.25:1 between ss and ff, while T moves by the 1.3:1
 of a band's share. The trim therefore comes from rc_timer, whose resistor and capacitor are of the same kinds as the
 V-I converter's degeneration and the integrator's capacitors. Its count goes as Rt Ct / (4 T), so a trim
 proportional to RC_COUNT x TRIM_BANDb holds m T / (b R C) fixed over corners, supply and the band's share, and
-TRIM_BANDb, which grows by the band step from band to band, takes out b and the residual of each band. What is left
-is the spread of the transistors: the part of G_vi that the degeneration leaves to the input devices, and the
-detectors, which must steer the pump fully at every corner. The design is centred on fref/35, the geometric centre
-of fref/60 to fref/20, and the time constant is about 60 ns at tt, so the count stays between about 15 (1.6 GHz, ff) and 70 (3.2 GHz, ss).
+TRIM_BANDb, which grows by the pump's band ratio (about 1.33) from band to band, takes out b and the residual of
+each band. The values are fitted from the block benches, not taken from the ratio.
+
+What the count leaves is the spread of the transistors, and it must fit the 3:1 window with the roundings:
+
+| Term | Allowance |
+|---|---|
+| detector steering, pump gain against the ideal 4 Icp / T, over corners | 10% |
+| part of G_vi that the degeneration leaves to the input devices, over corners | 10% |
+| K_DL I / D across a band's share | 15% |
+| pump copy of ibias against the ideal, over the tail current range | 8% |
+| RC count (1 in 15 at 1.6 GHz and ff), TRIM_BAND (1 in 40) and m (1 in 15) roundings | 12% |
+
+The terms add to a spread of about 1.6:1, inside the 3:1 window with 1.37 of margin at each edge when TRIM_BANDb is
+centred on the geometric mean of the corners, not on tt. The detectors must therefore steer the pump fully at every
+corner: the pump bench's gain at ss and ff lies within 10% of tt after the capacitor spread, at the smallest and the
+largest m. The design is centred on fref/35, and the time constant is about 60 ns at tt, so the count stays between
+about 15 (1.6 GHz, ff) and 70 (3.2 GHz, ss) over the operating range. A band's share below 1.6 GHz or above 3.2 GHz
+is outside the operating range and is not judged.
 
 ## Bias reference
 
 The tail current at zero control comes from a reference current in bias_vi that does not follow vdd, so that the
 line's delay moves by at most 3% over 0.665 to 0.735 V at fixed control. The replica holds the low level of every
 cell a fixed swing below vdd. The bands span about 2:1 or more at every corner, which leaves the search rule drift
-margin at both ends of the kept band.
+margin at both ends of the kept band. Temperature moves the delay at fixed control too (14% at ss from 125 to -40 C
+in the first line), and the search cannot see it, because it places the lock only w inside the band that it tests.
+The reference is therefore also held over temperature, and the model's drift case measures what is left: it
+calibrates at one end of temperature and supply and drifts to the other.
 
 ## Lock-time budget
 
 Reset synchronisation and the enable write take 3 logic cycles. The search takes 16 cycles for each rejected band,
-32 for the candidate's two tests and 16 for the next slower band's early test, at most 5 x 16 + 32 + 16 = 128
-cycles. The RC count runs beside it and ends within about 72 cycles at 3.2 GHz and ss, so release comes at most 131
-cycles after reset. Settling takes about 20 cycles at fref/35 and the lock count 32, so lock comes within 183 logic
-cycles, 732 reference cycles, against the 1,024 of the specification. A search that keeps a band but never locks
-ends with cal_fail after 131 + 64 = 195 logic cycles, 780 reference cycles.
+32 for the candidate's two tests and 16 for the next slower band's early test, at most 4 x 16 + 32 + 16 = 112
+cycles. The RC count starts 16 cycles into the search and ends within about 16 + 72 cycles at 3.2 GHz and ss, so
+release comes at most 115 cycles after reset. Settling takes about 20 cycles at fref/35 and the lock count 32, so lock comes within 167 logic
+cycles, 668 reference cycles, against the 1,024 of the specification (LOCK_COUNT of 63 gives 198, 792 reference
+cycles). A search that keeps a band but never locks ends with cal_fail after 115 + 64 = 179 logic cycles, 716
+reference cycles.
 
 ## Verification
 
