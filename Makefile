@@ -58,3 +58,13 @@ rtl-synth: $(RTL_FILES) rtl/synth.tcl
 
 clean:
 	rm -rf build
+
+# real-number model around the logic: the self-checking bench (one case with TEST=name), and the model bench
+TEST ?=
+.PHONY: model model-bench
+
+model:
+	$(PYTHON) benches/logic.py --out build/logic $(if $(TEST),--case $(TEST))
+
+model-bench:
+	$(PYTHON) benches/model.py --corner $(CORNER) --out build/model/$(CORNER)

@@ -1,0 +1,90 @@
+`timescale 1ps/1fs
+
+module pump (
+  input  logic       clk,
+  input  real        steer,
+  input  real        ibias_ua,
+  input  logic [4:0] band_therm,
+  input  logic [4:0] trim,
+  input  logic       force_slow,
+  input  logic       force_fast,
+  input  real        period_ps,
+  input  logic       preset,
+  input  real        preset_vd,
+  output real        vd
+);
+
+  real capacitance;
+  real gain;
+  real zero_ps;
+  real sense;
+  real hold_v_per_ns;
+  real slew_slow;
+  real slew_fast;
+  real rail_slow;
+  real rail_fast;
+  real icp_ua;
+  real current_ua;
+  real period_ns;
+  real trims[$];
+  real ratios[$];
+
+  initial begin
+    capacitance = parameters::value("pump.c_farad");
+    gain = parameters::value("pump.steer_gain");
+    zero_ps = parameters::value("pump.zero_ps");
+    sense = parameters::value("pump.sign");
+    hold_v_per_ns = parameters::value("pump.hold_v_per_ns");
+    slew_slow = parameters::value("pump.force_v_per_ns", 0);
+    slew_fast = parameters::value("pump.force_v_per_ns", 1);
+    rail_slow = parameters::value("pump.rails", 0);
+    rail_fast = parameters::value("pump.rails", 1);
+    if (slew_slow < 0.0) slew_slow = -slew_slow;
+    if (slew_fast < 0.0) slew_fast = -slew_fast;
+    for (int i = 0; i < parameters::count("pump.trims"); i++)
+      trims.push_back(parameters::value("pump.trims", i));
+    for (int b = 0; b < 6; b++)
+      for (int i = 0; i < trims.size(); i++)
+        ratios.push_back(parameters::value($sformatf("pump.ratio.%0d", b), i));
+    vd = 0.0;
+  end
+
+  // icp over ibias for each band, straight between the characterised trims
+  function automatic real ratio(int band, int code);
+    int i = 0;
+    int first = band * trims.size();
+    if (ratios.size() < 6 * trims.size()) return 0.0;
+    while (i < trims.size() - 2 && code > trims[i + 1]) i++;
+    return ratios[first + i]
+         + (code - trims[i]) / (trims[i + 1] - trims[i]) * (ratios[first + i + 1] - ratios[first + i]);
+  endfunction
+
+  function automatic real toward(real from, real rail, real step);
+    if (from < rail) return from + step < rail ? from + step : rail;
+    return from - step > rail ? from - step : rail;
+  endfunction
+
+  function automatic real clamp(real value);
+    real low = rail_slow < rail_fast ? rail_slow : rail_fast;
+    real high = rail_slow < rail_fast ? rail_fast : rail_slow;
+    return value < low ? low : value > high ? high : value;
+  endfunction
+
+  // each detector steers one tail, so the pair gives 4 icp (D - T/2 - zero) / T near lock
+  assign icp_ua = ibias_ua * ratio($countones(band_therm), int'(trim));
+  assign current_ua = gain * icp_ua * (steer - 4.0 * zero_ps / period_ps);
+  assign period_ns = period_ps * 1e-3;
+
+  always @(posedge clk)
+    if (preset)
+      vd <= preset_vd;
+    else if (force_slow && force_fast)
+      vd <= vd + hold_v_per_ns * period_ns;
+    else if (force_slow)
+      vd <= toward(vd, rail_slow, slew_slow * period_ns);
+    else if (force_fast)
+      vd <= toward(vd, rail_fast, slew_fast * period_ns);
+    else
+      vd <= clamp(vd + sense * current_ua * 1e-6 * period_ps * 1e-12 / capacitance);
+
+endmodule
