@@ -2,37 +2,37 @@
 
 * pair and tail
 Nin1 outn inp tail vss nmos_slvt nfin=10 l=21n $ slvt leaves the tail node high enough for the tail to saturate
-Nin2 outp inn tail vss nmos_slvt nfin=10 l=21n $ steers the largest tail current, 125 uA, with a 0.3 V swing
-Nt tail vbn vss vss nmos_lvt nfin=12 l=42n $ twice the bias_vi master, long for output resistance
+Nin2 outp inn tail vss nmos_slvt nfin=10 l=21n $ steers the largest tail current, 190 ua at ff, with a 0.3 v swing
+Nt tail vbn vss vss nmos_slvt nfin=16 l=42n $ twice the bias_vi master, wide so vbn leaves the bias copies headroom
 
 * symmetric loads
-Nlpd outp outp vdd vdd pmos_slvt nfin=8 l=21n $ diode half passes 38 uA at the low level, below the smallest tail current
-Nlpb outp vbp vdd vdd pmos_slvt nfin=8 l=21n $ biased half carries the rest, vbp set by the replica
-Nlnd outn outn vdd vdd pmos_slvt nfin=8 l=21n $ as Nlpd
-Nlnb outn vbp vdd vdd pmos_slvt nfin=8 l=21n $ as Nlpb
+Nlpd outp outp vdd vdd pmos_slvt nfin=4 l=21n $ diode half passes a third of the smallest tail current at the low level
+Nlpb outp vbp vdd vdd pmos_slvt nfin=12 l=21n $ biased half carries the rest over the 3:1 tail range, vbp set by the replica
+Nlnd outn outn vdd vdd pmos_slvt nfin=4 l=21n $ as Nlpd
+Nlnb outn vbp vdd vdd pmos_slvt nfin=12 l=21n $ as Nlpb
 
 * band loads, each about 1.3 times the delay of the band before
 * the switch sits between the capacitor and vss so that its gate sees the full supply
-c1p outp sw1p {1.95f*cap_scale}
-c1n outn sw1n {1.95f*cap_scale}
-Ns1p sw1p bt1 vss vss nmos_lvt nfin=3 l=21n $ on resistance times capacitor near 3 ps
-Ns1n sw1n bt1 vss vss nmos_lvt nfin=3 l=21n $ on resistance times capacitor near 3 ps
-c2p outp sw2p {2.35f*cap_scale}
-c2n outn sw2n {2.35f*cap_scale}
-Ns2p sw2p bt2 vss vss nmos_lvt nfin=4 l=21n $ on resistance times capacitor near 3 ps
-Ns2n sw2n bt2 vss vss nmos_lvt nfin=4 l=21n $ on resistance times capacitor near 3 ps
-c3p outp sw3p {2.95f*cap_scale}
-c3n outn sw3n {2.95f*cap_scale}
-Ns3p sw3p bt3 vss vss nmos_lvt nfin=5 l=21n $ on resistance times capacitor near 3 ps
-Ns3n sw3n bt3 vss vss nmos_lvt nfin=5 l=21n $ on resistance times capacitor near 3 ps
-c4p outp sw4p {3.7f*cap_scale}
-c4n outn sw4n {3.7f*cap_scale}
-Ns4p sw4p bt4 vss vss nmos_lvt nfin=6 l=21n $ on resistance times capacitor near 3 ps
-Ns4n sw4n bt4 vss vss nmos_lvt nfin=6 l=21n $ on resistance times capacitor near 3 ps
-c5p outp sw5p {4.7f*cap_scale}
-c5n outn sw5n {4.7f*cap_scale}
-Ns5p sw5p bt5 vss vss nmos_lvt nfin=8 l=21n $ on resistance times capacitor near 3 ps
-Ns5n sw5n bt5 vss vss nmos_lvt nfin=8 l=21n $ on resistance times capacitor near 3 ps
+c1p outp sw1p {1.35f*cap_scale}
+c1n outn sw1n {1.35f*cap_scale}
+Ns1p sw1p bt1 vss vss nmos_lvt nfin=2 l=21n $ on resistance times capacitor near 3 ps
+Ns1n sw1n bt1 vss vss nmos_lvt nfin=2 l=21n $ on resistance times capacitor near 3 ps
+c2p outp sw2p {1.75f*cap_scale}
+c2n outn sw2n {1.75f*cap_scale}
+Ns2p sw2p bt2 vss vss nmos_lvt nfin=3 l=21n $ on resistance times capacitor near 3 ps
+Ns2n sw2n bt2 vss vss nmos_lvt nfin=3 l=21n $ on resistance times capacitor near 3 ps
+c3p outp sw3p {2.3f*cap_scale}
+c3n outn sw3n {2.3f*cap_scale}
+Ns3p sw3p bt3 vss vss nmos_lvt nfin=4 l=21n $ on resistance times capacitor near 3 ps
+Ns3n sw3n bt3 vss vss nmos_lvt nfin=4 l=21n $ on resistance times capacitor near 3 ps
+c4p outp sw4p {2.95f*cap_scale}
+c4n outn sw4n {2.95f*cap_scale}
+Ns4p sw4p bt4 vss vss nmos_lvt nfin=5 l=21n $ on resistance times capacitor near 3 ps
+Ns4n sw4n bt4 vss vss nmos_lvt nfin=5 l=21n $ on resistance times capacitor near 3 ps
+c5p outp sw5p {3.85f*cap_scale}
+c5n outn sw5n {3.85f*cap_scale}
+Ns5p sw5p bt5 vss vss nmos_lvt nfin=6 l=21n $ on resistance times capacitor near 3 ps
+Ns5n sw5n bt5 vss vss nmos_lvt nfin=6 l=21n $ on resistance times capacitor near 3 ps
 
 * wire loads
 cw_tail tail vss {0.15f*wire_scale*cap_scale}

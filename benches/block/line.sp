@@ -1,78 +1,106 @@
-* delay line tuning bench
+* delay line with the tap loads of the strobe
 .include header.spice
 .include netlist.spice
 .include stimulus.spice
 
-vdd_line vdd_line 0 {vdd}
-vdd_aux vdd 0 {vdd}
+vdd vdd 0 {vdd}
 
-* clock source, 300 ohm and 15 ps edges
-vclkp srcp 0 pulse({vdd-0.3} {vdd} {tclk/4} 15p 15p {tclk/2-15p} {tclk})
-vclkn srcn 0 pulse({vdd} {vdd-0.3} {tclk/4} 15p 15p {tclk/2-15p} {tclk})
-rclkp srcp clk_p 300
-rclkn srcn clk_n 300
-cclkp clk_p 0 {1f*wire_scale*cap_scale}
-cclkn clk_n 0 {1f*wire_scale*cap_scale}
+* clock, cml levels behind 100 ohm
+vclkp clk_p_src 0 pulse({vdd-0.3} {vdd} 0 {tedge} {tedge} {thigh} {tclk})
+vclkn clk_n_src 0 pulse({vdd} {vdd-0.3} 0 {tedge} {tedge} {thigh} {tclk})
+rclkp clk_p_src clk_p 100
+rclkn clk_n_src clk_n 100
+cw_clk_p clk_p 0 {1f*wire_scale*cap_scale}
+cw_clk_n clk_n 0 {1f*wire_scale*cap_scale}
 
-* band
+* control and band
+vcp vcp 0 {vcm+vd/2}
+vcn vcn 0 {vcm-vd/2}
 vbt1 bt1 0 {band1*vdd}
 vbt2 bt2 0 {band2*vdd}
 vbt3 bt3 0 {band3*vdd}
 vbt4 bt4 0 {band4*vdd}
 vbt5 bt5 0 {band5*vdd}
+vhigh high 0 {vdd}
 
-* bias
 xbias vcp vcn vbn vbp ibias vdd 0 bias_vi
-Npump ibias ibias vdd vdd pmos_slvt nfin=16 l=42n $ stands in for the pump input diode
+Nipump ibias ibias ipump vdd pmos_lvt nfin=100 l=42n $ copy of the pump's input diode
+Nipumps ipump 0 vdd vdd pmos_lvt nfin=100 l=21n $ copy of the pump's always-on switch
+cw_ipump ipump 0 {0.15f*wire_scale*cap_scale}
 
 xline clk_p clk_n tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n
-+ tap6p tap6n tap7p tap7n tap8p tap8n vbn vbp bt1 bt2 bt3 bt4 bt5 vdd_line 0 delay_line
++ tap6p tap6n tap7p tap7n tap8p tap8n vbn vbp bt1 bt2 bt3 bt4 bt5 vdd 0 delay_line
 
-* other tap loads, mux, two detectors and converter
-xbiasload vcp vcn vbnload vbpload ibiasload vdd 0 bias_vi
-Nloadpump ibiasload ibiasload vdd vdd pmos_slvt nfin=16 l=42n $ stands in for the pump input diode
-xm0 tap0p tap0n m0p m0n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xd0 tap0p tap0n d0p d0n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xe0 tap0p tap0n e0p e0n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xc0 tap0p tap0n c0p c0n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xm1 tap1p tap1n m1p m1n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xd1 tap1p tap1n d1p d1n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xe1 tap1p tap1n e1p e1n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xc1 tap1p tap1n c1p c1n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xm2 tap2p tap2n m2p m2n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xd2 tap2p tap2n d2p d2n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xe2 tap2p tap2n e2p e2n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xc2 tap2p tap2n c2p c2n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xm3 tap3p tap3n m3p m3n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xd3 tap3p tap3n d3p d3n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xe3 tap3p tap3n e3p e3n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xc3 tap3p tap3n c3p c3n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xm4 tap4p tap4n m4p m4n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xd4 tap4p tap4n d4p d4n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xe4 tap4p tap4n e4p e4n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xc4 tap4p tap4n c4p c4n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xm5 tap5p tap5n m5p m5n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xd5 tap5p tap5n d5p d5n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xe5 tap5p tap5n e5p e5n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xc5 tap5p tap5n c5p c5n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xm6 tap6p tap6n m6p m6n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xd6 tap6p tap6n d6p d6n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xe6 tap6p tap6n e6p e6n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xc6 tap6p tap6n c6p c6n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xm7 tap7p tap7n m7p m7n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xd7 tap7p tap7n d7p d7n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xe7 tap7p tap7n e7p e7n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xc7 tap7p tap7n c7p c7n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xm8 tap8p tap8n m8p m8n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xd8 tap8p tap8n d8p d8n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xe8 tap8p tap8n e8p e8n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
-xc8 tap8p tap8n c8p c8n vbnload vbpload bt1 bt2 bt3 bt4 bt5 vdd 0 delay_cell
+* detectors wired as in the strobe, one a and one b input on every tap
+xxora tap0p tap0n tap4p tap4n xap xan vdd 0 xor_detector
+xxorb tap4p tap4n tap8n tap8p xbn xbp vdd 0 xor_detector
+xdxor0 tap8p tap8n tap0p tap0n dxor0p dxor0n vdd 0 xor_detector
+xdxor1 tap1p tap1n tap5p tap5n dxor1p dxor1n vdd 0 xor_detector
+xdxor2 tap2p tap2n tap6p tap6n dxor2p dxor2n vdd 0 xor_detector
+xdxor3 tap3p tap3n tap7p tap7n dxor3p dxor3n vdd 0 xor_detector
+xdxor5 tap5p tap5n tap1n tap1p dxor5p dxor5n vdd 0 xor_detector
+xdxor6 tap6p tap6n tap2n tap2p dxor6p dxor6n vdd 0 xor_detector
+xdxor7 tap7p tap7n tap3n tap3p dxor7p dxor7n vdd 0 xor_detector
+
+* converters
+xconv0 tap0p tap0n conv0 conv0b vdd 0 cml_to_cmos
+xconv1 tap1p tap1n conv1 conv1b vdd 0 cml_to_cmos
+xconv2 tap2p tap2n conv2 conv2b vdd 0 cml_to_cmos
+xconv3 tap3p tap3n conv3 conv3b vdd 0 cml_to_cmos
+xconv4 tap4p tap4n conv4 conv4b vdd 0 cml_to_cmos
+xconv5 tap5p tap5n conv5 conv5b vdd 0 cml_to_cmos
+xconv6 tap6p tap6n conv6 conv6b vdd 0 cml_to_cmos
+xconv7 tap7p tap7n conv7 conv7b vdd 0 cml_to_cmos
+xconv8 tap8p tap8n conv8 conv8b vdd 0 cml_to_cmos
+
+* selector trees at code 0, dummy mux input on tap8
+xodd tap1p tap1n tap3p tap3n tap5p tap5n tap7p tap7n 0 high 0 high 0 high oddp oddn vdd 0 mux_tree
+xeven tap0p tap0n tap2p tap2n tap4p tap4n tap6p tap6n 0 high 0 high 0 high evenp evenn vdd 0 mux_tree
+xdmux tap8p tap8n vdd vdd vdd 0 dmuxp dmuxn vdd 0 mux2
+
+* wire on the load outputs
+cw_xap xap 0 {0.15f*wire_scale*cap_scale}
+cw_xan xan 0 {0.15f*wire_scale*cap_scale}
+cw_xbp xbp 0 {0.15f*wire_scale*cap_scale}
+cw_xbn xbn 0 {0.15f*wire_scale*cap_scale}
+cw_oddp oddp 0 {1f*wire_scale*cap_scale}
+cw_oddn oddn 0 {1f*wire_scale*cap_scale}
+cw_evenp evenp 0 {1f*wire_scale*cap_scale}
+cw_evenn evenn 0 {1f*wire_scale*cap_scale}
+cw_dmuxp dmuxp 0 {0.15f*wire_scale*cap_scale}
+cw_dmuxn dmuxn 0 {0.15f*wire_scale*cap_scale}
+cw_conv0 conv0 0 {0.15f*wire_scale*cap_scale}
+cw_conv0b conv0b 0 {0.15f*wire_scale*cap_scale}
+cw_conv1 conv1 0 {0.15f*wire_scale*cap_scale}
+cw_conv1b conv1b 0 {0.15f*wire_scale*cap_scale}
+cw_conv2 conv2 0 {0.15f*wire_scale*cap_scale}
+cw_conv2b conv2b 0 {0.15f*wire_scale*cap_scale}
+cw_conv3 conv3 0 {0.15f*wire_scale*cap_scale}
+cw_conv3b conv3b 0 {0.15f*wire_scale*cap_scale}
+cw_conv4 conv4 0 {0.15f*wire_scale*cap_scale}
+cw_conv4b conv4b 0 {0.15f*wire_scale*cap_scale}
+cw_conv5 conv5 0 {0.15f*wire_scale*cap_scale}
+cw_conv5b conv5b 0 {0.15f*wire_scale*cap_scale}
+cw_conv6 conv6 0 {0.15f*wire_scale*cap_scale}
+cw_conv6b conv6b 0 {0.15f*wire_scale*cap_scale}
+cw_conv7 conv7 0 {0.15f*wire_scale*cap_scale}
+cw_conv7b conv7b 0 {0.15f*wire_scale*cap_scale}
+cw_conv8 conv8 0 {0.15f*wire_scale*cap_scale}
+cw_conv8b conv8b 0 {0.15f*wire_scale*cap_scale}
+cw_dxor0p dxor0p 0 {0.15f*wire_scale*cap_scale}
+cw_dxor0n dxor0n 0 {0.15f*wire_scale*cap_scale}
+cw_dxor1p dxor1p 0 {0.15f*wire_scale*cap_scale}
+cw_dxor1n dxor1n 0 {0.15f*wire_scale*cap_scale}
+cw_dxor2p dxor2p 0 {0.15f*wire_scale*cap_scale}
+cw_dxor2n dxor2n 0 {0.15f*wire_scale*cap_scale}
+cw_dxor3p dxor3p 0 {0.15f*wire_scale*cap_scale}
+cw_dxor3n dxor3n 0 {0.15f*wire_scale*cap_scale}
+cw_dxor5p dxor5p 0 {0.15f*wire_scale*cap_scale}
+cw_dxor5n dxor5n 0 {0.15f*wire_scale*cap_scale}
+cw_dxor6p dxor6p 0 {0.15f*wire_scale*cap_scale}
+cw_dxor6n dxor6n 0 {0.15f*wire_scale*cap_scale}
+cw_dxor7p dxor7p 0 {0.15f*wire_scale*cap_scale}
+cw_dxor7n dxor7n 0 {0.15f*wire_scale*cap_scale}
 
 .options method=trap
-.control
-run
-let iline = -i(vdd_line)
-wrdata line.out v(clk_p) v(clk_n) v(tap0p) v(tap0n) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(tap3p) v(tap3n) v(tap4p) v(tap4n) v(tap5p) v(tap5n) v(tap6p) v(tap6n) v(tap7p) v(tap7n) v(tap8p) v(tap8n) v(vcp) v(vcn) iline v(vbn) v(vbp)
-echo "line bench done"
-.endc
 .end
