@@ -13,30 +13,39 @@ rrbp bp vref {200k*res_scale}
 rrbn bn vref {200k*res_scale}
 cref vref vss {20f*cap_scale}
 
-* low group: output conducts while ap and bp are both low
+* low group: corp conducts while ap and bp are both low
 Nt1 t1 vbn vss vss nmos_lvt nfin=4 l=42n $ same as the diode
-Na1 outn ap t1 vss nmos_slvt nfin=8 l=21n $ low vgs keeps the tail out of triode
-Nb1 outn bp t1 vss nmos_slvt nfin=8 l=21n $ same as Na1 so a and b are alike
-No1 outp vref t1 vss nmos_slvt nfin=8 l=21n $ same as the inputs
+Na1 corn ap t1 vss nmos_slvt nfin=8 l=21n $ low vgs keeps the tail out of triode
+Nb1 corn bp t1 vss nmos_slvt nfin=8 l=21n $ same as Na1 so a and b are alike
+No1 corp vref t1 vss nmos_slvt nfin=8 l=21n $ same as the inputs
 
-* high group: output conducts while an and bn are both low
+* high group: corp conducts while an and bn are both low
 Nt2 t2 vbn vss vss nmos_lvt nfin=4 l=42n $ same as the diode
-Na2 outn an t2 vss nmos_slvt nfin=8 l=21n $ same as Na1
-Nb2 outn bn t2 vss nmos_slvt nfin=8 l=21n $ same as Na1
-No2 outp vref t2 vss nmos_slvt nfin=8 l=21n $ same as No1
+Na2 corn an t2 vss nmos_slvt nfin=8 l=21n $ same as Na1
+Nb2 corn bn t2 vss nmos_slvt nfin=8 l=21n $ same as Na1
+No2 corp vref t2 vss nmos_slvt nfin=8 l=21n $ same as No1
 
-* the four input drains carry one tail more than the outputs, so one tail is returned here
-Nps outn vbpd vdd vdd pmos_lvt nfin=8 l=42n $ copy of one tail
+* the four input drains carry one tail more than corp, so one tail is returned here
+Nps corn vbpd vdd vdd pmos_lvt nfin=8 l=42n $ copy of one tail
 
-* loads with a shared drop to centre the output level for the pump pairs
-rcom vdd top {3.3k*res_scale}
-rlp top outp {6.7k*res_scale}
-rln top outn {6.7k*res_scale}
+* loads with a shared drop to centre the core level for the limiter
+rcom vdd top {1.4k*res_scale}
+rlp top corp {10k*res_scale} $ 0.09 v each way at the slow corner
+rln top corn {10k*res_scale}
 
-* dummies balance the drain load of the two outputs
-Ndp1 outp vss vss vss nmos_slvt nfin=8 l=21n $ off, like Na1
-Ndp2 outp vss vss vss nmos_slvt nfin=8 l=21n $ off, like Nb1
-Npdp outp vdd vdd vdd pmos_lvt nfin=8 l=42n $ off, like Nps
+* dummies balance the drain load of corp and corn
+Ndp1 corp vss vss vss nmos_slvt nfin=8 l=21n $ off, like Na1
+Ndp2 corp vss vss vss nmos_slvt nfin=8 l=21n $ off, like Nb1
+Npdp corp vdd vdd vdd pmos_lvt nfin=8 l=42n $ off, like Nps
+
+* limiter: the core decides against the mean input level and swings little at the slow corner, so this stage
+* gives the pump pairs enough swing to switch fully at every corner
+Ntl tl vbn vss vss nmos_lvt nfin=4 l=42n $ same as the core tails
+Nlp outn corp tl vss nmos_slvt nfin=8 l=21n $ gain of 1.7 at the slow corner, 0.3 v out of 0.18 v
+Nln outp corn tl vss nmos_slvt nfin=8 l=21n $ matches Nlp
+rlimt vdd ltop {2.7k*res_scale} $ high level vdd - 0.08 v for the pump pairs
+rlimp ltop outp {8.3k*res_scale} $ 0.25 v swing at tt
+rlimn ltop outn {8.3k*res_scale}
 
 cw_vbn vbn vss {0.15f*wire_scale*cap_scale}
 cw_vbpd vbpd vss {0.15f*wire_scale*cap_scale}
@@ -44,4 +53,8 @@ cw_vref vref vss {0.15f*wire_scale*cap_scale}
 cw_t1 t1 vss {0.15f*wire_scale*cap_scale}
 cw_t2 t2 vss {0.15f*wire_scale*cap_scale}
 cw_top top vss {0.15f*wire_scale*cap_scale}
+cw_corp corp vss {0.15f*wire_scale*cap_scale}
+cw_corn corn vss {0.15f*wire_scale*cap_scale}
+cw_tl tl vss {0.15f*wire_scale*cap_scale}
+cw_ltop ltop vss {0.15f*wire_scale*cap_scale}
 .ends xor_detector

@@ -4,7 +4,7 @@ package strobe_ctrl_pkg;
 
   // characterised scale of the rc count, band 0 in the low byte
   // kept flat because Icarus has no packed array parameters
-  localparam logic [47:0] TRIM_BAND_RESET = {8'd236, 8'd184, 8'd140, 8'd108, 8'd84, 8'd64};
+  localparam logic [47:0] TRIM_BAND_RESET = {8'd78, 8'd56, 8'd44, 8'd35, 8'd27, 8'd22};
 
   localparam logic [4:0] TRIM_RESET = 5'd16;
   localparam logic [5:0] LOCK_COUNT_RESET = 6'd32;

@@ -2,8 +2,8 @@ pump: detectors and charge pump driven by line-like taps
 .include header.spice
 .include ../../analog/xor_detector.sp
 .include ../../analog/charge_pump.sp
-.param per=312.5p off=0 vd0=0 sumdrop=0.26 ib=60u tapr=1.9k tapc=4f
-.param ff=0 fs=0 b1=0 b2=0 b3=0 b4=0 b5=0 t0=0 t1=0 t2=0 t3=1
+.param per=312.5p off=0 vd0=0 sumlevel=0.73 ib=90u tapr=1.9k tapc=4f cfirst=8 clast=20
+.param ff=0 fs=0 b1=0 b2=0 b3=0 b4=0 b5=0 t0=0 t1=0 t2=0 t3=1 t4=0
 .options method=trap
 
 * line-like tap: two cml stages behind a cmos driver
@@ -33,6 +33,8 @@ vsup vdd 0 {vdd}
 vxor vxor 0 {vdd}
 vpump vpump 0 {vdd}
 vkper kper 0 {per*1e9}
+vkfirst kfirst 0 {cfirst}
+vklast klast 0 {clast}
 
 * taps 0, 4 and 8, a quarter period apart plus the offset
 v0 c0 0 pulse(0 {vdd} 0 18p 18p {per/2-18p} {per})
@@ -75,8 +77,10 @@ vt2 trim2_drive 0 {t2*vdd}
 rvt2 trim2_drive trim2 1k
 vt3 trim3_drive 0 {t3*vdd}
 rvt3 trim3_drive trim3 1k
+vt4 trim4_drive 0 {t4*vdd}
+rvt4 trim4_drive trim4 1k
 
-xcp xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 0 ibias vcp vcn vpump 0 charge_pump
+xcp xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 trim4 ibias vcp vcn vpump 0 charge_pump
 
 * bias_vi input pair as the load
 Nlp lp vcp ls 0 nmos_lvt nfin=8 l=42n
@@ -88,17 +92,19 @@ cwp vcp 0 {1f*wire_scale*cap_scale}
 cwn vcn 0 {1f*wire_scale*cap_scale}
 
 * preset: the summing nodes need a preset too, or the operating point leaves them apart
-.ic v(vcp)={0.35+vd0/2} v(vcn)={0.35-vd0/2} v(xcp.sp)={vdd-sumdrop} v(xcp.sn)={vdd-sumdrop}
+.ic v(vcp)={0.35+vd0/2} v(vcn)={0.35-vd0/2} v(xcp.sp)={sumlevel*vdd} v(xcp.sn)={sumlevel*vdd}
 
-.tran 0.5p {20*per}
+.tran 1p {clast*per} 0 1p
 .control
 run
 let period = v(kper)[0]*1e-9
 let supply = v(vdd)[0]
-let t8 = 8*period
-let t9 = 9*period
-let t19 = 19*period
-let t20 = 20*period
+let first = v(kfirst)[0]
+let last = v(klast)[0]
+let t8 = first*period
+let t9 = (first+1)*period
+let t19 = (last-1)*period
+let t20 = last*period
 set t8 = "$&t8"
 set t9 = "$&t9"
 set t19 = "$&t19"
@@ -118,8 +124,8 @@ let lo = tapmin+0.1*(tapmax-tapmin)
 let hi = tapmin+0.9*(tapmax-tapmin)
 set lo = "$&lo"
 set hi = "$&hi"
-meas tran tapedge trig v(tap4p) val=$lo rise=10 targ v(tap4p) val=$hi rise=10
-let rate = (vend-vstart)/(11*period)*1e-9
+meas tran tapedge trig v(tap4p) val=$lo rise=2 targ v(tap4p) val=$hi rise=2
+let rate = (vend-vstart)/((last-first-1)*period)*1e-9
 let pump_uw = -ipump*supply*1e6
 let xor_uw = -ixor*supply*0.5e6
 let edge_ps = tapedge*1e12

@@ -1,0 +1,76 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "block"))
+
+import pump  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "pump"
+
+
+def test_selftest_passes():
+    run = subprocess.run([sys.executable, "benches/block/pump.py", "selftest"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_law_rows_of_a_run():
+    rows = pump.law_rows((CASES / "law_good.log").read_text(), 2)
+    assert rows[0]["icp"] == pytest.approx(2.39270e-5, rel=1e-4)
+    assert rows[0]["law"] == pytest.approx(2.3927e-5 / (9.00353e-5 * 16 / 64), rel=1e-4)
+    assert rows[1]["law"] == pytest.approx(2.7396e-6 / (9.00353e-5 * 0.230 * 8 / 64), rel=1e-4)
+    assert rows[1]["c_farad"] == 8e-14
+
+
+def test_law_with_a_failed_point_fails():
+    with pytest.raises(pump.BenchError):
+        pump.law_rows((CASES / "law_nan.log").read_text(), 2)
+
+
+def test_steering_gain_catches_a_factor_of_two():
+    ideal = 8 * 20e-6 / (312.5e-12 * 1e-13)
+    assert pump.steer_gain(ideal, 20e-6, 1e-13) == pytest.approx(1.0)
+    assert pump.steer_gain(ideal, 40e-6, 1e-13) == pytest.approx(0.5)
+    assert pump.steer_gain(ideal, 20e-6, 1e-13, period=625e-12) == pytest.approx(2.0)
+
+
+def test_zero_and_sense():
+    slope, zero = pump.zero_crossing([-4, 4], [-0.02, 0.03])
+    assert zero == pytest.approx(-0.8) and slope > 0
+    slope, _ = pump.zero_crossing([4, -4], [0.03, -0.02])
+    assert slope == pytest.approx(0.00625)
+    with pytest.raises(pump.BenchError):
+        pump.rising(pump.zero_crossing([-4, 4], [0.03, -0.02])[0])
+
+
+def test_held_range_both_orders():
+    presets = [-0.45, -0.35, 0.35, 0.45]
+    aparts = [6.0, 2.0, -3.0, -7.0]
+    assert pump.held_range(presets, aparts) == pytest.approx([-0.425, 0.40])
+    assert pump.held_range(presets[::-1], aparts[::-1]) == pytest.approx([-0.425, 0.40])
+    with pytest.raises(pump.BenchError):
+        pump.held_range(presets, [6.0, 5.5, -3.0, -7.0])
+
+
+def test_retention_fit_known_answer():
+    errors = [-0.2e-12 + 9e-12 * 0.78 ** k for k in range(28)]
+    fit = pump.fit_retention(errors)
+    assert fit["retention"] == pytest.approx(0.78, abs=5e-4)
+    assert fit["fref_over_bw"] == pytest.approx(2 * math.pi / -math.log(0.78), rel=2e-3)
+    slower = pump.fit_retention([9e-12 * 0.89 ** k for k in range(28)])
+    assert slower["fref_over_bw"] > 2 * fit["fref_over_bw"]
+
+
+def test_force_figures_of_a_made_up_run():
+    step = 1e-12
+    time = [n * step for n in range(int(6.8e-9 / step) + 1)]
+    vd = [0.0 if t < 0.8e-9 else min(0.55, 0.6 * (t - 0.8e-9) / 1e-9) if t < 3.3e-9 else
+          max(-0.6, 0.55 - 0.5 * (t - 3.3e-9) / 1e-9) for t in time]
+    found = pump.force_figures(time, vd)
+    assert found["fast_v_per_ns"] == pytest.approx(0.6, rel=1e-6)
+    assert found["slow_v_per_ns"] == pytest.approx(-0.5, rel=1e-6)
+    assert (found["rail_slow"], found["rail_fast"]) == pytest.approx((-0.6, 0.55))
