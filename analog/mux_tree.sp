@@ -17,15 +17,7 @@ cw_pairp pairp vss {1f*wire_scale*cap_scale}
 cw_pairn pairn vss {1f*wire_scale*cap_scale}
 
 * the interpolator is linear only for input edges of 3 to 4.5 phase steps, so the last two nodes are
-* slowed into a two-pole edge, which is symmetric enough to interpolate, by gate capacitance whose
-* corner spread partly cancels that of the load resistors
-Nshapepairp vss pairp base vss nmos_slvt nfin=18 l=84n $ about 3.5 fF, one of two equal poles
-Nshapepairn vss pairn base vss nmos_slvt nfin=18 l=84n $ matches Nshapepairp
-Nshapep vss outp base vss nmos_slvt nfin=22 l=84n $ about 4.3 fF, the second pole with the interpolator input
-Nshapen vss outn base vss nmos_slvt nfin=22 l=84n $ matches Nshapep
-
-* with source and drain both on vss the capacitors' internal nodes leave the operating point singular,
-* so a trickle of about 0.6 ua is passed through their channels
-rbase vdd base {1meg*res_scale} $ trickle only, base stays within a few mv of vss
-cw_base base vss {0.15f*wire_scale*cap_scale}
+* slowed into a two-pole edge
+xshape_pair pairp pairn vdd vss edge_shaper fins=18 $ about 3.5 ff, one of two equal poles
+xshape_out outp outn vdd vss edge_shaper fins=22 $ about 4.3 ff, the second pole with the interpolator input
 .ends mux_tree

@@ -40,12 +40,7 @@ xwin ref_cmos ref_cmos_b end_cmos early late vdd vss phase_window
 xdivdum end_cmos_b divdum vdd vss tspc_div4
 
 * select retiming on the falling edge of clk_div
-Nck1n clk_div_1 clk_div vss vss nmos_lvt nfin=2 l=21n $ light load on the divider output
-Nck1p clk_div_1 clk_div vdd vdd pmos_lvt nfin=3 l=21n $ pmos wider for equal edges
-Nck2n clk_div_2 clk_div_1 vss vss nmos_lvt nfin=6 l=21n $ fanout 3
-Nck2p clk_div_2 clk_div_1 vdd vdd pmos_lvt nfin=9 l=21n $ fanout 3
-Nck3n clk_div_b clk_div_2 vss vss nmos_lvt nfin=20 l=21n $ drives the 14 flop clock inputs, 168 fins
-Nck3p clk_div_b clk_div_2 vdd vdd pmos_lvt nfin=30 l=21n $ drives the 14 flop clock inputs, 168 fins
+xclock_driver clk_div clk_div_b vdd vss clock_driver
 xrt_osel0 osel0 clk_div_b osel0_q vdd vss retime_flop
 xrt_osel1 osel1 clk_div_b osel1_q vdd vss retime_flop
 xrt_osel2 osel2 clk_div_b osel2_q vdd vss retime_flop
@@ -60,18 +55,14 @@ xrt_w4 w4 clk_div_b w4_q vdd vss retime_flop
 xrt_w5 w5 clk_div_b w5_q vdd vss retime_flop
 xrt_w6 w6 clk_div_b w6_q vdd vss retime_flop
 xrt_w7 w7 clk_div_b w7_q vdd vss retime_flop
-Nosel0_bn osel0_qb osel0_q vss vss nmos_rvt nfin=1 l=21n $ static select complement
-Nosel0_bp osel0_qb osel0_q vdd vdd pmos_rvt nfin=1 l=21n $ static select complement
-Nosel1_bn osel1_qb osel1_q vss vss nmos_rvt nfin=1 l=21n $ static select complement
-Nosel1_bp osel1_qb osel1_q vdd vdd pmos_rvt nfin=1 l=21n $ static select complement
-Nosel2_bn osel2_qb osel2_q vss vss nmos_rvt nfin=1 l=21n $ static select complement
-Nosel2_bp osel2_qb osel2_q vdd vdd pmos_rvt nfin=1 l=21n $ static select complement
-Nesel0_bn esel0_qb esel0_q vss vss nmos_rvt nfin=1 l=21n $ static select complement
-Nesel0_bp esel0_qb esel0_q vdd vdd pmos_rvt nfin=1 l=21n $ static select complement
-Nesel1_bn esel1_qb esel1_q vss vss nmos_rvt nfin=1 l=21n $ static select complement
-Nesel1_bp esel1_qb esel1_q vdd vdd pmos_rvt nfin=1 l=21n $ static select complement
-Nesel2_bn esel2_qb esel2_q vss vss nmos_rvt nfin=1 l=21n $ static select complement
-Nesel2_bp esel2_qb esel2_q vdd vdd pmos_rvt nfin=1 l=21n $ static select complement
+
+* select complements for the trees
+xinv_osel0 osel0_q osel0_qb vdd vss select_inverter
+xinv_osel1 osel1_q osel1_qb vdd vss select_inverter
+xinv_osel2 osel2_q osel2_qb vdd vss select_inverter
+xinv_esel0 esel0_q esel0_qb vdd vss select_inverter
+xinv_esel1 esel1_q esel1_qb vdd vss select_inverter
+xinv_esel2 esel2_q esel2_qb vdd vss select_inverter
 
 * odd and even trees, dummy mux input on tap8
 xodd tap1p tap1n tap3p tap3n tap5p tap5n tap7p tap7n osel0_q osel0_qb osel1_q osel1_qb osel2_q osel2_qb oddp oddn vdd vss mux_tree
@@ -82,7 +73,9 @@ xdmux tap8p tap8n vdd vdd vdd vss dmuxp dmuxn vdd vss mux2
 xinterp oddp oddn evenp evenn w0_q w1_q w2_q w3_q w4_q w5_q w6_q w7_q intp intn vdd vss interpolator
 xcout intp intn strobe_p strobe_n vdd vss cml_to_cmos
 
-* phase bus wire loads
+* clock input and phase bus wire loads
+cw_clk_p clk_p vss {1f*wire_scale*cap_scale}
+cw_clk_n clk_n vss {1f*wire_scale*cap_scale}
 cw_oddp oddp vss {1f*wire_scale*cap_scale}
 cw_oddn oddn vss {1f*wire_scale*cap_scale}
 cw_evenp evenp vss {1f*wire_scale*cap_scale}
@@ -103,8 +96,6 @@ cw_ref_cmos_b ref_cmos_b vss {0.15f*wire_scale*cap_scale}
 cw_end_cmos end_cmos vss {0.15f*wire_scale*cap_scale}
 cw_end_cmos_b end_cmos_b vss {0.15f*wire_scale*cap_scale}
 cw_clk_div_b clk_div_b vss {0.15f*wire_scale*cap_scale}
-cw_clk_div_1 clk_div_1 vss {0.15f*wire_scale*cap_scale}
-cw_clk_div_2 clk_div_2 vss {0.15f*wire_scale*cap_scale}
 cw_divdum divdum vss {0.15f*wire_scale*cap_scale}
 cw_dxor0p dxor0p vss {0.15f*wire_scale*cap_scale}
 cw_dxor0n dxor0n vss {0.15f*wire_scale*cap_scale}

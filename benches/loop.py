@@ -1,192 +1,344 @@
 #!/usr/bin/env python3
-"""Closed-loop run of the DLL in transistors, from a preset band, trim and control voltage with a phase error.
-
-Under signoff the model header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the run folder
-from $SIGNOFF_DIR. Outside signoff (make loop) the same deck is built from tools/corner.py and analog/.
-"""
+"""Closed loop in transistors with the logic in co-simulation, against the model from the same preset."""
 
 import argparse
+import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(1, str(ROOT))
 
 import corner as corners  # noqa: E402
-from measure import MeasureError, end_tap_record, read_waves  # noqa: E402
+from measure import (MeasureError, Waves, end_tap_record, lock_flag, read_waves, release_time,  # noqa: E402
+                     settling_cycles, settling_error_pct)
 from measure.__main__ import frequency  # noqa: E402
 from measure.loop import loop_figures  # noqa: E402
 
-LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "rc_timer", "mux2", "interpolator",
-          "cml_to_cmos", "tspc_div4", "retime_flop", "window_delay"]
-CORE = ["delay_cell", "bias_vi", "xor_detector", "charge_pump"]
+LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "rc_timer", "mux2", "edge_shaper", "interpolator",
+          "cml_to_cmos", "tspc_div4", "retime_flop", "window_delay", "clock_driver", "select_inverter"]
 HIERARCHY = ["delay_line", "mux_tree", "phase_window", "strobe"]
-CONTROLS = ["bt1", "bt2", "bt3", "bt4", "bt5", "trim0", "trim1", "trim2", "trim3", "trim4", "force_slow", "force_fast",
-            "rc_start", "osel0", "osel1", "osel2", "esel0", "esel1", "esel2", *(f"w{n}" for n in range(8))]
+WRAPPER = ROOT / "benches" / "cosim" / "strobe_loop.sv"
+LOGIC_LIST = ROOT / "rtl" / "strobe_ctrl.f"
+
+# the logic's vectors, most significant bit first, as d_cosim takes them
+SENSES = ["clk_div", "early", "late", "rc_done"]
+CONTROLS = ["bt5", "bt4", "bt3", "bt2", "bt1", "trim4", "trim3", "trim2", "trim1", "trim0", "force_slow", "force_fast",
+            "rc_start", "osel2", "osel1", "osel0", "esel2", "esel1", "esel0", *(f"w{n}" for n in range(7, -1, -1))]
+STATUS = ["lock", "lock_lost", "cal_fail"]
+PORTS = ["clk_p", "clk_n", "strobe_p", "strobe_n", "clk_div", "early", "late", "rc_done", "bt1", "bt2", "bt3", "bt4",
+         "bt5", "trim0", "trim1", "trim2", "trim3", "trim4", "force_slow", "force_fast", "rc_start", "osel0", "osel1",
+         "osel2", "esel0", "esel1", "esel2", *(f"w{n}" for n in range(8)), "vcp", "vcn", "vdd", "0"]
+
 TAPS = [f"tap{n}" for n in range(9)]
-SELECTS = CONTROLS[13:]
 PROBES = [("v(clk_p)", "clk_p"), ("v(clk_n)", "clk_n"),
           *((f"v(xdut.{tap}{side})", f"{tap}_{side}") for tap in TAPS for side in "pn"),
           ("v(vcp)", "vcp"), ("v(vcn)", "vcn"), ("v(strobe_p)", "strobe"), ("v(clk_div)", "clk_div"),
-          ("v(vdd)", "supply_v"), ("i(vsup)", "supply_i"), ("v(xdut.vbn)", "vbn"), ("v(xdut.vbp)", "vbp"),
+          ("v(vdd)", "supply_v"), ("i(vsup)", "supply_i"), ("v(force_slow)", "force_slow"),
+          ("v(force_fast)", "force_fast"), ("v(lock)", "lock"), ("v(early)", "early"), ("v(late)", "late"),
           ("v(xdut.xpump.sp)", "summing_p"), ("v(xdut.xpump.sn)", "summing_n")]
-# partial figures: the specification's spe_ps waits for the detector and pump mismatch
-RENAMED = {"spe_ps": "spe_nominal_ps"}
+
+LOCK_COUNT = 8
+HELD_CYCLES = 16
+TARGET_DEG = 45.0
+LEAST_DEG = 30.0
+RANGE_MARGIN = 0.1
+SETTLE_SHARE = 0.1
+STEPS_PER_CYCLE = 200
+LONGEST_STEP = 1.5625e-12
+BRIDGE_S = 15e-12
+MODEL_CYCLES = 256
+CHECK_CYCLES = 2
+START_CYCLES = 2
+# reset is released on the first falling edge of clk_div, three register writes follow the synchroniser, and
+# the sequencer releases the pump on the next rising edge: five and a half logic cycles after the divider starts
+RELEASE_CYCLES = 24
+# the lock flag is first watched once the logic has driven it low, well before it can rise
+WATCH_CYCLES = 8
+VCM = 0.35
+SUMMING_DROP = 0.26
 
 
-def presets(corner, fref):
-    table = tomllib.loads((ROOT / "benches" / "loop_presets.toml").read_text())
-    key = f"{corner}_{fref / 1e9:g}g"
-    if key not in table:
-        raise SystemExit(f"loop.py: no preset for {key} in benches/loop_presets.toml")
-    return table[key]
+class BenchError(Exception):
+    pass
 
 
-def netlist(folder, behavioural, leaves):
-    parts = ["* cells of the loop run"]
-    for leaf in leaves:
-        source = ROOT / "benches" / "bringup" / f"{leaf}.sp" if leaf in behavioural else ROOT / "analog" / f"{leaf}.sp"
-        parts.append(source.read_text())
+def cells_file(folder):
     path = folder / "cells.spice"
-    path.write_text("\n".join(parts) + "\n")
+    path.write_text("\n".join((ROOT / "analog" / f"{leaf}.sp").read_text() for leaf in LEAVES) + "\n")
     return path
 
 
-def levels(preset):
-    band, trim = int(preset["band"]), int(preset["trim"])
-    code = int(preset.get("code", 0))
-    odd, even, units = selects(code)
-    state = {f"bt{n}": n <= band for n in range(1, 6)}
-    state |= {f"trim{n}": bool(trim >> n & 1) for n in range(5)}
-    state |= {"force_slow": False, "force_fast": False, "rc_start": False}
-    state |= {f"osel{n}": bool(odd >> n & 1) for n in range(3)}
-    state |= {f"esel{n}": bool(even >> n & 1) for n in range(3)}
-    state |= {f"w{n}": n < units for n in range(8)}
-    return state
+def compile_logic(folder, band, trim):
+    """The logic and the bench wrapper, compiled by Icarus with the run's registers."""
+    try:
+        sources = [ROOT / line.strip() for line in LOGIC_LIST.read_text().splitlines() if line.strip()]
+    except OSError:
+        raise BenchError(f"no logic file list {LOGIC_LIST}") from None
+    missing = [str(path) for path in sources + [WRAPPER] if not path.is_file()]
+    if missing:
+        raise BenchError(f"logic sources missing: {', '.join(missing)}")
+    if shutil.which("iverilog") is None:
+        raise BenchError("iverilog is not on PATH")
+    values = {"BAND": band, "TRIM": trim, "LOCK_COUNT": LOCK_COUNT}
+    command = ["iverilog", "-g2012", "-s", "strobe_loop", "-o", str(folder / "strobe_loop.vvp"),
+               *(f"-Pstrobe_loop.{name}={value}" for name, value in values.items()), *map(str, sources), str(WRAPPER)]
+    run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(" ".join(command) + "\n" + run.stdout + run.stderr)
+    if run.returncode or not (folder / "strobe_loop.vvp").is_file():
+        raise BenchError(f"iverilog failed ({run.returncode}): {' '.join((run.stdout + run.stderr).split()[-20:])}")
 
 
-def selects(code):
-    """Tree selects and odd units for one code, as the logic will drive them."""
-    phase, step = code >> 3 & 15, code & 7
-    if phase % 2 == 0:
-        even_phase, odd_phase, units = phase, (phase + 1) % 16, step
+def preset_control(curve, vd_range, fref, target=TARGET_DEG, least=LEAST_DEG, margin=RANGE_MARGIN):
+    """Starting control vcp - vcn that puts the end tap target degrees from lock, on the line's fitted curve.
+
+    curve maps a control voltage to the line delay in ps and must fall as the control rises. The control
+    stays margin of the pump's range inside each end; the slow side is taken where both reach the target.
+    Returns the control and the predicted error, and refuses a preset below least degrees.
+    """
+    low, high = vd_range
+    if not high > low:
+        raise BenchError(f"the pump's range {vd_range} is empty")
+    period_ps = 1e12 / fref
+    inner_low, inner_high = low + margin * (high - low), high - margin * (high - low)
+
+    def error(vd):
+        return (curve(vd) / period_ps - 0.5) * 360.0
+
+    def solve(goal):
+        left, right = inner_low, inner_high
+        for _ in range(60):
+            middle = (left + right) / 2
+            if error(middle) > goal:
+                left = middle
+            else:
+                right = middle
+        return (left + right) / 2
+
+    if error(inner_low) <= error(inner_high):
+        raise BenchError("the line's delay does not fall as the control rises")
+    slow, fast = error(inner_low), error(inner_high)
+    if slow >= target:
+        vd = solve(target)
+    elif -fast >= target:
+        vd = solve(-target)
     else:
-        odd_phase, even_phase, units = phase, (phase + 1) % 16, 8 - step
-    return tree_select(odd_phase), tree_select(even_phase), units
+        vd = inner_low if slow >= -fast else inner_high
+    predicted = error(vd)
+    if abs(predicted) < least:
+        raise BenchError(f"the preset reaches only {predicted:+.1f} deg inside the pump's range, less than {least:g}")
+    return vd, predicted
 
 
-def tree_select(phase):
-    """select bits 1:0 pick the tree's input (tap // 2), bit 2 inverts."""
-    tap, inverted = phase % 8, phase >= 8
-    return (tap // 2) | (4 if inverted else 0)
+def run_cycles(lock_cycle):
+    """Most reference cycles of the transistor run, fixed before it starts; it ends sooner once the lock
+    flag has held for HELD_CYCLES."""
+    margin = 8 + lock_cycle // 4
+    return RELEASE_CYCLES + lock_cycle + HELD_CYCLES + margin
 
 
-def deck(header, cells, fref, preset, cycles, state, tops, core=False):
+def deck(header, cells, fref, vd, cycles, vdd):
     period = 1 / fref
     edge = 0.06 * period
-    vd = float(preset["vd"])
-    stop = cycles * period
-    lines = [f"* loop run at {fref / 1e9:g} GHz",
+    # the kit's models diverged at ff with 3.1 ps steps, and ngspice cannot retry a failed point of an osdi
+    # device from the last accepted one, so no step is longer than the 200th of a 3.2 GHz cycle
+    step = min(period / STEPS_PER_CYCLE, LONGEST_STEP)
+    vdd_half = "{vdd/2}"
+    lines = [f"* loop run at {fref / 1e9:g} GHz with the logic in co-simulation",
              f".include {header}",
              f".include {cells}",
-             *(f".include {path}" for path in tops),
+             *(f".include {ROOT / 'analog' / (name + '.sp')}" for name in HIERARCHY),
              "",
-             "* supply",
+             "* supplies, the strobe alone on vsup",
              "vsup vdd 0 {vdd}",
+             "vbench vbench 0 {vdd}",
              "",
-             "* reference clock, cml levels behind 100 ohm",
+             "* reference clock, cml levels from a 1 kohm driver",
              f"vclkp clk_p_src 0 pulse({{vdd-0.3}} {{vdd}} 0 {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})",
              f"vclkn clk_n_src 0 pulse({{vdd}} {{vdd-0.3}} 0 {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})",
-             "rclkp clk_p_src clk_p 100",
-             "rclkn clk_n_src clk_n 100",
+             "rclkp clk_p_src clk_p 1k",
+             "rclkn clk_n_src clk_n 1k",
              "",
-             "* static controls, each through an inverter",
-             ".subckt driver in out vdd vss",
-             "Nn1 out in vss vss nmos_rvt nfin=2 l=21n",
-             "Np1 out in vdd vdd pmos_rvt nfin=2 l=21n",
+             "* logic, with bridges of 15 ps",
+             f"asense [{' '.join(SENSES)}] [{' '.join(name + '_d' for name in SENSES)}] sense",
+             f".model sense adc_bridge in_low={vdd_half} in_high={vdd_half} rise_delay={BRIDGE_S:g} fall_delay={BRIDGE_S:g}",
+             f"alogic [{' '.join(name + '_d' for name in SENSES)}] "
+             f"[{' '.join(name + '_d' for name in CONTROLS + STATUS)}] logic",
+             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"strobe_loop.vvp\"] delay={BRIDGE_S:g}",
+             f"adrive [{' '.join(name + '_d' for name in CONTROLS + STATUS)}] "
+             f"[{' '.join('drive_' + name for name in CONTROLS + STATUS)}] drive",
+             f".model drive dac_bridge out_low=0 out_high={{vdd}} out_undef={vdd_half} t_rise={BRIDGE_S:g} "
+             f"t_fall={BRIDGE_S:g}",
+             "",
+             "* the logic's inputs and outputs, an inverter each",
+             ".subckt gate in out vdd vss",
+             "Nn out in vss vss nmos_rvt nfin=2 l=21n",
+             "Np out in vdd vdd pmos_rvt nfin=2 l=21n",
+             "cw_out out vss {0.15f*wire_scale*cap_scale}",
              ".ends"]
-    for name in CONTROLS:
-        lines.append(f"vset_{name} set_{name} 0 {{{'0' if state[name] else 'vdd'}}}")
-        lines.append(f"xdrive_{name} set_{name} {name} vdd 0 driver")
+    for name in CONTROLS + STATUS:
+        lines.append(f"xdrive_{name} drive_{name} {name} vbench 0 gate")
+    for name in SENSES + ["strobe_p", "strobe_n"]:
+        lines.append(f"xload_{name} {name} load_{name} vbench 0 gate")
     lines += ["",
+              "* wires between the strobe, the logic and the next stage",
+              *(f"cw_{name} {name} 0 {{1f*wire_scale*cap_scale}}" for name in SENSES + CONTROLS + ["strobe_p", "strobe_n"]),
+              "",
               "* device under test",
-              "xdut clk_p clk_n strobe_p strobe_n clk_div early late rc_done " + " ".join(CONTROLS) + " vcp vcn vdd 0 strobe",
+              "xdut " + " ".join(PORTS) + " strobe",
               "",
-              "* output loads, one inverter each",
-              ".subckt load in vdd vss",
-              "Nn1 out in vss vss nmos_rvt nfin=2 l=21n",
-              "Np1 out in vdd vdd pmos_rvt nfin=2 l=21n",
-              ".ends"]
-    for name in ("strobe_p", "strobe_n", "clk_div", "early", "late", "rc_done"):
-        lines.append(f"xload_{name} {name} vdd 0 load")
-    vcm = float(preset.get("vcm", 0.35))
-    summing = float(preset.get("summing", 0))
-    probes = [probe for probe, _ in PROBES]
-    lines += ["",
-              "* preset control: the integrator's outputs and its two summing nodes, as the pump leaves them in hold",
-              f".ic v(vcp)={vcm + vd / 2:.4f} v(vcn)={vcm - vd / 2:.4f}"
-              + (f" v(xdut.xpump.sp)={summing:.4f} v(xdut.xpump.sn)={summing:.4f}" if summing else ""),
+              "* the run starts without an operating point, as at power-up: every node but the preset ones starts",
+              "* at 0 V, and the logic's reset holds the pump while the rest of the strobe settles; the summing nodes",
+              "* start at their level in run, as the pump leaves them in hold",
+              f".ic v(vcp)={VCM + vd / 2:.4f} v(vcn)={VCM - vd / 2:.4f} v(xdut.xpump.sp)={{vdd-{SUMMING_DROP}}} "
+              f"v(xdut.xpump.sn)={{vdd-{SUMMING_DROP}}}",
               "",
-              "* the dividers have no reset and their dynamic nodes no dc solution, so they start from state 0, and",
-              "* the select flops start holding their static inputs, since their keeper loops stall the operating point",
-              *([] if core else [".ic v(xdut.xdiv.qb1)=0 v(xdut.xdiv.qb2)=0 v(xdut.xdivdum.qb1)=0 v(xdut.xdivdum.qb2)=0",
-                                  *flop_states(state)]),
-              "",
-              "* at ff and -40 C the output converter's first flip diverged to several volts without a leak on",
-              "* every node, so each node gets 1 Tohm, which draws under 1 pA",
-              ".options rshunt=1e12",
-              f".tran 1p {stop:.6g} 0 1p",
+              f".tran {step:.6g} {cycles * period:.6g} 0 {step:.6g} uic",
               ".control",
-              "run",
+              *(stop_rule(period, cycles, vdd) if cycles > WATCH_CYCLES + HELD_CYCLES + 1 else ["run"]),
               "set wr_singlescale",
-              "wrdata waves.txt " + " ".join(probes),
+              "wrdata waves.txt " + " ".join(probe for probe, _ in PROBES),
+              "rusage all",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-def flop_states(state):
-    lines = []
-    for name in SELECTS:
-        high = "{vdd}" if state[name] else "0"
-        low = "0" if state[name] else "{vdd}"
-        lines.append(f".ic v(xdut.xrt_{name}.m)={high} v(xdut.xrt_{name}.s)={low}")
-    return lines
+def stop_rule(period, cycles, vdd):
+    """Control lines that end the run once the lock flag has held for the held cycles."""
+    return ["* the run ends once the lock flag has held for the held cycles, or at its full length",
+            f"stop when time > {WATCH_CYCLES * period:.6g}",
+            "run",
+            "delete all",
+            f"stop when v(lock) > {vdd / 2:.4g}",
+            "resume",
+            "let trise = time[length(time) - 1]",
+            f"if trise < {(cycles - HELD_CYCLES - 1) * period:.6g}",
+            "  delete all",
+            f"  let tend = trise + {(HELD_CYCLES + 0.5) * period:.6g}",
+            "  stop when time > $&tend",
+            "  resume",
+            "end"]
+
+
+def simulate(folder, text):
+    (folder / "loop.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "ngspice.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|time reversal", line)]
+    if run.returncode or bad:
+        print("\n".join(log.splitlines()[-30:]), file=sys.stderr)
+        raise BenchError(f"ngspice failed ({run.returncode}): {bad[:3]}")
+
+
+def vdd_of(waves):
+    return float(waves["supply_v"][-1])
+
+
+def header_vdd(header):
+    found = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", Path(header).read_text(), re.M)
+    if not found:
+        raise BenchError(f"{header}: no vdd parameter")
+    return float(found.group(1))
+
+
+def released_errors(record, release):
+    """End tap errors from the first reference cycle that starts after release."""
+    first = next((index for index, start in enumerate(record.start) if start >= release), None)
+    if first is None or len(record.error_deg) - first < 2:
+        raise BenchError("fewer than two reference cycles after release")
+    return list(record.error_deg[first:])
+
+
+def measure(folder, fref, cycles, model_errors):
+    try:
+        waves = read_waves(folder / "waves.txt", [name for _, name in PROBES], single_scale=True)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    period = 1 / fref
+    if waves.time[-1] < (cycles - 0.5) * period:
+        # a run may end early only by its stop rule, once the lock flag has held for the held cycles
+        try:
+            held, _ = lock_flag(waves.time, waves["lock"], vdd_of(waves) / 2, period, HELD_CYCLES)
+        except MeasureError:
+            held = 0
+        if not held:
+            raise BenchError(f"ngspice stopped at {waves.time[-1] * 1e9:.3f} ns of {cycles * period * 1e9:.3f} ns "
+                             "without the lock flag held")
+
+    # the line's first edges come out of the static operating point, so the first cycles are left out
+    kept = waves.time >= START_CYCLES * period
+    waves = Waves(waves.time[kept], {name: vector[kept] for name, vector in waves.vectors.items()})
+    vdd = vdd_of(waves)
+    figures, failures = loop_figures(waves, fref, vdd)
+    values = dict(figures)
+    for name, reason in failures:
+        print(f"loop.py: {name} not computed: {reason}", file=sys.stderr)
+    if "lock_error_deg" not in values or "duty_pct" not in values:
+        raise BenchError("the end tap's phase error or the strobe's duty cycle could not be measured")
+
+    try:
+        record = end_tap_record(waves, fref)
+        release = release_time(waves.time, waves["force_slow"], waves["force_fast"], vdd / 2)
+        flag, rise = lock_flag(waves.time, waves["lock"], vdd / 2, period, HELD_CYCLES)
+        errors = released_errors(record, release)
+        results = {"lock_error_deg": values["lock_error_deg"], "lock_flag": flag, "duty_pct": values["duty_pct"],
+                   "spe_nominal_ps": values.get("spe_ps", math.nan),
+                   "analog_power_mw": values.get("analog_power_mw", math.nan),
+                   "initial_error_deg": abs(errors[0])}
+        if model_errors is not None:
+            transistor = settling_cycles(errors, SETTLE_SHARE)
+            model = settling_cycles(model_errors[:len(errors)], SETTLE_SHARE)
+            results |= {"settling_cycles_transistor": transistor, "settling_cycles_model": model,
+                        "settling_error_pct": settling_error_pct(transistor, model)}
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+
+    log = [f"release at {release * 1e9:.3f} ns, reference cycle {release * fref:.1f}",
+           f"lock flag {'rose at ' + format(rise * 1e9, '.3f') + ' ns' if rise else 'low at the end'}",
+           "end tap error from release, deg: " + " ".join(f"{value:+.2f}" for value in errors),
+           "tap-to-tap delays over the last 16 cycles, ps: "
+           + " ".join(f"{values[name]:.2f}" for name in values if name.startswith("delay_")),
+           f"pump outputs vcp {waves['vcp'][-1]:.4f} V, vcn {waves['vcn'][-1]:.4f} V, summing nodes "
+           f"{waves['summing_p'][-1]:.4f} and {waves['summing_n'][-1]:.4f} V at the end"]
+    if model_errors is not None:
+        log.append("model error from release, deg: " + " ".join(f"{value:+.2f}" for value in model_errors[:len(errors)]))
+    return results, log
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
     parser.add_argument("--fref", type=frequency, default=os.environ.get("SIGNOFF_FREF", "3.2e9"))
-    parser.add_argument("--cycles", type=int, default=0)
     parser.add_argument("--out", help="run folder outside signoff")
-    parser.add_argument("--behavioural", default="", help="comma-separated leaves replaced by bring-up models")
-    parser.add_argument("--band", type=int, help="bring-up: band in place of the preset's")
-    parser.add_argument("--vd", type=float, help="bring-up: starting vcp - vcn in place of the preset's")
-    parser.add_argument("--core", action="store_true", help="bring-up: the loop core alone in place of the strobe")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
-    parser.add_argument("--check", action="store_true", help="parse the netlist and run two cycles, no figures")
+    parser.add_argument("--check", action="store_true", help="two cycles from power-up, no figures")
+    parser.add_argument("--band", type=int, help="development: band in place of the model's search")
+    parser.add_argument("--trim", type=int, help="development: trim in place of the model's search")
+    parser.add_argument("--vd", type=float, help="development: starting vcp - vcn in place of the model's preset")
+    parser.add_argument("--cycles", type=int, help="development: reference cycles of the run")
     args = parser.parse_args()
-    name = corners.ALIASES.get(args.corner, args.corner)
-    preset = presets(name, args.fref)
+    manual = [value for value in (args.band, args.trim, args.vd, args.cycles) if value is not None]
     if os.environ.get("SIGNOFF_RIPPLE_V"):
         raise SystemExit("loop.py: the supply-ripple run is not built yet, so pp_jitter_ps is not measured")
-    if args.band is not None or args.vd is not None:
-        if "SIGNOFF_DIR" in os.environ:
-            raise SystemExit("loop.py: a preset is never overridden under signoff")
-        preset = preset | {key: value for key, value in (("band", args.band), ("vd", args.vd)) if value is not None}
-    cycles = 2 if args.check else args.cycles or int(preset["cycles"])
+    if "SIGNOFF_DIR" in os.environ and (manual or args.check):
+        raise SystemExit("loop.py: band, trim, preset and run length come from the model under signoff")
+    if manual and len(manual) != 4:
+        raise SystemExit("loop.py: --band, --trim, --vd and --cycles go together")
 
+    name = corners.ALIASES.get(args.corner, args.corner)
     if "SIGNOFF_DIR" in os.environ:
-        folder, header, cells = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        if args.behavioural:
-            raise SystemExit("loop.py: bring-up models never run under signoff")
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     else:
         folder = Path(args.out or ROOT / "build" / "loop" / f"{name}_{args.fref / 1e9:g}g").resolve()
         folder.mkdir(parents=True, exist_ok=True)
@@ -194,75 +346,75 @@ def main():
         header.write_text(corners.header(name))
         corners.spiceinit(folder)
         os.environ["SPICE_USERINIT_DIR"] = str(folder)
-        cells = netlist(folder, set(filter(None, args.behavioural.split(","))), CORE if args.core else LEAVES)
-    tops = [ROOT / "analog" / f"{name}.sp" for name in HIERARCHY]
-    if args.core:
-        tops = [ROOT / "benches" / "bringup" / "core.sp"]
-    (folder / "loop.sp").write_text(deck(header, cells, args.fref, preset, cycles, levels(preset), tops, args.core))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = run.stdout + run.stderr
-    (folder / "ngspice.log").write_text(log)
-    bad = [line for line in log.splitlines() if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]
-    if run.returncode or bad:
-        print("\n".join(log.splitlines()[-30:]), file=sys.stderr)
-        raise SystemExit(f"loop.py: ngspice failed ({run.returncode}): {bad[:3]}")
-    if args.check:
-        print(f"netlist check: the strobe's operating point and {cycles} cycles ran in {cpu:.1f} s", file=sys.stderr)
-        return
-    report(folder, args, preset, cycles, cpu)
+        cells = cells_file(folder)
 
-
-def report(folder, args, preset, cycles, cpu):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        waves = read_waves(folder / "waves.txt", [name for _, name in PROBES], single_scale=True)
-    except MeasureError as error:
+        model_errors = None
+        if args.check:
+            band, trim, vd, cycles = 0, 16, 0.0, CHECK_CYCLES
+        elif manual:
+            band, trim, vd, cycles = args.band, args.trim, args.vd, args.cycles
+        else:
+            band, trim, vd, cycles, model_errors = from_model(folder, header, cells, args.fref)
+        if not (0 <= band <= 5 and 0 <= trim <= 31):
+            raise BenchError(f"band {band} or trim {trim} out of range")
+        print(f"band {band}, trim {trim}, preset vd {vd:+.4f} V, {cycles} reference cycles", file=sys.stderr)
+        compile_logic(folder, band, trim)
+        simulate(folder, deck(header, cells, args.fref, vd, cycles, header_vdd(header)))
+        if args.check:
+            print(f"netlist check: the strobe ran {cycles} cycles from power-up", file=sys.stderr)
+            return 0
+        results, log = measure(folder, args.fref, cycles, model_errors)
+    except BenchError as error:
         raise SystemExit(f"loop.py: {error}")
-    end = waves.time[-1]
-    if end < (cycles - 0.5) / args.fref:
-        raise SystemExit(f"loop.py: ngspice stopped at {end * 1e9:.3f} ns of {cycles / args.fref * 1e9:.3f} ns")
-    vdd = float(waves["supply_v"][-1])
-    figures, failures = loop_figures(waves, args.fref, vdd)
-    values = dict(figures)
-    for name, reason in failures:
-        print(f"loop.py: {name} not computed: {reason}", file=sys.stderr)
-    if "lock_error_deg" not in values:
-        raise SystemExit("loop.py: the end tap's phase error could not be measured")
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        print(f"cpu_seconds = {cpu:.1f}")
 
-    # run log: preset, tap delays, pump and control voltages, cpu time
-    vcp, vcn = waves["vcp"], waves["vcn"]
-    start_error = first_error(waves, args.fref)
-    log = [f"preset band {preset['band']} trim {preset['trim']} vd {preset['vd']} V, {cycles} reference cycles",
-           f"initial phase error {start_error:+.2f} deg",
-           "tap-to-tap delays over the last 16 cycles, ps: "
-           + " ".join(f"{values[name]:.2f}" for name in values if name.startswith("delay_")),
-           f"pump outputs vcp {vcp[-1]:.4f} V, vcn {vcn[-1]:.4f} V (vd {vcp[-1] - vcn[-1]:+.4f} V), summing nodes "
-           f"{waves['summing_p'][-1]:.4f} and {waves['summing_n'][-1]:.4f} V at the end",
-           f"line control vbn {waves['vbn'][-1]:.4f} V, vbp {waves['vbp'][-1]:.4f} V at the end",
-           f"ngspice cpu time {cpu:.1f} s"]
+    (folder / "loop.log").write_text("\n".join(log) + "\n")
     for line in log:
         print(line, file=sys.stderr)
-    (folder / "loop.log").write_text("\n".join(log) + "\n")
-
-    for name, value in figures:
-        name = RENAMED.get(name, name)
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-    print(f"initial_error_deg = {abs(start_error):.3f}")
-    print(f"cpu_seconds = {cpu:.1f}")
-    if abs(start_error) < 30:
-        raise SystemExit(f"loop.py: the preset gave {start_error:+.2f} deg, less than the 30 deg that the run must start from")
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    for key, value in results.items():
+        print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.4f}")
     if args.plot:
-        subprocess.run([sys.executable, str(ROOT / "tools" / "plot_lock.py"), "--waves", str(folder / "waves.txt"),
-                        "--fref", str(args.fref), "--out", args.plot, "--single-scale",
-                        "--columns", *(name for _, name in PROBES),
-                        "--title", f"loop run, {args.corner}, {args.fref / 1e9:g} GHz (schematic)"], check=True)
+        plot = subprocess.run([sys.executable, str(ROOT / "tools" / "plot_lock.py"), "--waves", str(folder / "waves.txt"),
+                               "--fref", str(args.fref), "--out", args.plot, "--single-scale",
+                               "--columns", *(name for _, name in PROBES), "--lock", "lock", "--force", "force_slow",
+                               "force_fast", "--skip", str(START_CYCLES),
+                               "--title", f"loop run, {name}, {args.fref / 1e9:g} GHz (schematic)"])
+        if plot.returncode:
+            raise SystemExit("loop.py: the lock plot failed")
+    if results["initial_error_deg"] < LEAST_DEG:
+        raise SystemExit(f"loop.py: the run started {results['initial_error_deg']:.2f} deg from lock, "
+                         f"less than the {LEAST_DEG:g} deg that it must start from")
+    return 0
 
 
-def first_error(waves, fref):
-    record = end_tap_record(waves, fref)
-    return float(record.error_deg[1])
+def from_model(folder, header, cells, fref):
+    """Band, trim, preset and run length from the model at the bench's own corner and reference."""
+    import model
+
+    try:
+        parameters = model.characterise_all(folder / "blocks", header, cells, jobs=2)
+        binary = model.build(folder / "model")
+        found = model.search(binary, parameters, fref)
+        band, trim = int(found["band"]), int(found["trim"])
+        x, y, slopes = (parameters[f"line.{band}.{key}"] for key in ("x", "y", "slope"))
+        vd, predicted = preset_control(lambda vd: model.hermite(x, y, slopes, vd), parameters["pump.vd_range"], fref)
+        errors, lock = model.settle(binary, parameters, fref, band, trim, vd, MODEL_CYCLES)
+    except model.ModelError as error:
+        raise BenchError(f"model: {error}") from None
+    if lock is None:
+        raise BenchError(f"the model does not lock within {MODEL_CYCLES} cycles from vd {vd:+.4f} V")
+    print(f"model: band {band}, trim {trim}, lock {found['lock_cycles']} cycles after a cold start at vd "
+          f"{found['vd_lock']:+.4f} V; preset vd {vd:+.4f} V for {predicted:+.1f} deg, lock {lock} cycles after "
+          f"release", file=sys.stderr)
+    return band, trim, vd, run_cycles(lock), errors
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,32 +1,193 @@
+import re
+import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 
-
-def test_even_phase_code():
-    # code 18: phase 2 (tap2 true, even tree), step 2, odd tree on phase 3 (tap3)
-    assert loop.selects(18) == (1, 1, 2)
+FREF = 3.2e9
+PERIOD_PS = 1e12 / FREF
 
 
-def test_odd_phase_code():
-    # code 29: phase 3 (tap3, odd tree), step 5, even tree on phase 4 (tap4), 8 - 5 units on odd
-    assert loop.selects(29) == (1, 2, 3)
+def straight_line(slow_ps, fast_ps, low=-0.35, high=0.35):
+    """A line whose delay falls linearly from slow_ps at the low end of the control to fast_ps at the high end."""
+    return lambda vd: slow_ps + (fast_ps - slow_ps) * (vd - low) / (high - low)
 
 
-def test_wrap_takes_tap0_true():
-    # code 121: phase 15 is tap7 inverted on the odd tree, and phase 0 is tap0 true, never tap0 inverted
-    assert loop.selects(121) == (3 | 4, 0, 7)
+def error_deg(curve, vd):
+    return (curve(vd) / PERIOD_PS - 0.5) * 360
 
 
-def test_inverted_half():
-    # code 64: phase 8 is tap0 inverted on the even tree, phase 9 tap1 inverted on the odd tree
-    assert loop.selects(64) == (0 | 4, 0 | 4, 0)
+# preset control
+
+def test_preset_lands_on_the_target_on_the_slow_side():
+    curve = straight_line(250.0, 100.0)
+    vd, predicted = loop.preset_control(curve, (-0.35, 0.35), FREF)
+    assert predicted == pytest.approx(45.0, abs=1e-6)
+    assert error_deg(curve, vd) == pytest.approx(45.0, abs=1e-6)
+    # 45 deg is 39.06 ps over the 156.25 ps half period, and the line gives 150 ps over 0.7 V
+    assert vd == pytest.approx(-0.35 + (250.0 - 156.25 - 39.0625) / 150.0 * 0.7, abs=1e-6)
 
 
-def test_band_is_thermometer():
-    state = loop.levels({"band": 3, "trim": 5, "code": 0})
-    assert [state[f"bt{n}"] for n in range(1, 6)] == [True, True, True, False, False]
-    assert [state[f"trim{n}"] for n in range(5)] == [True, False, True, False, False]
+def test_preset_takes_the_fast_side_when_the_slow_side_is_short():
+    curve = straight_line(180.0, 60.0)
+    vd, predicted = loop.preset_control(curve, (-0.35, 0.35), FREF)
+    assert predicted == pytest.approx(-45.0, abs=1e-6)
+    assert vd > 0
+
+
+def test_preset_stays_inside_the_pump_range():
+    # neither side reaches 45 deg inside the margins, so the larger end is taken
+    curve = straight_line(200.0, 115.0)
+    vd, predicted = loop.preset_control(curve, (-0.35, 0.35), FREF)
+    assert vd == pytest.approx(-0.35 + 0.07)
+    assert predicted == pytest.approx(error_deg(curve, -0.28))
+    assert 30 <= predicted < 45
+
+
+def test_preset_refuses_less_than_30_degrees():
+    with pytest.raises(loop.BenchError, match="less than 30"):
+        loop.preset_control(straight_line(175.0, 140.0), (-0.35, 0.35), FREF)
+
+
+def test_preset_refuses_a_rising_line_or_an_empty_range():
+    with pytest.raises(loop.BenchError, match="does not fall"):
+        loop.preset_control(straight_line(100.0, 250.0), (-0.35, 0.35), FREF)
+    with pytest.raises(loop.BenchError, match="empty"):
+        loop.preset_control(straight_line(250.0, 100.0), (0.3, -0.3), FREF)
+
+
+# run length
+
+def test_run_length_is_a_count_from_the_model_lock():
+    assert loop.run_cycles(40) == loop.RELEASE_CYCLES + 40 + 16 + 8 + 10
+    assert loop.run_cycles(80) - loop.run_cycles(40) == 50
+
+
+# deck
+
+@pytest.fixture(scope="module")
+def deck():
+    return loop.deck(Path("header.spice"), Path("cells.spice"), FREF, -0.2, 100, 0.7)
+
+
+def test_deck_steps_at_a_200th_of_the_period(deck):
+    step, stop, start, largest = re.search(r"^\.tran (\S+) (\S+) (\S+) (\S+) uic$", deck, re.M).groups()
+    assert float(largest) == pytest.approx(PERIOD_PS * 1e-12 / 200)
+    assert float(stop) == pytest.approx(100 / FREF)
+    assert "method" not in deck and "rshunt" not in deck
+
+
+def test_deck_steps_no_longer_than_at_3_2_ghz():
+    slow = loop.deck(Path("header.spice"), Path("cells.spice"), 1.6e9, -0.2, 60, 0.7)
+    step, stop, start, largest = re.search(r"^\.tran (\S+) (\S+) (\S+) (\S+) uic$", slow, re.M).groups()
+    assert float(largest) == pytest.approx(1.5625e-12)
+    assert float(stop) == pytest.approx(60 / 1.6e9)
+
+
+def test_deck_stops_once_the_lock_flag_has_held(deck):
+    control = deck.split(".control", 1)[1]
+    assert re.search(r"^stop when time > 2\.5e-09$", control, re.M)
+    assert re.search(r"^stop when v\(lock\) > 0\.35$", control, re.M)
+    assert re.search(r"^if trise < 2\.59375e-08$", control, re.M)
+    assert re.search(r"^  let tend = trise \+ 5\.15625e-09$", control, re.M)
+    short = loop.deck(Path("header.spice"), Path("cells.spice"), FREF, 0.0, 2, 0.7)
+    assert "stop when" not in short and re.search(r"^run$", short, re.M)
+
+
+def test_header_vdd_is_read_or_refused(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 125\n.param vdd=0.665\n")
+    assert loop.header_vdd(header) == pytest.approx(0.665)
+    header.write_text(".temp 125\n.param vdd={x}\n")
+    with pytest.raises(loop.BenchError, match="no vdd"):
+        loop.header_vdd(header)
+
+
+def test_deck_bridges_switch_in_15_ps(deck):
+    for name in ("sense", "logic", "drive"):
+        line = re.search(rf"^\.model {name} .*$", deck, re.M).group(0)
+        delays = re.findall(r"(?:rise_delay|fall_delay|t_rise|t_fall|delay)=(\S+)", line)
+        assert delays and all(float(value) == pytest.approx(15e-12) for value in delays), line
+
+
+def test_deck_vectors_keep_the_wrapper_bit_order(deck):
+    inputs, outputs = re.search(r"^alogic \[([^]]*)\] \[([^]]*)\] logic$", deck, re.M).groups()
+    assert inputs.split() == ["clk_div_d", "early_d", "late_d", "rc_done_d"]
+    outputs = outputs.split()
+    assert len(outputs) == 30
+    assert outputs[:5] == ["bt5_d", "bt4_d", "bt3_d", "bt2_d", "bt1_d"]
+    assert outputs[10:13] == ["force_slow_d", "force_fast_d", "rc_start_d"]
+    assert outputs[19:27] == [f"w{n}_d" for n in range(7, -1, -1)]
+    assert outputs[27:] == ["lock_d", "lock_lost_d", "cal_fail_d"]
+
+
+def test_deck_loads_every_bridge_input_and_drives_every_control_by_an_inverter(deck):
+    for name in loop.SENSES:
+        assert re.search(rf"^xload_{name} {name} load_{name} vbench 0 gate$", deck, re.M)
+    for name in loop.CONTROLS + loop.STATUS:
+        assert re.search(rf"^xdrive_{name} drive_{name} {name} vbench 0 gate$", deck, re.M)
+    assert re.search(r"^Nn out in vss vss nmos_rvt", deck, re.M) and re.search(r"^Np out in vdd vdd pmos_rvt", deck, re.M)
+
+
+def test_deck_presets_the_control_and_keeps_the_strobe_alone_on_its_supply(deck):
+    assert re.search(r"^\.ic v\(vcp\)=0\.2500 v\(vcn\)=0\.4500 ", deck, re.M)
+    dut = re.search(r"^xdut (.*) strobe$", deck, re.M).group(1).split()
+    assert dut[-3:] == ["vcn", "vdd", "0"] and dut.count("vdd") == 1
+    assert not re.search(r"^x\S+ .* vdd 0 gate$", deck, re.M)
+
+
+def test_wrapper_writes_the_registers_in_order():
+    text = loop.WRAPPER.read_text()
+    writes = re.findall(r"4'd(\d+): write\((ADDR_\w+)", text)
+    assert [address for _, address in writes] == ["ADDR_LOCK_COUNT", "ADDR_TRIM_OVERRIDE", "ADDR_MODE"]
+    assert [int(edge) for edge, _ in writes] == sorted(int(edge) for edge, _ in writes)
+    assert re.search(r"write\(ADDR_MODE, \{1'b1, 2'b00, BAND, 1'b0, 1'b1\}\)", text)
+    assert "assign drive = ~{band_therm, trim, force_slow, force_fast, rc_start, odd_sel, even_sel, weight," in text
+
+
+# released cycles
+
+class Record:
+    def __init__(self, starts, errors):
+        self.start = np.asarray(starts)
+        self.error_deg = np.asarray(errors)
+
+
+def test_released_errors_start_after_release():
+    record = Record([0.0, 1.0, 2.0, 3.0, 4.0], [-50.0, -50.0, 70.0, 60.0, 50.0])
+    assert loop.released_errors(record, 1.5) == [70.0, 60.0, 50.0]
+    assert loop.released_errors(record, 2.0) == [70.0, 60.0, 50.0]
+    with pytest.raises(loop.BenchError, match="fewer than two"):
+        loop.released_errors(record, 3.5)
+
+
+# the wrapper in Icarus alone
+
+def test_wrapper_holds_then_releases_in_track_start(tmp_path):
+    sources = [ROOT / line.strip() for line in (ROOT / "rtl" / "strobe_ctrl.f").read_text().splitlines() if line.strip()]
+    testbench = ROOT / "tests" / "cases" / "loop" / "strobe_loop_tb.sv"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "strobe_loop_tb", "-o", str(tmp_path / "tb.vvp"),
+                            *map(str, sources), str(loop.WRAPPER), str(testbench)], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0 and "end" in run.stdout.splitlines(), run.stdout + run.stderr
+    lines = {int(words[1]): words for words in (line.split() for line in run.stdout.splitlines()) if words[0] == "edge"}
+
+    # held at reset values until the sequencer sees MODE, then band 3, trim 21 and no force
+    assert "start band_therm 00000 trim 16 force 11" in run.stdout
+    release = min(edge for edge, words in lines.items() if words[7] == "00")
+    assert release == 7
+    assert all(lines[edge][3:8:2] == ["00000", "16", "11"] for edge in range(1, release))
+    assert all(lines[edge][3:8:2] == ["00111", "21", "00"] for edge in range(release, 24))
+
+    # the code stays at 0, with no weight unit set; lock after eight samples in the window and the synchroniser
+    assert lines[23][9] == "00000000"
+    lock = min(edge for edge, words in lines.items() if words[11] == "1")
+    assert 8 <= lock - release <= 11

@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import (COLUMNS, MeasureError, average_power_mw, crossings, differential_crossings, duty_cycle_pct,
-                     edge_delays, end_tap_phase, lock_error_deg, read_waves, settle_cycles, stage_delays,
-                     static_phase_error_ps)
+                     edge_delays, end_tap_phase, lock_error_deg, lock_flag, read_waves, release_time, settle_cycles,
+                     settling_cycles, settling_error_pct, stage_delays, static_phase_error_ps)
 
 CASES = ROOT / "tests" / "cases" / "measure"
 PS = 1e-12
@@ -245,6 +245,118 @@ def test_settling_counts_from_the_last_excursion():
         settle_cycles(np.array([30.0, 1.0, 6.0]), 5.0)
 
 
+# settling against the model
+
+def decay(initial, retention, cycles, final=0.0):
+    return final + (initial - final) * retention ** np.arange(cycles)
+
+
+def test_settling_of_a_first_order_decay():
+    # 0.8 a cycle reaches 10% of the step after ln(0.1) / ln(0.8) = 10.32 cycles; linear between samples
+    exact = np.log(0.1) / np.log(0.8)
+    below, above = 0.8 ** 10, 0.8 ** 11
+    expected = 10 + (below - 0.1) / (below - above)
+    assert settling_cycles(decay(40.0, 0.8, 60)) == pytest.approx(expected, abs=2e-3)
+    assert settling_cycles(decay(40.0, 0.8, 60)) == pytest.approx(exact, abs=0.1)
+    assert settling_cycles(decay(-40.0, 0.8, 60)) == pytest.approx(expected, abs=2e-3)
+    assert settling_cycles(decay(40.0, 0.64, 60)) == pytest.approx(expected / 2, abs=0.3)
+
+
+def test_settling_is_taken_about_the_final_value():
+    # a static error of 2 deg at the end is the final value, not a deviation
+    assert settling_cycles(decay(40.0, 0.8, 60, final=2.0)) == pytest.approx(settling_cycles(decay(38.0, 0.8, 60)))
+    assert settling_cycles(decay(40.0, 0.8, 60, final=2.0), share=0.2) < settling_cycles(decay(40.0, 0.8, 60, final=2.0))
+
+
+def test_settling_counts_from_the_last_excursion_out_of_the_band():
+    errors = decay(40.0, 0.7, 50)
+    errors[20] = 6.0
+    assert settling_cycles(errors) == pytest.approx(20 + (6.0 - 4.0) / (6.0 - errors[21]), abs=2e-3)
+
+
+def test_settling_fails_without_a_step_or_an_end():
+    with pytest.raises(MeasureError, match="no step"):
+        settling_cycles(np.full(40, 3.0))
+    with pytest.raises(MeasureError, match="last 16 cycles"):
+        settling_cycles(decay(40.0, 0.95, 40))
+    with pytest.raises(MeasureError, match="at least 18"):
+        settling_cycles(decay(40.0, 0.5, 17))
+    with pytest.raises(MeasureError, match="finite"):
+        settling_cycles([40.0, float("nan")] + [0.0] * 20)
+    with pytest.raises(MeasureError, match="share"):
+        settling_cycles(decay(40.0, 0.8, 60), share=1.5)
+
+
+def test_settling_error_is_relative_to_the_transistors():
+    assert settling_error_pct(10.0, 12.0) == pytest.approx(20.0)
+    assert settling_error_pct(12.0, 10.0) == pytest.approx(100 * 2 / 12)
+    assert settling_error_pct(10.0, 5.0) == pytest.approx(50.0)
+    with pytest.raises(MeasureError, match="positive"):
+        settling_error_pct(0.0, 5.0)
+
+
+# lock flag and release
+
+def flag_wave(time, rise=None, fall=None, high=VDD):
+    wave = np.zeros(len(time))
+    if rise is not None:
+        wave = trapezoid(time, [rise], [fall] if fall is not None else [], 0.0, high)
+    return wave
+
+
+def test_lock_flag_held_to_the_end():
+    period = 312.5 * PS
+    time = np.arange(0, 40 * period, PS)
+    flag, rise = lock_flag(time, flag_wave(time, 20 * period), VDD / 2, period)
+    assert flag == 1 and rise == pytest.approx(20 * period, abs=0.01 * PS)
+    assert lock_flag(time, flag_wave(time, 25 * period), VDD / 2, period) == (0, pytest.approx(25 * period, abs=0.01 * PS))
+    assert lock_flag(time, flag_wave(time, 25 * period), VDD / 2, period, held_cycles=10)[0] == 1
+
+
+def test_lock_flag_lost_or_never_set_reads_zero():
+    period = 625 * PS
+    time = np.arange(0, 40 * period, PS)
+    assert lock_flag(time, flag_wave(time, 5 * period, 30 * period), VDD / 2, period) == (0, None)
+    assert lock_flag(time, flag_wave(time), VDD / 2, period) == (0, None)
+
+
+def test_lock_flag_takes_the_last_rise():
+    period = 312.5 * PS
+    time = np.arange(0, 50 * period, PS)
+    wave = trapezoid(time, [5 * period, 30 * period], [12 * period], 0.0, VDD)
+    assert lock_flag(time, wave, VDD / 2, period)[1] == pytest.approx(30 * period, abs=0.01 * PS)
+    assert lock_flag(time, wave, VDD / 2, period)[0] == 1
+
+
+def test_lock_flag_high_from_the_start_fails():
+    period = 312.5 * PS
+    time = np.arange(0, 20 * period, PS)
+    with pytest.raises(MeasureError, match="from the start"):
+        lock_flag(time, np.full(len(time), VDD), VDD / 2, period)
+    with pytest.raises(MeasureError, match="not a number"):
+        lock_flag(time, np.full(len(time), np.nan), VDD / 2, period)
+    with pytest.raises(MeasureError, match="equal vectors"):
+        lock_flag(time, np.zeros(5), VDD / 2, period)
+
+
+def test_release_is_the_later_of_the_two_force_lines():
+    time = np.arange(0, 2e-9, PS)
+    early_fall = trapezoid(time, [], [500 * PS], 0.0, VDD)
+    late_fall = trapezoid(time, [], [800 * PS], 0.0, VDD)
+    assert release_time(time, early_fall, late_fall, VDD / 2) == pytest.approx(800 * PS, abs=0.01 * PS)
+    assert release_time(time, late_fall, early_fall, VDD / 2) == pytest.approx(800 * PS, abs=0.01 * PS)
+
+
+def test_release_needs_a_held_start_and_a_released_end():
+    time = np.arange(0, 2e-9, PS)
+    held = np.full(len(time), VDD)
+    falling = trapezoid(time, [], [500 * PS], 0.0, VDD)
+    with pytest.raises(MeasureError, match="still forced"):
+        release_time(time, held, falling, VDD / 2)
+    with pytest.raises(MeasureError, match="not held at the start"):
+        release_time(time, np.zeros(len(time)), np.zeros(len(time)), VDD / 2)
+
+
 # stage delays
 
 def test_stage_delays_keep_their_order():
@@ -386,3 +498,17 @@ def test_lock_plot_is_a_small_png(tmp_path):
     assert result.returncode == 0, result.stderr
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert picture.stat().st_size < 60_000
+
+
+def test_lock_plot_shades_the_lock_flag(tmp_path):
+    time, vectors = loop_waves(cycles=30, error_ps=np.linspace(20, 0, 30))
+    vectors["lock"] = trapezoid(time, [20 / 3.2e9], [], 0.0, VDD)
+    waves = write_waves(tmp_path / "loop.txt", time, vectors, names=COLUMNS + ["lock"])
+    picture = tmp_path / "lock.png"
+    command = [sys.executable, str(ROOT / "tools" / "plot_lock.py"), "--waves", str(waves), "--fref", "3.2e9",
+               "--out", str(picture), "--title", "synthetic lock transient", "--columns", *COLUMNS, "lock"]
+    result = subprocess.run(command + ["--lock", "lock"], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert picture.stat().st_size < 60_000
+    missing = subprocess.run(command + ["--lock", "flag"], capture_output=True, text=True, timeout=120)
+    assert missing.returncode == 1 and "no vector flag" in missing.stderr

@@ -2,6 +2,7 @@ selector interpolator: delay against the units on the odd input, two trees at 3.
 .include header.spice
 .include ../../analog/mux2.sp
 .include ../../analog/mux_tree.sp
+.include ../../analog/edge_shaper.sp
 .include ../../analog/interpolator.sp
 .include ../../analog/cml_to_cmos.sp
 .include selector_source.sp

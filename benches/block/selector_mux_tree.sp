@@ -2,6 +2,7 @@ selector mux_tree: every select and polarity passes its own tap with its own sig
 .include header.spice
 .include ../../analog/mux2.sp
 .include ../../analog/mux_tree.sp
+.include ../../analog/edge_shaper.sp
 .include ../../analog/interpolator.sp
 .include ../../analog/cml_to_cmos.sp
 .include selector_source.sp
