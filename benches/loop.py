@@ -49,6 +49,10 @@ LOCK_COUNT = 8
 HELD_CYCLES = 16
 TARGET_DEG = 45.0
 LEAST_DEG = 30.0
+# the pump's release steps vd by 30 to 55 mv at ff, which moves the line about 20 deg slower, so the slow side is
+# taken down to SLOW_END_DEG and the fast side aims FAST_EXTRA_DEG further
+SLOW_END_DEG = 40.0
+FAST_EXTRA_DEG = 15.0
 RANGE_MARGIN = 0.1
 SETTLE_SHARE = 0.1
 STEPS_PER_CYCLE = 200
@@ -96,12 +100,14 @@ def compile_logic(folder, band, trim):
         raise BenchError(f"iverilog failed ({run.returncode}): {' '.join((run.stdout + run.stderr).split()[-20:])}")
 
 
-def preset_control(curve, vd_range, fref, target=TARGET_DEG, least=LEAST_DEG, margin=RANGE_MARGIN):
+def preset_control(curve, vd_range, fref, target=TARGET_DEG, least=LEAST_DEG, margin=RANGE_MARGIN,
+                   slow_end=SLOW_END_DEG, fast_extra=FAST_EXTRA_DEG):
     """Starting control vcp - vcn that puts the end tap target degrees from lock, on the line's fitted curve.
 
     curve maps a control voltage to the line delay in ps and must fall as the control rises. The control
-    stays margin of the pump's range inside each end; the slow side is taken where both reach the target.
-    Returns the control and the predicted error, and refuses a preset below least degrees.
+    stays margin of the pump's range inside each end. The slow side is taken at the target, or at its end when
+    that lies between slow_end and the target; the fast side aims fast_extra further. Returns the control and
+    the predicted error, and refuses a preset below least degrees.
     """
     low, high = vd_range
     if not high > low:
@@ -127,8 +133,10 @@ def preset_control(curve, vd_range, fref, target=TARGET_DEG, least=LEAST_DEG, ma
     slow, fast = error(inner_low), error(inner_high)
     if slow >= target:
         vd = solve(target)
-    elif -fast >= target:
-        vd = solve(-target)
+    elif slow >= slow_end:
+        vd = inner_low
+    elif -fast >= target + fast_extra:
+        vd = solve(-target - fast_extra)
     else:
         vd = inner_low if slow >= -fast else inner_high
     predicted = error(vd)

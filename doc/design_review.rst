@@ -23,15 +23,17 @@ Findings on the plan
        needed, so code 121 stepped 3.1 ps backwards and code 124 averaged two phases half a period apart.
      - serious
      - All phase arithmetic is modulo 16 and the applied code moves the shorter way round, so 127 to 0 is one step.
-     - pending: the logic bench and the selector sweep over codes 119 to 1.
+     - The logic bench's code_steps case (the wrap both ways) and tests/test_rtl.py (test_wrap,
+       test_shorter_way_round). pending: the selector sweep over codes 119 to 1.
    * - 2
      - On a step across k = 0 (55 to 56) the weight and the even select changed on one clk_div edge, and a weight
        that arrived first gave a 2 LSB step the wrong way.
      - serious
      - A step into or out of k = 0 takes two logic cycles, weight first going up and select first going down, and
        the retime flops take the logic's outputs on the falling edge of clk_div.
-     - pending: a model assertion and the selector sweep. The strobe's select flops are clocked on the falling
-       edge of clk_div in the schematic.
+     - The model's assertion on both edges, the logic bench's code_steps case, tests/test_rtl.py (steps into and
+       out of k = 0) and the logic fault select_weight_one_edge, which the logic bench catches. The strobe's
+       select flops are clocked on the falling edge of clk_div in the schematic. pending: the selector sweep.
    * - 3
      - Tap8 drove no next cell, so the last stage was 2 to 3 ps fast at 3.2 GHz and the two intervals that close
        the half period were short by that plus the static phase error.
@@ -46,22 +48,22 @@ Findings on the plan
      - serious
      - The bands at tt reach about 0.9 to 5.6 GHz and step by at most 1.35, and the first delay_cell bench at ss
        and ff replaces the ring ratios.
-     - The first delay_cell bench at ss and ff (ratios in the Blocks document); the bands bench rows band_low,
-       band_high and band_overlap are pending.
+     - The bands bench rows band_low, band_high and band_overlap at tt, ss and ff.
    * - 5
      - With the early sample alone a band whose slow end lies 10 ps short of the lock point was kept, and the
        loop railed 6.9 degrees off while the window reported lock.
      - serious
      - The window is centred with a delay in each path, and a band is kept only if the line is late under
        force_slow and early under force_fast.
-     - pending: the logic bench's band-edge cases and the lock rows at 1.6 and 3.2 GHz.
+     - The logic bench's cold starts from 1.6 to 3.2 GHz, band_fail and band override cases, and the loop's
+       lock_corners and lock_flag rows at 1.6 and 3.2 GHz.
    * - 6
      - With a fixed pump current the loop gain varied 5.4 times across bands and corners, more than the trim
        could take.
      - serious
      - The pump current is a copy of the cells' tail current, scaled down by the band step for each slower band,
        and the trim removes only residuals.
-     - The charge pump bench (pump current against ibias, band and trim); the model's bandwidth row is pending.
+     - The charge pump bench (pump current against ibias, band and trim) and the model bench's bandwidth row.
    * - 7
      - With the lock near a band end (vcp - vcn about 0.2 V) the pump's output conductance moved the lock by
        (T/4) dV/V_A, 5 to 10 ps.
@@ -73,12 +75,13 @@ Findings on the plan
      - serious
      - MODE.enable resets to 0 and track start releases the loop from preset band, trim and control; the model
        covers the search.
-     - The loop run starts from a preset and logs its CPU time; the logic and the model are pending.
+     - The loop run starts in track start from the model's band, trim and preset and prints its cpu_seconds;
+       the model bench covers the search and the lock time.
    * - 9
      - The lock counter could not hold the 32 samples of the lock-time budget.
      - minor
      - LOCK_COUNT is 6 bits (reset 32) and LOSS_COUNT 4 bits (reset 8).
-     - pending: the logic bench.
+     - The logic bench's lock_count_0 and lock_count_63 cases and tests/test_rtl.py (test_lock_count).
    * - 10
      - The loop capacitance C was ambiguous by a factor of 2.
      - minor
@@ -93,7 +96,7 @@ Findings on the plan
      - Band override could reach a harmonic lock at 900 degrees that the window reports as good.
      - minor
      - Override goes through the same two force checks, and the datasheet states the risk.
-     - pending: the logic bench.
+     - The logic bench's band_override_fail case. pending: the datasheet.
    * - 13
      - Reset while locked moves both trees at once and can cut a strobe pulse.
      - minor
@@ -103,7 +106,8 @@ Findings on the plan
      - The co-simulation bridges left clk_div, early and late unloaded.
      - minor
      - Each bridge input is loaded by a transistor gate like the logic's own input.
-     - The loop run loads clk_div, early and late with one inverter each; d_cosim is pending.
+     - The loop run's bridges in d_cosim: every bridge input is loaded by one inverter and every logic output
+       reaches the strobe through one (tests/test_loop_bench.py).
 
 Cases from the second review
 ----------------------------
@@ -129,8 +133,8 @@ built; the runs named are in the blocks document.
        has bands of 2.09 to 2.22 at tt (1.76 to 1.82 at ss) stepped by 1.30, which allows w up to 0.23 Dmin, about
        20 ps at 3.2 GHz. The lock window measures +-4.45 ps at tt, +-6.16 ps at ss, +-3.47 ps at ff and +-7.56 ps
        at ss with doubled wire loads.
-     - The line's tuning at tt, ss and ff and the phase window bench. pending: the project row for the overlap of
-       the kept ranges, which needs the bands bench.
+     - The bands bench's project row kept_overlap at tt, ss and ff, with the window that the bench measures. The
+       bands are now 2.37 to 2.89:1 (bands bench).
    * - 16
      - Approached from short delays, the search keeps the first band whose longest delay is late, so the lock
        lies in the top 23% of that band, at least w but possibly only w from its long end. The line's delay then
@@ -140,5 +144,153 @@ built; the runs named are in the blocks document.
      - The search must keep the band one step slower than the first late band. There the lock lies between 0.29
        and 0.64 of the band's range on a log scale, at least 24% from either end at tt, against a combined drift of
        about 15%, and the longest delay stays below one period. This is a rule for the logic.
-     - Drift of band 1 over temperature and supply, line bench. pending: the logic, and the model case that locks
-       at one extreme and drifts to the other.
+     - The logic's search rule (tests/test_rtl.py, test_band_kept) and the model bench's project row drift_lock
+       at tt, ss and ff.
+
+Review of the first loop
+------------------------
+
+One whole sign-off run of the first loop on a clean clone was read against the plan (findings 17 to 23), and the
+changed plan was read against the run times and the sequence (findings 24 to 28).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - At trim 8 and 3.2 GHz the transistor loops left 0.723 (ff), 0.73 (tt) and 0.888 (ss) of the error each
+       cycle, fref/19.2 to fref/53, because G_vi / C follows the passives' spread and the detector and pump gain
+       at ss was 0.55 of tt.
+     - serious
+     - The architecture change of finding 26: a trim per band set at start-up from an RC count, a limiter in the
+       detectors for full steering, and a pump whose summing nodes are held by common-mode feedback.
+     - The model bench's bandwidth row over every band and both ends of its kept share at tt, ss and ff, the pump
+       bench's steering gain at tt, ss and ff, and model_agreement in the loop runs.
+   * - 18
+     - The loop's nominal error grows with the period (+0.87 to +2.39 ps) and the pump bench's mismatch seeds at
+       ss all read positive.
+     - serious
+     - Find the imbalance in the loop and size the detectors and pump for mismatch.
+     - pending: the detector bench over named seeds and the loop's spe_ps with the worst seed.
+   * - 19
+     - The loop ran only from a table of hand-chosen presets.
+     - serious
+     - The loop bench takes band and trim from the model's search at its own corner and reference, and its preset
+       from the model's line fit; the table is gone.
+     - The loop bench at tt, ss and ff, 1.6 and 3.2 GHz, and `make loop FREF=2.5G`.
+   * - 20
+     - At ff and 1.6 GHz the run stopped with the time step too small at clk_p, 7.3 ns in.
+     - serious
+     - clk_p and clk_n carry their bus wire. A node with no capacitance of its own stops the kit's models: a
+       five-inverter chain at ff with a bare last node stopped at a 1.5625 ps step and ran with 0.05 fF on it.
+       With the wire the run at ff and 1.6 GHz goes to lock. At steps of 3.125 ps it still stops within 0.4 ns,
+       with or without a supply ramp, so 1.6 GHz runs keep the 1.5625 ps step (Design failures, Loop).
+     - lock_corners and lock_flag at ff and 1.6 GHz.
+   * - 21
+     - The 1.6 GHz runs took 31.5 and 32.6 CPU minutes for 56 cycles at 1 ps.
+     - serious
+     - A step of T/200 where the kit converges (3.2 GHz), LOCK_COUNT written to 8, three register writes after
+       reset, and a run that ends once the lock flag has held for 16 cycles.
+     - The cpu_seconds that each loop run prints; the 20-minute bound of finding 24 is in signoff/pending with
+       its attempts.
+   * - 22
+     - strobe.sp held the select flops' clock driver and six select inverters, and mux_tree.sp the shaping
+       capacitors.
+     - minor
+     - Leaves clock_driver, select_inverter and edge_shaper.
+     - The cell list of the sign-off configuration and of the loop bench.
+   * - 23
+     - At ss the bands spanned only 1.76 to 1.82:1 and the line moved 1.9% for each 1% of supply.
+     - serious
+     - bias_vi's reference no longer follows vdd (line delay within 2.4% over 0.665 to 0.735 V at fixed control),
+       and the bands span 2.37 to 2.89:1.
+     - The bands bench at tt, ss and ff and the model bench's drift_lock row at tt, ss and ff.
+   * - 24
+     - At 25 us per device and step, loop runs and selector seeds passed every run-time limit.
+     - serious
+     - T/200 where the kit converges, 20 CPU minutes a loop run with its block benches, 400 for the whole sign-off
+       run.
+     - The cpu_seconds of every bench and CI's own time. The loop runs exceed 20 minutes: in signoff/pending with
+       their attempts.
+   * - 25
+     - The lock window (+-3.47 ps at ff) lies close to the 3 ps allowed static phase error plus the window's own
+       mismatch.
+     - serious
+     - w above the largest static phase error with mismatch plus the window's offset, below 0.23 of a band's
+       shortest delay.
+     - pending: lock_flag in the loop run with the worst mismatch seed.
+   * - 26
+     - The bandwidth cure was named but not carried into the blocks, sequence, registers or lock-time budget.
+     - serious
+     - The RC-count trim, carried into all four in the Architecture document and reviewed (findings 29 to 35).
+     - The model bench's bandwidth and lock_time rows at tt, ss and ff.
+   * - 27
+     - LOCK_COUNT or LOSS_COUNT of 0 set the flag at release or lost lock without end.
+     - serious
+     - 0 acts as 1 in both registers.
+     - The logic bench's lock_count_0 and loss_count_0 cases, tests/test_rtl.py (test_lock_count,
+       test_loss_count).
+   * - 28
+     - Track start skipped the band checks, so band 5 at ss could settle at 900 degrees.
+     - minor
+     - Track start is stated as a mode that skips the force checks; band override without it goes through both.
+     - The logic bench's track_start, track_start_harmonic, band_override_kept and band_override_fail cases.
+
+Review of the bandwidth change
+------------------------------
+
+A reviewer who had no part in the RC-count trim read the specification, the plan before and after the change, the
+earlier findings and the Blocks document, and worked cases through the change by arithmetic. No circuit was
+simulated in that review. Each finding was taken into the Architecture document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The count does not cancel the transistor spread: with TB centred on tt, ss lands at fref/86, and band 0
+       fails on rounding.
+     - serious
+     - Full steering as a measured condition (pump gain at ss and ff within 10% of tt), a residual budget, and
+       TRIM_BAND centred on the geometric mean of the corners.
+     - The model bench's fref_over_bw at every corner, band and share end; the pump bench's gain at tt, ss, ff.
+   * - 30
+     - Temperature drift at fixed control (14.4% at ss from 125 to -40 C) against a lock only w inside the band.
+     - serious
+     - The reference held over temperature, and the model's drift case.
+     - The model bench's drift_lock row.
+   * - 31
+     - Quantisation of the count at band 5's slow end.
+     - minor
+     - TRIM_BAND [7:0] with >> 7; bandwidth judged over 1.6 to 3.2 GHz.
+     - tests/test_rtl.py (test_rc_count_and_trim) and the model bench.
+   * - 32
+     - No discharge before rc_start rises again, and short counts accepted.
+     - serious
+     - rc_start rises 16 cycles into the search, a discharge switch within 2 ns, counts below 8 fail.
+     - tests/test_rtl.py (test_rc_count_fails, test_search_after_failed_count), the rc_timer bench's discharge.
+   * - 33
+     - Threshold and offset of rc_timer unspecified, no rc bench.
+     - minor
+     - A divider of the same resistor kind, offset under 3% at 3 sigma, an rc bench at every corner.
+     - benches/block/rc.py, whose count the model takes.
+   * - 34
+     - The bandwidth equation was off by 2, and TRIM_BAND was named as growing by the delay step.
+     - minor
+     - Corrected; TRIM_BAND follows the pump's band ratio and is fitted (tools/trim_table.py).
+     - The model bench's bandwidth row.
+   * - 35
+     - MODE.band 6 and 7 unmapped; RC_COUNT reset and update unspecified.
+     - minor
+     - 6 and 7 act as 5; RC_COUNT resets to 0 and changes only at the end of a count.
+     - tests/test_rtl.py and the reset test.

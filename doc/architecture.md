@@ -216,7 +216,7 @@ is outside the operating range and is not judged.
 
 The tail current at zero control comes from a reference current in bias_vi that does not follow vdd, so that the
 line's delay moves by at most 3% over 0.665 to 0.735 V at fixed control. The replica holds the low level of every
-cell a fixed swing below vdd. The bands span about 2:1 or more at every corner, which leaves the search rule drift
+cell a fixed swing below vdd. The bands span about 2:1 or more at every corner (2.37 to 2.89:1 in the bands bench), which leaves the search rule drift
 margin at both ends of the kept band. Temperature moves the delay at fixed control too (14% at ss from 125 to -40 C
 in the first line), and the search cannot see it, because it places the lock only w inside the band that it tests.
 The reference is therefore also held over temperature, and the model's drift case measures what is left: it
@@ -244,5 +244,7 @@ reference cycles.
 
 In the loop run the logic runs in d_cosim with one input vector and one output vector, through bridges of 15 ps,
 and each bridge input is loaded by a transistor gate like the logic's own input. A bench wrapper writes LOCK_COUNT
-to 8, TRIM_OVERRIDE and MODE through the register port before enable. Transients that judge timing use trap
-integration with a step of at most T/200.
+to 8, TRIM_OVERRIDE and MODE through the register port before enable, and the run ends once the lock flag has
+held for 16 reference cycles, or at a cycle count fixed from the model's lock. Transients that judge timing use trap
+integration with a step of at most T/200, and of at most 1.5625 ps, the longest at which the kit's models run from
+power-up at ff.

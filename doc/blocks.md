@@ -15,90 +15,101 @@ The leaf ports are those of the plan. The hierarchy files have these ports.
 | delay_line | clk_p clk_n tap0p tap0n ... tap8p tap8n vbn vbp bt1 .. bt5 vdd vss |
 | mux_tree | i0p i0n i1p i1n i2p i2n i3p i3n s0 s0b s1 s1b pol polb outp outn vdd vss |
 | phase_window | ref refb end early late vdd vss |
-| strobe | the analog top of the plan: clk_p clk_n strobe_p strobe_n clk_div early late bt1 .. bt5 trim0 .. trim3 force_slow force_fast osel0 .. osel2 esel0 .. esel2 w0 .. w7 vcp vcn vdd vss |
+| strobe | the analog top of the plan: clk_p clk_n strobe_p strobe_n clk_div early late rc_done bt1 .. bt5 trim0 .. trim4 force_slow force_fast rc_start osel0 .. osel2 esel0 .. esel2 w0 .. w7 vcp vcn vdd vss |
 
 Changes against the plan:
 
 - Detector B takes tap8 inverted and its outputs are swapped at the pump. It is the same comparison, but the two
   detectors then pulse in opposite halves of the cycle, so their ripple cancels and the offset that each detector
   takes from its rise and fall asymmetry cancels too (-3.65 ps with straight wiring, 0.0 ps crossed, at tt).
-- The strobe holds, besides its leaves, a three-inverter clock driver that makes the falling-edge clock of the 14
-  select flops (168 fins of clock input) and six inverters for the select complements of the trees.
+- clock_driver (three inverters) makes the falling-edge clock of the 14 select flops, select_inverter makes each of
+  the six select complements of the trees, and edge_shaper holds the MOS capacitors that shape the trees' last two
+  nodes.
 - A dummy tspc_div4 on end_cmos_b loads the end converter as the divider loads the reference converter.
 - The detector dummies on taps 1 to 7 each compare their tap with one 90 degrees away, as the real detectors do.
 - phase_window keeps the unused port ref so that it takes the converter pair as it is.
 
 ## Delay line
 
-delay_cell is a source-coupled pair (nmos_slvt, 10 fins) with symmetric loads (diode-connected pmos_slvt beside
-one biased by vbp, 8 fins each) and an nmos_lvt tail (12 fins, l = 42 nm). Five capacitors a side (1.95, 2.35,
-2.95, 3.7 and 4.7 fF) are switched to vss by nmos_lvt switches under bt1 to bt5. bias_vi converts vd = vcp - vcn
-into the tail current through two degenerated slvt devices against a reference at vdd/2, so the current at vd = 0
-does not depend on the common mode; a half-size replica cell and an amplifier set vbp so that the low level of
-every cell stays at 4/7 vdd (0.400 V at tt). The swing is 0.30 V and the tap edges are 52 to 59 ps (10 to 90%).
+delay_cell is a source-coupled pair (nmos_slvt, 10 fins) with symmetric loads (a 4-fin diode-connected pmos_slvt
+beside a 12-fin one biased by vbp) and a 16-fin slvt tail (l = 42 nm). Five capacitors a side (1.35, 1.75, 2.3,
+2.95 and 3.85 fF) are switched to vss by nmos_lvt switches under bt1 to bt5. bias_vi takes a reference current of
+10 uA from an slvt device near its zero-temperature-coefficient point over a 36 kohm resistor, held by a
+weak-inversion follower and a long pmos mirror, so the line's currents and swing follow the resistors and not vdd.
+vd = vcp - vcn steers a part of the tail current through a degenerated slvt pair on top of a fixed part; a
+half-size replica cell and an amplifier set vbp so that the low level of every cell sits about 0.31 V below vdd.
 
-Tuning at tt (benches/block/line.py tune), line delay tap0 to tap8 over vd from -0.35 to +0.35 V:
+Line delay tap0 to tap8 against vd from -0.35 to +0.35 V, each tap loaded by its real next stages (bands bench,
+`python3 benches/bands.py --corner tt`, schematic):
 
 | Band | Delay (ps) | Ratio | fref (GHz) | K_DL slow end (ps/V) | K_DL fast end (ps/V) |
 |---|---|---|---|---|---|
-| 0 | 82.8 to 172.8 | 2.09 | 2.894 to 6.039 | 221 | 36 |
-| 1 | 108.2 to 231.1 | 2.14 | 2.164 to 4.622 | 299 | 49 |
-| 2 | 141.4 to 306.5 | 2.17 | 1.631 to 3.537 | 397 | 65 |
-| 3 | 184.6 to 404.5 | 2.19 | 1.236 to 2.708 | 524 | 87 |
-| 4 | 240.1 to 530.0 | 2.21 | 0.943 to 2.083 | 688 | 115 |
-| 5 | 311.6 to 691.7 | 2.22 | 0.723 to 1.604 | 898 | 152 |
+| 0 | 54.1 to 141.7 | 2.62 | 3.528 to 9.246 | 85.4 | 15.2 |
+| 1 | 68.5 to 184.4 | 2.69 | 2.711 to 7.296 | 113.8 | 19.5 |
+| 2 | 89.4 to 243.5 | 2.72 | 2.053 to 5.592 | 151.7 | 25.7 |
+| 3 | 117.8 to 323.5 | 2.75 | 1.546 to 4.245 | 202.2 | 34.2 |
+| 4 | 154.7 to 427.8 | 2.76 | 1.169 to 3.231 | 267.7 | 45.5 |
+| 5 | 203.5 to 565.7 | 2.78 | 0.884 to 2.457 | 353.7 | 60.7 |
 
-Adjacent bands step by 1.30 and overlap by 70 to 75%. At ss the bands reach 0.557 to 4.411 GHz (worst overlap
-49%) and at ff 1.141 to 8.243 GHz (worst overlap 77%), from five control levels. At tt, 3.2 GHz lies in band 1 at
-vd = -0.08 V and 1.6 GHz in band 4 near vd = 0.
+Adjacent bands overlap by 81 to 82% at tt. With the lock window taken off both ends of each band (w = 4.45 ps at
+tt), the kept ranges overlap by 79 to 81%. At ss the bands reach 0.672 to 6.79 GHz with ratios of 2.37 to 2.45
+(worst overlap 76%, kept 72%, w = 6.16 ps), and at ff 1.29 to 12.03 GHz with ratios of 2.69 to 2.89 (worst overlap
+84%, kept 83%, w = 3.47 ps). At tt, 3.2 GHz locks in band 2 at vd = -0.09 V, with tap-to-tap steps within 0.18 ps
+of each other. The line's delay at fixed control moves by at most 2.4% over 0.665 to 0.735 V (line bench at each
+supply end). The tail current (ibias copy) runs from 50 to 151 uA over vd at tt, 46 to 127 uA at ss and 61 to
+188 uA at ff (line.py characterise in the loop runs).
 
-The first delay_cell bench at ss and ff (line.py point, vd = 0, cap_scale of the corner) gives these delay ratios
-against tt, which replace the inverter-ring ratios of 1.41 and 0.72 in the plan's delay-range budget:
-
-| Band | tt (ps) | ss / tt | ff / tt |
-|---|---|---|---|
-| 0 | 106.92 | 1.309 | 0.733 |
-| 1 | 141.11 | 1.374 | 0.692 |
-| 2 | 185.79 | 1.420 | 0.661 |
-| 3 | 244.07 | 1.451 | 0.639 |
-| 4 | 318.77 | 1.473 | 0.624 |
-| 5 | 415.09 | 1.489 | 0.612 |
-
-Drift of band 1 at vd = 0, tt process (line.py point): +2.8% at -40 C, -5.6% at 125 C, +9.6% at 0.665 V and -7.7%
-at 0.735 V, against 141.11 ps at 25 C and 0.7 V. The supply term comes from the reference current of bias_vi,
-which is taken from a divider of vdd. At ss and -40 C band 0 is slower at vd = 0 (160.0 ps) than at the ss corner
-(139.9 ps), because the bias current rises with temperature.
-
-Tail current against vd (line.py vi, tt): 53.1, 90.3 and 124.6 uA at vd = -0.35, 0 and +0.35 V (2.35:1); ibias
-copies it within 0.8%. The receiver, eight cells and the dummy draw 0.561 mW at 3.2 GHz.
+![tuning curves at tt](plots/tuning.png)
 
 ## Detectors and pump
 
 xor_detector follows Wu and Tsao (section III, Fig. 5): two 30 uA tails, each with two slvt input devices and an
 output device whose gate sits at the mean of the four inputs; the four input drains join at outn, and a PMOS
-source returns one tail there, so outn is the complement of outp. Its a and b ports load a tap with 0.245 fF each.
+source returns one tail there, so outn is the complement of outp. A limiter stage after the core gives the pump's
+steering pairs a 0.25 V swing at tt, so that they switch fully at every corner.
 
-charge_pump mirrors ibias through PMOS fingers that bt1 to bt5 switch off (ratios 1, 0.751, 0.563, 0.423, 0.312 and
-0.230 for bands 0 to 5) and an NMOS mirror whose trim fingers give (8 + trim)/64 of it, 15 uA at nominal. Each
-detector steers one tail into the summing nodes of a fully differential integrator (a two-stage amplifier with
-50 fF from vcp and vcn to the summing nodes), which holds both current outputs at one voltage. Standing PMOS
-sources, biased by the summing nodes' common mode, return the mean current. force_fast routes both tails to one
-side and force_slow to the other; both together switch the tails and the standing sources off.
+charge_pump takes the tail copy ibias through PMOS fingers that bt1 to bt5 switch off (shares 1, 0.74, 0.55, 0.41,
+0.30 and 0.22 for bands 0 to 5) and an NMOS mirror whose trim fingers give Icp = i1 (8 + trim) / 64, so that the
+pump current follows the line's tail current and the band, and trim 0 to 31 spans 1:4.9. Each detector steers one
+tail into the summing nodes of a fully differential integrator with 100 fF from vcp and vcn to the summing nodes;
+common-mode feedback holds the summing nodes at 0.73 vdd, and the amplifier's own tail is Icp / 2, so it balances at
+every band, trim and bias. force_fast and force_slow route both tails to one side; both together hold.
 
-| Figure (benches/block/pump.py) | tt | ss | ff |
+rc_timer charges 300 fF from vdd through 200 kohm (the same kinds as the integrating capacitors and the V-I
+degeneration) and trips a 64-fin comparator at 1 - 1/e of vdd, from a divider of the same resistor kind. A 36-fin
+discharge switch empties the capacitor within a logic cycle of rc_start falling. The logic counts the trip in
+reference cycles and sets the trim of the kept band from that count, which cancels the spread of the passives in
+the loop gain (see the Architecture document, Operation).
+
+| Figure (block benches, as characterised inside the loop runs) | tt | ss | ff |
 |---|---|---|---|
-| gain, mV/ns per ps of spacing error | 7.40 | 4.08 | 9.54 |
-| zero offset, crossed detector B (ps) | -0.006 | +0.018 | -0.02 |
-| summing nodes apart at vd = -0.3 / +0.3 V (mV) | +2.4 / -2.1 | +4.5 / -3.8 | +1.9 / -1.6 |
-| zero offset at vd = -0.3 / +0.3 V (ps) | -0.08 / +0.08 | -0.37 / +0.39 | -0.07 / +0.06 |
-| force_fast, force_slow (V/ns) | +-0.616 | +-0.481 | +-0.793 |
-| hold drift (mV/ns) | 0.0025 | 0.009 | 0.001 |
-| zero offset with mismatch, seeds alder, birch, cedar (ps) | +0.38, +0.32, +1.17 | +1.86, +2.79, +2.72 | +0.25, -0.11, +0.88 |
-| power, pump and one detector (uW) | 237, 83 | 198, 60 | 301, 121 |
+| steering gain, detector and pump against the law | 1.083 | 1.087 | 1.066 |
+| zero offset (ps) | 0.045 | 0.158 | 0.012 |
+| force_slow, force_fast (V/ns) | -0.700, +0.721 | -0.577, +0.539 | -0.899, +0.925 |
+| control rails vd (V) | -0.668, +0.679 | -0.555, +0.624 | -0.716, +0.716 |
+| Icp / ibias, band 0, trim 0 / 8 / 16 / 31 | 0.132 / 0.263 / 0.392 / 0.631 | 0.134 / 0.266 / 0.395 / 0.633 | 0.134 / 0.266 / 0.397 / 0.641 |
+| rc_timer trip (ns; R Ct of the corner is 60, 86.4, 38.4) | 62.60 | 89.19 | 40.38 |
 
-Icp/C is 0.299 V/ns at ibias 60 uA, band 0, trim 8. The pump current follows ibias as 0.692 and 1.524 of nominal at
-40 and 100 uA (ideal 0.667 and 1.667), which is the tail-current copy into the pump. With trim 0 and 15 it is 0.506
-and 1.393 of nominal.
+The tt and ss columns come from the loop runs at 3.2 GHz and the ff column from the loop run at 1.6 GHz; the block
+benches do not depend on the reference. In the loop runs at ff, releasing the pump from hold steps vd by 30 to
+55 mV towards the slow end, about 20 degrees of the end tap, which the loop then settles; at tt there is no such
+step.
+
+## Real-number model
+
+model/ holds a SystemVerilog real-number model of each analog block (line per band, bias and V-I, detectors, pump
+with band, trim, force and hold, phase window, divider, trees and interpolator) around the unchanged logic, run in
+Verilator. Its parameters are fitted at the bench's own corner from the line, pump, rc and window benches that the
+bench runs itself; none is committed. The model bench prints, at each corner (signoff sim, schematic benches):
+
+| Corner | fref/bw, every band at both ends of its kept share | lock_cycles at 1.6 and 3.2 GHz | drift_lock | CPU (s) |
+|---|---|---|---|---|
+| tt | 30.6 to 34.9 | 454 to 566 | 1 | 367 |
+| ss | 33.6 to 40.1 | 498 to 538 | 1 | 491 |
+| ff | 28.6 to 35.8 | 498 to 630 | 1 | 405 |
+
+drift_lock is the case that calibrates at one end of temperature and supply (-40 C and 0.735 V, or 125 C and
+0.665 V) and drifts to the other, with the line measured at both ends.
 
 ## Selector
 

@@ -1,8 +1,8 @@
 # Design failures
 
-Each entry gives the run that showed the fault, its cause and the fix. Runs named "bring-up" are `make bringup`
-with the listed blocks as behavioural models (benches/bringup/) at tt_0p70v_25c and 3.2 GHz; the loop core there
-carries the line, bias, detectors and pump without the selector and without the detector dummies.
+Each entry gives the run that showed the fault, its cause and the fix. Runs named "bring-up" were runs of the first
+loop's core (line, bias, detectors and pump, without the selector and the detector dummies) with the listed blocks
+as behavioural models at tt_0p70v_25c and 3.2 GHz; the real-number model has since replaced that harness.
 
 ## Loop bring-up
 
@@ -49,6 +49,67 @@ had no start state while the real divider's had. Fix: both dividers start from s
 flip, 0.89 ns into the run, its nodes ran to 4 to 11 V and ngspice stopped with the time step too small. Fix: the
 loop deck gives every node 1 Tohm to ground (rshunt), which draws under 1 pA; the same run then went through.
 
+**Bare nodes stopped the kit's models.** Loop run at ff_0p735v_m40c and 1.6 GHz: "timestep too small, trouble
+with node clk_p" 7.3 ns into the run, with and without rshunt. clk_p and clk_n, and the outputs of the bench's load
+inverters, had no capacitance of their own; a five-inverter chain at ff with a bare last node stopped the same way
+at a 1.5625 ps step and ran with 0.05 fF on it. Fix: the clock inputs carry their 1 fF bus wire and every bench gate
+output 0.15 fF. The runs at ff then went through without rshunt, which the loop deck no longer sets.
+
+**The strobe's operating point failed at ff and -40 C.** Loop deck with the co-simulated logic: gmin and source
+stepping failed with and without the preset summing nodes, a smaller gmin or more steps. Fix: the run starts from
+power-up (uic) as the strobe does, with the logic's reset holding the pump while the rest settles.
+
+**Steps of T/200 stop the kit's models at 1.6 GHz.** Loop run at ff and 1.6 GHz: at 3.125 ps the run stopped within
+0.4 ns of power-up, with the supply switched on at once or ramped over 0.3 or 1 ns; 2 ps stopped at 0.39 ns; 1.5625 ps
+ran. Fix: no step is longer than 1.5625 ps, so a 1.6 GHz cycle costs twice the steps of a 3.2 GHz one.
+
+**The preset fell short at ff and 1.6 GHz.** Loop run at ff_0p735v_m40c and 1.6 GHz: the model's preset aimed at
+-45 deg on the fast side, because the slow side reached only 42.9 deg inside the pump's range, and the run started
+at -23.5 deg, under the 30 deg that the bench needs. At ff the pump's release steps vd by 30 to 55 mV towards the
+slow end (no step at tt), which moves the line about 20 deg slower, and the model's line fit does not carry that
+step. Fix: the bench takes the slow side down to 40 deg at its end, and aims the fast side 15 deg beyond 45.
+
+**Loop runs over their CPU bound.** Loop runs with the logic at tt, ss and ff: 1560 to 2520 CPU seconds against the
+1200 of the plan's run-time budget. About 450 s go to the block benches that the model is fitted to, and the rest to
+the transistor run at 11 to 20 s a reference cycle. Three register writes in place of four, and a run that ends once
+the lock flag has held for 16 cycles, shorten each run; the bound is still missed (attempts note Loop run time).
+
+## Logic
+
+**Icarus took no packed array parameters.** iverilog -g2012: "sorry: packed array parameters are not supported
+yet". Fix: the TRIM_BAND reset values as one flat vector.
+
+**Icarus widened always_comb sensitivity.** Constant bit-selects in always_comb drew "sorry" in code_map and the
+register block. Fix: continuous assigns in code_map and an unpacked TRIM_BAND array.
+
+**A combinational loop on the decision edge.** Verilator UNOPTFLAT: the next band fed the scale lookup and the trim
+in one always_comb. Fix: the kept band in its own assign.
+
+**A failed count failed the next search.** tests/test_rtl.py, test_search_after_failed_count: with rc_start 16
+cycles into the search, a failed count's flag outlived clearing enable. Fix: the counter clears its flags while
+rc_start is low.
+
+**An rc_done already high wrapped the count.** tests/test_rtl.py, test_rc_done_already_high: seen at cycle 0, the
+count minus one wrapped to 127, the never-fired reading. Fix: the count stops at 0.
+
+## Model
+
+**The pump table was read across bands.** Model step at 3.2 GHz with nominal parameters: retention 0.93 against 0.56
+from the loop equation. In Verilator 5.046 six queues of reals filled with push_back behaved as one. Fix: one flat
+table indexed by band and trim.
+
+**The enable write was lost after reset.** MODE written one cycle after rst_n rose, while the reset synchroniser
+still held the registers, so the search never started. Fix: benches wait two logic cycles before the first write.
+
+**The control moved before reset let go.** The logic's outputs are zero until its first clock, and the pump
+integrated for two reference cycles. Fix: the benches preset the control after reset.
+
+**The drift-end table reversed at saturated ends.** Model bench at tt, line scaled to the drift ends. Fix: the ends
+are measured at vd 0 and at the rails, and the scaled table is held flat outward from its middle.
+
+**Placeholder band scales saturated the trim.** Model bench with TRIM_BAND of 64 to 236: trim 31 everywhere and
+fref/bw of 8.4 to 10.9 at tt. Fix: TRIM_BAND from tools/trim_table.py, 22 to 78, giving 28.6 to 40.1 over the corners.
+
 ## Delay line
 
 **vbp settled slowly.** Line bench after a control step: with 20 fF on vbp and a 15 uA amplifier the time constant
@@ -60,6 +121,24 @@ the steps were 1.16 to 1.26 and the slowest band ended at 1.02 GHz. Fix: capacit
 **The reference of bias_vi was mismatched.** Its reference device had 11 fins against a resistor ratio of 4.87, so
 the current at vd = 0 moved with the common mode. Fix: both ratios 5.
 
+**The new reference stayed on.** bias_vi with a reference held over supply: the start-up's pull-down beat its
+pull-up and kept injecting current, and the tail moved +-9% for +-5% supply. Fix: the start-up senses the reference
+voltage against a 1 Mohm trickle.
+
+**The reference still followed vdd by +-2.8%.** The mirror output had only 0.14 V of headroom. Fix: a 48-fin
+weak-inversion follower and a 16-fin 84 nm mirror, +-1.0%.
+
+**The slow end was lost at ss and 125 C.** The diode halves of the loads carried the whole slow-end current, the
+replica lost the low level and the current ratio was 2.08. Fix: loads of 4 and 12 fins.
+
+**Tail copies read 12% low at ss and vd +0.35 V.** The master sat at another drain voltage than the cell tails. Fix:
+master and ibias copy under an input-like device, and 16-fin slvt tails.
+
+**Band steps of 1.43 with the real tap loads.** Fix: capacitors retuned to 1.35 to 3.85 fF.
+
+**Line levels stopped at steps of 3 to 4 ps.** The converter outputs had no wire load in the deck. Fix: 0.15 fF on
+them, a 2 ps step, and a failed level run again at half the step.
+
 ## Detectors and pump
 
 **The XOR leaked through its output device.** Pump bench: inputs of 4 fins at 40 uA let 11 of the 40 uA through the
@@ -67,6 +146,24 @@ output device and the gain fell to 1.42 mV/ns per ps. Fix: 8-fin inputs at 30 uA
 
 **The integrator slewed.** Force ramp: a 20 uA first stage into 40 fF gave 0.46 V/ns where 0.63 was expected. Fix:
 40 uA and 30 fF.
+
+**The detectors steered only 0.69 of the current at ss.** Pump bench at ss: the detector core decided against the
+mean of its inputs and swung only +-0.07 V. Fix: a limiter stage in xor_detector.
+
+**The pump fell short of its law.** DC law at trim 31, 140 uA, tt: the pump current was 0.32 of the law and the
+summing nodes fell to 0.1 V over 5 kohm of degeneration. Fix: common-mode feedback to 0.73 vdd, 1 kohm, a doubled
+mirror.
+
+**The hold leaked at ss.** Hold bench at ss with a small pump current: vd drifted 50 mV/ns, because slvt standing
+sources in triode leaked more than the pump current at 125 C. Fix: the feedback and lvt sources; rvt trim switches
+for the 24% excess of lvt switch leakage at the smallest current.
+
+**The summing nodes parted in hold.** Hold at ss, vd -0.35 V: 4.5 mV apart. Fix: 42 nm length and wider first and
+output stages, 1.9 mV.
+
+**The RC timer restarted short and tripped early.** rc bench: a 2-fin discharge left 15 mV (restart 1.6% short), the
+comparator tripped 2% early at 125 C, and a 2-fin pair gave about 4% offset a sigma. Fix: a 36-fin discharge switch,
+a second stage at the mirror's current density, a 64-fin pair and 300 fF.
 
 **Mismatch was over its allocation.** Pump bench with seeded threshold offsets: standing sources of 16 fins gave
 1.0 ps per sigma, steering pairs of 4 fins 0.83 ps, and 50 kohm common-mode sensing 0.39 ps per 5 mV of amplifier
