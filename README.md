@@ -11,70 +11,100 @@ apart at 3.2 GHz.
 ```
  clk_p/n -> receiver -> tap0 -> 8 x delay_cell -> tap1 .. tap8 -> dummy delay_cell input
                           |          ^ vbn, vbp, band bt1..bt5
- xor_detector A (tap0, tap4) -+      bias_vi (differential V-I, replica bias, pump current copy)
- xor_detector B (tap4, tap8) -+-> charge_pump (integrator, CMFB, band scale, trim, force) -> vcp, vcn -> bias_vi
- tap0 -> cml_to_cmos -> ref_cmos -> tspc_div4 -> clk_div (fref/4)
- tap8 -> cml_to_cmos -> end_cmos -> phase_window (early, late)
+ xor_detector A (tap0, tap4) -+      bias_vi (reference held over supply, V-I, replica bias, pump current copy)
+ xor_detector B (tap4, tap8) -+-> charge_pump (integrator, CMFB, band scale, 5-bit trim, force) -> vcp, vcn -> bias_vi
+ tap0 -> cml_to_cmos -> ref_cmos -> tspc_div4 -> clk_div (fref/4) -> strobe_ctrl
+ tap8 -> cml_to_cmos -> end_cmos -> phase_window (early, late) -> strobe_ctrl
+ rc_start -> rc_timer (Rt Ct) -> rc_done -> strobe_ctrl
  taps 1,3,5,7 -> odd tree  (4 x mux2) --+
  taps 0,2,4,6 -> even tree (4 x mux2) --+-> interpolator (8 units) -> cml_to_cmos -> strobe_p, strobe_n
+ strobe_ctrl (logic): band search, RC trim, lock and loss of lock, code update
  selects and weights -> retime_flop (falling edge of clk_div) -> trees and interpolator
 ```
 
+strobe_ctrl, in rtl/, starts the loop: it searches the bands under force_slow and force_fast, times rc_timer in
+reference cycles to set the kept band's pump trim, releases the pump, flags lock once the end tap has stayed inside
+the phase window for LOCK_COUNT samples, and moves the code the shorter way round without a glitch. Ports and
+registers are in the Architecture document.
+
 ## Results
 
-The first closed loop stands in transistors at the typical corner, and it locks at ss and at ff at 3.2 GHz as
-well. Every block of the plan is a kit-transistor subcircuit, the resistors and capacitors are ideal, and the loop
-runs with static controls in place of the logic, which is not built yet. Every figure below comes from the
-schematic with estimated wire loads; none comes from a layout or from the model, which is not built yet either.
-`loop` is the loop bench (benches/loop.py), run as `make loop CORNER=... FREF=...` and by `signoff run` with the
-same deck, at tt_0p70v_25c unless a corner is named; the loop figures come from a whole `signoff run` of this
-design on a clean clone. The block benches are described in the Blocks document.
+Every block of the plan is a kit-transistor subcircuit with ideal resistors and capacitors, and the logic is
+synthesisable SystemVerilog. Figures marked schematic come from ngspice on the schematic with estimated wire loads,
+none from a layout. Figures marked model come from the real-number model in Verilator, fitted at its corner to
+schematic block benches that the same run performs. Each loop figure comes from `signoff sim signoff/strobe.toml
+loop --corner NAME --at fref=F` on this design, which runs the block benches, the model's band search at that
+corner and reference, and then the transistor loop with strobe_ctrl in co-simulation from the searched band and
+trim, LOCK_COUNT written to 8. The bands and model figures come from `signoff sim` of those benches at each corner.
+tt is tt_0p70v_25c, ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| lock_typical, end tap error over the last 16 cycles | at most 5 deg | 1.00 deg, from +90.6 deg in 13 cycles | loop, 3.2 GHz, band 2 |
-| lock_corners at tt, 1.6 GHz | at most 5 deg | 0.67 deg, from -39.6 deg in 11 cycles | loop, 1.6 GHz, band 4 |
-| lock_corners at ss, 3.2 and 1.6 GHz | at most 5 deg | 1.90 deg from +84.0 deg; 1.53 deg from +50.7 deg | loop, bands 1 and 3 |
-| lock_corners at ff, 3.2 GHz | at most 5 deg | 0.58 deg from -47.5 deg | loop, band 3 |
-| lock_corners at ff, 1.6 GHz | at most 5 deg | no figure: ngspice stops 7.3 ns into the run | see signoff/pending |
-| static phase error, no mismatch | (spe_ps, at most 3 ps, needs mismatch) | 0.87 ps | loop, 3.2 GHz |
-| detector and pump zero offset, worst of three mismatch seeds | | 1.17 ps tt, 2.79 ps ss, 0.88 ps ff | pump bench |
-| duty cycle of the strobe | 47 to 53% | 50.27% tt, 50.43% ss, 50.13% ff | loop, 3.2 GHz |
-| analog power | (power_mw, at most 20 mW at tt with the logic) | 3.84 mW tt (2.83 ss, 5.37 ff) | loop, 3.2 GHz |
-| band range at tt | 1.6 to 3.2 GHz at every corner | 0.72 to 6.04 GHz, overlap 70 to 75% | line tuning bench |
-| band range at ss and ff | | 0.56 to 4.41 GHz, 1.14 to 8.24 GHz | line tuning bench, five control levels |
-| interpolator shape DNL | (dnl, +-0.5 LSB over 128 codes) | +0.158 / -0.223 LSB | selector interpolator bench |
-| lock window w | | +-4.45 ps tt, +-6.16 ps ss, +-3.47 ps ff | phase window bench |
-| lock_wire2 (stretch), ss, doubled wire loads | at most 5 deg | 10.58 deg: band 1 runs short of range | loop, 3.2 GHz |
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| band_low, lowest reference of the bands (GHz) | at most 1.6 | 0.884 | 0.672 | 1.29 | bands, schematic |
+| band_high, highest reference of the bands (GHz) | at least 3.2 | 9.25 | 6.79 | 12.03 | bands, schematic |
+| band_overlap, worst adjacent pair | at least 10% | 81% | 76% | 84% | bands, schematic |
+| kept_overlap (project row), worst adjacent kept pair | at least 10% | 79% | 72% | 83% | bands, schematic |
+| bandwidth, fref/bw over every band and both ends of its kept share | 20 to 60 | 30.6 to 34.9 | 33.6 to 40.1 | 28.6 to 35.8 | model |
+| lock_time, reference cycles from reset release at 1.6 and 3.2 GHz | at most 1024 | 454 to 566 | 498 to 538 | 498 to 630 | model |
+| drift_lock (project row), lock held after drift between the temperature and supply ends | 1 | 1 | 1 | 1 | model |
+| lock_typical and lock_corners at 3.2 GHz, end tap error (deg) | at most 5 | 1.17 | 1.74 | 0.62 | loop, schematic |
+| lock_corners at 1.6 GHz (deg) | at most 5 | 0.96 | 1.55 | not yet run with the present preset | loop, schematic |
+| lock_flag at 3.2 and 1.6 GHz | 1 | 1, 1 | 1, 1 | 1, not yet run | loop, schematic with the logic |
+| duty_cycle at 3.2 GHz | 47 to 53% | 50.18% | 50.22% | 50.13% | loop, schematic |
+| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 12.8%, 5.6% | 5.8%, 4.6% | 7.0%, not yet run | loop, model against schematic |
+| logic_bench, failures over 22 cases | 0 | 0 | | | logic, model |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | reset, Icarus |
+| static phase error without mismatch, 3.2 GHz (ps) | (spe_ps, at most 3 with mismatch) | 1.01 | 1.51 | 0.54 | loop, schematic |
+| analog power, 3.2 GHz (mW) | (power_mw, at most 20 with the logic) | 3.90 | 2.92 | 5.41 | loop, schematic |
+
+The loop bench runs at any reference from 1.6 to 3.2 GHz: at tt and 2.5 GHz (`benches/loop.py --corner tt --fref
+2.5G`) the search kept band 3, trim 6, and the loop locked to 1.18 deg with the lock flag held, 12.8% from the
+model's settling time. With doubled wire loads (stretch rows, ss and 3.2 GHz) the loop locks to 1.69 deg with the
+lock flag held, a duty cycle of 50.09% and 6.9% from the model. The transistor loop starts 40 to 68 degrees from
+lock where the model's preset aims at 45, because the line's fitted curve and the line in the loop differ by a few
+percent of the period, and at ff the pump's release moves the line about 20 degrees slower.
+
+Each loop run takes 1655 to 1753 CPU seconds at 3.2 GHz and 2616 to 2800 at 1.6 GHz (tt and ss), more than the 20 minutes of the
+plan's run-time budget (signoff/pending and its attempts note). Static phase error with mismatch, power with the
+logic, DNL, INL, random jitter and the logic's flow come next, and stand in signoff/pending with every other part
+not built yet.
 
 ![lock transient](doc/plots/lock_tt_3.2G.png)
 
-The loop at 3.2 GHz settles from a preset 90 degrees slow to within 1 degree in 13 reference cycles, and the
-nine tap-to-tap delays at lock are 17.19 ps (clock input to tap0) and 19.56 to 19.77 ps for the eight stages.
-One run takes 12 to 13 CPU minutes at 3.2 GHz and about 21 at 1.6 GHz. The rows that are not met yet, and every
-part of the specification that is not built yet, are listed in signoff/pending, which `make test` prints.
+The plot shows the end tap's error in the loop run at tt and 3.2 GHz. The pump is held at band 0 until the logic
+releases it in band 2 at reference cycle 18.5, the error settles into the window within 20 cycles, and the lock
+flag (shaded) rises after the 32 samples of LOCK_COUNT and holds to the end of the run. The nine tap-to-tap delays
+at lock are 17.58 ps (clock input to tap0) and 19.57 to 19.77 ps.
 
 ## Use
 
-The project needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with NumPy, Matplotlib and pytest,
-and `signoff`, the project's sign-off tool (read `signoff help`). Only a run whose last line is SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys with its
+built-in read_slang, Python 3.11 with NumPy, Matplotlib and pytest, and `signoff`, the project's sign-off tool
+(read `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item stands in signoff/pending.
 
 ```
-make loop CORNER=tt FREF=3.2G    # the whole loop in transistors from a preset, figures and a lock plot
-make test                        # netlist check, unit tests, signoff run, and the pending list
+make loop CORNER=ss FREF=3.2G    # block benches, the model's search, the co-simulated loop, figures and a lock plot
+make model                       # the logic's self-checking bench around the model, every case
+make model TEST=band_fail        # one case
+make model-bench CORNER=tt       # the model fitted at a corner, bandwidth and lock time
+make rtl-lint rtl-synth          # Verilator lint and Yosys synthesis of strobe_ctrl
+make test                        # lint, synthesis, netlist check, unit tests, signoff run and the pending list
 ```
 
-`make loop` writes its deck, log and waveforms to build/loop/ and the lock transient to doc/plots/. `make bringup`
-runs the loop core with chosen blocks as behavioural models (BEHAVIOURAL=delay_cell,bias_vi,...).
+`make loop` writes its deck, log and waveforms to build/loop/ and the lock transient, with the lock flag shaded,
+to doc/plots/lock_CORNER_FREF.png. FREF takes any reference from 1.6G to 3.2G.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| analog/ | one subcircuit a file: the ten leaf blocks and the hierarchy files delay_line, mux_tree, phase_window and strobe |
-| benches/ | the loop bench and its presets, block benches (block/), behavioural bring-up models (bringup/) |
-| measure/ | phase error, lock error, tap delays, duty cycle and power from ngspice waveforms |
+| analog/ | one subcircuit a file: the leaf blocks and the hierarchy files delay_line, mux_tree, phase_window and strobe |
+| rtl/ | strobe_ctrl, one module a file, its file list and the synthesis script |
+| model/ | real-number models of the analog blocks around strobe_ctrl, for Verilator |
+| benches/ | the loop, bands, model, logic and reset benches, block benches (block/), the co-simulation wrapper (cosim/) |
+| measure/ | phase error, lock error, lock flag, settling, tap delays, duty cycle and power from ngspice waveforms |
+| tools/ | corner headers, the TRIM_BAND table fit and the lock plot |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | block ports and results, design review table, design failures, plots |
-| tests/ | unit tests and their cases |
+| doc/ | architecture, block results, design review table, design failures, attempts, plots |
+| tests/ | unit tests, their cases and the planted faults (tests/cases/faults/) |

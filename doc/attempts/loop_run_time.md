@@ -1,0 +1,36 @@
+# Loop run time
+
+The plan's run-time budget allows 20 CPU minutes (1200 s) for one loop run with its own block benches. Every loop
+run misses it. A run spends about 450 s on the line, pump, rc and window benches that the model is fitted to, and
+then 11 s (3.2 GHz) to 20 s (1.6 GHz) of transient for each reference cycle, nearly all of it in the kit's device
+evaluations. The shortest run that the bench allows is release (18.5 reference cycles), settling into the window
+(about 20), the lock count (LOCK_COUNT of 8, 32 cycles) and the held lock (16), about 87 cycles. That is about
+950 s of transient at 3.2 GHz and 1750 s at 1.6 GHz before any block bench, so the 1.6 GHz runs cannot meet the
+bound with this kit's step limit.
+
+## Attempt 1: step sized to the cycle
+
+The loop bench with the logic in co-simulation, trap at T/200 for 3.2 GHz and at most 1.5625 ps, LOCK_COUNT
+written to 8, four register writes after reset, and a run length fixed from the model's lock. Runs of the loop bench
+(schematic, the trims of the first trim table): 1557 s at tt and 3.2 GHz, 1797 s at ss and 3.2 GHz, 1617 s at ff and
+3.2 GHz, 2064 s at tt and 1.6 GHz, 2519 s at ss and 1.6 GHz.
+
+## Attempt 2: T/200 at 1.6 GHz
+
+A step of 3.125 ps at 1.6 GHz would halve the transient there. At ff_0p735v_m40c the run stopped with the time step
+too small within 0.4 ns of power-up, with the supply switched on at once and with it ramped over 0.3 and 1 ns, and
+at 2 ps it stopped at 0.39 ns. The 1.6 GHz runs keep the 1.5625 ps step.
+
+## Attempt 3: a shorter run
+
+Three register writes in place of four (the code stays at its reset value), and a run that ends once the lock flag
+has held for 16 reference cycles, with the fixed count left as the longest run. Runs with `signoff sim
+signoff/strobe.toml loop --corner NAME --at fref=F` (schematic, trims of the fitted table, which settle more slowly
+than the trim of 31 in attempt 1): 1745 s at tt, 1753 s at ss and 1655 s at ff at 3.2 GHz, 2134 s at tt and 2.5 GHz
+(`benches/loop.py --fref 2.5G`). The 1.6 GHz runs stopped at the bench's 40-minute time-out on a machine running six
+loop runs at once, and the time-out was raised to 60 minutes. The 1.6 GHz runs then took 2616 s at tt and 2800 s
+at ss.
+
+## Best figures
+
+1655 s at 3.2 GHz (ff) and 2134 s at 2.5 GHz (tt). The bound stays open in signoff/pending.
