@@ -49,10 +49,10 @@ LOCK_COUNT = 8
 HELD_CYCLES = 16
 TARGET_DEG = 45.0
 LEAST_DEG = 30.0
-# the pump's release steps vd by 30 to 55 mv at ff, which moves the line about 20 deg slower, so the slow side is
-# taken down to SLOW_END_DEG and the fast side aims FAST_EXTRA_DEG further
+# the pump's release steps vd by 30 to 55 mv at ff, which moves the line about 20 deg slower, so the fast side
+# aims FAST_EXTRA_DEG further, and the slow side's end is taken down to SLOW_END_DEG
 SLOW_END_DEG = 40.0
-FAST_EXTRA_DEG = 15.0
+FAST_EXTRA_DEG = 20.0
 RANGE_MARGIN = 0.1
 SETTLE_SHARE = 0.1
 STEPS_PER_CYCLE = 200
@@ -105,9 +105,9 @@ def preset_control(curve, vd_range, fref, target=TARGET_DEG, least=LEAST_DEG, ma
     """Starting control vcp - vcn that puts the end tap target degrees from lock, on the line's fitted curve.
 
     curve maps a control voltage to the line delay in ps and must fall as the control rises. The control
-    stays margin of the pump's range inside each end. The slow side is taken at the target, or at its end when
-    that lies between slow_end and the target; the fast side aims fast_extra further. Returns the control and
-    the predicted error, and refuses a preset below least degrees.
+    stays margin of the pump's range inside each end. The slow side is taken at the target, else the fast side
+    fast_extra beyond it, else the slow side's end when that reaches slow_end, else the larger end. Returns the
+    control and the predicted error, and refuses a preset below least degrees.
     """
     low, high = vd_range
     if not high > low:
@@ -133,10 +133,10 @@ def preset_control(curve, vd_range, fref, target=TARGET_DEG, least=LEAST_DEG, ma
     slow, fast = error(inner_low), error(inner_high)
     if slow >= target:
         vd = solve(target)
-    elif slow >= slow_end:
-        vd = inner_low
     elif -fast >= target + fast_extra:
         vd = solve(-target - fast_extra)
+    elif slow >= slow_end:
+        vd = inner_low
     else:
         vd = inner_low if slow >= -fast else inner_high
     predicted = error(vd)

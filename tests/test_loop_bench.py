@@ -36,25 +36,25 @@ def test_preset_lands_on_the_target_on_the_slow_side():
 
 
 def test_preset_takes_the_fast_side_when_the_slow_side_is_short():
-    # the slow end reaches 13.5 deg, so the fast side is taken, 15 deg beyond the target
+    # the slow end reaches 13.5 deg, so the fast side is taken, 20 deg beyond the target
     curve = straight_line(180.0, 60.0)
     vd, predicted = loop.preset_control(curve, (-0.35, 0.35), FREF)
-    assert predicted == pytest.approx(-60.0, abs=1e-6)
+    assert predicted == pytest.approx(-65.0, abs=1e-6)
     assert vd > 0
-
-
-def test_preset_takes_the_slow_end_between_40_and_45_degrees():
-    # 192.3 ps at the slow end is 41.5 deg, short of 45 but past 40, so the slow end is kept
+    # 41.5 deg at the slow end is short of 45, and the fast side still comes first
     curve = straight_line(207.0, 60.0)
+    vd, predicted = loop.preset_control(curve, (-0.35, 0.35), FREF)
+    assert predicted == pytest.approx(-65.0, abs=1e-6)
+
+
+def test_preset_takes_the_slow_end_when_the_fast_side_is_short():
+    # 192.35 ps at the slow end is 41.6 deg, and the fast end reaches only -42.7 deg, short of 65
+    curve = straight_line(201.5, 110.0)
+    assert error_deg(curve, 0.28) > -65
     vd, predicted = loop.preset_control(curve, (-0.35, 0.35), FREF)
     assert vd == pytest.approx(-0.28)
     assert predicted == pytest.approx(error_deg(curve, -0.28))
     assert 40 < predicted < 45
-    # 34.3 deg at the slow end is too short, and the fast side reaches 60
-    curve = straight_line(200.0, 60.0)
-    assert error_deg(curve, -0.28) < 40
-    vd, predicted = loop.preset_control(curve, (-0.35, 0.35), FREF)
-    assert predicted == pytest.approx(-60.0, abs=1e-6)
 
 
 def test_preset_stays_inside_the_pump_range():

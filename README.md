@@ -64,7 +64,8 @@ lock flag held, a duty cycle of 50.09% and 6.9% from the model. The transistor l
 lock where the model's preset aims at 45, because the line's fitted curve and the line in the loop differ by a few
 percent of the period, and at ff the pump's release moves the line about 20 degrees slower.
 
-Each loop run takes 1655 to 1753 CPU seconds at 3.2 GHz and 2616 to 2800 at 1.6 GHz (tt and ss), more than the 20 minutes of the
+Each loop run takes 1655 to 1784 CPU seconds at 3.2 GHz and 2616 to 3010 at 1.6 GHz (the higher figures in the
+whole sign-off run of CI, with every core busy), more than the 20 minutes of the
 plan's run-time budget (signoff/pending and its attempts note). Static phase error with mismatch, power with the
 logic, DNL, INL, random jitter and the logic's flow come next, and stand in signoff/pending with every other part
 not built yet.

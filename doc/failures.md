@@ -67,7 +67,9 @@ ran. Fix: no step is longer than 1.5625 ps, so a 1.6 GHz cycle costs twice the s
 -45 deg on the fast side, because the slow side reached only 42.9 deg inside the pump's range, and the run started
 at -23.5 deg, under the 30 deg that the bench needs. At ff the pump's release steps vd by 30 to 55 mV towards the
 slow end (no step at tt), which moves the line about 20 deg slower, and the model's line fit does not carry that
-step. Fix: the bench takes the slow side down to 40 deg at its end, and aims the fast side 15 deg beyond 45.
+step. A preset at the slow side's end (42.9 deg) started 64 deg out and needed 72 cycles to lock in the model, so
+the run passed the bench's 60-minute time-out in CI. Fix: the fast side aims 20 deg beyond 45 (model lock 60 cycles
+after release), and the slow side's end is taken only where the fast side falls short.
 
 **Loop runs over their CPU bound.** Loop runs with the logic at tt, ss and ff: 1560 to 2520 CPU seconds against the
 1200 of the plan's run-time budget. About 450 s go to the block benches that the model is fitted to, and the rest to

@@ -29,8 +29,9 @@ signoff/strobe.toml loop --corner NAME --at fref=F` (schematic, trims of the fit
 than the trim of 31 in attempt 1): 1745 s at tt, 1753 s at ss and 1655 s at ff at 3.2 GHz, 2134 s at tt and 2.5 GHz
 (`benches/loop.py --fref 2.5G`). The 1.6 GHz runs stopped at the bench's 40-minute time-out on a machine running six
 loop runs at once, and the time-out was raised to 60 minutes. The 1.6 GHz runs then took 2616 s at tt and 2800 s
-at ss.
+at ss. In the whole sign-off run of CI, with every core busy, the same runs took 2805 s (tt) and 3010 s (ss), and
+the run at ff, whose preset then sat at the slow side's end, passed 60 minutes; the time-out is now 75 minutes.
 
 ## Best figures
 
-1655 s at 3.2 GHz (ff) and 2134 s at 2.5 GHz (tt). The bound stays open in signoff/pending.
+1655 s at 3.2 GHz (ff), 2134 s at 2.5 GHz (tt) and 2616 s at 1.6 GHz (tt). The bound stays open in signoff/pending.
