@@ -48,10 +48,10 @@ tt is tt_0p70v_25c, ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
 | lock_time, reference cycles from reset release at 1.6 and 3.2 GHz | at most 1024 | 454 to 566 | 498 to 538 | 498 to 630 | model |
 | drift_lock (project row), lock held after drift between the temperature and supply ends | 1 | 1 | 1 | 1 | model |
 | lock_typical and lock_corners at 3.2 GHz, end tap error (deg) | at most 5 | 1.17 | 1.74 | 0.62 | loop, schematic |
-| lock_corners at 1.6 GHz (deg) | at most 5 | 0.96 | 1.55 | not yet run with the present preset | loop, schematic |
-| lock_flag at 3.2 and 1.6 GHz | 1 | 1, 1 | 1, 1 | 1, not yet run | loop, schematic with the logic |
+| lock_corners at 1.6 GHz (deg) | at most 5 | 0.96 | 1.55 | 0.39 | loop, schematic |
+| lock_flag at 3.2 and 1.6 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | loop, schematic with the logic |
 | duty_cycle at 3.2 GHz | 47 to 53% | 50.18% | 50.22% | 50.13% | loop, schematic |
-| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 12.8%, 5.6% | 5.8%, 4.6% | 7.0%, not yet run | loop, model against schematic |
+| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 12.8%, 5.6% | 5.8%, 4.6% | 7.0%, 4.5% | loop, model against schematic |
 | logic_bench, failures over 22 cases | 0 | 0 | | | logic, model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | reset, Icarus |
 | static phase error without mismatch, 3.2 GHz (ps) | (spe_ps, at most 3 with mismatch) | 1.01 | 1.51 | 0.54 | loop, schematic |
@@ -62,7 +62,8 @@ The loop bench runs at any reference from 1.6 to 3.2 GHz: at tt and 2.5 GHz (`be
 model's settling time. With doubled wire loads (stretch rows, ss and 3.2 GHz) the loop locks to 1.69 deg with the
 lock flag held, a duty cycle of 50.09% and 6.9% from the model. The transistor loop starts 40 to 68 degrees from
 lock where the model's preset aims at 45, because the line's fitted curve and the line in the loop differ by a few
-percent of the period, and at ff the pump's release moves the line about 20 degrees slower.
+percent of the period, and at ff the pump's release moves the line about 20 degrees slower. At ff and 1.6 GHz the
+preset therefore aims at -65 degrees, and the run starts 44 degrees from lock.
 
 Each loop run takes 1655 to 1784 CPU seconds at 3.2 GHz and 2616 to 3010 at 1.6 GHz (the higher figures in the
 whole sign-off run of CI, with every core busy), more than the 20 minutes of the
