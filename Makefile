@@ -16,8 +16,11 @@ build/netlist.ok: $(LEAVES:%=analog/%.sp) $(HIERARCHY:%=analog/%.sp) benches/loo
 	$(PYTHON) benches/loop.py --check --out build/netcheck
 	touch $@
 
+# SEED=worst (or a seed of the detector bench) puts that seed's mismatch on the detectors and pump
+SEED ?=
 loop: netlist
-	$(PYTHON) benches/loop.py --corner $(CORNER) --fref $(FREF) --plot doc/plots/lock_$(CORNER)_$(FREF).png
+	$(PYTHON) benches/loop.py --corner $(CORNER) --fref $(FREF) --plot doc/plots/lock_$(CORNER)_$(FREF).png \
+	  $(if $(SEED),--seed $(SEED))
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -64,3 +67,44 @@ model:
 
 model-bench:
 	$(PYTHON) benches/model.py --corner $(CORNER) --out build/model/$(CORNER)
+
+# detectors and pump on the line's own taps at 3.2 GHz, nominal and over the mismatch seeds
+.PHONY: detector
+
+detector:
+	$(PYTHON) benches/detector.py --corner $(CORNER) --out build/detector/$(CORNER)
+
+# every bench at 1x and at SCALE times the wire loads, each row's figure and margin side by side; the two
+# sign-off simulations take several CPU hours
+SCALE ?= 2
+WIRELOAD_BENCHES := bands model detector budget loop
+.PHONY: wireload
+
+wireload:
+	signoff sim signoff/strobe.toml $(WIRELOAD_BENCHES) -j 8 --out build/wireload/x1
+	signoff sim signoff/strobe.toml $(WIRELOAD_BENCHES) -j 8 --at wire_scale=$(SCALE) --out build/wireload/x$(SCALE)
+	$(PYTHON) tools/wireload.py build/wireload/x1/spec/values.csv build/wireload/x$(SCALE)/spec/values.csv \
+	  --scale $(SCALE) | tee build/wireload/margins.md
+
+# DNL and INL over the codes at 3.2 GHz with mismatch seeds; CODE=a:b runs a sub-range while designing,
+# and PLOT=doc/plots/NAME.png puts the plot there in place of build/selector/
+CODE ?= 0:127
+SEEDS ?= one two three
+PLOT ?= build/selector/$(CORNER)/linearity.png
+.PHONY: selector
+
+selector:
+	$(PYTHON) benches/selector.py --corner $(CORNER) --code $(CODE) --seeds $(SEEDS) --out build/selector/$(CORNER) \
+	  --table build/selector/$(CORNER)/linearity.txt
+	$(PYTHON) tools/plot_linearity.py --table build/selector/$(CORNER)/linearity.txt \
+	  --out $(PLOT) --title "selector run, $(CORNER), 3.2 GHz, codes $(CODE) (schematic)"
+
+# noise budget at one corner: the table by block and source, and the phase noise plot, which DOC_PLOT=1 puts
+# in doc/plots in place of build/budget/
+DOC_PLOT ?=
+.PHONY: budget
+
+budget:
+	$(PYTHON) benches/budget.py --corner $(CORNER) --out build/budget/$(CORNER)
+	$(PYTHON) tools/plot_noise.py build/budget/$(CORNER)/budget.json \
+	  --out $(if $(DOC_PLOT),doc/plots/phase_noise.png,build/budget/$(CORNER)/phase_noise.png)

@@ -95,21 +95,21 @@ Nbf tb fast sp vss nmos_lvt nfin=16 l=21n $ force fast
 Nbl tb slow sn vss nmos_lvt nfin=16 l=21n $ force slow
 
 * steering pairs into the summing nodes
-Nsap sp xap csa vss nmos_lvt nfin=24 l=21n $ leaves the tail 0.2 v at 115 ua
-Nsan sn xan csa vss nmos_lvt nfin=24 l=21n $ matches Nsap
-Nsbp sp xbp csb vss nmos_lvt nfin=24 l=21n $ matches Nsap
-Nsbn sn xbn csb vss nmos_lvt nfin=24 l=21n $ matches Nsap
+Nsap sp xap csa vss nmos_lvt nfin=48 l=42n $ 1 mv sigma; leaves the tail 0.2 v at 115 ua
+Nsan sn xan csa vss nmos_lvt nfin=48 l=42n $ matches Nsap
+Nsbp sp xbp csb vss nmos_lvt nfin=48 l=42n $ matches Nsap
+Nsbn sn xbn csb vss nmos_lvt nfin=48 l=42n $ matches Nsap
 
 * standing sources, four times the diode, return Icp into each summing node
 Npgp gp hold vdd vdd pmos_lvt nfin=64 l=21n $ off in hold
 Npgn gn hold vdd vdd pmos_lvt nfin=64 l=21n $ off in hold
 rdp gp dp {1k*res_scale} $ 0.1 v at 115 ua leaves the sources in saturation
 rdn gn dn {1k*res_scale}
-Npsp sp vpg dp vdd pmos_lvt nfin=192 l=42n $ long for output resistance; lvt, because slvt leaks more than the smallest Icp at 125 c
-Npsn sn vpg dn vdd pmos_lvt nfin=192 l=42n $ matches Npsp
+Npsp sp vpg dp vdd pmos_lvt nfin=384 l=84n $ 0.36 mv sigma, long for output resistance; lvt, because slvt leaks more than the smallest Icp at 125 c
+Npsn sn vpg dn vdd pmos_lvt nfin=384 l=84n $ matches Npsp
 Npgd gd vss vdd vdd pmos_lvt nfin=16 l=21n $ always on, matches Npgp
 rdd gd dd {4k*res_scale} $ four times rdp for the quarter current
-Npcd vpg vpg dd vdd pmos_lvt nfin=48 l=42n $ diode, a quarter of each source
+Npcd vpg vpg dd vdd pmos_lvt nfin=96 l=84n $ diode, a quarter of each source
 
 * common-mode feedback: summing nodes at 0.73 vdd over the whole 80:1 range of Icp
 rscp sp vsc {100k*res_scale}

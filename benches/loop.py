@@ -17,10 +17,13 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(1, str(ROOT))
 
 import corner as corners  # noqa: E402
+import detector  # noqa: E402
+import logic_power  # noqa: E402
 from measure import (MeasureError, Waves, end_tap_record, lock_flag, read_waves, release_time,  # noqa: E402
                      settling_cycles, settling_error_pct)
 from measure.__main__ import frequency  # noqa: E402
 from measure.loop import loop_figures  # noqa: E402
+from mismatch import MismatchError, mismatched  # noqa: E402
 
 LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "rc_timer", "mux2", "edge_shaper", "interpolator",
           "cml_to_cmos", "tspc_div4", "retime_flop", "window_delay", "clock_driver", "select_inverter"]
@@ -56,18 +59,25 @@ FAST_EXTRA_DEG = 20.0
 RANGE_MARGIN = 0.1
 SETTLE_SHARE = 0.1
 STEPS_PER_CYCLE = 200
+# the kit's models stopped with 3.125 ps steps at ff within 0.4 ns of power-up, and at tt and 1.6 ghz 28 ns into
+# the run, and ngspice cannot retry a failed point of an osdi device, so no step is longer than this
 LONGEST_STEP = 1.5625e-12
+# the static phase error is judged at 3.2 ghz, so the runs there carry the worst seed of the detector bench
+SEED_FREF = 3.2e9
 BRIDGE_S = 15e-12
 MODEL_CYCLES = 256
 CHECK_CYCLES = 2
 START_CYCLES = 2
-# reset is released on the first falling edge of clk_div, three register writes follow the synchroniser, and
-# the sequencer releases the pump on the next rising edge: five and a half logic cycles after the divider starts
+# reset is released at time zero, where the bridge takes clk_div from unknown to low and icarus sees a falling
+# edge; three register writes follow the synchroniser, and the sequencer releases the pump on the next rising edge
 RELEASE_CYCLES = 24
 # the lock flag is first watched once the logic has driven it low, well before it can rise
 WATCH_CYCLES = 8
 VCM = 0.35
 SUMMING_DROP = 0.26
+
+
+RTL_BUILD = ROOT / "build" / "rtl"
 
 
 class BenchError(Exception):
@@ -152,17 +162,15 @@ def run_cycles(lock_cycle):
     return RELEASE_CYCLES + lock_cycle + HELD_CYCLES + margin
 
 
-def deck(header, cells, fref, vd, cycles, vdd):
+def deck(header, cells, fref, vd, cycles, vdd, step, hierarchy=None):
     period = 1 / fref
     edge = 0.06 * period
-    # the kit's models diverged at ff with 3.1 ps steps, and ngspice cannot retry a failed point of an osdi
-    # device from the last accepted one, so no step is longer than the 200th of a 3.2 GHz cycle
-    step = min(period / STEPS_PER_CYCLE, LONGEST_STEP)
     vdd_half = "{vdd/2}"
+    hierarchy = hierarchy or [ROOT / "analog" / (name + ".sp") for name in HIERARCHY]
     lines = [f"* loop run at {fref / 1e9:g} GHz with the logic in co-simulation",
              f".include {header}",
              f".include {cells}",
-             *(f".include {ROOT / 'analog' / (name + '.sp')}" for name in HIERARCHY),
+             *(f".include {path}" for path in hierarchy),
              "",
              "* supplies, the strobe alone on vsup",
              "vsup vdd 0 {vdd}",
@@ -179,7 +187,8 @@ def deck(header, cells, fref, vd, cycles, vdd):
              f".model sense adc_bridge in_low={vdd_half} in_high={vdd_half} rise_delay={BRIDGE_S:g} fall_delay={BRIDGE_S:g}",
              f"alogic [{' '.join(name + '_d' for name in SENSES)}] "
              f"[{' '.join(name + '_d' for name in CONTROLS + STATUS)}] logic",
-             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"strobe_loop.vvp\"] delay={BRIDGE_S:g}",
+             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"strobe_loop.vvp\" \"+activity+activity.txt\"] "
+             f"delay={BRIDGE_S:g}",
              f"adrive [{' '.join(name + '_d' for name in CONTROLS + STATUS)}] "
              f"[{' '.join('drive_' + name for name in CONTROLS + STATUS)}] drive",
              f".model drive dac_bridge out_low=0 out_high={{vdd}} out_undef={vdd_half} t_rise={BRIDGE_S:g} "
@@ -248,6 +257,35 @@ def simulate(folder, text):
         raise BenchError(f"ngspice failed ({run.returncode}): {bad[:3]}")
 
 
+def seeded_hierarchy(folder, cells, seed):
+    """Cells with the seed's draw on detectors a and b and the pump, and the strobe that uses them."""
+    text = Path(cells).read_text()
+    try:
+        extra = [mismatched(text, cell, f"{seed}/{part}", f"_{part}") for _, cell, part in detector.MISMATCHED]
+    except MismatchError as error:
+        raise BenchError(str(error)) from None
+    strobe = (ROOT / "analog" / "strobe.sp").read_text()
+    for instance, cell, part in (("xxora", "xor_detector", "a"), ("xxorb", "xor_detector", "b"),
+                                 ("xpump", "charge_pump", "pump")):
+        strobe, hits = re.subn(rf"^({instance} .*) {cell}$", rf"\g<1> {cell}_{part}", strobe, flags=re.M)
+        if hits != 1:
+            raise BenchError(f"the strobe has no instance {instance} of {cell}")
+    (folder / "seeded_cells.spice").write_text("\n".join(extra) + "\n")
+    (folder / "seeded_strobe.sp").write_text(strobe)
+    return [folder / "seeded_cells.spice"] + [ROOT / "analog" / (name + ".sp") for name in HIERARCHY[:-1]] \
+        + [folder / "seeded_strobe.sp"]
+
+
+def logic_power_mw(folder, fref):
+    """Power of the logic at its clock, a quarter of the reference, from the run's port activity: an estimate
+    from OpenSTA on the synthesised netlist."""
+    try:
+        return logic_power.logic_power_mw(RTL_BUILD / "strobe_ctrl.netlist.v", RTL_BUILD / "lib",
+                                          folder / "activity.txt", period_ps=4e12 / fref, folder=folder / "power")
+    except logic_power.PowerError as error:
+        raise BenchError(f"logic power: {error}") from None
+
+
 def vdd_of(waves):
     return float(waves["supply_v"][-1])
 
@@ -287,7 +325,8 @@ def measure(folder, fref, cycles, model_errors):
     kept = waves.time >= START_CYCLES * period
     waves = Waves(waves.time[kept], {name: vector[kept] for name, vector in waves.vectors.items()})
     vdd = vdd_of(waves)
-    figures, failures = loop_figures(waves, fref, vdd)
+    logic_mw = logic_power_mw(folder, fref)
+    figures, failures = loop_figures(waves, fref, vdd, logic_power_mw=logic_mw)
     values = dict(figures)
     for name, reason in failures:
         print(f"loop.py: {name} not computed: {reason}", file=sys.stderr)
@@ -302,6 +341,7 @@ def measure(folder, fref, cycles, model_errors):
         results = {"lock_error_deg": values["lock_error_deg"], "lock_flag": flag, "duty_pct": values["duty_pct"],
                    "spe_nominal_ps": values.get("spe_ps", math.nan),
                    "analog_power_mw": values.get("analog_power_mw", math.nan),
+                   "logic_power_mw": logic_mw, "power_mw": values.get("power_mw", math.nan),
                    "initial_error_deg": abs(errors[0])}
         if model_errors is not None:
             transistor = settling_cycles(errors, SETTLE_SHARE)
@@ -334,11 +374,12 @@ def main():
     parser.add_argument("--trim", type=int, help="development: trim in place of the model's search")
     parser.add_argument("--vd", type=float, help="development: starting vcp - vcn in place of the model's preset")
     parser.add_argument("--cycles", type=int, help="development: reference cycles of the run")
+    parser.add_argument("--seed", choices=["worst", "none", *detector.SEEDS],
+                        help="development: threshold mismatch on the detectors and pump, a seed of the detector "
+                        "bench or none; by default the worst seed at 3.2 GHz and none at other references")
     args = parser.parse_args()
     manual = [value for value in (args.band, args.trim, args.vd, args.cycles) if value is not None]
-    if os.environ.get("SIGNOFF_RIPPLE_V"):
-        raise SystemExit("loop.py: the supply-ripple run is not built yet, so pp_jitter_ps is not measured")
-    if "SIGNOFF_DIR" in os.environ and (manual or args.check):
+    if "SIGNOFF_DIR" in os.environ and (manual or args.check or args.seed):
         raise SystemExit("loop.py: band, trim, preset and run length come from the model under signoff")
     if manual and len(manual) != 4:
         raise SystemExit("loop.py: --band, --trim, --vd and --cycles go together")
@@ -358,28 +399,42 @@ def main():
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        model_errors = None
+        if os.environ.get("SIGNOFF_RIPPLE_V"):
+            raise BenchError("the supply-ripple run is not built yet, so pp_jitter_ps is not measured")
+        model_errors, vd_lock = None, None
         if args.check:
             band, trim, vd, cycles = 0, 16, 0.0, CHECK_CYCLES
         elif manual:
             band, trim, vd, cycles = args.band, args.trim, args.vd, args.cycles
         else:
-            band, trim, vd, cycles, model_errors = from_model(folder, header, cells, args.fref)
+            band, trim, vd, cycles, model_errors, vd_lock = from_model(folder, header, cells, args.fref)
         if not (0 <= band <= 5 and 0 <= trim <= 31):
             raise BenchError(f"band {band} or trim {trim} out of range")
         print(f"band {band}, trim {trim}, preset vd {vd:+.4f} V, {cycles} reference cycles", file=sys.stderr)
+        hierarchy, seeding = None, None
+        seed = args.seed or ("worst" if abs(args.fref - SEED_FREF) < 1e6 and not manual else "none")
+        if seed != "none" and not args.check:
+            if vd_lock is None:
+                raise BenchError("a seed needs the model's lock control, so it runs only from the model's search")
+            seeding = worst_seed(folder, header, cells, args.fref, band, trim, vd_lock, seed)
+            hierarchy = seeded_hierarchy(folder, cells, seeding["seed"])
         compile_logic(folder, band, trim)
-        simulate(folder, deck(header, cells, args.fref, vd, cycles, header_vdd(header)))
+        step = min(1 / args.fref / STEPS_PER_CYCLE, LONGEST_STEP)
+        simulate(folder, deck(header, cells, args.fref, vd, cycles, header_vdd(header), step, hierarchy))
         if args.check:
             print(f"netlist check: the strobe ran {cycles} cycles from power-up", file=sys.stderr)
             return 0
         results, log = measure(folder, args.fref, cycles, model_errors)
+        log.insert(0, f"step {step * 1e12:.5g} ps")
+        if seeding:
+            log[1:1] = seeding["log"]
+            results = with_seed(results, seeding)
     except BenchError as error:
         raise SystemExit(f"loop.py: {error}")
     finally:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        print(f"cpu_seconds = {cpu:.1f}")
+        print(f"cpu_seconds = {max(cpu, 0.0):.1f}")
 
     (folder / "loop.log").write_text("\n".join(log) + "\n")
     for line in log:
@@ -407,7 +462,8 @@ def from_model(folder, header, cells, fref):
     import model
 
     try:
-        parameters = model.characterise_all(folder / "blocks", header, cells, jobs=2)
+        # the detectors' steering gain depends on the period, so the pump is characterised at the run's reference
+        parameters = model.characterise_all(folder / "blocks", header, cells, jobs=2, fref=fref)
         binary = model.build(folder / "model")
         found = model.search(binary, parameters, fref)
         band, trim = int(found["band"]), int(found["trim"])
@@ -421,7 +477,33 @@ def from_model(folder, header, cells, fref):
     print(f"model: band {band}, trim {trim}, lock {found['lock_cycles']} cycles after a cold start at vd "
           f"{found['vd_lock']:+.4f} V; preset vd {vd:+.4f} V for {predicted:+.1f} deg, lock {lock} cycles after "
           f"release", file=sys.stderr)
-    return band, trim, vd, run_cycles(lock), errors
+    return band, trim, vd, run_cycles(lock), errors, found["vd_lock"]
+
+
+def worst_seed(folder, header, cells, fref, band, trim, vd_lock, wanted="worst"):
+    """The detector bench's seeds on the line's own taps at the search's band, trim and lock control, and the
+    one whose offset is largest, or the one wanted."""
+    bench = detector.Bench(folder / "detector", header, cells, 2)
+    (folder / "detector").mkdir(parents=True, exist_ok=True)
+    try:
+        offsets, nominal, fit, _ = detector.seed_offsets(bench, fref, band, trim, vd_lock)
+        pick = detector.largest(offsets) if wanted == "worst" else detector.SEEDS.index(wanted)
+    except (detector.BenchError, MeasureError) as error:
+        raise BenchError(f"detector seeds: {error}") from None
+    seed = detector.SEEDS[pick]
+    log = [f"detector seeds at band {band}, trim {trim}, vd {vd_lock:+.4f} V: nominal {nominal:+.3f} ps, "
+           + ", ".join(f"{name} {value:+.3f} ps" for name, value in zip(detector.SEEDS, offsets))
+           + f"; the run applies {seed}"]
+    return {"seed": seed, "index": pick, "offsets": offsets, "nominal": nominal, "log": log}
+
+
+def with_seed(results, seeding):
+    """Figures of a run with the worst seed applied: its static phase error is the row's."""
+    figures = dict(results)
+    figures["spe_ps"] = figures.pop("spe_nominal_ps")
+    figures["worst_seed"] = seeding["index"]
+    figures |= {f"detector_{name}_ps": value for name, value in zip(detector.SEEDS, seeding["offsets"])}
+    return figures
 
 
 if __name__ == "__main__":

@@ -607,8 +607,9 @@ def window_bench(folder, header, netlist):
     return {"early_ps": found["window_early_ps"], "late_ps": found["window_late_ps"]}
 
 
-def characterise(folder, header, netlist, jobs=2, drift=False):
-    """Every block characterisation at the header's corner, checked; with drift, the line at both ends too."""
+def characterise(folder, header, netlist, jobs=2, drift=False, fref=None):
+    """Every block characterisation at the header's corner, checked; with drift, the line at both ends too; with
+    fref, the detectors' steering at that reference."""
     folder = Path(folder)
     temp, vdd = header_conditions(header)
     lines = {"line": ()}
@@ -618,7 +619,7 @@ def characterise(folder, header, netlist, jobs=2, drift=False):
                 lines[f"line_{end_temp:g}c_{end_vdd:g}v"] = ("--temp", f"{end_temp:g}", "--vdd", f"{end_vdd:g}",
                                                              f"--levels={DRIFT_LEVELS}", "--bands", DRIFT_BANDS)
     tasks = {name: (block_bench, "line.py", arguments, folder / name) for name, arguments in lines.items()}
-    tasks["pump"] = (block_bench, "pump.py", (), folder / "pump")
+    tasks["pump"] = (block_bench, "pump.py", ("--fref", f"{fref:.6g}") if fref else (), folder / "pump")
     tasks["rc"] = (block_bench, "rc.py", (), folder / "rc")
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {name: pool.submit(function, script, arguments, path, header, netlist)
@@ -635,9 +636,9 @@ def characterise(folder, header, netlist, jobs=2, drift=False):
     return data
 
 
-def characterise_all(folder, header, netlist, jobs=2):
+def characterise_all(folder, header, netlist, jobs=2, fref=None):
     """Model parameters fitted to the block benches of the header's corner."""
-    data = characterise(folder, header, netlist, jobs)
+    data = characterise(folder, header, netlist, jobs, fref=fref)
     return fit(data["line"], data["pump"], data["rc"], data["window"])
 
 

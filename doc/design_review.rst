@@ -24,7 +24,8 @@ Findings on the plan
      - serious
      - All phase arithmetic is modulo 16 and the applied code moves the shorter way round, so 127 to 0 is one step.
      - The logic bench's code_steps case (the wrap both ways) and tests/test_rtl.py (test_wrap,
-       test_shorter_way_round). pending: the selector sweep over codes 119 to 1.
+       test_shorter_way_round). The selector bench's whole turn with the wrap (`make selector`, seed one at tt,
+       outside CI because of its run time).
    * - 2
      - On a step across k = 0 (55 to 56) the weight and the even select changed on one clk_div edge, and a weight
        that arrived first gave a 2 LSB step the wrong way.
@@ -40,8 +41,8 @@ Findings on the plan
      - serious
      - A dummy delay-cell input, mux input, detector input and converter input on tap8, and DNL and INL budgets
        that carry the static phase error.
-     - The loop run logs the nine tap-to-tap delays at lock (see the README's results); the selector
-       bench is pending.
+     - The loop run logs the nine tap-to-tap delays at lock (see the README's results), and the selector bench
+       (`make selector`, seed one at tt; its other seeds and corners are pending).
    * - 4
      - With the 20% capacitor spread the fastest band reached only about 3.0 GHz at ss and the slowest about
        1.71 GHz at ff.
@@ -69,7 +70,7 @@ Findings on the plan
        (T/4) dV/V_A, 5 to 10 ps.
      - serious
      - The pump holds its outputs at fixed voltages, and the static phase error allocation is 2.5 ps.
-     - The charge pump bench at both ends of the control range; the static_phase_error row is pending.
+     - The charge pump bench at both ends of the control range, and the static_phase_error row at tt, ss and ff.
    * - 8
      - The loop bench ran the whole band search in transistors, 26 to 33 minutes a corner at 1.6 GHz.
      - serious
@@ -175,8 +176,15 @@ changed plan was read against the run times and the sequence (findings 24 to 28)
      - The loop's nominal error grows with the period (+0.87 to +2.39 ps) and the pump bench's mismatch seeds at
        ss all read positive.
      - serious
-     - Find the imbalance in the loop and size the detectors and pump for mismatch.
-     - pending: the detector bench over named seeds and the loop's spe_ps with the worst seed.
+     - Find the imbalance in the loop and size the detectors and pump for mismatch. The detector bench measures
+       both on the line's own taps: with the first cells the nominal offset was +0.6 to +1.8 ps and the worst of
+       three seeds reached 4.1 to 7.4 ps, because the limiter, the core inputs and the pump's standing sources
+       each carried about 1 ps a sigma. The detectors now run at twice the current with 16-fin 42 nm inputs and a
+       64-fin limiter, and the pump's standing sources and steering pairs have four times the area: the worst
+       seed settles 1.4 to 2.3 ps from lock. The nominal imbalance (tap duties, detector output means and the
+       summing nodes are printed with it) is not yet found.
+     - The detector bench's rows detector_offset and detector_nominal, and static_phase_error in the loop runs
+       with the worst seed, at tt, ss and ff.
    * - 19
      - The loop ran only from a table of hand-chosen presets.
      - serious
@@ -215,15 +223,18 @@ changed plan was read against the run times and the sequence (findings 24 to 28)
      - serious
      - T/200 where the kit converges, 20 CPU minutes a loop run with its block benches, 400 for the whole sign-off
        run.
-     - The cpu_seconds of every bench and CI's own time. The loop runs exceed 20 minutes: in signoff/pending with
-       their attempts.
+     - The cpu_seconds of every bench and CI's own time. The loop runs exceed 20 minutes, and a selector seed
+       takes about 9,900 CPU seconds, so the selector bench runs outside CI: both in signoff/pending with their
+       attempts.
    * - 25
      - The lock window (+-3.47 ps at ff) lies close to the 3 ps allowed static phase error plus the window's own
        mismatch.
      - serious
      - w above the largest static phase error with mismatch plus the window's offset, below 0.23 of a band's
-       shortest delay.
-     - pending: lock_flag in the loop run with the worst mismatch seed.
+       shortest delay. With the detectors and pump of finding 18 the worst seed settles 1.4 to 2.3 ps from lock,
+       inside the window at every corner, so w stays as it is. The window's own flops carry no mismatch in any
+       run yet.
+     - lock_flag in the loop runs at 3.2 GHz with the worst seed, at tt, ss and ff.
    * - 26
      - The bandwidth cure was named but not carried into the blocks, sequence, registers or lock-time budget.
      - serious

@@ -89,7 +89,7 @@ def test_run_length_is_a_count_from_the_model_lock():
 
 @pytest.fixture(scope="module")
 def deck():
-    return loop.deck(Path("header.spice"), Path("cells.spice"), FREF, -0.2, 100, 0.7)
+    return loop.deck(Path("header.spice"), Path("cells.spice"), FREF, -0.2, 100, 0.7, PERIOD_PS * 1e-12 / 200)
 
 
 def test_deck_steps_at_a_200th_of_the_period(deck):
@@ -99,11 +99,18 @@ def test_deck_steps_at_a_200th_of_the_period(deck):
     assert "method" not in deck and "rshunt" not in deck
 
 
-def test_deck_steps_no_longer_than_at_3_2_ghz():
-    slow = loop.deck(Path("header.spice"), Path("cells.spice"), 1.6e9, -0.2, 60, 0.7)
-    step, stop, start, largest = re.search(r"^\.tran (\S+) (\S+) (\S+) (\S+) uic$", slow, re.M).groups()
-    assert float(largest) == pytest.approx(1.5625e-12)
-    assert float(stop) == pytest.approx(60 / 1.6e9)
+def test_seeded_strobe_uses_the_mismatched_detectors_and_pump(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "analog" / f"{leaf}.sp").read_text() + "\n" for leaf in loop.LEAVES))
+    files = loop.seeded_hierarchy(tmp_path, cells, "birch")
+    strobe = files[-1].read_text()
+    assert re.search(r"^xxora .* xor_detector_a$", strobe, re.M)
+    assert re.search(r"^xxorb .* xor_detector_b$", strobe, re.M)
+    assert re.search(r"^xpump .* charge_pump_pump$", strobe, re.M)
+    assert re.search(r"^xdxor0 .* xor_detector$", strobe, re.M)
+    seeded = files[0].read_text()
+    assert seeded.count(".subckt xor_detector_a ") == 1 and seeded.count(".subckt charge_pump_pump ") == 1
+    assert "delvtrand=" in seeded
 
 
 def test_deck_stops_once_the_lock_flag_has_held(deck):
@@ -112,7 +119,7 @@ def test_deck_stops_once_the_lock_flag_has_held(deck):
     assert re.search(r"^stop when v\(lock\) > 0\.35$", control, re.M)
     assert re.search(r"^if trise < 2\.59375e-08$", control, re.M)
     assert re.search(r"^  let tend = trise \+ 5\.15625e-09$", control, re.M)
-    short = loop.deck(Path("header.spice"), Path("cells.spice"), FREF, 0.0, 2, 0.7)
+    short = loop.deck(Path("header.spice"), Path("cells.spice"), FREF, 0.0, 2, 0.7, 1.5625e-12)
     assert "stop when" not in short and re.search(r"^run$", short, re.M)
 
 

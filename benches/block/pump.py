@@ -9,7 +9,6 @@ import argparse
 import json
 import math
 import os
-import random
 import re
 import resource
 import subprocess
@@ -25,6 +24,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from measure import MeasureError, read_waves  # noqa: E402
 from measure.timing import differential_crossings  # noqa: E402
+from mismatch import MismatchError, mismatched  # noqa: E402
 
 PERIOD = 312.5e-12
 OFFSETS_PS = [-10, -5, 0, 5, 10]
@@ -327,9 +327,12 @@ class Bench:
         if seed is not None:
             # detectors a and b and the pump each get their own draw; the dummy detector keeps none
             cells = self.cells.read_text()
-            extra = [mismatched(cells, "xor_detector", f"{seed}/a", "_a"),
-                     mismatched(cells, "xor_detector", f"{seed}/b", "_b"),
-                     mismatched(cells, "charge_pump", seed, "_m")]
+            try:
+                extra = [mismatched(cells, "xor_detector", f"{seed}/a", "_a"),
+                         mismatched(cells, "xor_detector", f"{seed}/b", "_b"),
+                         mismatched(cells, "charge_pump", seed, "_m")]
+            except MismatchError as error:
+                raise BenchError(str(error)) from None
             text = text.replace(f".include {self.cells}", f".include {self.cells}\n" + "\n".join(extra))
             for instance, cell in (("xda", "xor_detector_a"), ("xdb", "xor_detector_b"), ("xcp", "charge_pump_m")):
                 text, hits = re.subn(rf"^({instance} .*) (xor_detector|charge_pump)$", rf"\g<1> {cell}", text,
@@ -389,29 +392,6 @@ class Bench:
 MAIN = ["rate_v_per_ns", "vd_start_v", "vd_end_v", "sum_p_v", "sum_n_v", "vcp_v", "vcn_v", "pump_uw",
         "xor_each_uw", "tap_high_v", "tap_low_v", "tap_edge_ps", "end_periods"]
 STEER = ["rate_v_per_ns", "end_periods"]
-
-
-def mismatched(text, subckt, seed, suffix):
-    """One subcircuit of text, renamed with suffix, with a threshold offset on every kit transistor.
-
-    The offset is drawn from a normal distribution of 10 mV / sqrt(nfin) seeded by the seed name and the
-    subcircuit, so a seed gives the same devices on every run and every host."""
-    match = re.search(rf"^\.subckt {subckt}\b.*?^\.ends[^\n]*$", text, flags=re.M | re.S)
-    if not match:
-        raise BenchError(f"no subcircuit {subckt} in the cells")
-    draw = random.Random(f"{seed}/{subckt}")
-    lines = []
-    for line in match[0].splitlines():
-        if line.startswith("N"):
-            fins = re.search(r"\bnfin=(\d+)", line)
-            if not fins or "delvtrand" in line:
-                raise BenchError(f"cannot place a threshold offset on: {line}")
-            body, _, comment = line.partition("$")
-            offset = draw.gauss(0.0, 0.010 / math.sqrt(int(fins[1])))
-            line = f"{body.rstrip()} delvtrand={offset:.4e}" + (f" ${comment}" if comment else "")
-        lines.append(line)
-    block = "\n".join(lines)
-    return re.sub(rf"^(\.subckt|\.ends) {subckt}\b", rf"\g<1> {subckt}{suffix}", block, flags=re.M)
 
 
 def bit_params(band, trim):
@@ -653,23 +633,25 @@ SECTIONS = {"offset": ("Gain and zero at 3.2 GHz", offsets),
             "mismatch": ("Zero offset with mismatch", mismatch)}
 
 
-def characterise(bench):
-    """The model's figures at the bench's corner: the dc law, the steering gain and zero, and the force run."""
+def characterise(bench, period=PERIOD):
+    """The model's figures at the bench's corner: the dc law, the steering gain and zero at the period, and the
+    force run."""
     settings = [(band, trim, LAW_IBIAS_UA) for band in BANDS for trim in LAW_TRIMS]
     steer = [(STEER_BAND, STEER_TRIM, LAW_IBIAS_UA)]
     with ThreadPoolExecutor(bench.jobs) as pool:
         law_job = pool.submit(law, bench, settings + steer)
         force_job = pool.submit(force_run, bench)
         hold_job = pool.submit(held, bench)
-        steer_runs = list(pool.map(lambda off: bench.run("pump", {**steer_params(off), "cfirst": 3, "clast": 10},
-                                                         STEER), STEER_PS))
+        steer_runs = list(pool.map(lambda off: bench.run("pump", {**steer_params(off), "per": f"{period:.6e}",
+                                                                  "cfirst": 3, "clast": 10}, STEER), STEER_PS))
         rows, capacitance = law_job.result()
         forced = force_job.result()
         holds = hold_job.result()
     slope, zero = zero_crossing(STEER_PS, [run["rate_v_per_ns"] for run in steer_runs])
     table = [[rows[band * len(LAW_TRIMS) + column]["ratio"] for column in range(len(LAW_TRIMS))] for band in BANDS]
     return {"c_farad": capacitance, "trims": LAW_TRIMS, "icp_over_ibias": table,
-            "steer_gain": steer_gain(abs(slope) * 1e9 * 1e12, rows[-1]["icp"], capacitance),
+            "steer_gain": steer_gain(abs(slope) * 1e9 * 1e12, rows[-1]["icp"], capacitance, period),
+            "steer_period_s": period,
             "offset_ps": zero,
             "force_v_per_ns": {"slow": forced["slow_v_per_ns"], "fast": forced["fast_v_per_ns"]},
             "rails": {"slow": forced["rail_slow"], "fast": forced["rail_fast"]},
@@ -688,7 +670,7 @@ def selftest():
     def raises(function, *arguments):
         try:
             function(*arguments)
-        except BenchError:
+        except (BenchError, MismatchError):
             return True
         return False
 
@@ -815,7 +797,7 @@ def main():
     parser.add_argument("--json", help="characterise: write the figures here")
     parser.add_argument("--out", help="run folder outside signoff")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--fref", type=float, default=3.2e9, help="loopgain: reference")
+    parser.add_argument("--fref", type=float, default=3.2e9, help="characterise and loopgain: reference")
     parser.add_argument("--band", type=int, default=0, help="loopgain: band")
     parser.add_argument("--trim", type=int, default=8, help="loopgain: trim")
     parser.add_argument("--vd0", type=float, default=0.0, help="loopgain: preset vd")
@@ -844,7 +826,7 @@ def main():
         return
     if args.what == "characterise":
         try:
-            figures = characterise(bench)
+            figures = characterise(bench, 1 / args.fref)
         except (BenchError, MeasureError) as error:
             raise SystemExit(f"pump.py: {error}")
         figures["cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

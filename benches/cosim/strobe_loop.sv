@@ -63,7 +63,8 @@ module strobe_loop
     .cal_fail(cal_fail)
   );
 
-  // reset from time zero, released on the first falling edge of clk
+  // reset from time zero, released on the first falling edge of clk, which icarus sees at time zero when the
+  // bridge takes clk from unknown to low
   initial begin
     rst_n = 1'b0;
     reg_we = 1'b0;
@@ -92,5 +93,104 @@ module strobe_loop
     reg_wdata <= data;
     reg_we <= 1'b1;
   endtask
+
+  // port activity, with +activity+FILE only
+  localparam int WATCHED = 56;
+
+  logic [WATCHED-1:0] watched;
+  string              activity_file;
+  bit                 recording;
+  int unsigned        cycles = 0;
+  int                 written;
+  logic               level [WATCHED];
+  int unsigned        toggles [WATCHED];
+  realtime            high_time [WATCHED];
+  realtime            rise_time [WATCHED];
+
+  assign watched = {clk, rst_n, reg_addr, reg_wdata, reg_we, reg_rdata, early, late, rc_done, band_therm, trim,
+                    force_slow, force_fast, rc_start, odd_sel, even_sel, weight, lock, lock_lost, cal_fail};
+
+  // the plusarg takes a plus because ngspice reads an equals sign in sim_args as a parameter expression
+  initial
+    recording = $value$plusargs("activity+%s", activity_file);
+
+  // only changes between known levels count, and each watcher runs once at time zero because a level set by a
+  // declaration raises no event
+  for (genvar i = 0; i < WATCHED; i++) begin : watch
+    always begin
+      if (level[i] === 1'b0 && watched[i] === 1'b1 || level[i] === 1'b1 && watched[i] === 1'b0)
+        toggles[i]++;
+      if (watched[i] === 1'b1 && level[i] !== 1'b1)
+        rise_time[i] = $realtime;
+      else if (watched[i] !== 1'b1 && level[i] === 1'b1)
+        high_time[i] += $realtime - rise_time[i];
+      level[i] = watched[i];
+      @(watched[i]);
+    end
+  end
+
+  // the table is rewritten on every rising edge of clk, because no final block runs when ngspice ends a
+  // d_cosim run
+  always @(posedge clk)
+    if (recording) begin
+      cycles++;
+      write_activity();
+    end
+
+  function automatic void write_activity();
+    int file;
+
+    file = $fopen(activity_file, "w");
+    if (file == 0) begin
+      $display("strobe_loop: cannot open %s", activity_file);
+      return;
+    end
+    $fdisplay(file, "cycles %0d", cycles);
+    $fdisplay(file, "time_ps %0.3f", $realtime);
+    $fdisplay(file, "port toggles high_ps");
+    written = WATCHED;
+    write_port(file, "clk", 1);
+    write_port(file, "rst_n", 1);
+    write_port(file, "reg_addr", 4);
+    write_port(file, "reg_wdata", 8);
+    write_port(file, "reg_we", 1);
+    write_port(file, "reg_rdata", 8);
+    write_port(file, "early", 1);
+    write_port(file, "late", 1);
+    write_port(file, "rc_done", 1);
+    write_port(file, "band_therm", 5);
+    write_port(file, "trim", 5);
+    write_port(file, "force_slow", 1);
+    write_port(file, "force_fast", 1);
+    write_port(file, "rc_start", 1);
+    write_port(file, "odd_sel", 3);
+    write_port(file, "even_sel", 3);
+    write_port(file, "weight", 8);
+    write_port(file, "lock", 1);
+    write_port(file, "lock_lost", 1);
+    write_port(file, "cal_fail", 1);
+
+    // no end line on a short table
+    if (written == 0)
+      $fdisplay(file, "end");
+    else
+      $display("strobe_loop: %0d watched bits left out of %s", written, activity_file);
+    $fclose(file);
+  endfunction
+
+  function automatic void write_port(input int file, input string name, input int width);
+    realtime high;
+
+    for (int bit_index = width - 1; bit_index >= 0; bit_index--) begin
+      written--;
+      high = high_time[written];
+      if (level[written] === 1'b1)
+        high += $realtime - rise_time[written];
+      if (width == 1)
+        $fdisplay(file, "%s %0d %0.3f", name, toggles[written], high);
+      else
+        $fdisplay(file, "%s[%0d] %0d %0.3f", name, bit_index, toggles[written], high);
+    end
+  endfunction
 
 endmodule

@@ -32,70 +32,111 @@ registers are in the Architecture document.
 Every block of the plan is a kit-transistor subcircuit with ideal resistors and capacitors, and the logic is
 synthesisable SystemVerilog. Figures marked schematic come from ngspice on the schematic with estimated wire loads,
 none from a layout. Figures marked model come from the real-number model in Verilator, fitted at its corner to
-schematic block benches that the same run performs. Each loop figure comes from `signoff sim signoff/strobe.toml
-loop --corner NAME --at fref=F` on this design, which runs the block benches, the model's band search at that
-corner and reference, and then the transistor loop with strobe_ctrl in co-simulation from the searched band and
-trim, LOCK_COUNT written to 8. The bands and model figures come from `signoff sim` of those benches at each corner.
-tt is tt_0p70v_25c, ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
+schematic block benches that the same run performs. Unless a line says otherwise, every figure comes from one whole
+sign-off run of this design (`signoff run signoff/strobe.toml`), whose loop runs at 3.2 GHz carry the worst
+mismatch seed of the detector bench on the detectors and pump. The loop rows at 1.6 GHz come from `benches/loop.py
+--corner NAME --fref 1.6G`, run after the pump's steering was characterised at the run's own reference (Design
+failures, Model); the ss run stepped at 3.125 ps, where the bench now steps at 1.5625 ps, and the tt run of this
+design is in the sign-off run's own table (spec/table.md) only. random_jitter at ss from `signoff sim signoff/strobe.toml budget --corner ss_0p665v_125c`,
+run after a fix to the kicks' measurement (Design failures, Noise budget). tt is tt_0p70v_25c, ss is ss_0p665v_125c
+and ff is ff_0p735v_m40c.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| band_low, lowest reference of the bands (GHz) | at most 1.6 | 0.884 | 0.672 | 1.29 | bands, schematic |
-| band_high, highest reference of the bands (GHz) | at least 3.2 | 9.25 | 6.79 | 12.03 | bands, schematic |
-| band_overlap, worst adjacent pair | at least 10% | 81% | 76% | 84% | bands, schematic |
-| kept_overlap (project row), worst adjacent kept pair | at least 10% | 79% | 72% | 83% | bands, schematic |
-| bandwidth, fref/bw over every band and both ends of its kept share | 20 to 60 | 30.6 to 34.9 | 33.6 to 40.1 | 28.6 to 35.8 | model |
-| lock_time, reference cycles from reset release at 1.6 and 3.2 GHz | at most 1024 | 454 to 566 | 498 to 538 | 498 to 630 | model |
+| band_low, lowest reference of the bands (GHz) | at most 1.6 | 0.846 | 0.651 | 1.21 | bands, schematic |
+| band_high, highest reference of the bands (GHz) | at least 3.2 | 7.90 | 5.97 | 9.83 | bands, schematic |
+| band_overlap, worst adjacent pair | at least 10% | 83% | 78% | 85% | bands, schematic |
+| kept_overlap (project row), worst adjacent kept pair | at least 10% | 82% | 76% | 85% | bands, schematic |
+| bandwidth, fref/bw over every band and both ends of its kept share | 20 to 60 | 23.8 to 32.7 | 25.9 to 30.3 | 25.4 to 28.7 | model |
+| lock_time, reference cycles from reset release at 1.6 and 3.2 GHz | at most 1024 | 450 to 558 | 494 to 530 | 426 to 626 | model |
 | drift_lock (project row), lock held after drift between the temperature and supply ends | 1 | 1 | 1 | 1 | model |
-| lock_typical and lock_corners at 3.2 GHz, end tap error (deg) | at most 5 | 1.17 | 1.74 | 0.62 | loop, schematic |
-| lock_corners at 1.6 GHz (deg) | at most 5 | 0.96 | 1.55 | 0.39 | loop, schematic |
-| lock_flag at 3.2 and 1.6 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | loop, schematic with the logic |
-| duty_cycle at 3.2 GHz | 47 to 53% | 50.18% | 50.22% | 50.13% | loop, schematic |
-| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 12.8%, 5.6% | 5.8%, 4.6% | 7.0%, 4.5% | loop, model against schematic |
+| static_phase_error, worst seed at 3.2 GHz (ps) | at most 3 | 1.55 | 2.25 | 1.78 | loop, schematic with mismatch |
+| detector_offset (project row), worst of three seeds (ps) | at most 2.5 | 1.42 | 2.32 | 1.76 | detector, schematic with mismatch |
+| detector_nominal (project row), without mismatch (ps) | at most 3 | 1.05 | 1.60 | 0.61 | detector, schematic |
+| lock_typical and lock_corners at 3.2 GHz, end tap error (deg) | at most 5 | 1.79 | 2.59 | 2.05 | loop, schematic with mismatch |
+| lock_corners at 1.6 GHz (deg) | at most 5 | - | 1.60 | 0.44 | loop, schematic |
+| lock_flag at 3.2 and 1.6 GHz | 1 | 1, - | 1, 1 | 1, 1 | loop, schematic with the logic |
+| duty_cycle at 3.2 GHz | 47 to 53% | 50.19% | 50.21% | 50.12% | loop, schematic |
+| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 17.8%, - | 10.7%, 10.4% | 14.0%, 1.6% | loop, model against schematic |
+| power at 3.2 GHz, analog and logic (mW) | at most 20 (tt) | 5.42 | 4.34 | 7.35 | loop, schematic and an OpenSTA estimate |
+| random_jitter, added rms jitter 1 MHz to 1.6 GHz at 3.2 GHz (ps) | at most 4 | 1.61 | 2.10 | 1.42 | budget, estimate from .noise and charge-kick sensitivities (schematic) |
 | logic_bench, failures over 22 cases | 0 | 0 | | | logic, model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | reset, Icarus |
-| static phase error without mismatch, 3.2 GHz (ps) | (spe_ps, at most 3 with mismatch) | 1.01 | 1.51 | 0.54 | loop, schematic |
-| analog power, 3.2 GHz (mW) | (power_mw, at most 20 with the logic) | 3.90 | 2.92 | 5.41 | loop, schematic |
 
-The loop bench runs at any reference from 1.6 to 3.2 GHz: at tt and 2.5 GHz (`benches/loop.py --corner tt --fref
-2.5G`) the search kept band 3, trim 6, and the loop locked to 1.18 deg with the lock flag held, 12.8% from the
-model's settling time. With doubled wire loads (stretch rows, ss and 3.2 GHz) the loop locks to 1.69 deg with the
-lock flag held, a duty cycle of 50.09% and 6.9% from the model. The transistor loop starts 40 to 68 degrees from
-lock where the model's preset aims at 45, because the line's fitted curve and the line in the loop differ by a few
-percent of the period, and at ff the pump's release moves the line about 20 degrees slower. At ff and 1.6 GHz the
-preset therefore aims at -65 degrees, and the run starts 44 degrees from lock.
+The power row is the analog supply power of the loop run (4.74 mW at tt) and the logic's power at 800 MHz (0.68 mW),
+an estimate from OpenSTA on the Yosys netlist for the typical library with the activity of every input port taken
+from the co-simulation. Propagated from the inputs, the estimate assumes the registers toggle far more than the
+co-simulation shows (27 toggles a cycle at the outputs against 0.9), so it is an upper bound; the clock alone takes
+0.12 mW. The random jitter is an estimate, never the jitter of a noiseless transient: at tt the bias generator
+(1.20 ps), the line (0.69 ps) and the output buffer (0.59 ps) lead it, and flicker noise adds 0.02 ps.
 
-Each loop run takes 1655 to 1784 CPU seconds at 3.2 GHz and 2616 to 3010 at 1.6 GHz (the higher figures in the
-whole sign-off run of CI, with every core busy), more than the 20 minutes of the
-plan's run-time budget (signoff/pending and its attempts note). Static phase error with mismatch, power with the
-logic, DNL, INL, random jitter and the logic's flow come next, and stand in signoff/pending with every other part
-not built yet.
+The detector bench runs the line, bias, detectors and pump with every tap load in a closed loop at 3.2 GHz, locks it,
+and applies each of three named mismatch seeds from that state. At 3.2 GHz the loop bench finds the worst of those
+seeds again at its own band, trim and lock control and runs the whole strobe with it. The detectors and pump were
+sized for this: with the first cells the worst seed settled 4.1 to 7.4 ps from lock (attempts note Static phase
+error with mismatch). The end tap's error with the worst seed stays inside the lock window, and the lock flag is
+held at every corner.
+
+With doubled wire loads (stretch rows, ss unless marked, from the same sign-off run) the bands reach 0.610 to
+4.26 GHz with at least 81% overlap, the model's fref/bw lies between 25.5 and 38.1 and its lock time between 422
+and 534 cycles, the loop at 3.2 GHz with the worst seed settles 1.98 ps (2.28 degrees) from lock with the lock
+flag held, a duty cycle of 50.08% and 0.2% from the model's settling time, the power at tt is 5.65 mW, and the
+random jitter estimate is 2.24 ps. DNL and INL with doubled wire loads are not run, and at tt with doubled wire
+loads, where no row judges it, the model settles 44% slower than the transistors. `make wireload SCALE=2` prints
+every row at both loads side by side.
+
+The loop bench runs at any reference from 1.6 to 3.2 GHz. Each loop run takes 1954 to 2078 CPU seconds at 3.2 GHz,
+its block benches and the seed search included, and about 2900 at 1.6 GHz, more than the 20 minutes of the plan's
+run-time budget (signoff/pending and its attempts note). DNL and INL over 128 codes come from the selector bench, which takes
+about 10,000 CPU seconds a seed and runs outside CI: seed one at tt gave DNL +0.403 / -0.418 LSB and INL +1.661 /
+-1.870 LSB, inside the specification's limits, and the other seeds and corners are not run (Blocks document,
+Selector). The logic's flow, the supply ripple run and the datasheet come next, and stand in signoff/pending with
+every other part not built yet.
 
 ![lock transient](doc/plots/lock_tt_3.2G.png)
 
-The plot shows the end tap's error in the loop run at tt and 3.2 GHz. The pump is held at band 0 until the logic
-releases it in band 2 at reference cycle 18.5, the error settles into the window within 20 cycles, and the lock
-flag (shaded) rises after the 32 samples of LOCK_COUNT and holds to the end of the run. The nine tap-to-tap delays
-at lock are 17.58 ps (clock input to tap0) and 19.57 to 19.77 ps.
+The plot shows the end tap's error in the loop run at tt and 3.2 GHz of the sign-off run, with the worst seed
+(alder) on the detectors and pump. The pump is held at band 0 until the logic releases it in band 1, trim 3, at
+reference cycle 18.5, the error settles into the window within 12 cycles to its static 1.79 degrees (1.55 ps), and
+the lock flag (shaded) rises after the 8 in-window samples of LOCK_COUNT (32 reference cycles) and holds to the
+end of the run. The tap-to-tap delays at lock are 18.34 ps (clock input to tap0) and 19.57 to 20.23 ps.
+
+![phase noise by source](doc/plots/phase_noise.png)
+
+The phase noise plot comes from the budget bench at ss (`signoff sim signoff/strobe.toml budget --corner
+ss_0p665v_125c`, drawn by tools/plot_noise.py; `make budget CORNER=ss DOC_PLOT=1` makes the same), an estimate from
+.noise and charge-kick sensitivities on the schematic.
+
+![DNL and INL](doc/plots/dnl_inl_tt.png)
+
+The DNL and INL plot comes from the selector bench, seed one at tt, before the detectors were sized for mismatch
+(schematic).
 
 ## Use
 
 The project needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys with its
-built-in read_slang, Python 3.11 with NumPy, Matplotlib and pytest, and `signoff`, the project's sign-off tool
-(read `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+built-in read_slang, OpenSTA, Python 3.11 with NumPy, Matplotlib and pytest, and `signoff`, the project's sign-off
+tool (read `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending.
 
 ```
 make loop CORNER=ss FREF=3.2G    # block benches, the model's search, the co-simulated loop, figures and a lock plot
+make loop CORNER=tt SEED=none    # the same without mismatch (SEED=alder, birch or cedar for one seed)
 make model                       # the logic's self-checking bench around the model, every case
 make model TEST=band_fail        # one case
 make model-bench CORNER=tt       # the model fitted at a corner, bandwidth and lock time
+make detector CORNER=ss          # detectors and pump on the line's own taps, nominal and three mismatch seeds
+make selector CORNER=ff CODE=0:127   # DNL and INL over the codes with three seeds, and their plot
+make budget CORNER=tt            # the random jitter estimate by block and source, and the phase noise plot
+make wireload SCALE=2            # every row's figure and margin at 1x and doubled wire loads, side by side
 make rtl-lint rtl-synth          # Verilator lint and Yosys synthesis of strobe_ctrl
 make test                        # lint, synthesis, netlist check, unit tests, signoff run and the pending list
 ```
 
 `make loop` writes its deck, log and waveforms to build/loop/ and the lock transient, with the lock flag shaded,
-to doc/plots/lock_CORNER_FREF.png. FREF takes any reference from 1.6G to 3.2G.
+to doc/plots/lock_CORNER_FREF.png. FREF takes any reference from 1.6G to 3.2G; at 3.2G the run carries the worst
+mismatch seed of the detector bench unless SEED says otherwise. `make selector` and `make wireload` take hours of
+CPU time (the attempts notes Selector run time and Loop run time), so neither runs in CI.
 
 ## Layout
 
@@ -104,9 +145,9 @@ to doc/plots/lock_CORNER_FREF.png. FREF takes any reference from 1.6G to 3.2G.
 | analog/ | one subcircuit a file: the leaf blocks and the hierarchy files delay_line, mux_tree, phase_window and strobe |
 | rtl/ | strobe_ctrl, one module a file, its file list and the synthesis script |
 | model/ | real-number models of the analog blocks around strobe_ctrl, for Verilator |
-| benches/ | the loop, bands, model, logic and reset benches, block benches (block/), the co-simulation wrapper (cosim/) |
-| measure/ | phase error, lock error, lock flag, settling, tap delays, duty cycle and power from ngspice waveforms |
-| tools/ | corner headers, the TRIM_BAND table fit and the lock plot |
+| benches/ | the loop, detector, budget, selector, bands, model, logic and reset benches, block benches (block/), the co-simulation wrappers (cosim/) |
+| measure/ | phase error, lock error, lock flag, settling, tap delays, duty cycle, power, offsets, linearity and noise from ngspice output |
+| tools/ | corner headers, mismatch draws, the TRIM_BAND table fit, the logic's power estimate, the wire-load table and the plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | architecture, block results, design review table, design failures, attempts, plots |
 | tests/ | unit tests, their cases and the planted faults (tests/cases/faults/) |

@@ -171,7 +171,9 @@ then settle at 900 degrees and raise the lock flag there.
 ### Lock window
 
 The window w must exceed the largest static phase error with mismatch plus the window's own offset at every corner,
-and stay below about 0.23 of a band's shortest delay for the search. The lock flag means an error within w.
+and stay below about 0.23 of a band's shortest delay for the search. The lock flag means an error within w. The
+worst seed of the detector bench settles 1.4 to 2.3 ps from lock, inside the window at every corner, and the loop
+runs at 3.2 GHz carry that seed.
 
 ## Loop bandwidth
 
@@ -238,7 +240,9 @@ reference cycles.
 |---|---|---|
 | bands | the line with its real tap loads against control for each band | fref_low_ghz, fref_high_ghz, overlap_pct, K_DL at both ends, the overlap of the kept ranges against the window |
 | model | block benches at the corner, the model fitted to them, the Verilator model with the logic | fref_over_bw for every band at both ends of its share, lock_cycles at 1.6 and 3.2 GHz |
-| loop | the same block benches and the model's search at the bench's fref, then the transistor loop with the logic in d_cosim under Icarus in track start, and the model from the same preset | lock_error_deg, lock_flag, duty_pct, settling_error_pct, cpu_seconds |
+| loop | the same block benches and the model's search at the bench's fref; at 3.2 GHz the detector bench's seeds at the searched band, trim and lock control; then the transistor loop with the logic in d_cosim under Icarus in track start, with the worst seed's mismatch on the detectors and pump at 3.2 GHz, and the model from the same preset | lock_error_deg, lock_flag, duty_pct, spe_ps (3.2 GHz), power_mw (analog and the logic's OpenSTA estimate), settling_error_pct, cpu_seconds |
+| detector | the line, bias, detectors and pump in a closed loop with every tap load at 3.2 GHz and trim 8, locked, then each of three named seeds from that state | offset_ps (worst seed), nominal_offset_ps, the offset of every seed |
+| budget | .noise of each block on the strobe's path at seven bias points of the cycle, and 41 to 44 charge kicks of 0.03 fC in one transient for the impulse sensitivity | rj_ps, an estimate, and its share by block |
 | logic | Verilator bench of the logic around the model | failures |
 | reset | Icarus reset test | unknown_outputs |
 
@@ -246,5 +250,11 @@ In the loop run the logic runs in d_cosim with one input vector and one output v
 and each bridge input is loaded by a transistor gate like the logic's own input. A bench wrapper writes LOCK_COUNT
 to 8, TRIM_OVERRIDE and MODE through the register port before enable, and the run ends once the lock flag has
 held for 16 reference cycles, or at a cycle count fixed from the model's lock. Transients that judge timing use trap
-integration with a step of at most T/200, and of at most 1.5625 ps, the longest at which the kit's models run from
-power-up at ff.
+integration with a step of at most T/200, and of at most 1.5625 ps, because the kit's models stop with steps of
+3.125 ps (at ff within 0.4 ns of power-up, at tt and 1.6 GHz 28 ns into the run).
+
+Mismatch is a threshold offset (delvtrand) of 10 mV for one fin over the root of the fin count on every transistor
+of detectors a and b and the pump, drawn from the named seeds alder, birch and cedar. The detector bench gives each
+seed's settled offset as its shift from the nominal run started from the same locked state, fitted with one
+retention for all seeds after the first two cycles. The logic's power is an estimate from OpenSTA on the Yosys
+netlist for the typical library, with the activity of every input port taken from the co-simulation.

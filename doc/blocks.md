@@ -63,17 +63,22 @@ supply end). The tail current (ibias copy) runs from 50 to 151 uA over vd at tt,
 
 ## Detectors and pump
 
-xor_detector follows Wu and Tsao (section III, Fig. 5): two 30 uA tails, each with two slvt input devices and an
+xor_detector follows Wu and Tsao (section III, Fig. 5): two 60 uA tails, each with two slvt input devices and an
 output device whose gate sits at the mean of the four inputs; the four input drains join at outn, and a PMOS
 source returns one tail there, so outn is the complement of outp. A limiter stage after the core gives the pump's
-steering pairs a 0.25 V swing at tt, so that they switch fully at every corner.
+steering pairs a 0.25 V swing at tt, so that they switch fully at every corner. The devices that decide a pulse
+edge are sized for mismatch: the core inputs (16 fins, 42 nm) move their tap's crossing by their own offset, and the
+limiter pair (64 fins) moves both edges of every pulse by its offset over the core's slope, so each is held near
+0.5 ps a sigma (the attempts note Static phase error with mismatch has the split by device group).
 
 charge_pump takes the tail copy ibias through PMOS fingers that bt1 to bt5 switch off (shares 1, 0.74, 0.55, 0.41,
 0.30 and 0.22 for bands 0 to 5) and an NMOS mirror whose trim fingers give Icp = i1 (8 + trim) / 64, so that the
 pump current follows the line's tail current and the band, and trim 0 to 31 spans 1:4.9. Each detector steers one
 tail into the summing nodes of a fully differential integrator with 100 fF from vcp and vcn to the summing nodes;
 common-mode feedback holds the summing nodes at 0.73 vdd, and the amplifier's own tail is Icp / 2, so it balances at
-every band, trim and bias. force_fast and force_slow route both tails to one side; both together hold.
+every band, trim and bias. force_fast and force_slow route both tails to one side; both together hold. The standing
+sources (384 fins, 84 nm) and the steering pairs (48 fins, 42 nm) are sized for mismatch, because a difference
+between the two standing currents is a differential pump current and moves the lock by T/4 of its share.
 
 rc_timer charges 300 fF from vdd through 200 kohm (the same kinds as the integrating capacitors and the V-I
 degeneration) and trips a 64-fin comparator at 1 - 1/e of vdd, from a divider of the same resistor kind. A 36-fin
@@ -83,17 +88,18 @@ the loop gain (see the Architecture document, Operation).
 
 | Figure (block benches, as characterised inside the loop runs) | tt | ss | ff |
 |---|---|---|---|
-| steering gain, detector and pump against the law | 1.083 | 1.087 | 1.066 |
-| zero offset (ps) | 0.045 | 0.158 | 0.012 |
-| force_slow, force_fast (V/ns) | -0.700, +0.721 | -0.577, +0.539 | -0.899, +0.925 |
-| control rails vd (V) | -0.668, +0.679 | -0.555, +0.624 | -0.716, +0.716 |
-| Icp / ibias, band 0, trim 0 / 8 / 16 / 31 | 0.132 / 0.263 / 0.392 / 0.631 | 0.134 / 0.266 / 0.395 / 0.633 | 0.134 / 0.266 / 0.397 / 0.641 |
+| steering gain, detector and pump against the law | 1.293 | 1.380 | 1.188 |
+| zero offset (ps) | 0.182 | 0.510 | 0.063 |
+| force_slow, force_fast (V/ns) | -0.701, +0.705 | -0.579, +0.539 | -0.899, +0.907 |
+| control rails vd (V) | -0.666, +0.679 | -0.550, +0.624 | -0.716, +0.716 |
+| Icp / ibias, band 0, trim 0 / 8 / 16 / 31 | 0.132 / 0.263 / 0.393 / 0.633 | 0.134 / 0.266 / 0.396 / 0.635 | 0.134 / 0.266 / 0.397 / 0.641 |
 | rc_timer trip (ns; R Ct of the corner is 60, 86.4, 38.4) | 62.60 | 89.19 | 40.38 |
 
-The tt and ss columns come from the loop runs at 3.2 GHz and the ff column from the loop run at 1.6 GHz; the block
-benches do not depend on the reference. In the loop runs at ff, releasing the pump from hold steps vd by 30 to
-55 mV towards the slow end, about 20 degrees of the end tap, which the loop then settles; at tt there is no such
-step.
+Every column comes from the loop run at 3.2 GHz of one whole sign-off run (`signoff run signoff/strobe.toml` on
+this design, schematic); the block benches do not depend on the reference. The steering gain rose from about 1.08
+when the detectors were sized for mismatch, because the wider limiter steers the pump's pairs more fully. In the
+loop runs at ff, releasing the pump from hold steps vd by 30 to 55 mV towards the slow end, about 20 degrees of the
+end tap, which the loop then settles; at tt there is no such step.
 
 ## Real-number model
 
@@ -135,6 +141,17 @@ output inverters.
 All 16 tree and polarity settings land on their own phase with the right sign (worst 0.053 ps from p T/16, tt).
 Power at tt: 0.360 mW a tree, 0.425 mW the interpolator, 0.077 mW the output buffer. The interpolator's shape DNL is
 slightly above the 0.2 LSB that the linearity budget gives it, because the tree edge is 3.7 times the phase step.
+
+The selector bench (`make selector`, benches/selector.py) runs the whole strobe in a closed loop at 3.2 GHz with the
+logic in co-simulation walking the codes one step a logic cycle, in two halves from code 0 (up to 64, and down
+through the wrap to 65), with threshold mismatch on the line cells, trees, interpolator, output buffer and retime
+flops. DNL is each code's step against T/128 and INL each code's delay against c T/128 after the mean is removed.
+Seed one at tt (band 2, trim 6), run before the detectors were sized for mismatch, gave DNL +0.403 / -0.418 LSB and
+INL +1.661 / -1.870 LSB. The INL is a sawtooth of the line's rising against its falling delay: with the line's own
+mismatch the end tap's rising edge locked about 5 ps early, which the detectors, averaging both edges, do not see.
+The seed took 9,869 CPU seconds, so the bench runs outside CI.
+
+![DNL and INL](plots/dnl_inl_tt.png)
 
 ## Clocked blocks
 

@@ -76,6 +76,10 @@ after release), and the slow side's end is taken only where the fast side falls 
 the transistor run at 11 to 20 s a reference cycle. Three register writes in place of four, and a run that ends once
 the lock flag has held for 16 cycles, shorten each run; the bound is still missed (attempts note Loop run time).
 
+**Steps of T/200 stopped the tt run at 1.6 GHz.** Loop at tt and 1.6 GHz, 3.125 ps steps: the time step became too
+small 27.6 ns into the run, after about 1500 CPU seconds, although the same step ran through at ss. Fix: none that
+holds; the 1.6 GHz runs keep the 1.5625 ps step.
+
 ## Logic
 
 **Icarus took no packed array parameters.** iverilog -g2012: "sorry: packed array parameters are not supported
@@ -94,6 +98,19 @@ rc_start is low.
 **An rc_done already high wrapped the count.** tests/test_rtl.py, test_rc_done_already_high: seen at cycle 0, the
 count minus one wrapped to 127, the never-fired reading. Fix: the count stops at 0.
 
+**The activity table never appeared.** d_cosim deck with the loop's wrapper: ngspice ends a co-simulation without
+reaching $finish, so a final block never ran. Fix: the wrapper rewrites the table on every rising edge of clk.
+
+**The activity plusarg broke the deck.** ngspice read `+activity=FILE` in sim_args as a parameter expression. Fix:
+the plusarg is `+activity+FILE`.
+
+**Constant ports read a duty of 0.** A level set by a declaration raises no event in Icarus. Fix: each port's
+watcher also runs once at time zero.
+
+**Reset is released at time zero in co-simulation.** The bridge takes clk_div from unknown to low at the start,
+which Icarus counts as a falling edge, so the wrapper's reset is released then and not a logic cycle in. The runs
+measure the release from the force lines, so no figure depends on it; the wrapper's comment says so.
+
 ## Model
 
 **The pump table was read across bands.** Model step at 3.2 GHz with nominal parameters: retention 0.93 against 0.56
@@ -111,6 +128,14 @@ are measured at vd 0 and at the rails, and the scaled table is held flat outward
 
 **Placeholder band scales saturated the trim.** Model bench with TRIM_BAND of 64 to 236: trim 31 everywhere and
 fref/bw of 8.4 to 10.9 at tt. Fix: TRIM_BAND from tools/trim_table.py, 22 to 78, giving 28.6 to 40.1 over the corners.
+
+**The model settled faster than the transistors at 1.6 GHz.** Whole sign-off run, loop at ss and 1.6 GHz, after the
+detectors were sized for mismatch: the transistors took 13.8 cycles to 10% of the preset error and the model 10.8,
+22% apart. The pump bench, at its 3.2 GHz taps, measured the detectors' steering gain at 1.38 of the law, and at
+1.6 GHz it measures 1.00, because the wider limiter's pulses widen more than the taps' spacing at the shorter period.
+Fix: the loop bench characterises the pump at its own reference. The model bench still fits one gain at 3.2 GHz,
+and at 3.2 GHz the transistors settle faster than the model (17.8% at tt, 44% at tt with doubled wire loads), because
+the pump bench's taps are not the line's own (signoff/pending).
 
 ## Delay line
 
@@ -171,6 +196,23 @@ a second stage at the mirror's current density, a 64-fin pair and 300 fF.
 1.0 ps per sigma, steering pairs of 4 fins 0.83 ps, and 50 kohm common-mode sensing 0.39 ps per 5 mV of amplifier
 offset. Fix: 48-fin sources with 5 kohm degeneration, 12-fin pairs, and 200 kohm sensing into an 8-fin pair.
 
+**The detectors and pump miss the static phase error with mismatch.** Detector bench at 3.2 GHz, every corner, on
+the line's own taps: the worst of three seeds settles 4.1 ps (ff) to 7.4 ps (ss) from lock against the
+specification's 3 ps, and the nominal offset is 0.6 to 1.8 ps. The pump bench, driven by its own taps, had read
+well under 3 ps. Cause: the limiter decides on the core's slow 0.09 V swing (about 1.2 ps a sigma), the core's
+inputs compare single taps against their mean level, and the standing sources of 192 fins carry about 1 ps a sigma.
+Not fixed: twice the current and larger devices halve the seeds' spread (4.3 ps at ss) and leave the nominal offset
+(attempts note Static phase error with mismatch).
+
+**A seed applied to a locked state disturbed the loop.** Detector bench, seeds started from the nominal's state
+with every node preset: the mismatched blocks' own nodes settle over the first two cycles and kick the end tap by up
+to 4 ps, and at ff by more. Fix: each seed's shift is taken against the nominal's own continuation from the same
+state, the first two cycles are left out, and the shift is fitted with one retention for all seeds.
+
+**A restart with uic jumped the line by 60 ps.** Detector bench, state restored with uic: the kit's devices have
+internal nodes that .ic cannot reach. Fix: .ic without uic, so the operating point solves those nodes around the
+preset ones and the restart continues the run to within 0.01 ps.
+
 ## Selector
 
 **The mux input load followed the select.** mux2 input capacitance bench: with the idle pair dumped to vdd the
@@ -187,6 +229,39 @@ output keeps 0.11 V there.
 
 **The shaping capacitors left the operating point singular.** MOS capacitors with every terminal on vss. Fix: a
 1 Mohm trickle from vdd through their channels.
+
+**Code 0 averaged the loop's settling.** Selector bench, codes 0 to 15 at tt: code 0 is held from reset, and its
+delay took in 29 edges from the settling. Fix: its edges count only in the logic cycle before the first step.
+
+**Every instance of a leaf drew the same offsets.** Selector bench: the draw is seeded by seed and subcircuit, so the
+16 mux2 cells shared theirs. Fix: a seed string for each instance path, and each instance its own copy. The
+edge_shaper's fin count is a parameter, which the draw cannot read, so its instances get their fin counts written in
+first.
+
+**The line's mismatch sets INL.** Selector bench, seed one at tt: with offsets on the line cells the end tap's rising
+edge locked about 5 ps early (-5.9 degrees), and INL fell to -1.87 LSB at code 56 and rose to +1.66 at code 119, a
+sawtooth of the rising against the falling delay, which the detectors average. Not fixed: the other seeds and corners
+are not run.
+
+## Noise budget
+
+**The output buffer has no operating point between the rails.** Budget bench, .dc of cml_to_cmos at tt: the sweep
+stopped at the trip point, because the buffer's latch has no stable point there. Fix: its noise is referred to its
+input pair, held within 0.1 V.
+
+**Kicks scattered over the cycle doubled some sensitivities.** Budget bench at tt: two kicks 22 ps apart fell before
+one edge. Fix: the kicks' phases rise from cycle to cycle, so no edge follows two kicks.
+
+**A kick just behind an edge failed the run.** Whole sign-off run, budget at ss on the resized detectors: a kick
+3 fs after a tap0 edge found the next edge a period and 7.6 fs later, which the measurement took for a missing
+edge, and then for a phase beyond the period. Fix: the next edge may come up to a tenth of a period late, and the
+phase of such a kick is the whole period.
+
+**Bias noise referred to vcp read high.** Budget bench: referring bias_vi's noise through a gain that falls at high
+frequency overstated it. Fix: vbn's own noise over the low-frequency gain from vcp to vbn.
+
+**The ff path deck stopped on the first clock edges.** Budget bench at ff, 1.5625 ps steps: the time step became too
+small at clk_p. Fix: the run is repeated at 1 ps, and every later run at that corner uses 1 ps.
 
 ## Clocked blocks
 

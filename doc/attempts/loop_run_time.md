@@ -32,6 +32,17 @@ loop runs at once, and the time-out was raised to 60 minutes. The 1.6 GHz runs t
 at ss. In the whole sign-off run of CI, with every core busy, the same runs took 2805 s (tt) and 3010 s (ss), and
 the run at ff, whose preset then sat at the slow side's end, passed 60 minutes; the time-out is now 75 minutes.
 
+## Attempt 4: T/200 at 1.6 GHz where the kit allows it
+
+The runs at 1.6 GHz stepped at T/200 (3.125 ps) and ran again at 1.5625 ps where the kit's models stopped. At ss
+and 1.6 GHz the run at 3.125 ps took 1954 s against 3010 s, and locked to 1.56 degrees with 4.6% from the model, as
+at the shorter step (`benches/loop.py --corner ss --fref 1.6G`, schematic, first detectors). At ff the models stopped
+within 0.4 ns, which cost little, but at tt they stopped 27.6 ns into the run, after 44 reference cycles and about
+1500 s, and the run had to start again at 1.5625 ps. Such a run passes the bench's time-out under load, so the
+1.6 GHz runs keep the 1.5625 ps step. The runs at 3.2 GHz now also search the detector bench's mismatch seeds at their
+own band, trim and lock control before the transistor loop, about 530 s more, and took 1954 to 2078 s in the whole
+sign-off run.
+
 ## Best figures
 
-1655 s at 3.2 GHz (ff), 2134 s at 2.5 GHz (tt) and 2616 s at 1.6 GHz (tt). The bound stays open in signoff/pending.
+1655 s at 3.2 GHz (ff, before the seed search) and 2616 s at 1.6 GHz (tt). The bound stays open in signoff/pending.
