@@ -16,11 +16,13 @@ build/netlist.ok: $(LEAVES:%=analog/%.sp) $(HIERARCHY:%=analog/%.sp) benches/loo
 	$(PYTHON) benches/loop.py --check --out build/netcheck
 	touch $@
 
-# SEED=worst (or a seed of the detector bench) puts that seed's mismatch on the detectors and pump
+# SEED=worst (or a seed of the detector bench) puts that seed's mismatch on the detectors and pump, and
+# RIPPLE=0.01 puts that 100 MHz ripple (V) on the strobe's supply and prints pp_jitter_ps in place of the lock plot
 SEED ?=
+RIPPLE ?=
 loop: netlist
-	$(PYTHON) benches/loop.py --corner $(CORNER) --fref $(FREF) --plot doc/plots/lock_$(CORNER)_$(FREF).png \
-	  $(if $(SEED),--seed $(SEED))
+	$(PYTHON) benches/loop.py --corner $(CORNER) --fref $(FREF) \
+	  $(if $(RIPPLE),--ripple $(RIPPLE),--plot doc/plots/lock_$(CORNER)_$(FREF).png) $(if $(SEED),--seed $(SEED))
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -32,13 +34,14 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: rtl-lint rtl-synth netlist unit signoff pending
+test: rtl-lint rtl-synth netlist unit signoff datasheet pending
 
 # logic lint, and synthesis for the asap7 typical library of the flow
 RTL_FILES := $(shell cat rtl/strobe_ctrl.f)
 RTL_LIB_SOURCE = $(FLOW_HOME)/platforms/asap7/lib/NLDM
-RTL_LIBS := asap7sc7p5t_AO_RVT_TT_nldm_211120 asap7sc7p5t_INVBUF_RVT_TT_nldm_220122 \
-	asap7sc7p5t_OA_RVT_TT_nldm_211120 asap7sc7p5t_SEQ_RVT_TT_nldm_220123 asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120
+# slvt, as the flow maps the logic
+RTL_LIBS := asap7sc7p5t_AO_SLVT_TT_nldm_211120 asap7sc7p5t_INVBUF_SLVT_TT_nldm_220122 \
+	asap7sc7p5t_OA_SLVT_TT_nldm_211120 asap7sc7p5t_SEQ_SLVT_TT_nldm_220123 asap7sc7p5t_SIMPLE_SLVT_TT_nldm_211120
 
 .PHONY: rtl-lint rtl-synth
 
@@ -57,6 +60,13 @@ rtl-synth: $(RTL_FILES) rtl/synth.tcl
 
 clean:
 	rm -rf build
+
+# the datasheet from the last whole sign-off run's tables; a clone without one makes the run first
+.PHONY: datasheet
+
+datasheet:
+	test -f build/signoff/strobe/report.json || signoff run signoff/strobe.toml
+	$(PYTHON) tools/datasheet.py --run build/signoff/strobe --out doc/datasheet/datasheet.md
 
 # real-number model around the logic: the self-checking bench (one case with TEST=name), and the model bench
 TEST ?=
@@ -108,3 +118,45 @@ budget:
 	$(PYTHON) benches/budget.py --corner $(CORNER) --out build/budget/$(CORNER)
 	$(PYTHON) tools/plot_noise.py build/budget/$(CORNER)/budget.json \
 	  --out $(if $(DOC_PLOT),doc/plots/phase_noise.png,build/budget/$(CORNER)/phase_noise.png)
+
+# block benches at the crossings of the corners' ranges, outside CI: ss cold, ff hot at the low supply, and the
+# passives of each process at the other end; each bench takes the crossing's header and cells as signoff hands
+# them over, one ngspice a bench, so -j sets the cores
+CROSSING_DIR ?= build/crossings
+CROSSINGS := ss_m40c ff_125c_0p665v ss_passives_0p8 ff_passives_1p2
+CROSSING_ss_m40c := ss --temp -40
+CROSSING_ff_125c_0p665v := ff --temp 125 --vdd 0.665
+CROSSING_ss_passives_0p8 := ss --set res_scale=0.8 --set cap_scale=0.8
+CROSSING_ff_passives_1p2 := ff --set res_scale=1.2 --set cap_scale=1.2
+CROSSING_BENCHES := bands rc pump detector
+CROSSING_bands := benches/bands.py --jobs 1
+CROSSING_rc := benches/block/rc.py characterise --jobs 1
+CROSSING_pump := benches/block/pump.py characterise --jobs 1
+CROSSING_detector := benches/detector.py --jobs 1
+.PHONY: crossings
+
+crossings: $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=$(CROSSING_DIR)/$(crossing)/%.log))
+.PRECIOUS: $(CROSSING_DIR)/%/header.spice
+
+$(CROSSING_DIR)/%/header.spice: tools/corner.py $(LEAVES:%=analog/%.sp)
+	mkdir -p $(@D)
+	$(PYTHON) tools/corner.py $(CROSSING_$*) --spiceinit $(@D) > $@
+	cat $(LEAVES:%=analog/%.sp) > $(@D)/cells.spice
+
+# a failed bench keeps its log as NAME.log.part
+define crossing_bench
+$(CROSSING_DIR)/%/$(1).log: $(CROSSING_DIR)/%/header.spice $(HIERARCHY:%=analog/%.sp)
+	rm -rf $$(@D)/$(1)
+	mkdir -p $$(@D)/$(1)
+	SIGNOFF_DIR=$$(abspath $$(@D)/$(1)) SIGNOFF_HEADER=$$(abspath $$<) SIGNOFF_NETLIST=$$(abspath $$(@D)/cells.spice) \
+	  SPICE_USERINIT_DIR=$$(abspath $$(@D)) $(PYTHON) $(CROSSING_$(1)) > $$@.part 2>&1 || { tail -n 3 $$@.part; exit 1; }
+	mv $$@.part $$@
+	grep -h "cpu_seconds" $$@
+endef
+$(foreach bench,$(CROSSING_BENCHES),$(eval $(call crossing_bench,$(bench))))
+
+# the logic through the stock OpenROAD flow, timed at the slow and fast corners with a 5% derate
+.PHONY: flow
+
+flow:
+	$(PYTHON) benches/flow.py

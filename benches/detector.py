@@ -21,6 +21,7 @@ import line  # noqa: E402
 from measure import MeasureError, differential_crossings, read_waves  # noqa: E402
 from measure.offset import largest, read_raw_last, settled_shifts, snapshot_lines  # noqa: E402
 from mismatch import SIGMA_ONE_FIN_V, MismatchError, mismatched  # noqa: E402
+from pump import SUM_LEVELS  # noqa: E402
 
 DECK = ROOT / "benches" / "block" / "pump_loop.sp"
 LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "cml_to_cmos", "mux2", "edge_shaper"]
@@ -129,9 +130,13 @@ class Bench:
     def run(self, name, params, seed=None, snapshot=None, raw=False):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "loop.sp").write_text(self.deck(params, seed, snapshot, raw))
-        run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-        log = run.stdout + run.stderr
+        # a run whose operating point fails takes the pump bench's other guesses of the summing nodes
+        for level in SUM_LEVELS:
+            (folder / "loop.sp").write_text(self.deck({**params, "sumlevel": level}, seed, snapshot, raw))
+            run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
+            log = run.stdout + run.stderr
+            if "operating point could not be simulated" not in log:
+                break
         (folder / "ngspice.log").write_text(log)
         bad = [line for line in log.splitlines()
                if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]

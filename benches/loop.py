@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
@@ -23,6 +25,7 @@ from measure import (MeasureError, Waves, end_tap_record, lock_flag, read_waves,
                      settling_cycles, settling_error_pct)
 from measure.__main__ import frequency  # noqa: E402
 from measure.loop import loop_figures  # noqa: E402
+from measure.ripple import ripple_jitter, tone_amplitude  # noqa: E402
 from mismatch import MismatchError, mismatched  # noqa: E402
 
 LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "rc_timer", "mux2", "edge_shaper", "interpolator",
@@ -47,6 +50,7 @@ PROBES = [("v(clk_p)", "clk_p"), ("v(clk_n)", "clk_n"),
           ("v(vdd)", "supply_v"), ("i(vsup)", "supply_i"), ("v(force_slow)", "force_slow"),
           ("v(force_fast)", "force_fast"), ("v(lock)", "lock"), ("v(early)", "early"), ("v(late)", "late"),
           ("v(xdut.xpump.sp)", "summing_p"), ("v(xdut.xpump.sn)", "summing_n")]
+RIPPLE_PROBES = [("v(clk_p_src)", "clk_p_source"), ("v(clk_n_src)", "clk_n_source"), ("v(strobe_n)", "strobe_n")]
 
 LOCK_COUNT = 8
 HELD_CYCLES = 16
@@ -76,6 +80,14 @@ WATCH_CYCLES = 8
 VCM = 0.35
 SUMMING_DROP = 0.26
 
+# supply ripple run
+RIPPLE_HZ = 100e6
+RIPPLE_PERIODS = 2
+RIPPLE_CODE = 64
+RIPPLE_TOLERANCE = 0.05
+GRID_OHM = 0.2
+DECOUPLING_F = 50e-12
+
 
 RTL_BUILD = ROOT / "build" / "rtl"
 
@@ -90,7 +102,7 @@ def cells_file(folder):
     return path
 
 
-def compile_logic(folder, band, trim):
+def compile_logic(folder, band, trim, code=0):
     """The logic and the bench wrapper, compiled by Icarus with the run's registers."""
     try:
         sources = [ROOT / line.strip() for line in LOGIC_LIST.read_text().splitlines() if line.strip()]
@@ -101,7 +113,7 @@ def compile_logic(folder, band, trim):
         raise BenchError(f"logic sources missing: {', '.join(missing)}")
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is not on PATH")
-    values = {"BAND": band, "TRIM": trim, "LOCK_COUNT": LOCK_COUNT}
+    values = {"BAND": band, "TRIM": trim, "LOCK_COUNT": LOCK_COUNT} | ({"CODE": code} if code else {})
     command = ["iverilog", "-g2012", "-s", "strobe_loop", "-o", str(folder / "strobe_loop.vvp"),
                *(f"-Pstrobe_loop.{name}={value}" for name, value in values.items()), *map(str, sources), str(WRAPPER)]
     run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -162,7 +174,33 @@ def run_cycles(lock_cycle):
     return RELEASE_CYCLES + lock_cycle + HELD_CYCLES + margin
 
 
-def deck(header, cells, fref, vd, cycles, vdd, step, hierarchy=None):
+def ripple_tail(fref):
+    """Reference cycles that the ripple run goes on for once the lock flag rises: whole ripple periods, and the
+    last strobe edge of the window with one more reference edge after it."""
+    return RIPPLE_PERIODS * fref / RIPPLE_HZ + 1.5
+
+
+def ripple_cycles(lock_cycle, fref):
+    margin = 8 + lock_cycle // 4
+    return RELEASE_CYCLES + lock_cycle + margin + math.ceil(ripple_tail(fref))
+
+
+def probes(ripple=None):
+    return PROBES + (RIPPLE_PROBES if ripple else [])
+
+
+def supply_lines(ripple):
+    if not ripple:
+        return ["* supplies, the strobe alone on vsup",
+                "vsup vdd 0 {vdd}"]
+    return ["* supplies, the strobe alone on vsup through 0.2 ohm of grid and package, with 50 pf of decoupling at",
+            "* its pins; the network's corner lies at 16 ghz, so the pins see the source's 100 mhz ripple",
+            f"vsup vdd_grid 0 dc {{vdd}} sin({{vdd}} {ripple:.6g} {RIPPLE_HZ:.6g} 0 0 0)",
+            f"rgrid vdd_grid vdd {GRID_OHM:g}",
+            f"cdecouple vdd 0 {{{DECOUPLING_F:g}*cap_scale}}"]
+
+
+def deck(header, cells, fref, vd, cycles, vdd, step, hierarchy=None, ripple=None):
     period = 1 / fref
     edge = 0.06 * period
     vdd_half = "{vdd/2}"
@@ -172,8 +210,7 @@ def deck(header, cells, fref, vd, cycles, vdd, step, hierarchy=None):
              f".include {cells}",
              *(f".include {path}" for path in hierarchy),
              "",
-             "* supplies, the strobe alone on vsup",
-             "vsup vdd 0 {vdd}",
+             *supply_lines(ripple),
              "vbench vbench 0 {vdd}",
              "",
              "* reference clock, cml levels from a 1 kohm driver",
@@ -215,31 +252,33 @@ def deck(header, cells, fref, vd, cycles, vdd, step, hierarchy=None):
               "* at 0 V, and the logic's reset holds the pump while the rest of the strobe settles; the summing nodes",
               "* start at their level in run, as the pump leaves them in hold",
               f".ic v(vcp)={VCM + vd / 2:.4f} v(vcn)={VCM - vd / 2:.4f} v(xdut.xpump.sp)={{vdd-{SUMMING_DROP}}} "
-              f"v(xdut.xpump.sn)={{vdd-{SUMMING_DROP}}}",
+              f"v(xdut.xpump.sn)={{vdd-{SUMMING_DROP}}}" + (" v(vdd)={vdd}" if ripple else ""),
               "",
               f".tran {step:.6g} {cycles * period:.6g} 0 {step:.6g} uic",
               ".control",
-              *(stop_rule(period, cycles, vdd) if cycles > WATCH_CYCLES + HELD_CYCLES + 1 else ["run"]),
+              *(stop_rule(period, cycles, vdd, ripple_tail(fref) if ripple else HELD_CYCLES + 0.5)
+                if cycles > WATCH_CYCLES + HELD_CYCLES + 1 else ["run"]),
               "set wr_singlescale",
-              "wrdata waves.txt " + " ".join(probe for probe, _ in PROBES),
+              "wrdata waves.txt " + " ".join(probe for probe, _ in probes(ripple)),
               "rusage all",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-def stop_rule(period, cycles, vdd):
-    """Control lines that end the run once the lock flag has held for the held cycles."""
-    return ["* the run ends once the lock flag has held for the held cycles, or at its full length",
+def stop_rule(period, cycles, vdd, tail_cycles=HELD_CYCLES + 0.5):
+    """Control lines that end the run tail_cycles after the lock flag rises."""
+    held = "the held cycles" if tail_cycles == HELD_CYCLES + 0.5 else "whole ripple periods"
+    return [f"* the run ends once the lock flag has held for {held}, or at its full length",
             f"stop when time > {WATCH_CYCLES * period:.6g}",
             "run",
             "delete all",
             f"stop when v(lock) > {vdd / 2:.4g}",
             "resume",
             "let trise = time[length(time) - 1]",
-            f"if trise < {(cycles - HELD_CYCLES - 1) * period:.6g}",
+            f"if trise < {(cycles - tail_cycles - 0.5) * period:.6g}",
             "  delete all",
-            f"  let tend = trise + {(HELD_CYCLES + 0.5) * period:.6g}",
+            f"  let tend = trise + {tail_cycles * period:.6g}",
             "  stop when time > $&tend",
             "  resume",
             "end"]
@@ -284,6 +323,13 @@ def logic_power_mw(folder, fref):
                                           folder / "activity.txt", period_ps=4e12 / fref, folder=folder / "power")
     except logic_power.PowerError as error:
         raise BenchError(f"logic power: {error}") from None
+
+
+def volts(text):
+    value = float(text)
+    if not 0 < value < 0.1:
+        raise argparse.ArgumentTypeError(f"ripple must lie between 0 and 0.1 V: {text}")
+    return value
 
 
 def vdd_of(waves):
@@ -363,6 +409,38 @@ def measure(folder, fref, cycles, model_errors):
     return results, log
 
 
+def measure_ripple(folder, fref, vdd, ripple):
+    """Peak-to-peak jitter of the strobe over whole ripple periods from the lock flag's rise, and the ripple
+    that reached the strobe's pins over the same periods."""
+    try:
+        waves = read_waves(folder / "waves.txt", [name for _, name in probes(ripple)], single_scale=True)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    period = 1 / fref
+    try:
+        flag, rise = lock_flag(waves.time, waves["lock"], vdd / 2, period, HELD_CYCLES)
+        if not flag:
+            raise BenchError(f"the lock flag is not held at the end of the run ({waves.time[-1] * 1e9:.3f} ns)")
+        jitter = ripple_jitter(waves.time, waves["strobe"], waves["strobe_n"], waves["clk_p_source"],
+                               waves["clk_n_source"], fref, rise, RIPPLE_HZ, RIPPLE_PERIODS)
+        pin = tone_amplitude(waves.time, waves["supply_v"], RIPPLE_HZ, jitter.start, jitter.stop)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    if abs(pin / ripple - 1) > RIPPLE_TOLERANCE:
+        raise BenchError(f"the strobe's pins see {pin * 1e3:.3f} mV of ripple, not {ripple * 1e3:g} mV")
+    inside = (waves.time >= jitter.start) & (waves.time <= jitter.stop)
+    supply_mean = float(np.mean(waves["supply_v"][inside]))
+
+    results = {"pp_jitter_ps": jitter.pp * 1e12, "ripple_mv": pin * 1e3, "ripple_periods": jitter.periods,
+               "lock_flag": flag, "supply_mean_v": supply_mean}
+    log = [f"lock flag rose at {rise * 1e9:.3f} ns, reference cycle {rise * fref:.1f}",
+           f"window {jitter.start * 1e9:.3f} to {jitter.stop * 1e9:.3f} ns, {jitter.periods} ripple periods, "
+           f"{jitter.edges} strobe edges",
+           f"ripple at the strobe's pins {pin * 1e3:.3f} mV, mean supply {supply_mean:.5f} V",
+           "strobe edge from the reference edge, ps: " + " ".join(f"{value * 1e12:.2f}" for value in jitter.errors)]
+    return results, log
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
@@ -376,11 +454,20 @@ def main():
     parser.add_argument("--cycles", type=int, help="development: reference cycles of the run")
     parser.add_argument("--seed", choices=["worst", "none", *detector.SEEDS],
                         help="development: threshold mismatch on the detectors and pump, a seed of the detector "
-                        "bench or none; by default the worst seed at 3.2 GHz and none at other references")
+                        "bench or none; by default the worst seed at 3.2 GHz and none at other references or with "
+                        "ripple")
+    parser.add_argument("--ripple", type=volts, default=os.environ.get("SIGNOFF_RIPPLE_V") or None,
+                        help="100 MHz supply ripple on the strobe, V: the run starts at the model's lock control "
+                        "and prints pp_jitter_ps")
+    parser.add_argument("--code", type=int, help=f"development: code of the ripple run ({RIPPLE_CODE})")
     args = parser.parse_args()
     manual = [value for value in (args.band, args.trim, args.vd, args.cycles) if value is not None]
-    if "SIGNOFF_DIR" in os.environ and (manual or args.check or args.seed):
-        raise SystemExit("loop.py: band, trim, preset and run length come from the model under signoff")
+    if "SIGNOFF_DIR" in os.environ and (manual or args.check or args.seed or args.code is not None):
+        raise SystemExit("loop.py: band, trim, preset, code and run length come from the model under signoff")
+    if args.code is not None and (args.ripple is None or not 0 <= args.code <= 127):
+        raise SystemExit("loop.py: --code takes 0 to 127, in a ripple run")
+    ripple = args.ripple
+    code = RIPPLE_CODE if args.code is None else args.code
     if manual and len(manual) != 4:
         raise SystemExit("loop.py: --band, --trim, --vd and --cycles go together")
 
@@ -389,7 +476,8 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     else:
-        folder = Path(args.out or ROOT / "build" / "loop" / f"{name}_{args.fref / 1e9:g}g").resolve()
+        run_name = f"{name}_{args.fref / 1e9:g}g" + (f"_ripple{ripple * 1e3:g}mv" if ripple else "")
+        folder = Path(args.out or ROOT / "build" / "loop" / run_name).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text(corners.header(name))
@@ -399,32 +487,39 @@ def main():
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        if os.environ.get("SIGNOFF_RIPPLE_V"):
-            raise BenchError("the supply-ripple run is not built yet, so pp_jitter_ps is not measured")
         model_errors, vd_lock = None, None
         if args.check:
             band, trim, vd, cycles = 0, 16, 0.0, CHECK_CYCLES
         elif manual:
             band, trim, vd, cycles = args.band, args.trim, args.vd, args.cycles
         else:
-            band, trim, vd, cycles, model_errors, vd_lock = from_model(folder, header, cells, args.fref)
+            band, trim, vd, cycles, model_errors, vd_lock = from_model(folder, header, cells, args.fref,
+                                                                       from_lock=bool(ripple))
         if not (0 <= band <= 5 and 0 <= trim <= 31):
             raise BenchError(f"band {band} or trim {trim} out of range")
-        print(f"band {band}, trim {trim}, preset vd {vd:+.4f} V, {cycles} reference cycles", file=sys.stderr)
+        print(f"band {band}, trim {trim}, preset vd {vd:+.4f} V, {cycles} reference cycles"
+              + (f", code {code}, {ripple * 1e3:g} mV of ripple" if ripple else ""), file=sys.stderr)
         hierarchy, seeding = None, None
-        seed = args.seed or ("worst" if abs(args.fref - SEED_FREF) < 1e6 and not manual else "none")
+        # the ripple run leaves out the detector seeds' search, which takes more than a quarter of a loop run, so it
+        # runs without mismatch unless a seed is named
+        worst = abs(args.fref - SEED_FREF) < 1e6 and not manual and not ripple
+        seed = args.seed or ("worst" if worst else "none")
         if seed != "none" and not args.check:
             if vd_lock is None:
                 raise BenchError("a seed needs the model's lock control, so it runs only from the model's search")
             seeding = worst_seed(folder, header, cells, args.fref, band, trim, vd_lock, seed)
             hierarchy = seeded_hierarchy(folder, cells, seeding["seed"])
-        compile_logic(folder, band, trim)
+        compile_logic(folder, band, trim, code if ripple else 0)
         step = min(1 / args.fref / STEPS_PER_CYCLE, LONGEST_STEP)
-        simulate(folder, deck(header, cells, args.fref, vd, cycles, header_vdd(header), step, hierarchy))
+        simulate(folder, deck(header, cells, args.fref, vd, cycles, header_vdd(header), step, hierarchy, ripple))
         if args.check:
             print(f"netlist check: the strobe ran {cycles} cycles from power-up", file=sys.stderr)
             return 0
-        results, log = measure(folder, args.fref, cycles, model_errors)
+        if ripple:
+            results, log = measure_ripple(folder, args.fref, header_vdd(header), ripple)
+            results = {"code": code} | results
+        else:
+            results, log = measure(folder, args.fref, cycles, model_errors)
         log.insert(0, f"step {step * 1e12:.5g} ps")
         if seeding:
             log[1:1] = seeding["log"]
@@ -446,19 +541,21 @@ def main():
     if args.plot:
         plot = subprocess.run([sys.executable, str(ROOT / "tools" / "plot_lock.py"), "--waves", str(folder / "waves.txt"),
                                "--fref", str(args.fref), "--out", args.plot, "--single-scale",
-                               "--columns", *(name for _, name in PROBES), "--lock", "lock", "--force", "force_slow",
+                               "--columns", *(name for _, name in probes(ripple)), "--lock", "lock", "--force",
+                               "force_slow",
                                "force_fast", "--skip", str(START_CYCLES),
                                "--title", f"loop run, {name}, {args.fref / 1e9:g} GHz (schematic)"])
         if plot.returncode:
             raise SystemExit("loop.py: the lock plot failed")
-    if results["initial_error_deg"] < LEAST_DEG:
+    if not ripple and results["initial_error_deg"] < LEAST_DEG:
         raise SystemExit(f"loop.py: the run started {results['initial_error_deg']:.2f} deg from lock, "
                          f"less than the {LEAST_DEG:g} deg that it must start from")
     return 0
 
 
-def from_model(folder, header, cells, fref):
-    """Band, trim, preset and run length from the model at the bench's own corner and reference."""
+def from_model(folder, header, cells, fref, from_lock=False):
+    """Band, trim, preset and run length from the model at the bench's own corner and reference; from_lock
+    starts at the search's lock control in place of the preset."""
     import model
 
     try:
@@ -468,7 +565,11 @@ def from_model(folder, header, cells, fref):
         found = model.search(binary, parameters, fref)
         band, trim = int(found["band"]), int(found["trim"])
         x, y, slopes = (parameters[f"line.{band}.{key}"] for key in ("x", "y", "slope"))
-        vd, predicted = preset_control(lambda vd: model.hermite(x, y, slopes, vd), parameters["pump.vd_range"], fref)
+        if from_lock:
+            vd, predicted = float(found["vd_lock"]), 0.0
+        else:
+            vd, predicted = preset_control(lambda vd: model.hermite(x, y, slopes, vd), parameters["pump.vd_range"],
+                                           fref)
         errors, lock = model.settle(binary, parameters, fref, band, trim, vd, MODEL_CYCLES)
     except model.ModelError as error:
         raise BenchError(f"model: {error}") from None
@@ -477,6 +578,8 @@ def from_model(folder, header, cells, fref):
     print(f"model: band {band}, trim {trim}, lock {found['lock_cycles']} cycles after a cold start at vd "
           f"{found['vd_lock']:+.4f} V; preset vd {vd:+.4f} V for {predicted:+.1f} deg, lock {lock} cycles after "
           f"release", file=sys.stderr)
+    if from_lock:
+        return band, trim, vd, ripple_cycles(lock, fref), None, found["vd_lock"]
     return band, trim, vd, run_cycles(lock), errors, found["vd_lock"]
 
 

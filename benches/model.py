@@ -130,7 +130,7 @@ def check_pump(data):
             "trims": trims,
             "icp_over_ibias": [numbers(row, f"pump icp_over_ibias band {band}", len(trims), 1e-4, 100)
                                for band, row in enumerate(ratios)],
-            "steer_gain": number(field(data, "steer_gain", "pump"), "pump steer_gain", 1e-3, 100),
+            "steer": steer_table(field(data, "steer_table", "pump")),
             "offset_ps": number(field(data, "offset_ps", "pump"), "pump offset_ps", -100, 100),
             "force_v_per_ns": {side: number(field(force, side, "pump force_v_per_ns"), f"pump force {side}")
                                for side in ("slow", "fast")},
@@ -143,6 +143,17 @@ def check_pump(data):
     if pump["rails"]["slow"] == pump["rails"]["fast"]:
         raise ModelError("pump rails are equal")
     return pump
+
+
+def steer_table(rows):
+    """Steering gain against the period, in rising period."""
+    if not isinstance(rows, list) or not rows or not all(isinstance(row, list) and len(row) == 2 for row in rows):
+        raise ModelError(f"pump steer_table must list [period_s, gain] pairs: {rows}")
+    table = [(number(period, "pump steer period", 1e-12, 1e-6), number(gain, "pump steer gain", 1e-3, 100))
+             for period, gain in rows]
+    if any(later[0] <= earlier[0] for earlier, later in zip(table, table[1:])):
+        raise ModelError(f"pump steer_table periods must rise: {rows}")
+    return table
 
 
 def check_rc(data):
@@ -297,7 +308,9 @@ def fit(line, pump, rc, window, drift=None):
     parameters["pump.trims"] = pump["trims"]
     for band, row in enumerate(pump["icp_over_ibias"]):
         parameters[f"pump.ratio.{band}"] = row
-    for key in ("steer_gain", "hold_v_per_ns", "sign"):
+    parameters["pump.steer_period_ps"] = [period * 1e12 for period, _ in pump["steer"]]
+    parameters["pump.steer_gain"] = [gain for _, gain in pump["steer"]]
+    for key in ("hold_v_per_ns", "sign"):
         parameters[f"pump.{key}"] = [pump[key]]
 
     # the pump bench moves tap4 by its offset and tap8 by twice that, so the line's error at the zero is double
@@ -619,7 +632,11 @@ def characterise(folder, header, netlist, jobs=2, drift=False, fref=None):
                 lines[f"line_{end_temp:g}c_{end_vdd:g}v"] = ("--temp", f"{end_temp:g}", "--vdd", f"{end_vdd:g}",
                                                              f"--levels={DRIFT_LEVELS}", "--bands", DRIFT_BANDS)
     tasks = {name: (block_bench, "line.py", arguments, folder / name) for name, arguments in lines.items()}
-    tasks["pump"] = (block_bench, "pump.py", ("--fref", f"{fref:.6g}") if fref else (), folder / "pump")
+    # the steering gain rises as the period shrinks, so without a reference of its own the model takes it at
+    # both ends of the operating range
+    steering = ("--fref", f"{fref:.6g}") if fref else \
+        ("--fref", f"{OPERATING_HZ[1]:.6g}", "--steer-fref", f"{OPERATING_HZ[0]:.6g}")
+    tasks["pump"] = (block_bench, "pump.py", steering, folder / "pump")
     tasks["rc"] = (block_bench, "rc.py", (), folder / "rc")
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {name: pool.submit(function, script, arguments, path, header, netlist)

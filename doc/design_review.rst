@@ -305,3 +305,27 @@ simulated in that review. Each finding was taken into the Architecture document.
      - minor
      - 6 and 7 act as 5; RC_COUNT resets to 0 and changes only at the end of a count.
      - tests/test_rtl.py and the reset test.
+
+Cases from the logic's flow
+---------------------------
+
+The first flow runs of the logic raised one case against the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The trim is computed in the cycle that keeps the band: the kept band selects TRIM_BAND, which is
+       multiplied by the RC count, rounded, clamped and registered as trim. At the slow library with rvt cells
+       the path takes 1.80 ns against the 1.25 ns cycle at 800 MHz.
+     - serious
+     - The logic is mapped to slvt cells, in the flow and in the synthesis that the loop's power estimate reads,
+       which leaves 28.2 ps. A register after the product would allow rvt cells and add one logic cycle before
+       release; it is not taken.
+     - The flow bench's logic_setup row.

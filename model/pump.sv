@@ -15,7 +15,8 @@ module pump (
 );
 
   real capacitance;
-  real gain;
+  real steer_periods[$];
+  real steer_gains[$];
   real zero_ps;
   real sense;
   real hold_v_per_ns;
@@ -31,7 +32,10 @@ module pump (
 
   initial begin
     capacitance = parameters::value("pump.c_farad");
-    gain = parameters::value("pump.steer_gain");
+    for (int i = 0; i < parameters::count("pump.steer_gain"); i++) begin
+      steer_periods.push_back(parameters::value("pump.steer_period_ps", i));
+      steer_gains.push_back(parameters::value("pump.steer_gain", i));
+    end
     zero_ps = parameters::value("pump.zero_ps");
     sense = parameters::value("pump.sign");
     hold_v_per_ns = parameters::value("pump.hold_v_per_ns");
@@ -59,6 +63,18 @@ module pump (
          + (code - trims[i]) / (trims[i + 1] - trims[i]) * (ratios[first + i + 1] - ratios[first + i]);
   endfunction
 
+  // steering gain straight between the characterised periods, held beyond them
+  function automatic real steering(real period);
+    int i = 0;
+    int last = steer_gains.size() - 1;
+    if (last < 0) return 0.0;
+    if (last == 0 || period <= steer_periods[0]) return steer_gains[0];
+    if (period >= steer_periods[last]) return steer_gains[last];
+    while (i < last - 1 && period > steer_periods[i + 1]) i++;
+    return steer_gains[i]
+         + (period - steer_periods[i]) / (steer_periods[i + 1] - steer_periods[i]) * (steer_gains[i + 1] - steer_gains[i]);
+  endfunction
+
   function automatic real toward(real from, real rail, real step);
     if (from < rail) return from + step < rail ? from + step : rail;
     return from - step > rail ? from - step : rail;
@@ -72,7 +88,7 @@ module pump (
 
   // each detector steers one tail, so the pair gives 4 icp (D - T/2 - zero) / T near lock
   assign icp_ua = ibias_ua * ratio($countones(band_therm), int'(trim));
-  assign current_ua = gain * icp_ua * (steer - 4.0 * zero_ps / period_ps);
+  assign current_ua = steering(period_ps) * icp_ua * (steer - 4.0 * zero_ps / period_ps);
   assign period_ns = period_ps * 1e-3;
 
   always @(posedge clk)

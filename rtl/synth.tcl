@@ -22,7 +22,7 @@ synth -top strobe_ctrl -flatten
 dfflibmap {*}$lib_args {*}$dont_use_args
 opt
 abc {*}$lib_args {*}$dont_use_args -D 1250
-hilomap -singleton -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L
+hilomap -singleton -hicell TIEHIx1_ASAP7_75t_SL H -locell TIELOx1_ASAP7_75t_SL L
 opt_clean -purge
 
 check -assert

@@ -262,7 +262,18 @@ def binary(tmp_path_factory):
     return model.build(tmp_path_factory.mktemp("model"))
 
 
-def loop_gain(parameters, band, trim, vd):
+def steering(parameters, fref):
+    periods, gains = parameters["pump.steer_period_ps"], parameters["pump.steer_gain"]
+    period = 1e12 / fref
+    if period <= periods[0]:
+        return gains[0]
+    if period >= periods[-1]:
+        return gains[-1]
+    i = max(index for index in range(len(periods) - 1) if periods[index] <= period)
+    return gains[i] + (period - periods[i]) / (periods[i + 1] - periods[i]) * (gains[i + 1] - gains[i])
+
+
+def loop_gain(parameters, band, trim, vd, fref):
     """4 g Icp K_DL / C at vd, worked from the parameters as the plan writes it."""
     x, y, slopes = (parameters[f"line.{band}.{key}"] for key in ("x", "y", "slope"))
     k_dl = -(model.hermite(x, y, slopes, vd + 1e-6) - model.hermite(x, y, slopes, vd - 1e-6)) / 2e-6 * 1e-12
@@ -270,14 +281,14 @@ def loop_gain(parameters, band, trim, vd):
     trims, ratios = parameters["pump.trims"], parameters[f"pump.ratio.{band}"]
     i = max(index for index in range(len(trims) - 1) if trims[index] <= trim)
     ratio = ratios[i] + (trim - trims[i]) / (trims[i + 1] - trims[i]) * (ratios[i + 1] - ratios[i])
-    return 4 * parameters["pump.steer_gain"][0] * ibias * ratio * k_dl / parameters["pump.c_farad"][0]
+    return 4 * steering(parameters, fref) * ibias * ratio * k_dl / parameters["pump.c_farad"][0]
 
 
 @pytest.mark.parametrize("fref", [1.6e9, 3.2e9])
 def test_model_retention_matches_the_loop_equation(binary, fref):
     parameters = nominal_parameters()
     result = model.step_response(binary, parameters, fref)
-    expected = 1 - loop_gain(parameters, result["band"], result["trim"], result["vd_lock"])
+    expected = 1 - loop_gain(parameters, result["band"], result["trim"], result["vd_lock"], fref)
     assert result["retention"] == pytest.approx(expected, rel=0.01)
     doubled = dict(parameters, **{"pump.c_farad": [parameters["pump.c_farad"][0] / 2]})
     faster = model.step_response(binary, doubled, fref)
@@ -300,3 +311,11 @@ def test_search_keeps_the_band_of_the_rule(binary):
     result = model.search(binary, nominal_parameters(), 3.2e9)
     assert result["band"] == 1 and result["lock_cycles"] <= 1024
     assert -0.35 < result["vd_lock"] < 0.35
+
+
+def test_steer_table_is_checked():
+    assert model.steer_table([[3.125e-10, 1.3], [6.25e-10, 1.05]]) == [(3.125e-10, 1.3), (6.25e-10, 1.05)]
+    for bad in ([], [[6.25e-10, 1.05], [3.125e-10, 1.3]], [[3.125e-10, 1.3], [3.125e-10, 1.1]], [[3.125e-10]],
+                [[3.125e-10, "full"]], "1.3"):
+        with pytest.raises(ModelError):
+            model.steer_table(bad)

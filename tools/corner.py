@@ -24,15 +24,17 @@ def corner(name):
     return table[name]
 
 
-def header(name, overrides=()):
+def header(name, overrides=(), temp=None, vdd=None):
     entry = corner(name)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     params = dict(entry.get("params", {}))
     for item in overrides:
         key, _, value = item.partition("=")
         params[key] = float(value)
+    temp = entry["temp"] if temp is None else temp
+    vdd = entry["vdd"] if vdd is None else vdd
     lines = [f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
-             ".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+             ".option seed=1", f".temp {temp:g}", f".param vdd={vdd:g}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
@@ -48,9 +50,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corner")
     parser.add_argument("--set", action="append", default=[], help="parameter override, name=value")
+    parser.add_argument("--temp", type=float, help="temperature in place of the corner's, in C")
+    parser.add_argument("--vdd", type=float, help="supply in place of the corner's, in V")
     parser.add_argument("--spiceinit", help="also write .spiceinit into this folder")
     args = parser.parse_args()
-    sys.stdout.write(header(args.corner, args.set))
+    sys.stdout.write(header(args.corner, args.set, args.temp, args.vdd))
     if args.spiceinit:
         spiceinit(args.spiceinit)
 

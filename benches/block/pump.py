@@ -420,9 +420,22 @@ def supply_of(bench):
 
 
 def law(bench, settings):
-    values, _, log = bench.run_log("pump_law", {}, ["c_farad"], control=law_control(settings, supply_of(bench)),
-                                   done="dc law bench done")
-    return law_rows(log, len(settings)), values["c_farad"]
+    try:
+        values, _, log = bench.run_log("pump_law", {}, ["c_farad"], control=law_control(settings, supply_of(bench)),
+                                       done="dc law bench done")
+        return law_rows(log, len(settings)), values["c_farad"]
+    except BenchError:
+        pass
+
+    # at ss and -40 c a few settings solve only from another guess of the summing nodes, so each setting is run
+    # alone and takes the other guesses that run_log tries
+    rows, capacitance = [], None
+    for setting in settings:
+        values, _, log = bench.run_log("pump_law", {}, ["c_farad"], control=law_control([setting], supply_of(bench)),
+                                       done="dc law bench done")
+        rows += law_rows(log, 1)
+        capacitance = values["c_farad"]
+    return rows, capacitance
 
 
 def force_run(bench):
@@ -633,31 +646,40 @@ SECTIONS = {"offset": ("Gain and zero at 3.2 GHz", offsets),
             "mismatch": ("Zero offset with mismatch", mismatch)}
 
 
-def characterise(bench, period=PERIOD):
-    """The model's figures at the bench's corner: the dc law, the steering gain and zero at the period, and the
-    force run."""
+def characterise(bench, period=PERIOD, other_periods=()):
+    """The model's figures at the bench's corner: the dc law, the steering gain and zero at the period, the
+    steering gain at the other periods too, and the force run."""
     settings = [(band, trim, LAW_IBIAS_UA) for band in BANDS for trim in LAW_TRIMS]
     steer = [(STEER_BAND, STEER_TRIM, LAW_IBIAS_UA)]
+    periods = [period] + [other for other in other_periods if abs(other - period) > 1e-15]
+    points = [(each, off) for each in periods for off in STEER_PS]
     with ThreadPoolExecutor(bench.jobs) as pool:
         law_job = pool.submit(law, bench, settings + steer)
         force_job = pool.submit(force_run, bench)
         hold_job = pool.submit(held, bench)
-        steer_runs = list(pool.map(lambda off: bench.run("pump", {**steer_params(off), "per": f"{period:.6e}",
-                                                                  "cfirst": 3, "clast": 10}, STEER), STEER_PS))
+        steer_runs = list(pool.map(lambda point: bench.run("pump", {**steer_params(point[1]), "per": f"{point[0]:.6e}",
+                                                                    "cfirst": 3, "clast": 10}, STEER), points))
         rows, capacitance = law_job.result()
         forced = force_job.result()
         holds = hold_job.result()
-    slope, zero = zero_crossing(STEER_PS, [run["rate_v_per_ns"] for run in steer_runs])
+    gains, zero = [], None
+    for index, each in enumerate(periods):
+        runs = steer_runs[index * len(STEER_PS):(index + 1) * len(STEER_PS)]
+        slope, offset = zero_crossing(STEER_PS, [run["rate_v_per_ns"] for run in runs])
+        gains.append((each, steer_gain(abs(slope) * 1e9 * 1e12, rows[-1]["icp"], capacitance, each)))
+        if index == 0:
+            zero, sense = offset, slope
     table = [[rows[band * len(LAW_TRIMS) + column]["ratio"] for column in range(len(LAW_TRIMS))] for band in BANDS]
     return {"c_farad": capacitance, "trims": LAW_TRIMS, "icp_over_ibias": table,
-            "steer_gain": steer_gain(abs(slope) * 1e9 * 1e12, rows[-1]["icp"], capacitance, period),
+            "steer_gain": gains[0][1],
             "steer_period_s": period,
+            "steer_table": [list(pair) for pair in sorted(gains)],
             "offset_ps": zero,
             "force_v_per_ns": {"slow": forced["slow_v_per_ns"], "fast": forced["fast_v_per_ns"]},
             "rails": {"slow": forced["rail_slow"], "fast": forced["rail_fast"]},
             "hold_v_per_ns": forced["hold_v_per_ns"],
             "vd_range": held_range(HOLD_VD, [run["apart_v"] * 1e3 for run in holds]),
-            "sign": 1 if slope > 0 else -1}
+            "sign": 1 if sense > 0 else -1}
 
 
 def selftest():
@@ -798,6 +820,8 @@ def main():
     parser.add_argument("--out", help="run folder outside signoff")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--fref", type=float, default=3.2e9, help="characterise and loopgain: reference")
+    parser.add_argument("--steer-fref", type=float, action="append", default=[],
+                        help="characterise: the steering gain at this reference too")
     parser.add_argument("--band", type=int, default=0, help="loopgain: band")
     parser.add_argument("--trim", type=int, default=8, help="loopgain: trim")
     parser.add_argument("--vd0", type=float, default=0.0, help="loopgain: preset vd")
@@ -826,8 +850,9 @@ def main():
         return
     if args.what == "characterise":
         try:
-            figures = characterise(bench, 1 / args.fref)
+            figures = characterise(bench, 1 / args.fref, [1 / fref for fref in args.steer_fref])
         except (BenchError, MeasureError) as error:
+            print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.1f}")
             raise SystemExit(f"pump.py: {error}")
         figures["cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         text = json.dumps(figures, indent=1)

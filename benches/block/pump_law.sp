@@ -1,7 +1,7 @@
 pump law: steering pair currents of the pump at dc, both pairs driven fully and apart, for each band, trim and ibias
 .include header.spice
 .include ../../analog/charge_pump.sp
-.param hi=0.08 lo=0.33
+.param hi=0.08 lo=0.33 sumlevel=0.73
 
 vsup vdd 0 {vdd}
 vpump vpump 0 {vdd}
@@ -43,7 +43,7 @@ rls ls 0 {2k*res_scale}
 * holds them at lock; with them free the operating point failed at random settings at ff
 vhp vcp 0 0.35
 vhn vcn 0 0.35
-.nodeset v(xcp.sp)={0.73*vdd} v(xcp.sn)={0.73*vdd}
+.nodeset v(xcp.sp)={sumlevel*vdd} v(xcp.sn)={sumlevel*vdd}
 
 * at ff and -40 c one setting in twenty did not solve, with or without the nodeset, until every node had 1 tohm
 * to ground, which draws under 1 pa

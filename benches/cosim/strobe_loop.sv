@@ -5,7 +5,8 @@ module strobe_loop
 #(
   parameter logic [2:0] BAND = 3'd0,
   parameter logic [4:0] TRIM = 5'd16,
-  parameter logic [5:0] LOCK_COUNT = 6'd8
+  parameter logic [5:0] LOCK_COUNT = 6'd8,
+  parameter logic [6:0] CODE = 7'd0
 ) (
   input  logic [3:0]  sense,
   output logic [29:0] drive
@@ -86,6 +87,37 @@ module strobe_loop
       4'd4: write(ADDR_MODE, {1'b1, 2'b00, BAND, 1'b0, 1'b1});  // track start, band, enable
       default: ;
     endcase
+  end
+
+  // a code other than 0 is preset in the code register and the code path from time zero until the synchroniser
+  // has let go, as the pump's control is preset, because the logic walks one code a cycle and would take 72
+  // cycles to reach the middle of the range; once released, the logic holds it, since the code and the applied
+  // code agree
+  if (CODE != 7'd0) begin : preset
+    logic [2:0] odd_sel_preset;
+    logic [2:0] even_sel_preset;
+    logic [7:0] weight_preset;
+
+    code_map preset_map (
+      .code(CODE),
+      .odd_sel(odd_sel_preset),
+      .even_sel(even_sel_preset),
+      .weight(weight_preset)
+    );
+
+    initial begin
+      force logic_top.registers.code = CODE;
+      force logic_top.code_step.applied = CODE;
+      force logic_top.code_step.odd_sel = odd_sel_preset;
+      force logic_top.code_step.even_sel = even_sel_preset;
+      force logic_top.code_step.weight = weight_preset;
+      wait (edges == 4'd4);
+      release logic_top.registers.code;
+      release logic_top.code_step.applied;
+      release logic_top.code_step.odd_sel;
+      release logic_top.code_step.even_sel;
+      release logic_top.code_step.weight;
+    end
   end
 
   task automatic write(input logic [3:0] address, input logic [7:0] data);

@@ -36,8 +36,9 @@ schematic block benches that the same run performs. Unless a line says otherwise
 sign-off run of this design (`signoff run signoff/strobe.toml`), whose loop runs at 3.2 GHz carry the worst
 mismatch seed of the detector bench on the detectors and pump. The loop rows at 1.6 GHz come from `benches/loop.py
 --corner NAME --fref 1.6G`, run after the pump's steering was characterised at the run's own reference (Design
-failures, Model); the ss run stepped at 3.125 ps, where the bench now steps at 1.5625 ps, and the tt run of this
-design is in the sign-off run's own table (spec/table.md) only. random_jitter at ss from `signoff sim signoff/strobe.toml budget --corner ss_0p665v_125c`,
+failures, Model); the ss run stepped at 3.125 ps, where the bench now steps at 1.5625 ps, and the tt run took
+1938 CPU seconds. The bandwidth and lock_time rows come from `benches/model.py --corner NAME`, run after the model
+took the steering gain at 1.6 and 3.2 GHz. random_jitter at ss from `signoff sim signoff/strobe.toml budget --corner ss_0p665v_125c`,
 run after a fix to the kicks' measurement (Design failures, Noise budget). tt is tt_0p70v_25c, ss is ss_0p665v_125c
 and ff is ff_0p735v_m40c.
 
@@ -47,28 +48,47 @@ and ff is ff_0p735v_m40c.
 | band_high, highest reference of the bands (GHz) | at least 3.2 | 7.90 | 5.97 | 9.83 | bands, schematic |
 | band_overlap, worst adjacent pair | at least 10% | 83% | 78% | 85% | bands, schematic |
 | kept_overlap (project row), worst adjacent kept pair | at least 10% | 82% | 76% | 85% | bands, schematic |
-| bandwidth, fref/bw over every band and both ends of its kept share | 20 to 60 | 23.8 to 32.7 | 25.9 to 30.3 | 25.4 to 28.7 | model |
-| lock_time, reference cycles from reset release at 1.6 and 3.2 GHz | at most 1024 | 450 to 558 | 494 to 530 | 426 to 626 | model |
+| bandwidth, fref/bw over every band and both ends of its kept share | 20 to 60 | 23.8 to 41.1 | 26.1 to 43.0 | 25.4 to 31.6 | model |
+| lock_time, reference cycles from reset release at 1.6 and 3.2 GHz | at most 1024 | 450 to 566 | 502 to 530 | 426 to 630 | model |
 | drift_lock (project row), lock held after drift between the temperature and supply ends | 1 | 1 | 1 | 1 | model |
 | static_phase_error, worst seed at 3.2 GHz (ps) | at most 3 | 1.55 | 2.25 | 1.78 | loop, schematic with mismatch |
 | detector_offset (project row), worst of three seeds (ps) | at most 2.5 | 1.42 | 2.32 | 1.76 | detector, schematic with mismatch |
 | detector_nominal (project row), without mismatch (ps) | at most 3 | 1.05 | 1.60 | 0.61 | detector, schematic |
 | lock_typical and lock_corners at 3.2 GHz, end tap error (deg) | at most 5 | 1.79 | 2.59 | 2.05 | loop, schematic with mismatch |
-| lock_corners at 1.6 GHz (deg) | at most 5 | - | 1.60 | 0.44 | loop, schematic |
-| lock_flag at 3.2 and 1.6 GHz | 1 | 1, - | 1, 1 | 1, 1 | loop, schematic with the logic |
+| lock_corners at 1.6 GHz (deg) | at most 5 | 0.93 | 1.60 | 0.44 | loop, schematic |
+| lock_flag at 3.2 and 1.6 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | loop, schematic with the logic |
 | duty_cycle at 3.2 GHz | 47 to 53% | 50.19% | 50.21% | 50.12% | loop, schematic |
-| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 17.8%, - | 10.7%, 10.4% | 14.0%, 1.6% | loop, model against schematic |
+| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 17.8%, 6.6% | 10.7%, 10.4% | 14.0%, 1.6% | loop, model against schematic |
 | power at 3.2 GHz, analog and logic (mW) | at most 20 (tt) | 5.42 | 4.34 | 7.35 | loop, schematic and an OpenSTA estimate |
 | random_jitter, added rms jitter 1 MHz to 1.6 GHz at 3.2 GHz (ps) | at most 4 | 1.61 | 2.10 | 1.42 | budget, estimate from .noise and charge-kick sensitivities (schematic) |
+| ripple_jitter (stretch), peak-to-peak jitter at 3.2 GHz with 10 mV of 100 MHz supply ripple, code 64 (ps) | at most 3 | 0.93 | 1.71 | 0.48 | loop, schematic without mismatch |
 | logic_bench, failures over 22 cases | 0 | 0 | | | logic, model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | reset, Icarus |
+| logic_setup, worst setup slack of the routed logic, slow library, 5% derate (ns) | at least 0 | 0.0282 | | | flow, routed layout |
+| logic_hold, worst hold slack of the routed logic, fast library, 5% derate (ns) | at least 0 | 0.0130 | | | flow, routed layout |
+| logic_route, violations left by the detailed router | 0 | 0 | | | flow, routed layout |
 
 The power row is the analog supply power of the loop run (4.74 mW at tt) and the logic's power at 800 MHz (0.68 mW),
 an estimate from OpenSTA on the Yosys netlist for the typical library with the activity of every input port taken
-from the co-simulation. Propagated from the inputs, the estimate assumes the registers toggle far more than the
+from the co-simulation. That run mapped the logic to rvt cells. The logic is now mapped to slvt cells, as the flow
+maps it, and at the activity of the tt loop run at 1.6 GHz the estimate rose from 0.32 to 0.42 mW; the power row
+with slvt cells stands in the sign-off run's own table (spec/table.md). Propagated from the inputs, the estimate assumes the registers toggle far more than the
 co-simulation shows (27 toggles a cycle at the outputs against 0.9), so it is an upper bound; the clock alone takes
 0.12 mW. The random jitter is an estimate, never the jitter of a noiseless transient: at tt the bias generator
 (1.20 ps), the line (0.69 ps) and the output buffer (0.59 ps) lead it, and flicker noise adds 0.02 ps.
+
+The ripple_jitter row comes from the loop bench with ripple_v set, run by `signoff sim signoff/strobe.toml loop
+--corner NAME --at fref=3.2e9 --at ripple_v=0.01 --at wire_scale=1.0` at each corner. The strobe's supply comes
+from a source carrying the ripple through 0.2 ohm, with 50 pF of decoupling at the strobe's pins, and the pins saw
+9.96 to 9.97 mV of ripple. The run starts at the model's lock control with code 64 preset in the logic, and from
+the lock flag's rise two whole ripple periods (64 reference cycles) give the time-interval error of the strobe's
+rising differential crossing against the reference's. The error is a clean 100 MHz sine that repeats in both
+periods. Code 64 takes tap0's complement through the even tree, so the line's own delay is not in its path. Code
+60, which weights tap7 and tap0's complement equally, gave 0.82 ps at tt and 1.75 ps at ss (`benches/loop.py
+--corner NAME --ripple 0.01 --code 60`), and other codes are not run. The ripple run skips the search over the
+detector bench's seeds and runs without mismatch, and takes 1555 to 1856 CPU seconds a corner. Because the logic
+walks one code a logic cycle, the bench wrapper presets the code register and the code path to the run's code until
+the reset synchroniser lets go, as the pump's control is preset.
 
 The detector bench runs the line, bias, detectors and pump with every tap load in a closed loop at 3.2 GHz, locks it,
 and applies each of three named mismatch seeds from that state. At 3.2 GHz the loop bench finds the worst of those
@@ -90,8 +110,25 @@ its block benches and the seed search included, and about 2900 at 1.6 GHz, more 
 run-time budget (signoff/pending and its attempts note). DNL and INL over 128 codes come from the selector bench, which takes
 about 10,000 CPU seconds a seed and runs outside CI: seed one at tt gave DNL +0.403 / -0.418 LSB and INL +1.661 /
 -1.870 LSB, inside the specification's limits, and the other seeds and corners are not run (Blocks document,
-Selector). The logic's flow, the supply ripple run and the datasheet come next, and stand in signoff/pending with
-every other part not built yet.
+Selector).
+
+The logic goes through the kit's stock OpenROAD-flow-scripts (`make flow`) on ASAP7 slvt cells, synthesised at
+the slow library and repaired at the slow and fast ones. The flow bench times the routed netlist with the
+parasitics that the flow extracted, one library corner a session with a 5% derate early and late. The worst setup
+path is the trim computation (28.2 ps at the slow library), and the worst hold check is the reset synchroniser's
+release into the register block (13.0 ps at the fast library, a removal check). The routed logic takes 1.61 mW at
+800 MHz and the typical library with every input but the clock at 0.1 transitions a cycle and a duty of 0.5 and
+the reset held released; the loop bench's estimate gives 0.89 mW at the same activity, because it leaves out the
+clock tree, the hold buffers and the wires. A flow run takes about 610 CPU seconds, 350 of them in the detailed
+router. The flow figures come from `signoff sim signoff/strobe.toml flow`, and the estimate beside them from the
+flow bench's own estimate step after the synthesis moved to slvt cells.
+
+The block benches were run once at the crossings of the corners' ranges, outside CI (`make crossings`, Blocks
+document, Crossings). The bands, rc_timer and pump benches meet every row there, but with the passives crossed
+against the transistors the detectors' offset with mismatch misses detector_offset (3.57 and 4.46 ps), the loop at
+ff with passives at 1.2 settles 5.11 ps from lock without the lock flag, and the model at ss with passives at 0.8
+puts fref/bw at 62.3 to 83.4 where the transistors give 37.7. These stand in signoff/pending with the selector's
+linearity.
 
 ![lock transient](doc/plots/lock_tt_3.2G.png)
 
@@ -115,13 +152,14 @@ The DNL and INL plot comes from the selector bench, seed one at tt, before the d
 ## Use
 
 The project needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys with its
-built-in read_slang, OpenSTA, Python 3.11 with NumPy, Matplotlib and pytest, and `signoff`, the project's sign-off
+built-in read_slang, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with NumPy, Matplotlib and pytest, and `signoff`, the project's sign-off
 tool (read `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending.
 
 ```
 make loop CORNER=ss FREF=3.2G    # block benches, the model's search, the co-simulated loop, figures and a lock plot
 make loop CORNER=tt SEED=none    # the same without mismatch (SEED=alder, birch or cedar for one seed)
+make loop CORNER=tt RIPPLE=0.01  # 10 mV of 100 MHz ripple on the strobe's supply from lock, pp_jitter_ps at code 64
 make model                       # the logic's self-checking bench around the model, every case
 make model TEST=band_fail        # one case
 make model-bench CORNER=tt       # the model fitted at a corner, bandwidth and lock time
@@ -129,13 +167,17 @@ make detector CORNER=ss          # detectors and pump on the line's own taps, no
 make selector CORNER=ff CODE=0:127   # DNL and INL over the codes with three seeds, and their plot
 make budget CORNER=tt            # the random jitter estimate by block and source, and the phase noise plot
 make wireload SCALE=2            # every row's figure and margin at 1x and doubled wire loads, side by side
+make datasheet                   # doc/datasheet/datasheet.md from the last whole sign-off run, which it makes if there is none
 make rtl-lint rtl-synth          # Verilator lint and Yosys synthesis of strobe_ctrl
+make flow                        # the logic through the stock OpenROAD flow: routed slack, violations and power
+make -j2 crossings               # bands, rc, pump and detector benches at the four crossings of the corners
 make test                        # lint, synthesis, netlist check, unit tests, signoff run and the pending list
 ```
 
 `make loop` writes its deck, log and waveforms to build/loop/ and the lock transient, with the lock flag shaded,
 to doc/plots/lock_CORNER_FREF.png. FREF takes any reference from 1.6G to 3.2G; at 3.2G the run carries the worst
-mismatch seed of the detector bench unless SEED says otherwise. `make selector` and `make wireload` take hours of
+mismatch seed of the detector bench unless SEED says otherwise. With RIPPLE set, `make loop` writes to
+build/loop/CORNER_FREF_rippleNmv/ and draws no lock plot. `make selector` and `make wireload` take hours of
 CPU time (the attempts notes Selector run time and Loop run time), so neither runs in CI.
 
 ## Layout
@@ -147,6 +189,7 @@ CPU time (the attempts notes Selector run time and Loop run time), so neither ru
 | model/ | real-number models of the analog blocks around strobe_ctrl, for Verilator |
 | benches/ | the loop, detector, budget, selector, bands, model, logic and reset benches, block benches (block/), the co-simulation wrappers (cosim/) |
 | measure/ | phase error, lock error, lock flag, settling, tap delays, duty cycle, power, offsets, linearity and noise from ngspice output |
+| flow/ | the logic's OpenROAD flow: configuration, constraints, run script and the report on the routed design |
 | tools/ | corner headers, mismatch draws, the TRIM_BAND table fit, the logic's power estimate, the wire-load table and the plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | architecture, block results, design review table, design failures, attempts, plots |

@@ -83,6 +83,19 @@ Logic top strobe_ctrl, synthesisable SystemVerilog clocked by clk_div:
 | odd_sel[2:0], even_sel[2:0], weight[7:0] | out | to the retime flops |
 | lock, lock_lost, cal_fail | out | status |
 
+The logic's constraints (flow/constraint.sdc) set an 800 MHz clock with 20 ps of uncertainty and these port
+budgets.
+
+| Ports | Budget |
+|---|---|
+| reg_addr, reg_wdata, reg_we | valid 375 ps after the clock edge, held 30 ps past it |
+| reg_rdata, lock, lock_lost, cal_fail | 375 ps before the next edge |
+| band_therm, trim, force_slow, force_fast, rc_start | 250 ps before the next edge |
+| odd_sel, even_sel, weight | 30 ps before the falling edge, where the retime flops take them |
+| early, late, rc_done, rst_n | at most 625 ps to the first flop, no hold check |
+
+reg_rdata is combinational from reg_addr, so the two bus budgets leave 500 ps for the read multiplexer.
+
 ## Registers
 
 | Address | Register | Fields |
@@ -240,11 +253,12 @@ reference cycles.
 |---|---|---|
 | bands | the line with its real tap loads against control for each band | fref_low_ghz, fref_high_ghz, overlap_pct, K_DL at both ends, the overlap of the kept ranges against the window |
 | model | block benches at the corner, the model fitted to them, the Verilator model with the logic | fref_over_bw for every band at both ends of its share, lock_cycles at 1.6 and 3.2 GHz |
-| loop | the same block benches and the model's search at the bench's fref; at 3.2 GHz the detector bench's seeds at the searched band, trim and lock control; then the transistor loop with the logic in d_cosim under Icarus in track start, with the worst seed's mismatch on the detectors and pump at 3.2 GHz, and the model from the same preset | lock_error_deg, lock_flag, duty_pct, spe_ps (3.2 GHz), power_mw (analog and the logic's OpenSTA estimate), settling_error_pct, cpu_seconds |
+| loop | the same block benches and the model's search at the bench's fref; at 3.2 GHz the detector bench's seeds at the searched band, trim and lock control; then the transistor loop with the logic in d_cosim under Icarus in track start, with the worst seed's mismatch on the detectors and pump at 3.2 GHz, and the model from the same preset | lock_error_deg, lock_flag, duty_pct, spe_ps (3.2 GHz), power_mw (analog and the logic's OpenSTA estimate), settling_error_pct, cpu_seconds; with ripple_v, from the model's lock control without the seed search, pp_jitter_ps at code 64 over two ripple periods |
 | detector | the line, bias, detectors and pump in a closed loop with every tap load at 3.2 GHz and trim 8, locked, then each of three named seeds from that state | offset_ps (worst seed), nominal_offset_ps, the offset of every seed |
 | budget | .noise of each block on the strobe's path at seven bias points of the cycle, and 41 to 44 charge kicks of 0.03 fC in one transient for the impulse sensitivity | rj_ps, an estimate, and its share by block |
 | logic | Verilator bench of the logic around the model | failures |
 | reset | Icarus reset test | unknown_outputs |
+| flow | the logic through the stock OpenROAD-flow-scripts on asap7 slvt cells, then OpenSTA on the routed netlist with the flow's parasitics, one library corner a session with a 5% derate | setup_slack_ns (slow), hold_slack_ns (fast), route_violations, power_mw (routed, typical, 800 MHz), logic_power_mw (the loop's estimate at the same activity), cpu_seconds |
 
 In the loop run the logic runs in d_cosim with one input vector and one output vector, through bridges of 15 ps,
 and each bridge input is loaded by a transistor gate like the logic's own input. A bench wrapper writes LOCK_COUNT
@@ -257,4 +271,4 @@ Mismatch is a threshold offset (delvtrand) of 10 mV for one fin over the root of
 of detectors a and b and the pump, drawn from the named seeds alder, birch and cedar. The detector bench gives each
 seed's settled offset as its shift from the nominal run started from the same locked state, fitted with one
 retention for all seeds after the first two cycles. The logic's power is an estimate from OpenSTA on the Yosys
-netlist for the typical library, with the activity of every input port taken from the co-simulation.
+netlist for the typical slvt library, the cells that the flow maps the logic to, with the activity of every input port taken from the co-simulation.

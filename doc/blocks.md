@@ -106,13 +106,17 @@ end tap, which the loop then settles; at tt there is no such step.
 model/ holds a SystemVerilog real-number model of each analog block (line per band, bias and V-I, detectors, pump
 with band, trim, force and hold, phase window, divider, trees and interpolator) around the unchanged logic, run in
 Verilator. Its parameters are fitted at the bench's own corner from the line, pump, rc and window benches that the
-bench runs itself; none is committed. The model bench prints, at each corner (signoff sim, schematic benches):
+bench runs itself; none is committed. The pump bench gives the model the detectors' steering gain at 1.6 and
+3.2 GHz, and the model takes it straight between the two by period. The model bench prints, at each corner
+(`benches/model.py --corner NAME`, fitted to schematic block benches):
 
 | Corner | fref/bw, every band at both ends of its kept share | lock_cycles at 1.6 and 3.2 GHz | drift_lock | CPU (s) |
 |---|---|---|---|---|
-| tt | 30.6 to 34.9 | 454 to 566 | 1 | 367 |
-| ss | 33.6 to 40.1 | 498 to 538 | 1 | 491 |
-| ff | 28.6 to 35.8 | 498 to 630 | 1 | 405 |
+| tt | 23.8 to 41.1 | 566, 450 | 1 | 439 |
+| ss | 26.1 to 43.0 | 502, 530 | 1 | 357 |
+| ff | 25.4 to 31.6 | 630, 426 | 1 | 502 |
+
+The widest fref/bw at tt and ss is the low end of band 4 at 1.6 GHz, where the steering gain is lowest.
 
 drift_lock is the case that calibrates at one end of temperature and supply (-40 C and 0.735 V, or 125 C and
 0.665 V) and drifts to the other, with the line measured at both ends.
@@ -173,3 +177,54 @@ delays refb by another and samples it on end (late).
 The window is narrower than the window_delay because each flop decides a few picoseconds after its clock edge, and
 centred because both flops see a rising data edge. At ss and -40 C the edges are +-4.92 ps, at ff and 125 C +-4.32
 ps, and at ss with doubled wire loads +-7.56 ps.
+
+## Crossings
+
+The block benches were run once, outside CI, at the crossings that the corners' ranges allow: ss at -40 C (the
+ss_0p665v_125c corner at -40 C), ff at 125 C and 0.665 V (ff_0p735v_m40c at 125 C and 0.665 V), and the passives
+crossed against the transistors (ss with res_scale and cap_scale at 0.8, ff with both at 1.2). Every other
+parameter is that of the corner named. `make -j2 crossings` runs the bands, rc, pump and detector benches at all
+four and writes one log a bench under build/crossings/. Figures marked (r) come from runs that needed the
+summing-node retries of the pump and detector benches (Design failures, Crossings), made on a copy that carried an
+earlier form of them, in which the pump bench ran every setting of its dc law alone. The first delay line, the selector, the converter and the
+window were crossed earlier (Delay line and Clocked blocks sections). Figures are from the schematic.
+
+| Figure (limit) | ss, -40 C | ff, 125 C, 0.665 V | ss, passives 0.8 | ff, passives 1.2 |
+|---|---|---|---|---|
+| band_low and band_high (at most 1.6 GHz, at least 3.2 GHz) | 0.602, 6.65 GHz | 1.330, 9.11 GHz | 1.337, 8.11 GHz | 0.576, 6.13 GHz |
+| band_overlap and kept_overlap, worst pair (at least 10%) | 81.3%, 80.0% | 82.2%, 81.5% | 70.8%, 67.2% | 85.3%, 84.8% |
+| band ratio | 2.69 to 2.81 | 2.38 to 2.47 | 1.91 to 1.97 | 2.94 to 3.09 |
+| lock window w | +-4.93 ps | +-4.52 ps | +-5.66 ps | +-3.71 ps |
+| band kept at 3.2 GHz, lock control | 1, -0.043 V | 3, -0.094 V | 3, -0.074 V | 1, -0.014 V |
+| rc_timer trip, and trip over Rt Ct | 89.81 ns, 1.039 | 40.20 ns, 1.047 | 40.19 ns, 1.047 | 89.60 ns, 1.037 |
+| steering gain, detector and pump against the law | 1.323 (r) | 1.177 | 0.791 | 1.603 (r) |
+| zero offset | +0.26 ps (r) | +0.19 ps | +0.29 ps | +0.18 ps (r) |
+| force_slow, force_fast | -0.568, +0.557 V/ns (r) | -0.919, +0.915 V/ns | -0.836, +0.828 V/ns | -0.608, +0.619 V/ns (r) |
+| vd over which the summing nodes stay within 5 mV | +-0.45 V (r) | +-0.45 V | +-0.42 V | +-0.45 V (r) |
+| detector_nominal, no mismatch (at most 3 ps) | 0.84 ps (r) | 1.28 ps | 2.08 ps | 0.77 ps |
+| detector_offset, worst of three seeds (at most 2.5 ps) | 2.43 ps, birch (r) | 2.41 ps, alder | 3.57 ps, alder (missed) | 4.46 ps, cedar (missed) |
+
+`rc.py sweep` holds the restart after one logic cycle within 0.003% at ss and -40 C and at ff, 125 C and
+0.665 V, as at its other nine points, with a trip spread of 1.019 over all eleven. The bands, rc_timer and pump
+figures meet every row and stay within the spread of the sign-off corners, except the steering gain at ss with
+passives at 0.8 and the line's band ratio there, which still leaves 67% of kept overlap. The RC count stays between 17 (1.6 GHz) and 72 (3.2 GHz) logic cycles, inside the 8 to 126 that the
+logic accepts. The detector bench misses detector_offset with the passives crossed (Design failures, Crossings).
+
+The whole loop ran at 3.2 GHz at two crossings, each with the worst seed of the detector bench at the loop's own
+band, trim and lock control (loop bench, schematic with mismatch, (r)):
+
+| Row (limit) | ff, 125 C, 0.665 V | ff, passives 1.2 |
+|---|---|---|
+| band, trim, seed applied | 3, 3, alder (+2.67 ps) | 1, 7, cedar (+5.17 ps) |
+| lock_corners, end tap error (at most 5 deg) | 2.99 deg | 5.89 deg (missed) |
+| lock_flag (1) | 1 | 0 (missed) |
+| static_phase_error (at most 3 ps) | 2.59 ps | 5.11 ps (missed) |
+| duty_cycle (47 to 53%) | 50.13% | 50.11% |
+| model_agreement (at most 20%) | 18.2% | 89.6% (missed) |
+| power, analog and logic (tt row only) | 6.18 mW | 5.66 mW |
+
+At ff with passives at 1.2 the end tap settles outside the lock window, so the lock flag never rises. The model
+bench at ss with passives at 0.8 gave fref/bw of 62.3 to 83.4 against the specification's 20 to 60, lock_cycles of
+522 and 650 and drift_lock 1. The transistor loop of line, bias, detectors and pump there (`pump.py loopgain`,
+band 3, trim 3, 3.2 GHz) keeps 0.8465 of its error a cycle, which is fref/bw = 37.7 where the model predicts 68.3
+for the same band and trim (Design failures, Crossings).

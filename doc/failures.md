@@ -111,6 +111,22 @@ watcher also runs once at time zero.
 which Icarus counts as a falling edge, so the wrapper's reset is released then and not a logic cycle in. The runs
 measure the release from the force lines, so no figure depends on it; the wrapper's comment says so.
 
+**The trim path missed the slow library by 0.6 ns.** Flow run with rvt cells only: the path from the sequencer's
+state through the kept band, the TRIM_BAND lookup, the 7 by 8 product, the rounding and the clamp into trim took
+1.80 ns in the synthesised netlist at the slow library against the 1.25 ns cycle. Repair reached -0.52 ns after
+the clock tree, and the routed slack with the derate was -0.600 ns. With lvt cells added, repair at the floorplan
+stopped at -0.23 ns. Fix: the flow maps the logic to slvt cells, and so does the synthesis that the loop's power
+estimate reads. The routed slack is 28.2 ps. A register between the product and the clamp would let the logic keep
+rvt cells, at one logic cycle more before release.
+
+**Synthesis ran without the clock period.** The stock flow takes ABC's period from the SDC with a pattern that
+reads `set clk_period N` or `-period N`, and the first SDC wrote `-period $period`, so no period reached ABC. Fix:
+the SDC names its variable clk_period.
+
+**The read path had 7 ps.** Flow run with register bus budgets of 40% of the cycle in and out: reg_rdata is
+combinational from reg_addr, so the read multiplexer had 250 ps, and the routed slack with the derate was 7.2 ps.
+Fix: 30% each way.
+
 ## Model
 
 **The pump table was read across bands.** Model step at 3.2 GHz with nominal parameters: retention 0.93 against 0.56
@@ -133,9 +149,10 @@ fref/bw of 8.4 to 10.9 at tt. Fix: TRIM_BAND from tools/trim_table.py, 22 to 78,
 detectors were sized for mismatch: the transistors took 13.8 cycles to 10% of the preset error and the model 10.8,
 22% apart. The pump bench, at its 3.2 GHz taps, measured the detectors' steering gain at 1.38 of the law, and at
 1.6 GHz it measures 1.00, because the wider limiter's pulses widen more than the taps' spacing at the shorter period.
-Fix: the loop bench characterises the pump at its own reference. The model bench still fits one gain at 3.2 GHz,
-and at 3.2 GHz the transistors settle faster than the model (17.8% at tt, 44% at tt with doubled wire loads), because
-the pump bench's taps are not the line's own (signoff/pending).
+Fix: the loop bench characterises the pump at its own reference, and the model bench at 1.6 and 3.2 GHz, with the
+gain taken straight between the two by period (1.048 and 1.293 at tt, `benches/block/pump.py characterise --corner
+tt --fref F`). At 3.2 GHz the transistors still settle faster than the model (17.8% at tt, and 44% at tt with doubled
+wire loads, where no row judges it), because the pump bench's taps are not the line's own.
 
 ## Delay line
 
@@ -275,3 +292,47 @@ window_delay sized on the measured edges.
 **The window grew with wire load.** With doubled wire loads the ss window grew from 7.3 to 11.7 ps, beyond the 8 ps
 that the band search allows, because wire dominated the small devices. Fix: larger devices, 6.2 ps and 7.6 ps with
 doubled wire.
+
+## Crossings
+
+**The pump and detector benches found no operating point at ss and -40 C.** `make crossings`, ss at -40 C: the
+pump bench's dc law deck lost 2 or 3 of its 25 settings to "timestep too small" at node ibd after gmin and source
+stepping, and which settings failed changed with the order of the runs and with a nodeset on ibd. The detector
+bench's preset run failed its operating point at clk_p. At ff with passives at 1.2 one law setting failed the same
+way. Run one setting a deck, every setting that failed solved at the next guess of the summing nodes (0.76 vdd in
+place of 0.73), three at ss and -40 C and one at ff with passives at 1.2, and the preset solved at 0.76 or 0.65 vdd,
+or with rshunt. The pump bench's transient decks at ss and -40 C needed the same second guess, which they already
+take. Fix: the law deck takes the summing-node level as a parameter, and when the deck of every setting fails the pump
+bench runs each setting alone, so that a failed one takes the other levels as the transient decks do; the detector
+bench retries its runs at the same levels. Both benches then ran at every crossing. At the sign-off corners the
+first deck solves, and the pump bench's figures at tt are unchanged.
+
+**The pump bench steered 0.79 of the law at ss with passives at 0.8.** Pump bench at ss_0p665v_125c with res_scale
+and cap_scale at 0.8: steering gain 0.791, against 1.380 at ss. With the detectors' own resistors and capacitors at
+1.2 it read 0.864, and with the pump's at 1.2 it read 0.797, so most of the fall comes from the bench's own tap
+stage, whose 1.9 kohm and 4 fF loads follow the passives (found by elimination; the tap stage alone was not run at
+1.2). The model takes this gain, and the model bench there gave fref/bw of 62.3 to 83.4. On the line's own taps
+the loop of line, bias, detectors and pump (`pump.py loopgain --band 3 --trim 3 --vd0 -0.16`) kept 0.8465 of its
+error a cycle, fref/bw 37.7, where the model gives 68.3 at the same band and trim. Cause: the model's steering
+gain comes from the pump bench's taps and not the line's (signoff/pending, corner_crossings). Proposed fix:
+the steering gain that the model takes is measured on the line's own taps, as the detector bench does. Not fixed.
+
+**The detectors' offset with mismatch grew with the passives crossed.** Detector bench at 3.2 GHz: at ss with
+passives at 0.8 the worst seed (alder) settled +3.57 ps from lock, and at ff with passives at 1.2 the worst seed
+(cedar) +4.46 ps, against detector_offset's 2.5 ps; without mismatch they settle +2.08 and +0.77 ps. At ff with
+1.2, cedar continued for 36 cycles from the bench's own locked state settles at +4.75 ps (nominal +0.67 ps). Its
+draw on detector a alone gives +5.45 ps, on detector b +1.28 ps and on the pump -0.66 ps. Inside detector a the
+bias and tail devices carry the shift (+5.57 ps with their draw alone, against +0.41 ps for the input devices and
++0.96 ps for the limiter pair, nominal +0.68 ps, 20 cycles), and one at a time over 14 cycles the bias diode Nbd
+(-4.2 mV) gives +3.34 ps, the limiter tail Ntl (+6.4 mV) +2.07 ps, the PMOS return +1.40 ps and the core tails
++0.40 ps (nominal +0.74 ps). These 8-fin devices carry 3.5 mV a sigma, and each detector sets its own currents
+from its own resistor and diode, so a draw there moves one detector's currents away from the other's. In the loop
+bench at ff with passives at 1.2 the same seed settles 5.11 ps from lock, outside the 3.71 ps lock window, and the
+lock flag never rises. At ss with passives at 0.8 no one block carries the seed: alder's draw on the pump alone
+moves the settled error by +1.59 ps, on detector a by -2.57 ps and on detector b by +2.46 ps (24 cycles, nominal
++2.04 ps), and the nominal offset is itself larger than at ss (+2.08 against +1.60 ps). A smaller steering gain on
+the line's taps would refer every such current error to a larger phase offset, and the detector bench's retention
+there (0.7455 a cycle, against 0.54 to 0.64 at the other crossings) points that way; this reading was not run
+separately. Proposed fix: one bias for both detectors, with the bias diode, its mirrors and the tails sized for
+matching as the input and limiter devices are, then the detector bench again at the sign-off corners and at these
+two crossings. Not fixed.

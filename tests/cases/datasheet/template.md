@@ -1,0 +1,17 @@
+# datasheet
+
+@generated@
+
+@section architecture Block diagram@
+
+@section architecture Ports@
+
+@section architecture Registers@
+
+@run@
+
+@rows@
+
+@unmet@
+
+@plots@
