@@ -32,15 +32,11 @@ registers are in the Architecture document.
 Every block of the plan is a kit-transistor subcircuit with ideal resistors and capacitors, and the logic is
 synthesisable SystemVerilog. Figures marked schematic come from ngspice on the schematic with estimated wire loads,
 none from a layout. Figures marked model come from the real-number model in Verilator, fitted at its corner to
-schematic block benches that the same run performs. Unless a line says otherwise, every figure comes from one whole
-sign-off run of this design (`signoff run signoff/strobe.toml`), whose loop runs at 3.2 GHz carry the worst
-mismatch seed of the detector bench on the detectors and pump. The loop rows at 1.6 GHz come from `benches/loop.py
---corner NAME --fref 1.6G`, run after the pump's steering was characterised at the run's own reference (Design
-failures, Model); the ss run stepped at 3.125 ps, where the bench now steps at 1.5625 ps, and the tt run took
-1938 CPU seconds. The bandwidth and lock_time rows come from `benches/model.py --corner NAME`, run after the model
-took the steering gain at 1.6 and 3.2 GHz. random_jitter at ss from `signoff sim signoff/strobe.toml budget --corner ss_0p665v_125c`,
-run after a fix to the kicks' measurement (Design failures, Noise budget). tt is tt_0p70v_25c, ss is ss_0p665v_125c
-and ff is ff_0p735v_m40c.
+schematic block benches that the same run performs. Unless a line says otherwise, every figure comes from the
+whole sign-off run of commit c654278 in CI (`signoff run signoff/strobe.toml`, verdict SIGNOFF OPEN with dnl and
+inl open), whose loop runs at 3.2 GHz carry the worst mismatch seed of the detector bench on the detectors and pump.
+That run took 4,236 s of wall time, with 397 CPU minutes in the benches of its rows and 79 in its four fault runs.
+tt is tt_0p70v_25c, ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -55,11 +51,11 @@ and ff is ff_0p735v_m40c.
 | detector_offset (project row), worst of three seeds (ps) | at most 2.5 | 1.42 | 2.32 | 1.76 | detector, schematic with mismatch |
 | detector_nominal (project row), without mismatch (ps) | at most 3 | 1.05 | 1.60 | 0.61 | detector, schematic |
 | lock_typical and lock_corners at 3.2 GHz, end tap error (deg) | at most 5 | 1.79 | 2.59 | 2.05 | loop, schematic with mismatch |
-| lock_corners at 1.6 GHz (deg) | at most 5 | 0.93 | 1.60 | 0.44 | loop, schematic |
+| lock_corners at 1.6 GHz (deg) | at most 5 | 0.93 | 1.59 | 0.44 | loop, schematic |
 | lock_flag at 3.2 and 1.6 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | loop, schematic with the logic |
 | duty_cycle at 3.2 GHz | 47 to 53% | 50.19% | 50.21% | 50.12% | loop, schematic |
-| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 17.8%, 6.6% | 10.7%, 10.4% | 14.0%, 1.6% | loop, model against schematic |
-| power at 3.2 GHz, analog and logic (mW) | at most 20 (tt) | 5.42 | 4.34 | 7.35 | loop, schematic and an OpenSTA estimate |
+| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 17.8%, 6.6% | 10.7%, 10.3% | 14.0%, 1.6% | loop, model against schematic |
+| power at 3.2 GHz, analog and logic (mW) | at most 20 (tt) | 5.61 | 4.53 | 7.53 | loop, schematic and an OpenSTA estimate |
 | random_jitter, added rms jitter 1 MHz to 1.6 GHz at 3.2 GHz (ps) | at most 4 | 1.61 | 2.10 | 1.42 | budget, estimate from .noise and charge-kick sensitivities (schematic) |
 | ripple_jitter (stretch), peak-to-peak jitter at 3.2 GHz with 10 mV of 100 MHz supply ripple, code 64 (ps) | at most 3 | 0.93 | 1.71 | 0.48 | loop, schematic without mismatch |
 | logic_bench, failures over 22 cases | 0 | 0 | | | logic, model |
@@ -68,14 +64,13 @@ and ff is ff_0p735v_m40c.
 | logic_hold, worst hold slack of the routed logic, fast library, 5% derate (ns) | at least 0 | 0.0130 | | | flow, routed layout |
 | logic_route, violations left by the detailed router | 0 | 0 | | | flow, routed layout |
 
-The power row is the analog supply power of the loop run (4.74 mW at tt) and the logic's power at 800 MHz (0.68 mW),
-an estimate from OpenSTA on the Yosys netlist for the typical library with the activity of every input port taken
-from the co-simulation. That run mapped the logic to rvt cells. The logic is now mapped to slvt cells, as the flow
-maps it, and at the activity of the tt loop run at 1.6 GHz the estimate rose from 0.32 to 0.42 mW; the power row
-with slvt cells stands in the sign-off run's own table (spec/table.md). Propagated from the inputs, the estimate assumes the registers toggle far more than the
-co-simulation shows (27 toggles a cycle at the outputs against 0.9), so it is an upper bound; the clock alone takes
-0.12 mW. The random jitter is an estimate, never the jitter of a noiseless transient: at tt the bias generator
-(1.20 ps), the line (0.69 ps) and the output buffer (0.59 ps) lead it, and flicker noise adds 0.02 ps.
+The power row is the analog supply power of the loop run (4.74 mW at tt) and the logic's power at 800 MHz (0.87 mW),
+an estimate from OpenSTA on the Yosys netlist for the typical slvt library, the cells that the flow maps the logic
+to, with the activity of every input port taken from the co-simulation. Propagated from the inputs, the estimate
+assumes the registers toggle far more than the co-simulation shows, so it is an upper bound for the cells, but it
+leaves out the clock tree and the wires, which the routed figure of the flow bench holds. The random jitter is an
+estimate, never the jitter of a noiseless transient: at tt the bias generator (1.20 ps), the line (0.69 ps) and
+the output buffer (0.59 ps) lead it, and flicker noise adds 0.02 ps.
 
 The ripple_jitter row comes from the loop bench with ripple_v set, run by `signoff sim signoff/strobe.toml loop
 --corner NAME --at fref=3.2e9 --at ripple_v=0.01 --at wire_scale=1.0` at each corner. The strobe's supply comes
@@ -98,19 +93,21 @@ error with mismatch). The end tap's error with the worst seed stays inside the l
 held at every corner.
 
 With doubled wire loads (stretch rows, ss unless marked, from the same sign-off run) the bands reach 0.610 to
-4.26 GHz with at least 81% overlap, the model's fref/bw lies between 25.5 and 38.1 and its lock time between 422
+4.26 GHz with at least 81% overlap, the model's fref/bw lies between 37.7 and 41.4 and its lock time between 434
 and 534 cycles, the loop at 3.2 GHz with the worst seed settles 1.98 ps (2.28 degrees) from lock with the lock
-flag held, a duty cycle of 50.08% and 0.2% from the model's settling time, the power at tt is 5.65 mW, and the
+flag held, a duty cycle of 50.08% and 0.2% from the model's settling time, the power at tt is 5.84 mW, and the
 random jitter estimate is 2.24 ps. DNL and INL with doubled wire loads are not run, and at tt with doubled wire
 loads, where no row judges it, the model settles 44% slower than the transistors. `make wireload SCALE=2` prints
 every row at both loads side by side.
 
-The loop bench runs at any reference from 1.6 to 3.2 GHz. Each loop run takes 1954 to 2078 CPU seconds at 3.2 GHz,
-its block benches and the seed search included, and about 2900 at 1.6 GHz, more than the 20 minutes of the plan's
+The loop bench runs at any reference from 1.6 to 3.2 GHz. Each loop run takes 1,401 to 1,538 CPU seconds at
+3.2 GHz, its block benches and the seed search included, 1,836 to 2,044 at 1.6 GHz and 1,611 to 1,842 for the
+ripple runs (the CI run above), more than the 20 minutes of the plan's
 run-time budget (signoff/pending and its attempts note). DNL and INL over 128 codes come from the selector bench, which takes
-about 10,000 CPU seconds a seed and runs outside CI: seed one at tt gave DNL +0.403 / -0.418 LSB and INL +1.661 /
--1.870 LSB, inside the specification's limits, and the other seeds and corners are not run (Blocks document,
-Selector).
+about 10,000 CPU seconds a seed and runs outside CI. Seed one gave DNL +0.403 / -0.418 LSB and INL +1.661 /
+-1.870 LSB at tt (run before the detectors were sized for mismatch), DNL +0.487 / -0.407 LSB and INL +1.422 /
+-1.803 LSB at ss, and DNL +0.396 / -0.411 LSB and INL +1.740 / -2.336 LSB at ff, where INL misses the
+specification's 2 LSB. Seeds two and three are not run (Blocks document, Selector).
 
 The logic goes through the kit's stock OpenROAD-flow-scripts (`make flow`) on ASAP7 slvt cells, synthesised at
 the slow library and repaired at the slow and fast ones. The flow bench times the routed netlist with the

@@ -153,7 +153,12 @@ flops. DNL is each code's step against T/128 and INL each code's delay against c
 Seed one at tt (band 2, trim 6), run before the detectors were sized for mismatch, gave DNL +0.403 / -0.418 LSB and
 INL +1.661 / -1.870 LSB. The INL is a sawtooth of the line's rising against its falling delay: with the line's own
 mismatch the end tap's rising edge locked about 5 ps early, which the detectors, averaging both edges, do not see.
-The seed took 9,869 CPU seconds, so the bench runs outside CI.
+The seed took 9,869 CPU seconds, so the bench runs outside CI. With the detectors sized for mismatch, seed one
+gave DNL +0.487 / -0.407 LSB and INL +1.422 / -1.803 LSB at ss (band 1, trim 7, 10,460 CPU seconds), and DNL
++0.396 / -0.411 LSB and INL +1.740 / -2.336 LSB at ff (band 2, trim 1, 11,517 CPU seconds), where INL misses its
+2 LSB (`benches/selector.py --corner NAME --seeds one --jobs 2`, schematic). At ff the INL falls by about 2.6 LSB
+from code 4 to code 56, steps up at the polarity change of code 64 and rises again over the second half, and the
+end tap's rising edge sat 7.3 to 7.9 degrees early during the sweep with the lock flag held.
 
 ![DNL and INL](plots/dnl_inl_tt.png)
 

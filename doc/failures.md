@@ -232,6 +232,14 @@ preset ones and the restart continues the run to within 0.01 ps.
 
 ## Selector
 
+**INL missed 2 LSB at ff.** Selector bench at ff_0p735v_m40c, seed one, 128 codes and the wrap: INL +1.740 /
+-2.336 LSB. The INL falls over the first half of the turn, where the strobe follows the taps' rising edges, steps
+at code 64, where the trees invert, and climbs over the second half. The end tap's rising edge sat 7.3 to 7.9
+degrees early while the detectors, which average both edges, held the loop at lock, so the line's own mismatch
+between rising and falling delay accumulates along the taps into a ramp of about 5.6 ps. Not fixed: the line cells
+would need sizing for mismatch of their rise against their fall, as the detectors were, and the selector bench
+then run again at every corner (signoff/pending, inl).
+
 **The mux input load followed the select.** mux2 input capacitance bench: with the idle pair dumped to vdd the
 input read 0.184 fF in one state and 0.143 fF in the other with the input held high. Fix: the idle pair is dumped
 into a replica of the output load.

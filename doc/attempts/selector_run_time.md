@@ -46,3 +46,7 @@ About 14 CPU seconds a reference cycle. Codes 0 to 15 took 140 cycles and 1,953 
 tt, run as the two halves of attempt 2 side by side (schematic), took 5,087 s for 364 cycles and 4,782 s for 360
 cycles, 9,869 CPU seconds and about 85 minutes of wall time, so the three seeds take about 8.2 CPU hours. The bound
 stays unmet, and the selector bench is kept out of the sign-off run of CI.
+
+Seed one at ss and at ff, with the detectors sized for mismatch, took 10,460 and 11,517 CPU seconds for the two
+halves (`benches/selector.py --corner NAME --seeds one --jobs 2`, schematic), about 70 and 75 minutes of wall time
+on a machine shared with other runs.
