@@ -73,6 +73,14 @@ def test_unmet_rows_and_pending_are_listed(tmp_path):
     assert "| loop_ripple | the supply-ripple run misses its stretch row |" in unmet
 
 
+def test_row_without_a_figure_reads_not_measured(tmp_path):
+    text = (CASES / "table.md").read_text().replace("| 4.5 | ps | tt_0p70v_25c | 4.5 | 4.5 | missed on the schematic (stretch) |",
+                                                   "|  | ps |  |  |  | not measured (stretch) |")
+    root, run = project(tmp_path, text)
+    unmet = datasheet.build(run, root=root, commit="abc1234").split("Rows not met in this run:")[1]
+    assert "| ripple_jitter | not measured | at most 3 | not measured (stretch) |" in unmet
+
+
 def test_row_missing_from_the_table_fails(tmp_path):
     lines = (CASES / "table.md").read_text().splitlines()
     root, run = project(tmp_path, "\n".join(line for line in lines if "bands" not in line) + "\n")

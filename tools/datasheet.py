@@ -170,8 +170,9 @@ def unmet_section(table, rows, pending):
     missed = [shown for shown in table if not shown["Status"].startswith(("met", "measured"))]
     if missed:
         lines += ["Rows not met in this run:", "", "| Row | Worst | Limit | Status |", "|---|---|---|---|"]
-        lines += [f"| {rows[shown['Row']]['name']} | {shown['Worst'] or 'not measured'} {shown['Unit']} | "
-                  f"{shown['Limit']} | {shown['Status']} |" for shown in missed]
+        lines += [f"| {rows[shown['Row']]['name']} | "
+                  + (f"{shown['Worst']} {shown['Unit']}".strip() if shown["Worst"] else "not measured")
+                  + f" | {shown['Limit']} | {shown['Status']} |" for shown in missed]
     else:
         lines.append("Every row is met in this run.")
     lines += ["", "Open items of the pending list, each with its reason:", ""]
