@@ -176,7 +176,8 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--run", help="run folder outside signoff")
-    parser.add_argument("--jobs", type=int, default=2)
+    # signoff hands each command one core
+    parser.add_argument("--jobs", type=int, default=1 if "SIGNOFF_DIR" in os.environ else 2)
     args = parser.parse_args()
 
     if "SIGNOFF_DIR" in os.environ:

@@ -21,8 +21,8 @@ sys.path.insert(1, str(ROOT))
 import corner as corners  # noqa: E402
 import detector  # noqa: E402
 import logic_power  # noqa: E402
-from measure import (MeasureError, Waves, end_tap_record, lock_flag, read_waves, release_time,  # noqa: E402
-                     settling_cycles, settling_error_pct)
+from measure import (MeasureError, Waves, divide_ratio, end_tap_record, lock_flag, read_waves,  # noqa: E402
+                     release_time, settling_cycles, settling_error_pct)
 from measure.__main__ import frequency  # noqa: E402
 from measure.loop import loop_figures  # noqa: E402
 from measure.ripple import ripple_jitter, tone_amplitude  # noqa: E402
@@ -52,8 +52,11 @@ PROBES = [("v(clk_p)", "clk_p"), ("v(clk_n)", "clk_n"),
           ("v(xdut.xpump.sp)", "summing_p"), ("v(xdut.xpump.sn)", "summing_n")]
 RIPPLE_PROBES = [("v(clk_p_src)", "clk_p_source"), ("v(clk_n_src)", "clk_n_source"), ("v(strobe_n)", "strobe_n")]
 
-LOCK_COUNT = 8
-HELD_CYCLES = 16
+# in-window samples to the lock flag: four from a preset phase error, so that the run's last 16 cycles lie in the
+# window, and one in the ripple run, which starts at the lock control; the flag is then held for one logic cycle
+LOCK_COUNT = 4
+FROM_LOCK_COUNT = 1
+HELD_CYCLES = 4
 TARGET_DEG = 45.0
 LEAST_DEG = 30.0
 # the pump's release steps vd by 30 to 55 mv at ff, which moves the line about 20 deg slower, so the fast side
@@ -72,9 +75,10 @@ BRIDGE_S = 15e-12
 MODEL_CYCLES = 256
 CHECK_CYCLES = 2
 START_CYCLES = 2
-# reset is released at time zero, where the bridge takes clk_div from unknown to low and icarus sees a falling
-# edge; three register writes follow the synchroniser, and the sequencer releases the pump on the next rising edge
-RELEASE_CYCLES = 24
+# the wrapper presets the registers and enables the sequencer on the first rising edge of clk_div after
+# ENABLE_CYCLES, so the pump is released on the next, 5.2 (1.6 ghz) to 6.5 (3.2 ghz) reference cycles in
+ENABLE_CYCLES = 1
+RELEASE_CYCLES = 8
 # the lock flag is first watched once the logic has driven it low, well before it can rise
 WATCH_CYCLES = 8
 VCM = 0.35
@@ -82,7 +86,7 @@ SUMMING_DROP = 0.26
 
 # supply ripple run
 RIPPLE_HZ = 100e6
-RIPPLE_PERIODS = 2
+RIPPLE_PERIODS = 1
 RIPPLE_CODE = 64
 RIPPLE_TOLERANCE = 0.05
 GRID_OHM = 0.2
@@ -90,6 +94,8 @@ DECOUPLING_F = 50e-12
 
 
 RTL_BUILD = ROOT / "build" / "rtl"
+# signoff hands each command one core
+JOBS = 1 if "SIGNOFF_DIR" in os.environ else 2
 
 
 class BenchError(Exception):
@@ -102,7 +108,7 @@ def cells_file(folder):
     return path
 
 
-def compile_logic(folder, band, trim, code=0):
+def compile_logic(folder, band, trim, fref, code=0, lock_count=LOCK_COUNT, preset_band=False):
     """The logic and the bench wrapper, compiled by Icarus with the run's registers."""
     try:
         sources = [ROOT / line.strip() for line in LOGIC_LIST.read_text().splitlines() if line.strip()]
@@ -113,7 +119,8 @@ def compile_logic(folder, band, trim, code=0):
         raise BenchError(f"logic sources missing: {', '.join(missing)}")
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is not on PATH")
-    values = {"BAND": band, "TRIM": trim, "LOCK_COUNT": LOCK_COUNT} | ({"CODE": code} if code else {})
+    values = {"BAND": band, "TRIM": trim, "LOCK_COUNT": lock_count, "START_PS": round(ENABLE_CYCLES * 1e12 / fref),
+              "PRESET_BAND": int(preset_band)} | ({"CODE": code} if code else {})
     command = ["iverilog", "-g2012", "-s", "strobe_loop", "-o", str(folder / "strobe_loop.vvp"),
                *(f"-Pstrobe_loop.{name}={value}" for name, value in values.items()), *map(str, sources), str(WRAPPER)]
     run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -383,12 +390,13 @@ def measure(folder, fref, cycles, model_errors):
         record = end_tap_record(waves, fref)
         release = release_time(waves.time, waves["force_slow"], waves["force_fast"], vdd / 2)
         flag, rise = lock_flag(waves.time, waves["lock"], vdd / 2, period, HELD_CYCLES)
+        divided, departure = divide_ratio(waves.time, waves["clk_div"], vdd / 2, period)
         errors = released_errors(record, release)
         results = {"lock_error_deg": values["lock_error_deg"], "lock_flag": flag, "duty_pct": values["duty_pct"],
                    "spe_nominal_ps": values.get("spe_ps", math.nan),
                    "analog_power_mw": values.get("analog_power_mw", math.nan),
                    "logic_power_mw": logic_mw, "power_mw": values.get("power_mw", math.nan),
-                   "initial_error_deg": abs(errors[0])}
+                   "initial_error_deg": abs(errors[0]), "divide_ratio": divided}
         if model_errors is not None:
             transistor = settling_cycles(errors, SETTLE_SHARE)
             model = settling_cycles(model_errors[:len(errors)], SETTLE_SHARE)
@@ -399,6 +407,7 @@ def measure(folder, fref, cycles, model_errors):
 
     log = [f"release at {release * 1e9:.3f} ns, reference cycle {release * fref:.1f}",
            f"lock flag {'rose at ' + format(rise * 1e9, '.3f') + ' ns' if rise else 'low at the end'}",
+           f"clk_div every {divided:.4f} reference cycles, no spacing off by more than {departure:.4f}",
            "end tap error from release, deg: " + " ".join(f"{value:+.2f}" for value in errors),
            "tap-to-tap delays over the last 16 cycles, ps: "
            + " ".join(f"{values[name]:.2f}" for name in values if name.startswith("delay_")),
@@ -509,7 +518,8 @@ def main():
                 raise BenchError("a seed needs the model's lock control, so it runs only from the model's search")
             seeding = worst_seed(folder, header, cells, args.fref, band, trim, vd_lock, seed)
             hierarchy = seeded_hierarchy(folder, cells, seeding["seed"])
-        compile_logic(folder, band, trim, code if ripple else 0)
+        compile_logic(folder, band, trim, args.fref, code if ripple else 0,
+                      FROM_LOCK_COUNT if ripple else LOCK_COUNT, preset_band=bool(ripple))
         step = min(1 / args.fref / STEPS_PER_CYCLE, LONGEST_STEP)
         simulate(folder, deck(header, cells, args.fref, vd, cycles, header_vdd(header), step, hierarchy, ripple))
         if args.check:
@@ -559,9 +569,11 @@ def from_model(folder, header, cells, fref, from_lock=False):
     import model
 
     try:
-        # the detectors' steering gain depends on the period, so the pump is characterised at the run's reference
-        parameters = model.characterise_all(folder / "blocks", header, cells, jobs=2, fref=fref)
+        # the detectors' steering gain depends on the period, so the pump is characterised at the run's reference,
+        # and the line at every level only in the band that the search keeps
         binary = model.build(folder / "model")
+        parameters, _ = model.characterise_kept(folder / "blocks", header, cells, fref,
+                                                lambda fitted: int(model.search(binary, fitted, fref)["band"]), JOBS)
         found = model.search(binary, parameters, fref)
         band, trim = int(found["band"]), int(found["trim"])
         x, y, slopes = (parameters[f"line.{band}.{key}"] for key in ("x", "y", "slope"))
@@ -570,7 +582,8 @@ def from_model(folder, header, cells, fref, from_lock=False):
         else:
             vd, predicted = preset_control(lambda vd: model.hermite(x, y, slopes, vd), parameters["pump.vd_range"],
                                            fref)
-        errors, lock = model.settle(binary, parameters, fref, band, trim, vd, MODEL_CYCLES)
+        errors, lock = model.settle(binary, parameters, fref, band, trim, vd, MODEL_CYCLES,
+                                    FROM_LOCK_COUNT if from_lock else LOCK_COUNT)
     except model.ModelError as error:
         raise BenchError(f"model: {error}") from None
     if lock is None:
@@ -586,7 +599,7 @@ def from_model(folder, header, cells, fref, from_lock=False):
 def worst_seed(folder, header, cells, fref, band, trim, vd_lock, wanted="worst"):
     """The detector bench's seeds on the line's own taps at the search's band, trim and lock control, and the
     one whose offset is largest, or the one wanted."""
-    bench = detector.Bench(folder / "detector", header, cells, 2)
+    bench = detector.Bench(folder / "detector", header, cells, JOBS)
     (folder / "detector").mkdir(parents=True, exist_ok=True)
     try:
         offsets, nominal, fit, _ = detector.seed_offsets(bench, fref, band, trim, vd_lock)

@@ -2,7 +2,7 @@
 """Real-number model of the strobe around the real logic, fitted to the block benches of one corner.
 
 Under signoff the model header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the run folder
-from $SIGNOFF_DIR. The loop bench imports characterise_all, build, search and settle.
+from $SIGNOFF_DIR. The loop bench imports characterise_kept, build, search and settle.
 """
 
 import argparse
@@ -38,6 +38,8 @@ SCAN_POINTS = 33
 SCAN_RESOLUTION_HZ = 2e6
 STEP_V = 0.002
 STEP_CYCLES = 64
+# a band whose slow rail is this much late is late under force_slow, whatever the window and the rail's extrapolation
+SEARCH_MARGIN_PS = 10.0
 
 ADDRESS = {"code": 0, "mode": 1, "trim_override": 2, "lock_count": 9, "loss_count": 10, "status": 11,
            "applied_code": 12, "rc_count": 13}
@@ -84,7 +86,7 @@ def read_json(path, what):
     return data
 
 
-def check_line(data, complete=True):
+def check_line(data, complete=True, wanted=None):
     vd = numbers(field(data, "vd", "line"), "line vd")
     if any(later <= earlier for earlier, later in zip(vd, vd[1:])):
         raise ModelError(f"line vd levels do not rise: {vd}")
@@ -101,12 +103,16 @@ def check_line(data, complete=True):
             raise ModelError(f"line band {band} appears twice")
         rail_delay = field(entry, "rail_delay_ps", f"line band {band}")
         line["bands"][band] = {
+            "vd": vd,
             "delay_ps": numbers(field(entry, "delay_ps", f"line band {band}"), f"line band {band} delay_ps", len(vd),
                                 1e-3, 1e5),
             "rail_delay_ps": {side: number(field(rail_delay, side, f"line band {band} rail_delay_ps"),
                                            f"line band {band} rail delay {side}", 1e-3, 1e5)
                               for side in ("slow", "fast")}}
-    if sorted(line["bands"]) != list(range(BANDS)) and (complete or not {0, BANDS - 1} <= set(line["bands"])):
+    if wanted is not None:
+        if sorted(line["bands"]) != sorted(wanted):
+            raise ModelError(f"line has bands {sorted(line['bands'])}, expected {sorted(wanted)}")
+    elif sorted(line["bands"]) != list(range(BANDS)) and (complete or not {0, BANDS - 1} <= set(line["bands"])):
         raise ModelError(f"line has bands {sorted(line['bands'])}, expected 0 to {BANDS - 1}")
     return line
 
@@ -230,7 +236,7 @@ def curve(x, y, what, noise=0.002):
 def line_knots(line, band):
     """Delay against control for one band: the tuning levels and both rails, in rising control."""
     entry = line["bands"][band]
-    points = dict(zip(line["vd"], entry["delay_ps"]))
+    points = dict(zip(entry.get("vd", line["vd"]), entry["delay_ps"]))
     for side in ("slow", "fast"):
         points.setdefault(line["rails"][side], entry["rail_delay_ps"][side])
     controls = sorted(points)
@@ -300,7 +306,7 @@ def fit(line, pump, rc, window, drift=None):
             parameters[f"{name}.{key}"] = values
 
     for name, source in (("line", line), ("line_drift", drift or line)):
-        for band in range(BANDS):
+        for band in sorted(source["bands"]):
             put(f"{name}.{band}", curve(*line_knots(source, band), f"{name} band {band} delay"))
     put("bias", curve(line["vd"], line["ibias_ua"], "ibias"))
     put("bias_drift", curve((drift or line)["vd"], (drift or line)["ibias_ua"], "drift ibias"))
@@ -485,11 +491,11 @@ def search(binary, parameters, fref):
     return {key: result[key] for key in ("band", "trim", "rc_count", "lock_cycles", "vd_lock")}
 
 
-def settle(binary, parameters, fref, band, trim, vd_start, cycles):
+def settle(binary, parameters, fref, band, trim, vd_start, cycles, lock_count=8):
     """End tap phase error, degrees, at each reference cycle from release in track start, and the lock cycle."""
     mode = ENABLE | TRACK_START | band << 2
     commands = [f"fref {fref:.12g}", "reset 4", "run 2", f"preset {vd_start:.9g}",
-                f"write {ADDRESS['lock_count']} 8", f"write {ADDRESS['trim_override']} {trim}", "trace 2",
+                f"write {ADDRESS['lock_count']} {lock_count}", f"write {ADDRESS['trim_override']} {trim}", "trace 2",
                 f"write {ADDRESS['mode']} {mode}", f"run {math.ceil(cycles / 4) + 4}"]
     run = simulate(binary, parameters, commands, "settle")
     start = next((index for index, record in enumerate(run.reference)
@@ -620,9 +626,8 @@ def window_bench(folder, header, netlist):
     return {"early_ps": found["window_early_ps"], "late_ps": found["window_late_ps"]}
 
 
-def characterise(folder, header, netlist, jobs=2, drift=False, fref=None):
-    """Every block characterisation at the header's corner, checked; with drift, the line at both ends too; with
-    fref, the detectors' steering at that reference."""
+def characterise(folder, header, netlist, jobs=2, drift=False):
+    """Every block characterisation at the header's corner, checked; with drift, the line at both ends too."""
     folder = Path(folder)
     temp, vdd = header_conditions(header)
     lines = {"line": ()}
@@ -632,10 +637,8 @@ def characterise(folder, header, netlist, jobs=2, drift=False, fref=None):
                 lines[f"line_{end_temp:g}c_{end_vdd:g}v"] = ("--temp", f"{end_temp:g}", "--vdd", f"{end_vdd:g}",
                                                              f"--levels={DRIFT_LEVELS}", "--bands", DRIFT_BANDS)
     tasks = {name: (block_bench, "line.py", arguments, folder / name) for name, arguments in lines.items()}
-    # the steering gain rises as the period shrinks, so without a reference of its own the model takes it at
-    # both ends of the operating range
-    steering = ("--fref", f"{fref:.6g}") if fref else \
-        ("--fref", f"{OPERATING_HZ[1]:.6g}", "--steer-fref", f"{OPERATING_HZ[0]:.6g}")
+    # the steering gain rises as the period shrinks, so the model takes it at both ends of the operating range
+    steering = ("--fref", f"{OPERATING_HZ[1]:.6g}", "--steer-fref", f"{OPERATING_HZ[0]:.6g}")
     tasks["pump"] = (block_bench, "pump.py", steering, folder / "pump")
     tasks["rc"] = (block_bench, "rc.py", (), folder / "rc")
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -653,10 +656,79 @@ def characterise(folder, header, netlist, jobs=2, drift=False, fref=None):
     return data
 
 
-def characterise_all(folder, header, netlist, jobs=2, fref=None):
-    """Model parameters fitted to the block benches of the header's corner."""
-    data = characterise(folder, header, netlist, jobs, fref=fref)
-    return fit(data["line"], data["pump"], data["rc"], data["window"])
+def merged_line(ends, inner, band):
+    """The line of ends (every band at the rails and the ends of the tuning range) with the one band of inner
+    (the levels between) added: that band and the bias at every level, the other bands at the ends alone."""
+    if band not in inner["bands"] or band not in ends["bands"] or set(inner["vd"]) & set(ends["vd"]):
+        raise ModelError(f"a line run lacks band {band}, or the inner run repeats a level of the ends")
+    points = sorted(zip(ends["vd"] + inner["vd"], ends["ibias_ua"] + inner["ibias_ua"]))
+    line = dict(ends, vd=[vd for vd, _ in points], ibias_ua=[ibias for _, ibias in points], bands=dict(ends["bands"]))
+    delays = sorted(zip(ends["vd"] + inner["vd"], ends["bands"][band]["delay_ps"] + inner["bands"][band]["delay_ps"]))
+    line["bands"][band] = {"vd": [vd for vd, _ in delays], "delay_ps": [delay for _, delay in delays],
+                           "rail_delay_ps": inner["bands"][band]["rail_delay_ps"]}
+    return line
+
+
+def characterise_kept(folder, header, netlist, fref, keep, jobs=2):
+    """Model parameters for one reference, and the band that keep (parameters to band) chooses with them.
+
+    The bands run from the fastest, at the rails and the two ends of the tuning range, until the one after the
+    first band whose slow rail is late by SEARCH_MARGIN_PS, past which the search never goes; only the band that
+    the search keeps runs at the levels between, which set the loop's gain near lock. A search that keeps another
+    band once that band is whole takes that band's levels too."""
+    folder = Path(folder)
+    levels = [float(level) for level in line_levels()]
+    ends, inner = levels[:1] + levels[-1:], levels[1:-1]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {"line": pool.submit(searched_bands, folder, header, netlist, fref, ends),
+                   "pump": pool.submit(block_bench, "pump.py", ("--fref", f"{fref:.6g}"), folder / "pump", header,
+                                       netlist),
+                   "rc": pool.submit(block_bench, "rc.py", (), folder / "rc", header, netlist),
+                   "window": pool.submit(window_bench, folder / "window", header, netlist)}
+        raw = {name: future.result() for name, future in futures.items()}
+    first = raw["line"]
+    pump, rc, window = check_pump(raw["pump"]), check_rc(raw["rc"]), check_window(raw["window"])
+    band = keep(fit(first, pump, rc, window))
+    tried = []
+    while band not in tried:
+        tried.append(band)
+        arguments = (f"--levels={','.join(f'{level:g}' for level in inner)}", "--bands", str(band))
+        more = check_line(block_bench("line.py", arguments, folder / f"line_band{band}", header, netlist),
+                          wanted=[band])
+        parameters = fit(merged_line(first, more, band), pump, rc, window)
+        kept = keep(parameters)
+        if kept == band:
+            return parameters, band
+        band = kept
+    raise ModelError(f"the search moves between bands {tried} as their levels are added")
+
+
+def searched_bands(folder, header, netlist, fref, ends, group=2):
+    """The line at the rails and the ends, from band 0 in groups, up to the band after the first whose slow rail
+    is late, as one checked line."""
+    half_ps = 0.5e12 / fref
+    arguments = f"--levels={','.join(f'{level:g}' for level in ends)}"
+    line = None
+    for start in range(0, BANDS, group):
+        bands = ",".join(str(band) for band in range(start, min(BANDS, start + group)))
+        raw = block_bench("line.py", (arguments, "--bands", bands), folder / f"line_ends_{start}", header, netlist)
+        part = check_line(raw, wanted=list(range(start, min(BANDS, start + group))))
+        if line is None:
+            line = part
+        else:
+            if part["vd"] != line["vd"]:
+                raise ModelError("the line's groups ran at different levels")
+            line["bands"].update(part["bands"])
+        late = [band for band, entry in sorted(line["bands"].items())
+                if entry["rail_delay_ps"]["slow"] > half_ps + SEARCH_MARGIN_PS]
+        if late and late[0] + 1 < len(line["bands"]):
+            break
+    return line
+
+
+def line_levels():
+    import line
+    return line.LEVELS
 
 
 # the command bench
@@ -744,7 +816,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
     parser.add_argument("--out", help="run folder outside signoff")
-    parser.add_argument("--jobs", type=int, default=2)
+    # signoff hands each command one core
+    parser.add_argument("--jobs", type=int, default=1 if "SIGNOFF_DIR" in os.environ else 2)
     args = parser.parse_args()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     problems = []

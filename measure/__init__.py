@@ -1,4 +1,4 @@
-from .lock import lock_flag, release_time
+from .lock import divide_ratio, lock_flag, release_time
 from .loop import COLUMNS, end_tap_record, loop_figures
 from .power import average_power_mw
 from .settling import settling_cycles, settling_error_pct

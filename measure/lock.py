@@ -47,3 +47,18 @@ def release_time(time, force_slow, force_fast, level):
     fractions = [(line[last] - level) / (line[last] - line[last + 1])
                  for line in (force_slow, force_fast) if line[last] > level]
     return float(time[last] + max(fractions) * (time[last + 1] - time[last]))
+
+
+def divide_ratio(time, clk_div, level, period, start=0.0):
+    """Mean spacing of the rising edges of clk_div after start, in reference periods, and the largest departure
+    of any one spacing from that mean, also in periods."""
+    time, clk_div = _levels(time, clk_div, level)
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    rises = np.asarray(crossings(time, clk_div, level, "rise"), dtype=float)
+    rises = rises[rises >= start]
+    if len(rises) < 3:
+        raise MeasureError(f"divide ratio: {len(rises)} rising edges of the divided clock, at least 3 are needed")
+    spacing = np.diff(rises) / period
+    mean = float(np.mean(spacing))
+    return mean, float(np.max(np.abs(spacing - mean)))

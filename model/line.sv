@@ -11,11 +11,13 @@ module line (
   parameters::curve drifted[6];
   logic [2:0] band;
 
+  // a fit for one reference may leave out the slow bands that its search never reaches
   initial
-    for (int b = 0; b < 6; b++) begin
-      own[b] = new($sformatf("line.%0d", b));
-      drifted[b] = new($sformatf("line_drift.%0d", b));
-    end
+    for (int b = 0; b < 6; b++)
+      if (b == 0 || parameters::present($sformatf("line.%0d.x", b))) begin
+        own[b] = new($sformatf("line.%0d", b));
+        drifted[b] = new($sformatf("line_drift.%0d", b));
+      end
 
   assign band = 3'($countones(band_therm));
 
@@ -26,8 +28,11 @@ module line (
     else
       delay_ps = 0.0;
 
-  always @(band_therm)
+  always @(band_therm) begin
     assert ((band_therm & (band_therm + 5'd1)) == 5'd0)
       else $error("band_therm %b is not a thermometer code", band_therm);
+    if (own[band] == null)
+      $fatal(1, "band %0d has no line table", band);
+  end
 
 endmodule

@@ -29,6 +29,11 @@ package parameters;
     loaded = 1;
   endfunction
 
+  function automatic bit present(string name);
+    load();
+    return entries.exists(name);
+  endfunction
+
   function automatic int count(string name);
     load();
     if (!entries.exists(name)) $fatal(1, "parameter %s missing", name);

@@ -138,7 +138,8 @@ def test_wrapper_counts_toggles_and_high_time(tmp_path):
     assert activity.ports["late"] == (0, 49375.0)
     assert activity.ports["rc_done"] == (0, 0.0)
     assert activity.ports["rst_n"] == (1, 48125.0)
-    assert activity.ports["reg_we"] == (2, 3750.0)
+    # the wrapper presets the registers, so the register port stays idle
+    assert activity.ports["reg_we"] == (0, 0.0)
     assert activity.ports["clk"][1] == 24375.0
 
 

@@ -81,7 +81,7 @@ def test_preset_refuses_a_rising_line_or_an_empty_range():
 # run length
 
 def test_run_length_is_a_count_from_the_model_lock():
-    assert loop.run_cycles(40) == loop.RELEASE_CYCLES + 40 + 16 + 8 + 10
+    assert loop.run_cycles(40) == loop.RELEASE_CYCLES + 40 + 4 + 8 + 10
     assert loop.run_cycles(80) - loop.run_cycles(40) == 50
 
 
@@ -117,10 +117,11 @@ def test_deck_stops_once_the_lock_flag_has_held(deck):
     control = deck.split(".control", 1)[1]
     assert re.search(r"^stop when time > 2\.5e-09$", control, re.M)
     assert re.search(r"^stop when v\(lock\) > 0\.35$", control, re.M)
-    assert re.search(r"^if trise < 2\.59375e-08$", control, re.M)
-    assert re.search(r"^  let tend = trise \+ 5\.15625e-09$", control, re.M)
-    short = loop.deck(Path("header.spice"), Path("cells.spice"), FREF, 0.0, 2, 0.7, 1.5625e-12)
-    assert "stop when" not in short and re.search(r"^run$", short, re.M)
+    assert re.search(r"^if trise < 2\.96875e-08$", control, re.M)
+    assert re.search(r"^  let tend = trise \+ 1\.40625e-09$", control, re.M)
+    assert "if tend" not in control
+    check = loop.deck(Path("header.spice"), Path("cells.spice"), FREF, 0.0, 2, 0.7, 1.5625e-12)
+    assert "stop when" not in check and re.search(r"^run$", check, re.M)
 
 
 def test_header_vdd_is_read_or_refused(tmp_path):
@@ -165,12 +166,14 @@ def test_deck_presets_the_control_and_keeps_the_strobe_alone_on_its_supply(deck)
     assert not re.search(r"^x\S+ .* vdd 0 gate$", deck, re.M)
 
 
-def test_wrapper_writes_the_registers_in_order():
+def test_wrapper_presets_the_registers_and_passes_the_synchroniser():
     text = loop.WRAPPER.read_text()
-    writes = re.findall(r"4'd(\d+): write\((ADDR_\w+)", text)
-    assert [address for _, address in writes] == ["ADDR_LOCK_COUNT", "ADDR_TRIM_OVERRIDE", "ADDR_MODE"]
-    assert [int(edge) for edge, _ in writes] == sorted(int(edge) for edge, _ in writes)
-    assert re.search(r"write\(ADDR_MODE, \{1'b1, 2'b00, BAND, 1'b0, 1'b1\}\)", text)
+    assert "write(" not in text
+    for register, value in (("lock_count", "LOCK_COUNT"), ("trim_override_value", "TRIM"), ("code", "CODE")):
+        assert f"force logic_top.registers.{register} = {value};" in text
+    assert "force logic_top.registers.mode = {1'b1, 2'b00, BAND, 1'b0, 1'b1};" in text
+    assert "#1 force logic_top.rst_sync_n = 1'b1;" in text
+    assert re.search(r"#\(START_PS\);\s+@\(posedge clk\);\s+force logic_top\.registers\.mode = ", text)
     assert "assign drive = ~{band_therm, trim, force_slow, force_fast, rc_start, odd_sel, even_sel, weight," in text
 
 
@@ -192,24 +195,40 @@ def test_released_errors_start_after_release():
 
 # the wrapper in Icarus alone
 
-def test_wrapper_holds_then_releases_in_track_start(tmp_path):
+def wrapper_edges(tmp_path, preset_band):
     sources = [ROOT / line.strip() for line in (ROOT / "rtl" / "strobe_ctrl.f").read_text().splitlines() if line.strip()]
     testbench = ROOT / "tests" / "cases" / "loop" / "strobe_loop_tb.sv"
-    build = subprocess.run(["iverilog", "-g2012", "-s", "strobe_loop_tb", "-o", str(tmp_path / "tb.vvp"),
-                            *map(str, sources), str(loop.WRAPPER), str(testbench)], capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", "-s", "strobe_loop_tb", f"-Pstrobe_loop_tb.PRESET_BAND={preset_band}",
+                            "-o", str(tmp_path / "tb.vvp"), *map(str, sources), str(loop.WRAPPER), str(testbench)],
+                           capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     run = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True, timeout=60)
     assert run.returncode == 0 and "end" in run.stdout.splitlines(), run.stdout + run.stderr
     lines = {int(words[1]): words for words in (line.split() for line in run.stdout.splitlines()) if words[0] == "edge"}
+    return run.stdout, lines
 
-    # held at reset values until the sequencer sees MODE, then band 3, trim 21 and no force
-    assert "start band_therm 00000 trim 16 force 11" in run.stdout
+
+def test_wrapper_holds_then_releases_in_track_start(tmp_path):
+    stdout, lines = wrapper_edges(tmp_path, 0)
+
+    # held at reset values until the sequencer sees MODE on the second rising edge, then band 3, trim 21 and no
+    # force
+    assert "start band_therm 00000 trim 16 force 11" in stdout
     release = min(edge for edge, words in lines.items() if words[7] == "00")
-    assert release == 7
+    assert release == 2
     assert all(lines[edge][3:8:2] == ["00000", "16", "11"] for edge in range(1, release))
     assert all(lines[edge][3:8:2] == ["00111", "21", "00"] for edge in range(release, 24))
 
-    # the code stays at 0, with no weight unit set; lock after eight samples in the window and the synchroniser
+    # the code stays at 0, with no weight unit set; lock after eight samples in the window
     assert lines[23][9] == "00000000"
     lock = min(edge for edge, words in lines.items() if words[11] == "1")
-    assert 8 <= lock - release <= 11
+    assert lock - release == 8
+
+
+def test_wrapper_holds_in_the_run_band_when_it_starts_at_lock(tmp_path):
+    stdout, lines = wrapper_edges(tmp_path, 1)
+    assert "start band_therm 00111 trim 21 force 11" in stdout
+    release = min(edge for edge, words in lines.items() if words[7] == "00")
+    assert release == 2
+    assert all(lines[edge][3:8:2] == ["00111", "21", "11"] for edge in range(1, release))
+    assert all(lines[edge][3:8:2] == ["00111", "21", "00"] for edge in range(release, 24))

@@ -8,9 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import (COLUMNS, MeasureError, average_power_mw, crossings, differential_crossings, duty_cycle_pct,
-                     edge_delays, end_tap_phase, lock_error_deg, lock_flag, read_waves, release_time, settle_cycles,
-                     settling_cycles, settling_error_pct, stage_delays, static_phase_error_ps)
+from measure import (COLUMNS, MeasureError, average_power_mw, crossings, differential_crossings, divide_ratio,
+                     duty_cycle_pct, edge_delays, end_tap_phase, lock_error_deg, lock_flag, read_waves, release_time,
+                     settle_cycles, settling_cycles, settling_error_pct, stage_delays, static_phase_error_ps)
 
 CASES = ROOT / "tests" / "cases" / "measure"
 PS = 1e-12
@@ -293,6 +293,36 @@ def test_settling_error_is_relative_to_the_transistors():
     assert settling_error_pct(10.0, 5.0) == pytest.approx(50.0)
     with pytest.raises(MeasureError, match="positive"):
         settling_error_pct(0.0, 5.0)
+
+
+
+# divided clock
+
+def test_divide_ratio_counts_reference_periods():
+    period = 312.5 * PS
+    time = np.arange(0, 40 * period, 0.5 * PS)
+    rises = [(2.5 + 4 * n) * period for n in range(9)]
+    clk_div = trapezoid(time, rises, [rise + 2 * period for rise in rises], 0.0, VDD)
+    ratio, departure = divide_ratio(time, clk_div, VDD / 2, period)
+    assert ratio == pytest.approx(4.0, abs=1e-3) and departure < 1e-3
+    # a divide by two, and the same clock against a reference twice as fast, are told apart
+    assert divide_ratio(time, clk_div, VDD / 2, period / 2)[0] == pytest.approx(8.0, abs=2e-3)
+    halves = [(2.5 + 2 * n) * period for n in range(18)]
+    assert divide_ratio(time, trapezoid(time, halves, [rise + period for rise in halves], 0.0, VDD), VDD / 2,
+                        period)[0] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_divide_ratio_reports_a_missed_edge_and_fails_without_edges():
+    period = 312.5 * PS
+    time = np.arange(0, 40 * period, 0.5 * PS)
+    rises = [(2.5 + 4 * n) * period for n in range(9) if n != 4]
+    clk_div = trapezoid(time, rises, [rise + 2 * period for rise in rises], 0.0, VDD)
+    ratio, departure = divide_ratio(time, clk_div, VDD / 2, period)
+    assert departure > 3.0
+    with pytest.raises(MeasureError, match="at least 3"):
+        divide_ratio(time, np.zeros(len(time)), VDD / 2, period)
+    with pytest.raises(MeasureError, match="at least 3"):
+        divide_ratio(time, clk_div, VDD / 2, period, start=30 * period)
 
 
 # lock flag and release

@@ -319,3 +319,97 @@ def test_steer_table_is_checked():
                 [[3.125e-10, "full"]], "1.3"):
         with pytest.raises(ModelError):
             model.steer_table(bad)
+
+
+# a fit for one reference: every band that the search reaches at the ends of the tuning range, one band whole
+
+def split_line(line, keep_levels, bands):
+    """The nominal line's raw table cut to some levels and bands, as line.py would print it."""
+    indices = [line["vd"].index(level) for level in keep_levels]
+    return {"vdd": line["vdd"], "temp": line["temp"], "vd": list(keep_levels), "rails": line["rails"],
+            "ibias_ua": [line["ibias_ua"][index] for index in indices],
+            "bands": [{"band": entry["band"], "delay_ps": [entry["delay_ps"][index] for index in indices],
+                       "rail_delay_ps": entry["rail_delay_ps"]} for entry in line["bands"] if entry["band"] in bands]}
+
+
+def test_merged_line_gives_the_kept_band_every_level():
+    line = nominal_data()["line"]
+    ends = model.check_line(split_line(line, [-0.35, 0.35], range(6)))
+    inner = model.check_line(split_line(line, [-0.25, -0.15, 0.0, 0.15, 0.25], [2]), wanted=[2])
+    merged = model.merged_line(ends, inner, 2)
+    whole = model.check_line(line)
+    assert model.line_knots(merged, 2) == model.line_knots(whole, 2)
+    assert merged["vd"] == whole["vd"] and merged["ibias_ua"] == whole["ibias_ua"]
+    rails = line["rails"]["slow"], line["rails"]["fast"]
+    assert model.line_knots(merged, 1)[0] == [rails[0], -0.35, 0.35, rails[1]]
+    with pytest.raises(ModelError, match="lacks band 3"):
+        model.merged_line(ends, inner, 3)
+    with pytest.raises(ModelError, match="lacks band 2"):
+        model.merged_line(model.check_line(split_line(line, [-0.35, 0.35], [0, 1]), wanted=[0, 1]), inner, 2)
+    with pytest.raises(ModelError, match="expected \\[2\\]"):
+        model.check_line(split_line(line, [0.0], [1, 2]), wanted=[2])
+
+
+def test_searched_bands_stop_after_the_band_past_the_first_late_one(monkeypatch, tmp_path):
+    line = nominal_data()["line"]
+    asked = []
+
+    def bench(script, arguments, folder, header, netlist):
+        assert script == "line.py" and arguments[0] == "--levels=-0.35,0.35" and arguments[1] == "--bands"
+        bands = [int(band) for band in arguments[2].split(",")]
+        asked.append(bands)
+        return split_line(line, [-0.35, 0.35], bands)
+
+    monkeypatch.setattr(model, "block_bench", bench)
+    # 3.2 GHz: band 0's slow rail (191 ps) is late of 156 ps, so bands 0 and 1 are enough
+    found = model.searched_bands(tmp_path, "header", "cells", 3.2e9, [-0.35, 0.35])
+    assert asked == [[0, 1]] and sorted(found["bands"]) == [0, 1]
+    # 1.6 GHz: band 2's slow rail (340 ps) is the first late of 312 ps, so band 3 is needed too
+    asked.clear()
+    found = model.searched_bands(tmp_path, "header", "cells", 1.6e9, [-0.35, 0.35])
+    assert asked == [[0, 1], [2, 3]] and sorted(found["bands"]) == [0, 1, 2, 3]
+    # 1.2 GHz: no band's slow rail is late by the margin before band 3, so every band runs
+    asked.clear()
+    found = model.searched_bands(tmp_path, "header", "cells", 1.2e9, [-0.35, 0.35])
+    assert asked == [[0, 1], [2, 3], [4, 5]] and sorted(found["bands"]) == list(range(6))
+
+
+def test_model_without_the_slow_bands_searches_alike_and_refuses_a_missing_band(binary):
+    data = nominal_data()
+    line = data["line"]
+    fast = model.merged_line(model.check_line(split_line(line, [-0.35, 0.35], [0, 1, 2]), wanted=[0, 1, 2]),
+                             model.check_line(split_line(line, [-0.25, -0.15, 0.0, 0.15, 0.25], [1]), wanted=[1]), 1)
+    parameters = model.fit(fast, model.check_pump(data["pump"]), model.check_rc(data["rc"]),
+                           model.check_window(data["window"]))
+    assert "line.3.x" not in parameters and "line.2.x" in parameters
+    result = model.search(binary, parameters, 3.2e9)
+    assert result["band"] == model.search(binary, nominal_parameters(), 3.2e9)["band"] == 1
+    with pytest.raises(ModelError, match="band 3 has no line table"):
+        model.search(binary, parameters, 1.6e9)
+
+
+def test_kept_band_takes_its_levels_and_a_moving_search_fails(monkeypatch, tmp_path):
+    data = nominal_data()
+    runs = []
+
+    def bench(script, arguments, folder, header, netlist):
+        runs.append((script, arguments))
+        if script != "line.py":
+            return data["pump" if script == "pump.py" else "rc"]
+        levels = [float(level) for level in arguments[0].split("=")[1].split(",")]
+        return split_line(data["line"], levels, [int(band) for band in arguments[2].split(",")])
+
+    monkeypatch.setattr(model, "block_bench", bench)
+    monkeypatch.setattr(model, "window_bench", lambda folder, header, netlist: data["window"])
+    monkeypatch.setattr(model, "line_levels", lambda: data["line"]["vd"])
+    choices = iter([1, 2, 2])
+    parameters, band = model.characterise_kept(tmp_path, "header", "cells", 1.6e9, lambda fitted: next(choices), 1)
+    assert band == 2
+    whole = nominal_parameters()
+    assert parameters["line.2.x"] == whole["line.2.x"] and parameters["line.2.y"] == whole["line.2.y"]
+    assert len(parameters["line.1.x"]) == 4 and len(parameters["line.0.x"]) == 4 and "line.4.x" not in parameters
+    assert [arguments[2] for script, arguments in runs if script == "line.py"] == ["0,1", "2,3", "1", "2"]
+
+    alternating = iter([1, 2, 1, 2])
+    with pytest.raises(ModelError, match="moves between bands"):
+        model.characterise_kept(tmp_path, "header", "cells", 1.6e9, lambda fitted: next(alternating), 1)

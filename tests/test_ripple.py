@@ -208,13 +208,14 @@ def test_ripple_reaches_the_strobe_through_the_grid_and_its_decoupling(ripple_de
     assert re.search(r"^vsup vdd 0 \{vdd\}$", plain, re.M) and "sin(" not in plain and "v(strobe_n)" not in plain
 
 
-def test_ripple_run_goes_on_for_two_ripple_periods_after_the_flag(ripple_deck):
+def test_ripple_run_goes_on_for_one_ripple_period_after_the_flag(ripple_deck):
     control = ripple_deck.split(".control", 1)[1]
-    assert re.search(r"^  let tend = trise \+ 2\.0468[78]e-08$", control, re.M)
-    assert re.search(r"^if trise < 2\.625e-08$", control, re.M)
+    # 32 reference cycles of the ripple and 1.5 for the last strobe edge and the reference edge after it
+    assert re.search(r"^  let tend = trise \+ 1\.0468[78]e-08$", control, re.M)
+    assert re.search(r"^if trise < 3\.625e-08$", control, re.M)
     assert "v(clk_p_src) v(clk_n_src) v(strobe_n)" in control
-    assert loop.ripple_tail(FREF) == pytest.approx(65.5)
-    assert loop.ripple_cycles(40, FREF) == loop.RELEASE_CYCLES + 40 + 18 + 66
+    assert loop.ripple_tail(FREF) == pytest.approx(33.5)
+    assert loop.ripple_cycles(40, FREF) == loop.RELEASE_CYCLES + 40 + 18 + 34
 
 
 def test_ripple_option_takes_volts():
@@ -241,7 +242,8 @@ def test_wrapper_presets_and_holds_the_code(tmp_path, code, odd, even, weight):
     for words in lines:
         assert words[3:12:2] == [str(code), str(code), str(odd), str(even), weight], words
 
-    # the sequence itself is the one without a preset: release at edge 7, lock 8 to 11 edges later
+    # the sequence itself is the one without a code preset: release on the second rising edge, lock eight samples
+    # later
     release = min(int(words[1]) for words in lines if words[13] == "00")
     lock = min(int(words[1]) for words in lines if words[15] == "1")
-    assert release == 7 and 8 <= lock - release <= 11
+    assert release == 2 and lock - release == 8

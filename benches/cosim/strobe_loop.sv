@@ -1,12 +1,12 @@
 `timescale 1ps/1fs
 
-module strobe_loop
-  import strobe_ctrl_pkg::*;
-#(
+module strobe_loop #(
   parameter logic [2:0] BAND = 3'd0,
   parameter logic [4:0] TRIM = 5'd16,
   parameter logic [5:0] LOCK_COUNT = 6'd8,
-  parameter logic [6:0] CODE = 7'd0
+  parameter logic [6:0] CODE = 7'd0,
+  parameter int START_PS = 0,
+  parameter bit PRESET_BAND = 1'b0
 ) (
   input  logic [3:0]  sense,
   output logic [29:0] drive
@@ -32,7 +32,7 @@ module strobe_loop
   logic       lock;
   logic       lock_lost;
   logic       cal_fail;
-  logic [3:0] edges;
+  logic       enabled = 1'b0;
 
   assign {clk, early, late, rc_done} = sense;
 
@@ -71,28 +71,45 @@ module strobe_loop
     reg_we = 1'b0;
     reg_addr = 4'h0;
     reg_wdata = 8'h00;
-    edges = 4'd0;
   end
 
-  // the port changes on falling edges, half a cycle clear of the rising edge that takes it, and the writes
-  // start once the reset synchroniser has let go; the code stays at its reset value, 0
-  always @(negedge clk) begin
-    if (edges != 4'hf)
-      edges <= edges + 4'd1;
-    reg_we <= 1'b0;
-    case (edges)
-      4'd0: rst_n <= 1'b1;
-      4'd2: write(ADDR_LOCK_COUNT, {2'd0, LOCK_COUNT});
-      4'd3: write(ADDR_TRIM_OVERRIDE, {3'd0, TRIM});
-      4'd4: write(ADDR_MODE, {1'b1, 2'b00, BAND, 1'b0, 1'b1});  // track start, band, enable
-      default: ;
-    endcase
+  always @(negedge clk)
+    rst_n <= 1'b1;
+
+  // LOCK_COUNT, TRIM_OVERRIDE, CODE and then MODE (track start, band, enable) are preset, as the pump's control
+  // is, and the reset synchroniser is passed once the reset has cleared every flop; the register port and the
+  // synchroniser have their own benches. clk comes out of the divider with a glitch or two while the line starts,
+  // so enable waits for START_PS and one more rising edge: the sequencer then releases the pump on the next, and
+  // its first sample is one that the early and late synchronisers took after START_PS
+  initial begin
+    force logic_top.registers.lock_count = LOCK_COUNT;
+    force logic_top.registers.trim_override_value = TRIM;
+    force logic_top.registers.code = CODE;
+    force logic_top.registers.mode = 8'd0;
+    #1 force logic_top.rst_sync_n = 1'b1;
+    #(START_PS);
+    @(posedge clk);
+    force logic_top.registers.mode = {1'b1, 2'b00, BAND, 1'b0, 1'b1};
+    enabled = 1'b1;
   end
 
-  // a code other than 0 is preset in the code register and the code path from time zero until the synchroniser
-  // has let go, as the pump's control is preset, because the logic walks one code a cycle and would take 72
-  // cycles to reach the middle of the range; once released, the logic holds it, since the code and the applied
-  // code agree
+  // a run that starts at the lock control holds the line in its band and the pump at its trim from time zero, as
+  // in lock, so that release changes nothing but the force lines; track start otherwise holds band 0 until release
+  if (PRESET_BAND) begin : preset_band
+    initial begin
+      force logic_top.sequencer.band = BAND;
+      force logic_top.sequencer.band_therm = strobe_ctrl_pkg::thermometer(BAND);
+      force logic_top.sequencer.trim = TRIM;
+      wait (enabled);
+      release logic_top.sequencer.band;
+      release logic_top.sequencer.band_therm;
+      release logic_top.sequencer.trim;
+    end
+  end
+
+  // a code other than 0 is also preset in the code path until the falling edge after release, because the
+  // logic walks one code a cycle and would take 72 cycles to reach the middle of the range; from then on the
+  // logic holds it, since the code and the applied code agree
   if (CODE != 7'd0) begin : preset
     logic [2:0] odd_sel_preset;
     logic [2:0] even_sel_preset;
@@ -106,25 +123,19 @@ module strobe_loop
     );
 
     initial begin
-      force logic_top.registers.code = CODE;
       force logic_top.code_step.applied = CODE;
       force logic_top.code_step.odd_sel = odd_sel_preset;
       force logic_top.code_step.even_sel = even_sel_preset;
       force logic_top.code_step.weight = weight_preset;
-      wait (edges == 4'd4);
-      release logic_top.registers.code;
+      wait (enabled);
+      @(posedge clk);
+      @(negedge clk);
       release logic_top.code_step.applied;
       release logic_top.code_step.odd_sel;
       release logic_top.code_step.even_sel;
       release logic_top.code_step.weight;
     end
   end
-
-  task automatic write(input logic [3:0] address, input logic [7:0] data);
-    reg_addr <= address;
-    reg_wdata <= data;
-    reg_we <= 1'b1;
-  endtask
 
   // port activity, with +activity+FILE only
   localparam int WATCHED = 56;

@@ -2,6 +2,8 @@
 
 module strobe_loop_tb;
 
+  parameter bit PRESET_BAND = 1'b0;
+
   logic        clk = 1'b0;
   logic [3:0]  sense;
   logic [29:0] drive;
@@ -11,7 +13,8 @@ module strobe_loop_tb;
   assign sense = {clk, 1'b0, 1'b0, 1'b0};
   assign outputs = ~drive;
 
-  strobe_loop #(.BAND(3'd3), .TRIM(5'd21), .LOCK_COUNT(6'd8)) bench (.sense(sense), .drive(drive));
+  strobe_loop #(.BAND(3'd3), .TRIM(5'd21), .LOCK_COUNT(6'd8), .PRESET_BAND(PRESET_BAND)) bench (.sense(sense),
+                                                                                              .drive(drive));
 
   always #625 clk = ~clk;
   always @(posedge clk) rising <= rising + 1;
