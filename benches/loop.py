@@ -69,16 +69,21 @@ STEPS_PER_CYCLE = 200
 # the kit's models stopped with 3.125 ps steps at ff within 0.4 ns of power-up, and at tt and 1.6 ghz 28 ns into
 # the run, and ngspice cannot retry a failed point of an osdi device, so no step is longer than this
 LONGEST_STEP = 1.5625e-12
-# the static phase error is judged at 3.2 ghz, so the runs there carry the worst seed of the detector bench
+# the static phase error is judged at 3.2 ghz, so the runs there carry the worst seed of the detector bench, picked
+# from runs of 8 cycles from the locked state where the detector bench fits its offsets over 12
 SEED_FREF = 3.2e9
+SEED_CYCLES = 8
 BRIDGE_S = 15e-12
 MODEL_CYCLES = 256
 CHECK_CYCLES = 2
 START_CYCLES = 2
 # the wrapper presets the registers and enables the sequencer on the first rising edge of clk_div after
-# ENABLE_CYCLES, so the pump is released on the next, 5.2 (1.6 ghz) to 6.5 (3.2 ghz) reference cycles in
-ENABLE_CYCLES = 1
-RELEASE_CYCLES = 8
+# ENABLE_CYCLES, so the pump is released on the next, 17.2 (1.6 ghz) to 18.5 (3.2 ghz) reference cycles in. the bias
+# and the line are still settling from power-up for about ten cycles, and at ss a release 6.6 cycles in started the
+# loop 7 degrees off its preset and slowed its first cycles, which moved its settling against the model from 10.7 to
+# 28.7%
+ENABLE_CYCLES = 13
+RELEASE_CYCLES = 20
 # the lock flag is first watched once the logic has driven it low, well before it can rise
 WATCH_CYCLES = 8
 VCM = 0.35
@@ -602,7 +607,7 @@ def worst_seed(folder, header, cells, fref, band, trim, vd_lock, wanted="worst")
     bench = detector.Bench(folder / "detector", header, cells, JOBS)
     (folder / "detector").mkdir(parents=True, exist_ok=True)
     try:
-        offsets, nominal, fit, _ = detector.seed_offsets(bench, fref, band, trim, vd_lock)
+        offsets, nominal, fit, _ = detector.seed_offsets(bench, fref, band, trim, vd_lock, SEED_CYCLES)
         pick = detector.largest(offsets) if wanted == "worst" else detector.SEEDS.index(wanted)
     except (detector.BenchError, MeasureError) as error:
         raise BenchError(f"detector seeds: {error}") from None

@@ -40,6 +40,8 @@ STEP_V = 0.002
 STEP_CYCLES = 64
 # a band whose slow rail is this much late is late under force_slow, whatever the window and the rail's extrapolation
 SEARCH_MARGIN_PS = 10.0
+# the window's edges for one reference's search, at the plan's 1 ps for a short block bench
+KEPT_WINDOW_STEP = "1p"
 
 ADDRESS = {"code": 0, "mode": 1, "trim_override": 2, "lock_count": 9, "loss_count": 10, "status": 11,
            "applied_code": 12, "rc_count": 13}
@@ -595,8 +597,9 @@ def block_bench(script, arguments, folder, header, netlist):
     return read_json(output, script)
 
 
-def window_bench(folder, header, netlist):
-    """Window edges from the clocked blocks' phase window deck, with the cells of the netlist."""
+def window_bench(folder, header, netlist, step="0.5p"):
+    """Window edges from the clocked blocks' phase window deck, with the cells of the netlist, at a step of at
+    most step."""
     import clocked
     folder.mkdir(parents=True, exist_ok=True)
     lines = (ROOT / "benches" / "block" / "clocked_window.sp").read_text().splitlines()
@@ -608,6 +611,10 @@ def window_bench(folder, header, netlist):
         raise ModelError("clocked_window.sp: no sweep to cut")
     lines[sweep[0]] = "compose sweep values (-20p) 20p"
     lines[lines.index("let sweep = vector(13)")] = "let sweep = vector(2)"
+    runs = [index for index, line in enumerate(lines) if line.strip() == "tran 0.5p $&tstop"]
+    if len(runs) != 1:
+        raise ModelError("clocked_window.sp: no transient to step")
+    lines[runs[0]] = lines[runs[0]].replace("0.5p", step)
     for line in lines[1:]:
         include = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
         if include:
@@ -684,7 +691,7 @@ def characterise_kept(folder, header, netlist, fref, keep, jobs=2):
                    "pump": pool.submit(block_bench, "pump.py", ("--fref", f"{fref:.6g}"), folder / "pump", header,
                                        netlist),
                    "rc": pool.submit(block_bench, "rc.py", (), folder / "rc", header, netlist),
-                   "window": pool.submit(window_bench, folder / "window", header, netlist)}
+                   "window": pool.submit(window_bench, folder / "window", header, netlist, KEPT_WINDOW_STEP)}
         raw = {name: future.result() for name, future in futures.items()}
     first = raw["line"]
     pump, rc, window = check_pump(raw["pump"]), check_rc(raw["rc"]), check_window(raw["window"])

@@ -329,3 +329,36 @@ The first flow runs of the logic raised one case against the plan.
        which leaves 28.2 ps. A register after the product would allow rvt cells and add one logic cycle before
        release; it is not taken.
      - The flow bench's logic_setup row.
+
+Review of the selector, the line and the crossings
+--------------------------------------------------
+
+The review of the design with its logic, model, detector, budget, flow and ripple benches raised findings 37 to 50.
+Findings 44 and 48, on the run time, are taken here; the others stand with the selector and crossings work in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - CI took 71 minutes of wall time on one 8-core machine and 103 on another, with loop runs of 1,400 to
+       2,940 CPU seconds, 450 of them in block fits, and the four faults after every row.
+     - serious
+     - The registers preset in the loop wrapper, four in-window samples and four held cycles, the line at every
+       level only in the kept band, one ngspice a command under signoff, one ripple period. The two-run form at
+       1.6 GHz was built and run, and taken out again, because it showed the model's small-signal decay 24 to 29%
+       slower than the transistors' (attempts note Sign-off run time).
+     - CI's own time and the cpu_seconds of every bench (README); signoff_run_time and loop_run_time in
+       signoff/pending with their attempts.
+   * - 48
+     - The named levers take a loop run from 2,050 to about 1,430 CPU seconds at best, and eleven loops with
+       twelve selector seeds reach about 79 minutes of packing on 8 cores.
+     - serious
+     - As for 44. The selector's composed bench is not built yet.
+     - As for 44; bench_selector_ci in signoff/pending.

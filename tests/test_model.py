@@ -400,7 +400,7 @@ def test_kept_band_takes_its_levels_and_a_moving_search_fails(monkeypatch, tmp_p
         return split_line(data["line"], levels, [int(band) for band in arguments[2].split(",")])
 
     monkeypatch.setattr(model, "block_bench", bench)
-    monkeypatch.setattr(model, "window_bench", lambda folder, header, netlist: data["window"])
+    monkeypatch.setattr(model, "window_bench", lambda folder, header, netlist, step: data["window"])
     monkeypatch.setattr(model, "line_levels", lambda: data["line"]["vd"])
     choices = iter([1, 2, 2])
     parameters, band = model.characterise_kept(tmp_path, "header", "cells", 1.6e9, lambda fitted: next(choices), 1)

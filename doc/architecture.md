@@ -253,7 +253,7 @@ reference cycles.
 |---|---|---|
 | bands | the line with its real tap loads against control for each band | fref_low_ghz, fref_high_ghz, overlap_pct, K_DL at both ends, the overlap of the kept ranges against the window |
 | model | block benches at the corner, the model fitted to them, the Verilator model with the logic | fref_over_bw for every band at both ends of its share, lock_cycles at 1.6 and 3.2 GHz |
-| loop | block benches at the bench's fref (the pump, rc_timer and window, every band that the search reaches at the rails and the ends of the tuning range, and the band that it keeps at every level) and the model's search; at 3.2 GHz the detector bench's seeds at the searched band, trim and lock control; then the transistor loop with the logic in d_cosim under Icarus in track start, with the worst seed's mismatch on the detectors and pump at 3.2 GHz. The whole form runs from a preset 45 degrees out until the lock flag holds, against the model from the same preset. The short form runs the model from that preset until lock, and the transistors from the model's lock control moved 6 ps toward a shorter line, against the model from the same control | lock_error_deg, lock_flag, duty_pct, spe_ps (3.2 GHz), power_mw (analog and the logic's OpenSTA estimate), settling_error_pct, cpu_seconds; the short form also divide_ratio, correction_sign, the fitted retention of both and model_lock_cycles; with ripple_v, from the model's lock control without the seed search, pp_jitter_ps at code 64 over one ripple period |
+| loop | block benches at the bench's fref (the pump, rc_timer and window, every band that the search can reach at the rails and the ends of the tuning range, and the band that it keeps at every level) and the model's search; at 3.2 GHz the detector bench's seeds at the searched band, trim and lock control; then the transistor loop with the logic in d_cosim under Icarus in track start from a preset 45 degrees out, with the worst seed's mismatch on the detectors and pump at 3.2 GHz, and the model from the same preset | lock_error_deg, lock_flag, duty_pct, spe_ps (3.2 GHz), power_mw (analog and the logic's OpenSTA estimate), settling_error_pct, divide_ratio, cpu_seconds; with ripple_v, from the model's lock control without the seed search, pp_jitter_ps at code 64 over one ripple period |
 | detector | the line, bias, detectors and pump in a closed loop with every tap load at 3.2 GHz and trim 8, locked, then each of three named seeds from that state | offset_ps (worst seed), nominal_offset_ps, the offset of every seed |
 | budget | .noise of each block on the strobe's path at seven bias points of the cycle, and 41 to 44 charge kicks of 0.03 fC in one transient for the impulse sensitivity | rj_ps, an estimate, and its share by block |
 | logic | Verilator bench of the logic around the model | failures |
@@ -263,27 +263,24 @@ reference cycles.
 In the loop run the logic runs in d_cosim with one input vector and one output vector, through bridges of 15 ps,
 and each bridge input is loaded by a transistor gate like the logic's own input. A bench wrapper presets LOCK_COUNT,
 TRIM_OVERRIDE, CODE and MODE in the register block and passes the reset synchroniser, as the pump's control is
-preset, and sets enable on the first rising edge of clk_div after two reference cycles, so the pump is released
-about 9 reference cycles in and the sequencer's first sample is one that the synchronisers took from the strobe.
+preset, and sets enable on the first rising edge of clk_div after one reference cycle, so the pump is released on
+the next, 5.2 (1.6 GHz) to 6.5 (3.2 GHz) reference cycles in, and the sequencer's first sample is one that the
+synchronisers took from the strobe.
 Transients that judge timing use trap integration with a step of at most T/200, and of at most 1.5625 ps, because
 the kit's models stop with steps of 3.125 ps (at ff within 0.4 ns of power-up, at tt and 1.6 GHz 28 ns into the run).
 
-The sign-off run takes the whole form at 3.2 GHz with the kit's wire loads, where the static phase error is judged,
-and the specification's two-run form, here the short form, at 1.6 GHz and with doubled wire loads, because a
-corner's loop runs take well over 30 minutes. `make loop` runs the whole form at any corner and reference. The whole
-form writes LOCK_COUNT 4, so the last 16 reference cycles before the flag lie in the window, holds the line in band 0
-until release as track start does, and ends once the lock flag has held for 4 reference cycles; the model from the
-same preset gives the settling comparison. The short form holds the line in its band and the pump at its trim from
-time zero, as in lock, writes LOCK_COUNT 1 and runs at least 16 reference cycles after release and until the flag
-has held for 4. Its lock error, duty cycle and power come from its last 4 cycles, its static phase error from the
-error that the step's decay tends to, fitted as e[n+1] - e = r (e[n] - e) from the third released cycle, and its
-settling comparison from the settling time ln 0.1 / ln r of that fit against the same fit of the model from the same
-control. It also prints the divided clock's period in reference cycles and whether the first corrections go toward
-the error's end. The ripple run holds the band as the short form does, writes LOCK_COUNT 1 and measures one ripple
-period from the flag.
+A run from a preset writes LOCK_COUNT 4, so that its last 16 reference cycles follow four in-window samples,
+holds the line in band 0 until release as track start does, and ends once the lock flag has held for 4 reference
+cycles; the model from the same preset gives the settling comparison. The ripple run starts at the model's lock
+control, holds the line in its band and the pump at its trim from time zero, as in lock, writes LOCK_COUNT 1 and
+measures one ripple period from the flag. Under signoff each bench runs one ngspice at a time, since signoff hands
+a command one core. Every loop row is judged on the whole transistor loop: the specification's two-run form was
+tried at 1.6 GHz and is not taken, because the model's decay for a small step differs from the transistors' by 24
+to 29% there (attempts note Sign-off run time).
 
 Mismatch is a threshold offset (delvtrand) of 10 mV for one fin over the root of the fin count on every transistor
 of detectors a and b and the pump, drawn from the named seeds alder, birch and cedar. The detector bench gives each
 seed's settled offset as its shift from the nominal run started from the same locked state, fitted with one
-retention for all seeds after the first two cycles. The logic's power is an estimate from OpenSTA on the Yosys
+retention for all seeds after the first two cycles of 12. The loop bench picks the worst seed at its own band, trim
+and lock control from runs of 8 cycles. The logic's power is an estimate from OpenSTA on the Yosys
 netlist for the typical slvt library, the cells that the flow maps the logic to, with the activity of every input port taken from the co-simulation.

@@ -80,6 +80,23 @@ the lock flag has held for 16 cycles, shorten each run; the bound is still misse
 small 27.6 ns into the run, after about 1500 CPU seconds, although the same step ran through at ss. Fix: none that
 holds; the 1.6 GHz runs keep the 1.5625 ps step.
 
+**The preset wrapper released the pump during the line's start.** Loop run at tt and 1.6 GHz with the registers
+preset and the reset synchroniser passed: clk_div rose at 0.02 and 1.17 reference cycles as the divider started,
+and the sequencer, enabled on the first falling edge, released the pump at 1.25 cycles, before the first two cycles
+that the bench leaves out. Fix: enable waits for one reference cycle and the next rising edge of clk_div, so the
+pump is released on the edge after, 5.2 reference cycles in at 1.6 GHz and 6.5 at 3.2 GHz.
+
+**The synchronisers' reset value read as an in-window sample.** Same wrapper, icarus alone: released on the first
+rising edge after reset, the sequencer's first sample was the early and late synchronisers' reset value, both low,
+so a run with LOCK_COUNT of 1 flagged lock before the strobe had been sampled. Fix: release comes one edge after
+enable, so the first sample is one that the synchronisers took from the strobe.
+
+**A short run from the lock control measured the pump's release, not the loop.** Loop runs of 20 reference cycles
+from the model's lock control moved by a small step (attempts note Sign-off run time): the band switch at release
+and the pump's own release transient moved the error by more than the step. Fix: the ripple run, which starts at the
+lock control, holds the line in its band and the pump at its trim from time zero; no sign-off run uses such a short
+run.
+
 ## Logic
 
 **Icarus took no packed array parameters.** iverilog -g2012: "sorry: packed array parameters are not supported

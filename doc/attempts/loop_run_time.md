@@ -43,6 +43,23 @@ within 0.4 ns, which cost little, but at tt they stopped 27.6 ns into the run, a
 own band, trim and lock control before the transistor loop, about 530 s more, and took 1954 to 2078 s in the whole
 sign-off run.
 
+## Attempt 5: the cycles and fits that the rows do not use
+
+The bench wrapper presets the registers and passes the reset synchroniser, so the pump is released 5.2 (1.6 GHz)
+to 6.5 (3.2 GHz) reference cycles in, where the register writes released it at 18.5. LOCK_COUNT is 4 in place of 8
+and the flag is held for 4 reference cycles in place of 16, so the last 16 cycles of a run still lie after four
+in-window samples. The line runs at every level only in the band that the model's search keeps: every band that
+the search can reach runs at the rails and the ends of the tuning range, and the search never passes the band
+after the first whose slow rail is late. Under signoff each bench runs one ngspice at a time, as signoff hands a
+command one core; two at a time put 16 simulations on 8 cores. The ripple run measures one ripple period.
+
+`signoff sim signoff/strobe.toml loop --corner tt_0p70v_25c --at fref=3.2e9 --at wire_scale=1.0` (schematic,
+worst seed alder, four other loop runs on the machine) took 1,596 CPU seconds: about 450 for the block benches
+and the model, 520 for the detector seeds and 660 for 40.5 reference cycles of the strobe. It kept band 1 and
+trim 3 as before, locked to 1.83 degrees with the flag held, and read 1.55 ps of static phase error and 18.4% from
+the model's settling (17.8% with the register writes). The ripple run at ss (`benches/loop.py --corner ss --fref
+3.2G --ripple 0.01`) took 1,211 s and read 1.78 ps over one period (1.71 ps over two before).
+
 ## Best figures
 
 1655 s at 3.2 GHz (ff, before the seed search) and 2616 s at 1.6 GHz (tt). The bound stays open in signoff/pending.

@@ -1,0 +1,38 @@
+# Sign-off run time
+
+CI must end within 60 minutes of wall time on an 8-core machine before the selector enters the sign-off run, and
+within 75 with it, and the specification aims at 30. A later machine may have only 2 cores. The whole sign-off run
+of c654278 took 476 CPU minutes and 71 minutes of wall time on one 8-core machine, and on another the same commit's
+CI took 103 minutes (6,159 s), with loop runs of 2,080 to 2,940 CPU seconds. Eleven loop runs, each with its own
+block benches and, at 3.2 GHz, the detector seeds, take most of it, and the four faults rerun their rows after
+every row.
+
+## Attempt 1: the two-run form at 1.6 GHz
+
+The specification lets two runs serve where a corner's loop runs take over 30 minutes: the model from the preset
+until lock, and a few reference cycles of transistors started in lock with a small phase step, which also give the
+first cycles of the step's decay for the comparison with the model. A short form of the loop bench was built for
+this and run outside signoff (`benches/loop.py --form short` on the working tree, schematic, model fitted at the
+corner). It started the transistors from the model's lock control moved by a small step, released the pump, ran
+about 20 reference cycles and fitted the decay from the third released cycle as e[n+1] - e = r (e[n] - e).
+
+With the step at release and the line held in band 0 until release, as track start does, the band switch and the
+pump's release moved the control by 11 to 25 mV at release, so the step that the transistors saw was 18 to 23
+degrees where 8 was set, and at ss with doubled wire loads the error sat near 11 degrees for 8 cycles before it
+decayed. With the line held in its band from time zero and a step of 6 ps toward a shorter line, the pump's own
+release transient still exceeded the step at 3.2 GHz: at tt the error went from +2.38 to +0.76 degrees and back to
++1.79 over 10 cycles, and at ss it swung from -4.5 to +3.9 degrees. At 1.6 GHz the decay was clean from the third
+cycle, and there it ran faster than the model's:
+
+| corner, 1.6 GHz | retention, transistors | retention, model | settling, transistors (cycles) | settling, model | difference |
+|---|---|---|---|---|---|
+| tt | 0.828 | 0.864 | 12.2 | 15.7 | 29% |
+| ss | 0.842 | 0.870 | 13.4 | 16.6 | 24% |
+
+The whole form from 45 degrees agreed within 6.6% (tt) and 10.3% (ss) at 1.6 GHz in the CI run of c654278, in part
+because the detectors saturate for the first cycles of a large step, which slows the transistors' start. The
+model's steering gain comes from the pump bench on its own tap sources (design review 41), and for small errors it
+is about 25% low. So the short form would miss model_agreement at 1.6 GHz, a row that is met today, until the
+steering gain is taken from the line, detectors and pump in open loop. A short run must also let the pump's release
+transient settle, about 10 reference cycles, before its step. The short form was taken out again, and every loop
+run of the sign-off run stays in the whole form.
