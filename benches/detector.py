@@ -262,9 +262,8 @@ def measure(bench, fref, band=None, trim=TRIM, vd=None):
     return figures, log
 
 
-def seed_offsets(bench, fref, band, trim, vd, run_cycles=RUN_CYCLES):
-    """Offset of every seed in ps, the nominal's, the shift fit, and the runs (errors and waves), nominal first;
-    each seed and the nominal run for run_cycles from the locked state."""
+def seed_offsets(bench, fref, band, trim, vd):
+    """Offset of every seed in ps, the nominal's, the shift fit, and the runs (errors and waves), nominal first."""
     period = 1 / fref
     params = {"tclk": f"{period:.6e}", "step": f"{min(period / 200, LONGEST_STEP):.4e}", **bits(band, trim)}
     preset = bench.run("preset", {**params, "vd0": f"{vd:.5f}", "cycles": PRESET_CYCLES}, raw=True)
@@ -274,10 +273,10 @@ def seed_offsets(bench, fref, band, trim, vd, run_cycles=RUN_CYCLES):
     (preset / "state.raw").unlink()
 
     cases = [("nominal", None)] + [(seed, seed) for seed in SEEDS]
-    continued = {**params, "cycles": run_cycles}
+    continued = {**params, "cycles": RUN_CYCLES}
     with ThreadPoolExecutor(max(1, bench.jobs)) as pool:
         folders = list(pool.map(lambda case: bench.run(case[0], continued, case[1], snapshot), cases))
-    runs = [cycle_errors(folder, fref, run_cycles) for folder in folders]
+    runs = [cycle_errors(folder, fref, RUN_CYCLES) for folder in folders]
     fit = settled_shifts(runs[0][0], [errors for errors, _ in runs[1:]], skip=SKIP_CYCLES)
     nominal = runs[0][0][-1] * 1e12
     return [nominal + shift * 1e12 for shift in fit["shifts"]], nominal, fit, runs

@@ -69,10 +69,8 @@ STEPS_PER_CYCLE = 200
 # the kit's models stopped with 3.125 ps steps at ff within 0.4 ns of power-up, and at tt and 1.6 ghz 28 ns into
 # the run, and ngspice cannot retry a failed point of an osdi device, so no step is longer than this
 LONGEST_STEP = 1.5625e-12
-# the static phase error is judged at 3.2 ghz, so the runs there carry the worst seed of the detector bench, picked
-# from runs of 8 cycles from the locked state where the detector bench fits its offsets over 12
+# the static phase error is judged at 3.2 ghz, so the runs there carry the worst seed of the detector bench
 SEED_FREF = 3.2e9
-SEED_CYCLES = 8
 BRIDGE_S = 15e-12
 MODEL_CYCLES = 256
 CHECK_CYCLES = 2
@@ -607,7 +605,7 @@ def worst_seed(folder, header, cells, fref, band, trim, vd_lock, wanted="worst")
     bench = detector.Bench(folder / "detector", header, cells, JOBS)
     (folder / "detector").mkdir(parents=True, exist_ok=True)
     try:
-        offsets, nominal, fit, _ = detector.seed_offsets(bench, fref, band, trim, vd_lock, SEED_CYCLES)
+        offsets, nominal, fit, _ = detector.seed_offsets(bench, fref, band, trim, vd_lock)
         pick = detector.largest(offsets) if wanted == "worst" else detector.SEEDS.index(wanted)
     except (detector.BenchError, MeasureError) as error:
         raise BenchError(f"detector seeds: {error}") from None

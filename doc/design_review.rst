@@ -350,10 +350,10 @@ signoff/pending.
      - CI took 71 minutes of wall time on one 8-core machine and 103 on another, with loop runs of 1,400 to
        2,940 CPU seconds, 450 of them in block fits, and the four faults after every row.
      - serious
-     - The registers preset in the loop wrapper, four in-window samples and four held cycles, the line at every
-       level only in the kept band, one ngspice a command under signoff, one ripple period. The two-run form at
-       1.6 GHz was built and run, and taken out again, because it showed the model's small-signal decay 24 to 29%
-       slower than the transistors' (attempts note Sign-off run time).
+     - Four in-window samples and four held cycles in the loop runs, the line at every level only in the kept
+       band, one ngspice a command under signoff, one ripple period. The
+       two-run form at 1.6 GHz was built and run, and taken out again, because it showed the model's small-signal
+       decay 24 to 29% slower than the transistors' (attempts note Sign-off run time).
      - CI's own time and the cpu_seconds of every bench (README); signoff_run_time and loop_run_time in
        signoff/pending with their attempts.
    * - 48

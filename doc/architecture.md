@@ -263,9 +263,9 @@ reference cycles.
 In the loop run the logic runs in d_cosim with one input vector and one output vector, through bridges of 15 ps,
 and each bridge input is loaded by a transistor gate like the logic's own input. A bench wrapper presets LOCK_COUNT,
 TRIM_OVERRIDE, CODE and MODE in the register block and passes the reset synchroniser, as the pump's control is
-preset, and sets enable on the first rising edge of clk_div after one reference cycle, so the pump is released on
-the next, 5.2 (1.6 GHz) to 6.5 (3.2 GHz) reference cycles in, and the sequencer's first sample is one that the
-synchronisers took from the strobe.
+preset, and sets enable on the first rising edge of clk_div after 13 reference cycles, so the pump is released on
+the next, 17.2 (1.6 GHz) to 18.5 (3.2 GHz) reference cycles in, once the bias and the line have settled from
+power-up, and the sequencer's first sample is one that the synchronisers took from the strobe.
 Transients that judge timing use trap integration with a step of at most T/200, and of at most 1.5625 ps, because
 the kit's models stop with steps of 3.125 ps (at ff within 0.4 ns of power-up, at tt and 1.6 GHz 28 ns into the run).
 
@@ -281,6 +281,6 @@ to 29% there (attempts note Sign-off run time).
 Mismatch is a threshold offset (delvtrand) of 10 mV for one fin over the root of the fin count on every transistor
 of detectors a and b and the pump, drawn from the named seeds alder, birch and cedar. The detector bench gives each
 seed's settled offset as its shift from the nominal run started from the same locked state, fitted with one
-retention for all seeds after the first two cycles of 12. The loop bench picks the worst seed at its own band, trim
-and lock control from runs of 8 cycles. The logic's power is an estimate from OpenSTA on the Yosys
+retention for all seeds after the first two cycles of 12, and the loop bench picks the worst seed the same way at
+its own band, trim and lock control. The logic's power is an estimate from OpenSTA on the Yosys
 netlist for the typical slvt library, the cells that the flow maps the logic to, with the activity of every input port taken from the co-simulation.

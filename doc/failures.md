@@ -83,8 +83,15 @@ holds; the 1.6 GHz runs keep the 1.5625 ps step.
 **The preset wrapper released the pump during the line's start.** Loop run at tt and 1.6 GHz with the registers
 preset and the reset synchroniser passed: clk_div rose at 0.02 and 1.17 reference cycles as the divider started,
 and the sequencer, enabled on the first falling edge, released the pump at 1.25 cycles, before the first two cycles
-that the bench leaves out. Fix: enable waits for one reference cycle and the next rising edge of clk_div, so the
-pump is released on the edge after, 5.2 reference cycles in at 1.6 GHz and 6.5 at 3.2 GHz.
+that the bench leaves out. Fix: enable waits for a set number of reference cycles and the next rising edge of
+clk_div, and the pump is released on the edge after.
+
+**An early release moved the settling comparison at ss.** Sign-off loop run at ss and 3.2 GHz with the pump
+released 6.6 reference cycles in: the line in band 0 still moved by 1 to 5 degrees a cycle from power-up, the loop
+started at +52.3 degrees where the preset aimed at +45, its first four cycles gained only 10 degrees, and its
+settling differed from the model's by 28.7% where the release at 18.5 cycles gave 10.7%. At tt the same change
+moved it from 17.8 to 18.4%. Fix: enable waits for 13 reference cycles, so the pump is released 18.5 cycles in as
+with the register writes.
 
 **The synchronisers' reset value read as an in-window sample.** Same wrapper, icarus alone: released on the first
 rising edge after reset, the sequencer's first sample was the early and late synchronisers' reset value, both low,

@@ -45,20 +45,20 @@ sign-off run.
 
 ## Attempt 5: the cycles and fits that the rows do not use
 
-The bench wrapper presets the registers and passes the reset synchroniser, so the pump is released 5.2 (1.6 GHz)
-to 6.5 (3.2 GHz) reference cycles in, where the register writes released it at 18.5. LOCK_COUNT is 4 in place of 8
-and the flag is held for 4 reference cycles in place of 16, so the last 16 cycles of a run still lie after four
-in-window samples. The line runs at every level only in the band that the model's search keeps: every band that
-the search can reach runs at the rails and the ends of the tuning range, and the search never passes the band
-after the first whose slow rail is late. Under signoff each bench runs one ngspice at a time, as signoff hands a
+The bench wrapper presets the registers and passes the reset synchroniser. LOCK_COUNT is 4 in place of 8 and the
+flag is held for 4 reference cycles in place of 16, so the last 16 cycles of a run still follow four in-window
+samples. The line runs at every level only in the band that the model's search keeps: every band that the search
+can reach runs at the rails and the ends of the tuning range, and the search never passes the band after the first
+whose slow rail is late. The window's edges for the search come from steps of 1 ps. Picking the detector seeds
+from runs of 8 cycles in place of 12 was tried: at ss and 3.2 GHz the shared retention of the shift fit then ended
+on the edge of its range (0.98), and the run failed, so the loop keeps the detector bench's 12 cycles. Under signoff each bench runs one ngspice at a time, as signoff hands a
 command one core; two at a time put 16 simulations on 8 cores. The ripple run measures one ripple period.
 
-`signoff sim signoff/strobe.toml loop --corner tt_0p70v_25c --at fref=3.2e9 --at wire_scale=1.0` (schematic,
-worst seed alder, four other loop runs on the machine) took 1,596 CPU seconds: about 450 for the block benches
-and the model, 520 for the detector seeds and 660 for 40.5 reference cycles of the strobe. It kept band 1 and
-trim 3 as before, locked to 1.83 degrees with the flag held, and read 1.55 ps of static phase error and 18.4% from
-the model's settling (17.8% with the register writes). The ripple run at ss (`benches/loop.py --corner ss --fref
-3.2G --ripple 0.01`) took 1,211 s and read 1.78 ps over one period (1.71 ps over two before).
+With the registers preset the pump could be released 6.5 reference cycles in, where the register writes released
+it at 18.5. In a CI run of c1ca22e the loop run at tt and 3.2 GHz then took 1,516 CPU seconds (worst seed alder,
+locked to 1.83 degrees with the flag held, 1.55 ps of static phase error, 18.4% from the model's settling), and the
+run at tt and 1.6 GHz 1,845 s (8.1% from the model). At ss and 3.2 GHz, though, the settling differed from the
+model's by 28.7% (Design failures, Loop bring-up), so the release stays at 18.5 cycles.
 
 ## Best figures
 
