@@ -33,10 +33,9 @@ Every block of the plan is a kit-transistor subcircuit with ideal resistors and 
 synthesisable SystemVerilog. Figures marked schematic come from ngspice on the schematic with estimated wire loads,
 none from a layout. Figures marked model come from the real-number model in Verilator, fitted at its corner to
 schematic block benches that the same run performs. Unless a line says otherwise, every figure comes from the
-whole sign-off run of commit c654278 in CI (`signoff run signoff/strobe.toml`, verdict SIGNOFF OPEN with dnl and
+whole sign-off run of commit d8a5f00 in CI (`signoff run signoff/strobe.toml`, verdict SIGNOFF OPEN with dnl and
 inl open), whose loop runs at 3.2 GHz carry the worst mismatch seed of the detector bench on the detectors and pump.
-That run took 4,236 s of wall time, with 397 CPU minutes in the benches of its rows and 79 in its four fault runs.
-tt is tt_0p70v_25c, ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
+Its run time is given under CI time below. tt is tt_0p70v_25c, ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -47,43 +46,47 @@ tt is tt_0p70v_25c, ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
 | bandwidth, fref/bw over every band and both ends of its kept share | 20 to 60 | 23.8 to 41.1 | 26.1 to 43.0 | 25.4 to 31.6 | model |
 | lock_time, reference cycles from reset release at 1.6 and 3.2 GHz | at most 1024 | 450 to 566 | 502 to 530 | 426 to 630 | model |
 | drift_lock (project row), lock held after drift between the temperature and supply ends | 1 | 1 | 1 | 1 | model |
-| static_phase_error, worst seed at 3.2 GHz (ps) | at most 3 | 1.55 | 2.25 | 1.78 | loop, schematic with mismatch |
+| static_phase_error, worst seed at 3.2 GHz (ps) | at most 3 | 1.56 | 2.28 | 1.79 | loop, schematic with mismatch |
 | detector_offset (project row), worst of three seeds (ps) | at most 2.5 | 1.42 | 2.32 | 1.76 | detector, schematic with mismatch |
 | detector_nominal (project row), without mismatch (ps) | at most 3 | 1.05 | 1.60 | 0.61 | detector, schematic |
-| lock_typical and lock_corners at 3.2 GHz, end tap error (deg) | at most 5 | 1.79 | 2.59 | 2.05 | loop, schematic with mismatch |
-| lock_corners at 1.6 GHz (deg) | at most 5 | 0.93 | 1.59 | 0.44 | loop, schematic |
+| lock_typical and lock_corners at 3.2 GHz, end tap error (deg) | at most 5 | 1.86 | 2.76 | 2.08 | loop, schematic with mismatch |
+| lock_corners at 1.6 GHz (deg) | at most 5 | 1.12 | 1.74 | 0.52 | loop, schematic |
 | lock_flag at 3.2 and 1.6 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | loop, schematic with the logic |
 | duty_cycle at 3.2 GHz | 47 to 53% | 50.19% | 50.21% | 50.12% | loop, schematic |
-| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 17.8%, 6.6% | 10.7%, 10.3% | 14.0%, 1.6% | loop, model against schematic |
-| power at 3.2 GHz, analog and logic (mW) | at most 20 (tt) | 5.61 | 4.53 | 7.53 | loop, schematic and an OpenSTA estimate |
+| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 17.0%, 5.8% | 10.2%, 9.3% | 13.7%, 1.5% | loop, model against schematic |
+| power at 3.2 GHz, analog and logic (mW) | at most 20 (tt) | 4.90 | 3.83 | 6.85 | loop, schematic and an OpenSTA estimate |
 | random_jitter, added rms jitter 1 MHz to 1.6 GHz at 3.2 GHz (ps) | at most 4 | 1.61 | 2.10 | 1.42 | budget, estimate from .noise and charge-kick sensitivities (schematic) |
-| ripple_jitter (stretch), peak-to-peak jitter at 3.2 GHz with 10 mV of 100 MHz supply ripple, code 64 (ps) | at most 3 | 0.93 | 1.71 | 0.48 | loop, schematic without mismatch |
+| ripple_jitter (stretch), peak-to-peak jitter at 3.2 GHz with 10 mV of 100 MHz supply ripple, code 64 (ps) | at most 3 | 0.89 | 1.66 | 0.48 | loop, schematic without mismatch |
 | logic_bench, failures over 22 cases | 0 | 0 | | | logic, model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | reset, Icarus |
 | logic_setup, worst setup slack of the routed logic, slow library, 5% derate (ns) | at least 0 | 0.0282 | | | flow, routed layout |
 | logic_hold, worst hold slack of the routed logic, fast library, 5% derate (ns) | at least 0 | 0.0130 | | | flow, routed layout |
 | logic_route, violations left by the detailed router | 0 | 0 | | | flow, routed layout |
 
-The power row is the analog supply power of the loop run (4.74 mW at tt) and the logic's power at 800 MHz (0.87 mW),
+The power row is the analog supply power of the loop run (4.74 mW at tt) and the logic's power at 800 MHz (0.16 mW),
 an estimate from OpenSTA on the Yosys netlist for the typical slvt library, the cells that the flow maps the logic
-to, with the activity of every input port taken from the co-simulation. Propagated from the inputs, the estimate
-assumes the registers toggle far more than the co-simulation shows, so it is an upper bound for the cells, but it
-leaves out the clock tree and the wires, which the routed figure of the flow bench holds. The random jitter is an
+to, with the activity of every input port taken from the co-simulation. The loop run presets the registers, so the
+register port stays idle, as it does in lock; the run of c654278 wrote three registers through it and read 0.87 mW.
+Propagated from the inputs, the estimate assumes the registers toggle far more than the co-simulation shows, so it
+is an upper bound for the cells, but it leaves out the clock tree and the wires, which the routed figure of the flow
+bench holds. The random jitter is an
 estimate, never the jitter of a noiseless transient: at tt the bias generator (1.20 ps), the line (0.69 ps) and
 the output buffer (0.59 ps) lead it, and flicker noise adds 0.02 ps.
 
 The ripple_jitter row comes from the loop bench with ripple_v set, run by `signoff sim signoff/strobe.toml loop
 --corner NAME --at fref=3.2e9 --at ripple_v=0.01 --at wire_scale=1.0` at each corner. The strobe's supply comes
 from a source carrying the ripple through 0.2 ohm, with 50 pF of decoupling at the strobe's pins, and the pins saw
-9.96 to 9.97 mV of ripple. The run starts at the model's lock control with code 64 preset in the logic, and from
-the lock flag's rise two whole ripple periods (64 reference cycles) give the time-interval error of the strobe's
-rising differential crossing against the reference's. The error is a clean 100 MHz sine that repeats in both
-periods. Code 64 takes tap0's complement through the even tree, so the line's own delay is not in its path. Code
-60, which weights tap7 and tap0's complement equally, gave 0.82 ps at tt and 1.75 ps at ss (`benches/loop.py
---corner NAME --ripple 0.01 --code 60`), and other codes are not run. The ripple run skips the search over the
-detector bench's seeds and runs without mismatch, and takes 1555 to 1856 CPU seconds a corner. Because the logic
-walks one code a logic cycle, the bench wrapper presets the code register and the code path to the run's code until
-the reset synchroniser lets go, as the pump's control is preset.
+9.96 to 9.97 mV of ripple. The run starts at the model's lock control with code 64 preset in the logic, and holds the line
+in its band and the pump at its trim until release, as in lock. From the lock flag's rise one ripple period (32
+reference cycles) gives the time-interval error of the strobe's rising differential crossing against the
+reference's, a 100 MHz sine over the period. One period is enough: over two periods the error repeated, and the CI
+run of c654278 read 0.93, 1.71 and 0.48 ps from them, against 0.89, 1.66 and 0.48 ps from one. Code 64 takes tap0's
+complement through the even tree, so the line's own delay is not in its path. Code 60, which weights tap7 and tap0's
+complement equally, gave 0.82 ps at tt and 1.75 ps at ss over two periods (`benches/loop.py --corner NAME --ripple
+0.01 --code 60`, run before this change), and other codes are not run. The ripple run skips the search over the
+detector bench's seeds and runs without mismatch, and takes 932 to 1,070 CPU seconds a corner. Because the logic walks one
+code a logic cycle, the bench wrapper presets the code register and the code path to the run's code, as the pump's
+control is preset.
 
 The detector bench runs the line, bias, detectors and pump with every tap load in a closed loop at 3.2 GHz, locks it,
 and applies each of three named mismatch seeds from that state. At 3.2 GHz the loop bench finds the worst of those
@@ -94,16 +97,20 @@ held at every corner.
 
 With doubled wire loads (stretch rows, ss unless marked, from the same sign-off run) the bands reach 0.610 to
 4.26 GHz with at least 81% overlap, the model's fref/bw lies between 37.7 and 41.4 and its lock time between 434
-and 534 cycles, the loop at 3.2 GHz with the worst seed settles 1.98 ps (2.28 degrees) from lock with the lock
-flag held, a duty cycle of 50.08% and 0.2% from the model's settling time, the power at tt is 5.84 mW, and the
-random jitter estimate is 2.24 ps. DNL and INL with doubled wire loads are not run, and at tt with doubled wire
-loads, where no row judges it, the model settles 44% slower than the transistors. `make wireload SCALE=2` prints
+and 534 cycles, the loop at 3.2 GHz with the worst seed settles 2.14 ps from lock, with an end tap error of 2.84
+degrees over its last 16 cycles, the lock flag held, a duty cycle of 50.08% and 0.7% from the model's settling
+time, the power at tt is 5.11 mW, and the random jitter estimate is 2.24 ps. DNL and INL with doubled wire loads
+are not run, and at tt with doubled wire loads, where no row judges it, the model's settling differs from the
+transistors' by 43%. `make wireload SCALE=2` prints
 every row at both loads side by side.
 
-The loop bench runs at any reference from 1.6 to 3.2 GHz. Each loop run takes 1,401 to 1,538 CPU seconds at
-3.2 GHz, its block benches and the seed search included, 1,836 to 2,044 at 1.6 GHz and 1,611 to 1,842 for the
-ripple runs (the CI run above), more than the 20 minutes of the plan's
-run-time budget (signoff/pending and its attempts note). DNL and INL over 128 codes come from the selector bench, which takes
+The loop bench runs at any reference from 1.6 to 3.2 GHz. Every loop row comes from the whole transistor loop,
+from a preset 45 degrees out until the lock flag has held. Each loop run takes 1,341 to 1,573 CPU seconds at
+3.2 GHz with the kit's wire loads, its block benches and the seed search included, 1,826 to 1,928 at 1.6 GHz,
+1,257 and 1,277 with doubled wire loads and 932 to 1,070 for the ripple runs (the CI run above). The run of
+lock_typical is inside the plan's 25 CPU minutes, the 1.6 GHz runs are not, and the specification's two-run form,
+which would shorten them, waits for the model's steering gain (signoff/pending, attempts notes Loop run time and
+Sign-off run time). DNL and INL over 128 codes come from the selector bench, which takes
 about 10,000 CPU seconds a seed and runs outside CI. Seed one gave DNL +0.403 / -0.418 LSB and INL +1.661 /
 -1.870 LSB at tt (run before the detectors were sized for mismatch), DNL +0.487 / -0.407 LSB and INL +1.422 /
 -1.803 LSB at ss, and DNL +0.396 / -0.411 LSB and INL +1.740 / -2.336 LSB at ff, where INL misses the
@@ -130,10 +137,11 @@ linearity.
 ![lock transient](doc/plots/lock_tt_3.2G.png)
 
 The plot shows the end tap's error in the loop run at tt and 3.2 GHz of the sign-off run, with the worst seed
-(alder) on the detectors and pump. The pump is held at band 0 until the logic releases it in band 1, trim 3, at
-reference cycle 18.5, the error settles into the window within 12 cycles to its static 1.79 degrees (1.55 ps), and
-the lock flag (shaded) rises after the 8 in-window samples of LOCK_COUNT (32 reference cycles) and holds to the
-end of the run. The tap-to-tap delays at lock are 18.34 ps (clock input to tap0) and 19.57 to 20.23 ps.
+(alder) on the detectors and pump. The pump is held at band 0, where the line settles from power-up, until the
+logic releases it in band 1, trim 3, at reference cycle 18.5. The error settles into the window within 10 cycles to
+its static 1.78 degrees (1.56 ps), and the lock flag (shaded) rises after the 4 in-window samples of LOCK_COUNT and
+the synchroniser, at cycle 50.5, and holds to the end of the run. The tap-to-tap delays at lock are 18.34 ps (clock
+input to tap0) and 19.57 to 20.24 ps.
 
 ![phase noise by source](doc/plots/phase_noise.png)
 
@@ -145,6 +153,26 @@ ss_0p665v_125c`, drawn by tools/plot_noise.py; `make budget CORNER=ss DOC_PLOT=1
 
 The DNL and INL plot comes from the selector bench, seed one at tt, before the detectors were sized for mismatch
 (schematic).
+
+### CI time
+
+CI on a clean clone of d8a5f00 with an empty HOME took 4,240 s (70.7 minutes) of wall time on an 8-core machine,
+against 60 minutes before the selector enters the sign-off run (signoff/pending, signoff_run_time). Lint, synthesis,
+the netlist check and the unit tests took about 1.5 minutes, the sign-off rows 53.4 minutes and the four faults,
+which rerun their rows after every row, 15.6 minutes, most of it the flow. Each bench runs one ngspice at a time,
+since signoff hands a command one core. CI on a clean clone of 303e3e3, with two at a time and longer loop runs,
+took 103 minutes (6,159 s).
+
+| Bench | Runs | CPU minutes | Longest run (s) |
+|---|---|---|---|
+| loop | 11 | 256.3 | 1,928 (ff, 1.6 GHz) |
+| model | 4 | 41.7 | 634 |
+| bands | 4 | 25.9 | 474 |
+| detector | 3 | 25.6 | 553 |
+| flow | 1 | 16.5 | 990 |
+| budget | 4 | 16.0 | 320 |
+| logic, reset | 2 | 0.4 | 26 |
+| faults (model 3, detector 3, flow, logic) | 8 | 57.5 | 747 (flow) |
 
 ## Use
 

@@ -62,4 +62,7 @@ model's by 28.7% (Design failures, Loop bring-up), so the release stays at 18.5 
 
 ## Best figures
 
-1655 s at 3.2 GHz (ff, before the seed search) and 2616 s at 1.6 GHz (tt). The bound stays open in signoff/pending.
+In the CI run of d8a5f00: 1,360 CPU seconds for the run of lock_typical at tt and 3.2 GHz, inside the plan's 25
+minutes for it; 1,341 and 1,573 s at ss and ff and 3.2 GHz, 1,257 and 1,277 s with doubled wire loads, 932 to
+1,070 s for the ripple runs, and 1,826 to 1,928 s at 1.6 GHz, where the plan takes the two-run form (attempts note
+Sign-off run time). The bound stays open in signoff/pending for the 1.6 GHz runs.

@@ -36,3 +36,19 @@ is about 25% low. So the short form would miss model_agreement at 1.6 GHz, a row
 steering gain is taken from the line, detectors and pump in open loop. A short run must also let the pump's release
 transient settle, about 10 reference cycles, before its step. The short form was taken out again, and every loop
 run of the sign-off run stays in the whole form.
+
+## Attempt 2: the cycles and fits that the rows do not use
+
+The levers of attempt 5 in the attempts note Loop run time, with the release kept at 18.5 reference cycles: four
+in-window samples and four held cycles, the line at every level only in the kept band, the window's edges at 1 ps,
+one ngspice a command under signoff and one ripple period. CI on a clean clone of d8a5f00 with an empty HOME took
+4,240 s on 8 cores: 1.5 minutes before the sign-off run, 53.4 minutes of rows (383 CPU minutes) and 15.6 minutes of
+faults (58 CPU minutes). The loop runs took 932 to 1,928 CPU seconds, 256 CPU minutes for the eleven, where the CI
+run of 303e3e3 took 2,080 to 2,940 and 103 minutes in all. Every row met before is still met. The rows end 53
+minutes in because the runs of the stretch rows start last and each loop run is 15 to 32 minutes on one core.
+
+## Best figures
+
+4,240 s (70.7 minutes) of wall time for the CI run of d8a5f00, against 60. The two-run form at 1.6 GHz would take
+about 30 CPU minutes off the rows, and it waits for the model's steering gain from the line, detectors and pump in
+open loop. The bound stays open in signoff/pending.
