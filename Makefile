@@ -9,10 +9,18 @@ HIERARCHY := delay_line mux_tree phase_window strobe
 
 all: netlist
 
+# the Python packages of requirements.txt, for every target that runs a bench, a tool or the tests
+PYTHON_OK := build/python.ok
+$(PYTHON_OK): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	mkdir -p $(@D)
+	touch $@
+
 # every leaf and hierarchy file in one deck, its operating point and two reference cycles
 netlist: build/netlist.ok
 
-build/netlist.ok: $(LEAVES:%=analog/%.sp) $(HIERARCHY:%=analog/%.sp) benches/loop.py benches/cosim/strobe_loop.sv
+build/netlist.ok: $(LEAVES:%=analog/%.sp) $(HIERARCHY:%=analog/%.sp) benches/loop.py benches/cosim/strobe_loop.sv \
+  | $(PYTHON_OK)
 	$(PYTHON) benches/loop.py --check --out build/netcheck
 	touch $@
 
@@ -24,7 +32,7 @@ loop: netlist
 	$(PYTHON) benches/loop.py --corner $(CORNER) --fref $(FREF) \
 	  $(if $(RIPPLE),--ripple $(RIPPLE),--plot doc/plots/lock_$(CORNER)_$(FREF).png) $(if $(SEED),--seed $(SEED))
 
-unit:
+unit: $(PYTHON_OK)
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
@@ -64,7 +72,7 @@ clean:
 # the datasheet from the last whole sign-off run's tables; a clone without one makes the run first
 .PHONY: datasheet
 
-datasheet:
+datasheet: $(PYTHON_OK)
 	test -f build/signoff/strobe/report.json || signoff run signoff/strobe.toml
 	$(PYTHON) tools/datasheet.py --run build/signoff/strobe --out doc/datasheet/datasheet.md
 
@@ -72,17 +80,26 @@ datasheet:
 TEST ?=
 .PHONY: model model-bench
 
-model:
+model: $(PYTHON_OK)
 	$(PYTHON) benches/logic.py --out build/logic $(if $(TEST),--case $(TEST))
 
-model-bench:
+model-bench: $(PYTHON_OK)
 	$(PYTHON) benches/model.py --corner $(CORNER) --out build/model/$(CORNER)
 
 # detectors and pump on the line's own taps at 3.2 GHz, nominal and over the mismatch seeds
 .PHONY: detector
 
-detector:
+detector: $(PYTHON_OK)
 	$(PYTHON) benches/detector.py --corner $(CORNER) --out build/detector/$(CORNER)
+
+# the line, detectors and pump in open loop at BAND and TRIM, the line's bias held at each control of VD
+BAND ?= 1
+TRIM ?= 3
+VD ?= -0.16,-0.14,-0.12
+.PHONY: open-loop
+open-loop: $(PYTHON_OK)
+	$(PYTHON) benches/block/open_loop.py characterise --corner $(CORNER) --fref $(FREF) --band $(BAND) --trim $(TRIM) \
+	  --vd=$(VD) --out build/open_loop/$(CORNER)_$(FREF)_band$(BAND)_trim$(TRIM)
 
 # every bench at 1x and at SCALE times the wire loads, each row's figure and margin side by side; the two
 # sign-off simulations take several CPU hours
@@ -90,7 +107,7 @@ SCALE ?= 2
 WIRELOAD_BENCHES := bands model detector budget loop
 .PHONY: wireload
 
-wireload:
+wireload: $(PYTHON_OK)
 	signoff sim signoff/strobe.toml $(WIRELOAD_BENCHES) -j 8 --out build/wireload/x1
 	signoff sim signoff/strobe.toml $(WIRELOAD_BENCHES) -j 8 --at wire_scale=$(SCALE) --out build/wireload/x$(SCALE)
 	$(PYTHON) tools/wireload.py build/wireload/x1/spec/values.csv build/wireload/x$(SCALE)/spec/values.csv \
@@ -103,7 +120,7 @@ SEEDS ?= one two three
 PLOT ?= build/selector/$(CORNER)/linearity.png
 .PHONY: selector
 
-selector:
+selector: $(PYTHON_OK)
 	$(PYTHON) benches/selector.py --corner $(CORNER) --code $(CODE) --seeds $(SEEDS) --out build/selector/$(CORNER) \
 	  --table build/selector/$(CORNER)/linearity.txt
 	$(PYTHON) tools/plot_linearity.py --table build/selector/$(CORNER)/linearity.txt \
@@ -114,7 +131,7 @@ selector:
 DOC_PLOT ?=
 .PHONY: budget
 
-budget:
+budget: $(PYTHON_OK)
 	$(PYTHON) benches/budget.py --corner $(CORNER) --out build/budget/$(CORNER)
 	$(PYTHON) tools/plot_noise.py build/budget/$(CORNER)/budget.json \
 	  --out $(if $(DOC_PLOT),doc/plots/phase_noise.png,build/budget/$(CORNER)/phase_noise.png)
@@ -138,7 +155,7 @@ CROSSING_detector := benches/detector.py --jobs 1
 crossings: $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=$(CROSSING_DIR)/$(crossing)/%.log))
 .PRECIOUS: $(CROSSING_DIR)/%/header.spice
 
-$(CROSSING_DIR)/%/header.spice: tools/corner.py $(LEAVES:%=analog/%.sp)
+$(CROSSING_DIR)/%/header.spice: tools/corner.py $(LEAVES:%=analog/%.sp) | $(PYTHON_OK)
 	mkdir -p $(@D)
 	$(PYTHON) tools/corner.py $(CROSSING_$*) --spiceinit $(@D) > $@
 	cat $(LEAVES:%=analog/%.sp) > $(@D)/cells.spice
@@ -158,5 +175,5 @@ $(foreach bench,$(CROSSING_BENCHES),$(eval $(call crossing_bench,$(bench))))
 # the logic through the stock OpenROAD flow, timed at the slow and fast corners with a 5% derate
 .PHONY: flow
 
-flow:
+flow: $(PYTHON_OK)
 	$(PYTHON) benches/flow.py

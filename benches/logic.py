@@ -40,6 +40,7 @@ class Case:
     def __init__(self, name):
         self.name = name
         self.checks = []
+        self.seen = []
 
     def check(self, what, condition, detail=""):
         self.checks.append((what, bool(condition), detail))
@@ -157,8 +158,12 @@ def band_fail(binary):
         until = run.event("until", "cal_fail", "1")
         case.check(f"{label}: cal_fail set", until[3] == "met")
         case.check(f"{label}: no lock flag", not any(record["lock"] for record in run.logic))
+        locked = first(run.logic, lambda record: record["lock"])
         failed = first(run.logic, lambda record: record["cal_fail"])
+        enabled = int(run.event("write", str(ADDRESS["mode"]), str(ENABLE))[3])
         if failed is None:
+            case.seen.append(f"{label}, {fref / 1e9:g} GHz: cal_fail never set; lock flag "
+                             + ("never set" if locked is None else f"set at logic cycle {run.logic[locked]['cycle']}"))
             continue
         after = [record for record in run.logic[failed:] if record["cal_fail"]]
         case.check(f"{label}: pump held after the failure", all(held(record) for record in after))
@@ -166,6 +171,12 @@ def band_fail(binary):
         case.check(f"{label}: control held", drift < 1e-3, f"moved {drift * 1e3:.3f} mV")
         case.check(f"{label}: rc_start low", all(not record["rc_start"] for record in after))
         status = reads(run, ADDRESS["status"])
+        case.seen.append(f"{label}, {fref / 1e9:g} GHz: cal_fail set at logic cycle {run.logic[failed]['cycle']}, "
+                         f"{run.logic[failed]['cycle'] - enabled} after enable, band {run.logic[failed]['band']}; lock "
+                         "flag " + ("never set" if locked is None else f"set at logic cycle {run.logic[locked]['cycle']}")
+                         + f"; pump held in {sum(held(record) for record in after)} of the {len(after)} logic cycles "
+                         f"after, vd {after[0]['vd']:+.4f} V, moved {drift * 1e3:.3f} mV; status {status[0]:#04x} "
+                         f"after the failure, {status[1]:#04x} with enable cleared")
         case.check(f"{label}: status cal_fail, not busy", status[0] & 0b1000101 == 0b100, f"status {status[0]:#x}")
         case.check(f"{label}: cleared with enable", status[1] & 0b111 == 0, f"status {status[1]:#x}")
         case.no_assertions(run)
@@ -556,6 +567,8 @@ def main():
             print(f"MISS {name}: " + "; ".join(f"{what} ({detail})" if detail else what for what, detail in missed))
         else:
             print(f"PASS {name} ({len(case.checks)} checks)")
+        for seen in case.seen:
+            print(f"  {seen}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {failures}")
     print(f"cpu_seconds = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")

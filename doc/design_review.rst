@@ -334,8 +334,8 @@ Review of the selector, the line and the crossings
 --------------------------------------------------
 
 The review of the design with its logic, model, detector, budget, flow and ripple benches raised findings 37 to 50.
-Findings 44 and 48, on the run time, are taken here; the others stand with the selector and crossings work in
-signoff/pending.
+Findings 44 and 48, on the run time, are taken here, and 41 and 49, on the model's steering gain, in part; the
+others stand with the selector and crossings work in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +362,14 @@ signoff/pending.
      - serious
      - As for 44. The selector's composed bench is not built yet.
      - As for 44; bench_selector_ci in signoff/pending.
+   * - 41, 49
+     - The model takes its steering gain from the pump on its own tap sources, and at ss with passives at 0.8 its
+       bandwidth disagrees with the transistor loop.
+     - serious
+     - The open-loop bench was built: the line, detectors and pump with the line's bias held either side of lock
+       and the pump's net change of vd a reference cycle at each. Fitted into the model it gave 1.19 at tt and
+       3.2 GHz where the pump bench gives 1.29, and moved model_agreement there from 17.0 to 27%: the closed loop
+       decays faster near lock (0.71 to 0.72 a cycle) than its held gain gives (0.78). The model keeps the pump
+       bench's gain; the crossings are not run with the open loop.
+     - `make open-loop` (the Blocks document, Detectors and pump); tests/test_steering.py; model_steering_gain in
+       signoff/pending.

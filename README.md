@@ -177,8 +177,10 @@ took 103 minutes (6,159 s).
 ## Use
 
 The project needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys with its
-built-in read_slang, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with NumPy, Matplotlib and pytest, and `signoff`, the project's sign-off
-tool (read `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+built-in read_slang, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11, and `signoff`,
+the project's sign-off tool (read `signoff help`). The Python packages that the benches, tools and tests import
+(NumPy, Matplotlib and pytest) are pinned in requirements.txt, and make installs them before the first target that
+runs Python, so `make loop CORNER=ss FREF=3.2G` or `make test` is the whole set-up on a machine with the tools above. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending.
 
 ```
@@ -186,9 +188,10 @@ make loop CORNER=ss FREF=3.2G    # block benches, the model's search, the co-sim
 make loop CORNER=tt SEED=none    # the same without mismatch (SEED=alder, birch or cedar for one seed)
 make loop CORNER=tt RIPPLE=0.01  # 10 mV of 100 MHz ripple on the strobe's supply from lock, pp_jitter_ps at code 64
 make model                       # the logic's self-checking bench around the model, every case
-make model TEST=band_fail        # one case
+make model TEST=band_fail        # one case, and what it saw (band_fail: cal_fail, the lock flag, the pump held)
 make model-bench CORNER=tt       # the model fitted at a corner, bandwidth and lock time
 make detector CORNER=ss          # detectors and pump on the line's own taps, nominal and three mismatch seeds
+make open-loop CORNER=tt FREF=3.2G BAND=1 TRIM=3 VD=-0.16,-0.14,-0.12   # the line's bias held, the loop gain a cycle
 make selector CORNER=ff CODE=0:127   # DNL and INL over the codes with three seeds, and their plot
 make budget CORNER=tt            # the random jitter estimate by block and source, and the phase noise plot
 make wireload SCALE=2            # every row's figure and margin at 1x and doubled wire loads, side by side

@@ -101,6 +101,23 @@ when the detectors were sized for mismatch, because the wider limiter steers the
 loop runs at ff, releasing the pump from hold steps vd by 30 to 55 mV towards the slow end, about 20 degrees of the
 end tap, which the loop then settles; at tt there is no such step.
 
+The open-loop bench (`make open-loop CORNER= FREF= BAND= TRIM= VD=`, benches/block/open_loop.py) runs the detector
+bench's deck with the line's bias held at each control of VD and the pump's outputs free, and prints the line's
+slope, the pump's slope and their product, the loop gain a reference cycle near lock. A loop of these blocks with
+that gain alone would keep 1 - g of an error a cycle. Against the near-lock retention of the whole transistor loop
+and of the model in the CI run of d8a5f00 (schematic; the open loop run on this design at each loop run's band and
+trim, controls 20 mV apart):
+
+| Run | line (ps/mV) | pump (mV a cycle per ps) | open loop 1 - g | transistor loop | model |
+|---|---|---|---|---|---|
+| tt, 3.2 GHz, band 1, trim 3 | 0.448 | 0.484 | 0.783 | 0.722 | 0.764 |
+| tt, 1.6 GHz, band 4, trim 3 | 0.898 | 0.186 | 0.833 | 0.817 | 0.842 |
+| ss, 3.2 GHz, band 1, trim 7 | 0.302 | 0.614 | 0.814 | 0.759 | 0.783 |
+
+The closed loop converges faster than its held gain gives, most at 3.2 GHz; the detector bench's deck closed and
+kicked by 10 mV of vd (a run outside the project's benches) keeps 0.71 (tt, 3.2 GHz) and 0.82 (tt, 1.6 GHz) a cycle, as the whole strobe does (Design
+failures, Model). The model keeps the pump bench's steering gain.
+
 ## Real-number model
 
 model/ holds a SystemVerilog real-number model of each analog block (line per band, bias and V-I, detectors, pump

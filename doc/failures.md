@@ -178,6 +178,21 @@ gain taken straight between the two by period (1.048 and 1.293 at tt, `benches/b
 tt --fref F`). At 3.2 GHz the transistors still settle faster than the model (17.8% at tt, and 44% at tt with doubled
 wire loads, where no row judges it), because the pump bench's taps are not the line's own.
 
+**The open loop's steering gain made the model slower still at 3.2 GHz.** The review's fix for the model's steering
+gain was built as an open-loop bench (`make open-loop`): the line, detectors and pump of the detector bench's deck,
+the line's bias held either side of lock and the pump's outputs free, its net change of vd a reference cycle read
+over cycles 2 to 5. At tt and band 1, trim 3, 3.2 GHz it gives a loop gain of 0.217 a cycle (line 0.448 ps/mV, pump
+0.484 mV a cycle per ps), where the model with the pump bench's gain has 0.236 and the whole transistor loop of the
+CI run of d8a5f00 keeps 0.722 of its error a cycle near lock, a gain of 0.278. A steering gain fitted to the open
+loop (1.19 where the pump bench gives 1.29) moved that run's model settling from 10.2 to 11.1 cycles against the
+transistors' 8.73, 27% apart where 20% is allowed; at tt and 1.6 GHz it moved the model from 5.8% slow to 5.3% fast.
+The same deck closed, started in lock and kicked by 10 mV of vd (a run on the detector bench's deck outside the
+project's benches), keeps 0.71 a cycle at 3.2 GHz and 0.82 at 1.6 GHz,
+as the whole strobe does (0.722 and 0.817; the kick moves the integrator's outputs, and the ratio holds from
+the third cycle to the twelfth), so the gain that the model lacks lies in the closed loop's dynamics of
+the line, detectors and pump, not in the strobe's other loads and not in the held gain. Not fixed: the model keeps
+the pump bench's gain, and model_steering_gain stands in signoff/pending.
+
 ## Delay line
 
 **vbp settled slowly.** Line bench after a control step: with 20 fF on vbp and a 15 uA amplifier the time constant

@@ -47,8 +47,21 @@ faults (58 CPU minutes). The loop runs took 932 to 1,928 CPU seconds, 256 CPU mi
 run of 303e3e3 took 2,080 to 2,940 and 103 minutes in all. Every row met before is still met. The rows end 53
 minutes in because the runs of the stretch rows start last and each loop run is 15 to 32 minutes on one core.
 
+## Attempt 3: the model's steering gain from the open loop, for the two-run form
+
+The two-run form at 1.6 GHz waits for a model whose decay of a small step matches the transistors'. The review's
+fix, the steering gain from the line, detectors and pump in open loop, was built (`make open-loop`, the Blocks
+document, Detectors and pump) and fitted into the loop bench's model on the working tree. At tt it gave 1.19 at
+3.2 GHz (band 1, trim 3) and 1.17 at 1.6 GHz (band 4, trim 3), where the pump bench gives 1.29 and 1.05. The model
+then settled the CI run of d8a5f00's preset in 11.1 cycles at 3.2 GHz against the transistors' 8.73, 27% apart
+where model_agreement allows 20, and in 11.3 cycles at 1.6 GHz against 12.0, 5.3% apart. Near lock the transistor
+loop keeps 0.722 of its error a cycle at tt and 3.2 GHz where the open loop gives 0.783, and the detector bench's
+deck, closed and kicked, keeps 0.71: the closed loop's own dynamics, which the model does not have, carry the gain.
+The fit was taken out again, every loop run stays in the whole form, and the steering gain stands in
+signoff/pending as model_steering_gain.
+
 ## Best figures
 
 4,240 s (70.7 minutes) of wall time for the CI run of d8a5f00, against 60. The two-run form at 1.6 GHz would take
-about 30 CPU minutes off the rows, and it waits for the model's steering gain from the line, detectors and pump in
-open loop. The bound stays open in signoff/pending.
+about 30 CPU minutes off the rows, and it waits for a model that has the closed loop's near-lock decay, which the
+open loop's steering gain does not give (attempt 3). After three attempts the bound stays open in signoff/pending.
