@@ -126,6 +126,12 @@ selector: $(PYTHON_OK)
 	$(PYTHON) tools/plot_linearity.py --table build/selector/$(CORNER)/linearity.txt \
 	  --out $(PLOT) --title "selector run, $(CORNER), 3.2 GHz, codes $(CODE) (schematic)"
 
+# the selector bench's first step: the line, detectors and pump locked at 3.2 GHz with each seed's mismatch, the end
+# tap's error and the line's crossing split of every seed
+.PHONY: selector-lock
+selector-lock: $(PYTHON_OK)
+	$(PYTHON) benches/selector_lock.py --corner $(CORNER) --out build/selector_lock/$(CORNER)
+
 # noise budget at one corner: the table by block and source, and the phase noise plot, which DOC_PLOT=1 puts
 # in doc/plots in place of build/budget/
 DOC_PLOT ?=

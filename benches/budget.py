@@ -456,6 +456,7 @@ def report(result, corner):
     figures["rj_thermal_ps"] = math.sqrt(white) * 1e12
     figures["rj_flicker_ps"] = math.sqrt(flicker) * 1e12
     figures["rj_ps"] = math.sqrt(white + flicker) * 1e12
+    figures["rj_flicker_x10_ps"] = math.sqrt(white + 10 * flicker) * 1e12
     lines = [f"# Random jitter budget, {corner}, schematic",
              "",
              "An estimate from .noise at the cycle's bias points and simulated charge-kick sensitivities, not a "
@@ -465,6 +466,11 @@ def report(result, corner):
              f"{BAND[1] / 1e9:g} GHz. The buffer's noise is referred to its input pair and the bias generator's "
              "through its vbn output and the stage's delay gain; the buffer's inverter stages, vbp's own noise and "
              "the pump are not in the estimate.",
+             "",
+             "The kit's model cards carry an empty noise section, so the flicker column comes from the default "
+             "flicker coefficients of the kit's BSIM-CMG model code (NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1, "
+             "EM 4.1e7), not from a measured FinFET: it is a placeholder that the kit does not characterise. The "
+             f"random jitter with the flicker share ten times its default is {figures['rj_flicker_x10_ps']:.3f} ps.",
              "", *rows, f"| all | {figures['rj_thermal_ps']:.3f} | {figures['rj_flicker_ps']:.3f} | "
              f"{figures['rj_ps']:.3f} |", ""]
     return "\n".join(lines), figures

@@ -44,6 +44,9 @@ VARIED = {"delay_cell", "mux2", "edge_shaper", "interpolator"}
 def varied(cell, place):
     if cell in VARIED:
         return True
+    # the loop's own detectors and pump, as the detector bench varies them; the dummy detectors keep none
+    if (cell == "xor_detector" and place[-1] in ("xxora", "xxorb")) or (cell == "charge_pump" and place[-1] == "xpump"):
+        return True
     return (cell == "retime_flop" and place[-1].startswith("xrt_")) or (cell == "cml_to_cmos" and place == ("xcout",))
 
 
@@ -207,10 +210,19 @@ def expanded(hierarchy, cells, seed, name="strobe", path=()):
     Returns the new subcircuit name and the definitions it needs, children first."""
     block = subckt_text(hierarchy, name)
     suffix = "_" + "_".join(path) if path else "_top"
-    definitions, lines = [], []
-    for line in block.splitlines():
+    lines, definitions = seeded_lines(block.splitlines(), hierarchy, cells, seed, path)
+    text = "\n".join(lines)
+    text = re.sub(rf"^(\.subckt|\.ends) {name}\b", rf"\g<1> {name}{suffix}", text, flags=re.M)
+    return name + suffix, definitions + [text]
+
+
+def seeded_lines(lines, hierarchy, cells, seed, path=()):
+    """Lines of a subcircuit or a deck with each varied leaf instance, and each hierarchy instance below, put on
+    its own mismatched copy; the copies' definitions, children first."""
+    definitions, out = [], []
+    for line in lines:
         if not line.lower().startswith("x"):
-            lines.append(line)
+            out.append(line)
             continue
         code, _, comment = line.partition("$")
         tokens = code.split()
@@ -230,10 +242,8 @@ def expanded(hierarchy, cells, seed, name="strobe", path=()):
             except MismatchError as error:
                 raise BenchError(str(error)) from None
             tokens = tokens[:cell_at] + [cell + variant]
-        lines.append(" ".join(tokens) + (f" ${comment}" if comment else ""))
-    text = "\n".join(lines)
-    text = re.sub(rf"^(\.subckt|\.ends) {name}\b", rf"\g<1> {name}{suffix}", text, flags=re.M)
-    return name + suffix, definitions + [text]
+        out.append(" ".join(tokens) + (f" ${comment}" if comment else ""))
+    return out, definitions
 
 
 def seed_netlist(folder, cells_path, seed):

@@ -334,8 +334,9 @@ Review of the selector, the line and the crossings
 --------------------------------------------------
 
 The review of the design with its logic, model, detector, budget, flow and ripple benches raised findings 37 to 50.
-Findings 44 and 48, on the run time, are taken here, and 41 and 49, on the model's steering gain, in part; the
-others stand with the selector and crossings work in signoff/pending.
+Findings 44 and 48, on the run time, are taken here, and in part 41 and 49, on the model's steering gain, 42, on
+flicker noise, 37 and 45, on the selector bench, and 38 and 46, on the line's split; the others stand with the
+selector and crossings work in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -372,4 +373,29 @@ others stand with the selector and crossings work in signoff/pending.
        decays faster near lock (0.71 to 0.72 a cycle) than its held gain gives (0.78). The model keeps the pump
        bench's gain; the crossings are not run with the open loop.
      - `make open-loop` (the Blocks document, Detectors and pump); tests/test_steering.py; model_steering_gain in
+       signoff/pending.
+   * - 42
+     - The kit's model cards carry an empty noise section, so the flicker share of the jitter budget comes from
+       the simulator's default coefficients.
+     - minor
+     - The budget's report and the datasheet state it, with the defaults of the kit's BSIM-CMG model code, and
+       the budget prints the jitter again with the flicker share ten times its default. No published FinFET
+       flicker coefficient was found in the public pages and documentation searched, so the figure with one is
+       not given.
+     - The budget bench's report (rj_flicker_x10_ps); tests/test_budget.py; budget_flicker in signoff/pending.
+   * - 37, 45
+     - The selector walk costs 9,900 to 11,500 CPU seconds a seed, so dnl and inl never run in sign-off.
+     - serious
+     - The composed bench's first step is built: the line, detectors and pump locked with each seed's mismatch on
+       every varied leaf and every tap load in place, the taps of the last cycle recorded. The composition of the
+       128 codes from tree paths and interpolator states is built and tested. The second step and the bench's
+       rows in the sign-off run are not.
+     - `make selector-lock`; tests/test_compose.py; bench_selector_ci in signoff/pending.
+   * - 38, 46
+     - The line's crossing split accumulates into INL.
+     - serious
+     - Measured at tt, ss and ff without mismatch and over the three seeds: under 0.2 ps without mismatch, -9.1
+       to -12.8 ps with seed one, so it is the cells' offset and not a systematic asymmetry. The same runs show
+       seed three's detectors and pump holding the lock 9 ps off. The line is not yet sized for its offset.
+     - `make selector-lock` (the Blocks document, Selector); line_split and die_static_phase_error in
        signoff/pending.

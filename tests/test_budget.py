@@ -193,6 +193,21 @@ def test_report_sums_blocks_in_quadrature():
     assert figures["rj_ps"] == pytest.approx(5.0, rel=1e-6)
     assert figures["rj_line_ps"] == pytest.approx(3.0, rel=1e-6)
     assert "estimate" in text
+    # no flicker: ten times none is none
+    assert figures["rj_flicker_x10_ps"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_report_scales_only_the_flicker_share():
+    freqs = np.logspace(6, math.log10(1.6e9), 50)
+    densities = {(group, source): np.zeros_like(freqs) for group in budget.GROUPS for source in ("white", "flicker")}
+    densities[("line", "white")] = np.full_like(freqs, (3e-12) ** 2 / (1.6e9 - 1e6))
+    densities[("bias", "flicker")] = np.full_like(freqs, (1e-12) ** 2 / (1.6e9 - 1e6))
+    text, figures = budget.report({"freqs": freqs, "densities": densities, "band": 2, "vd": 0.0,
+                                   "stage_delay": 19.5e-12}, "tt_0p70v_25c")
+    assert figures["rj_flicker_ps"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["rj_ps"] == pytest.approx(10 ** 0.5, rel=1e-6)
+    assert figures["rj_flicker_x10_ps"] == pytest.approx(19 ** 0.5, rel=1e-6)
+    assert "empty noise section" in text
 
 
 def test_noise_files_of_a_run():

@@ -193,6 +193,7 @@ make model-bench CORNER=tt       # the model fitted at a corner, bandwidth and l
 make detector CORNER=ss          # detectors and pump on the line's own taps, nominal and three mismatch seeds
 make open-loop CORNER=tt FREF=3.2G BAND=1 TRIM=3 VD=-0.16,-0.14,-0.12   # the line's bias held, the loop gain a cycle
 make selector CORNER=ff CODE=0:127   # DNL and INL over the codes with three seeds, and their plot
+make selector-lock CORNER=ff       # the line locked with each seed's mismatch: end tap error and crossing split
 make budget CORNER=tt            # the random jitter estimate by block and source, and the phase noise plot
 make wireload SCALE=2            # every row's figure and margin at 1x and doubled wire loads, side by side
 make datasheet                   # doc/datasheet/datasheet.md from the last whole sign-off run, which it makes if there is none

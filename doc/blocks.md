@@ -177,6 +177,27 @@ gave DNL +0.487 / -0.407 LSB and INL +1.422 / -1.803 LSB at ss (band 1, trim 7, 
 from code 4 to code 56, steps up at the polarity change of code 64 and rises again over the second half, and the
 end tap's rising edge sat 7.3 to 7.9 degrees early during the sweep with the lock flag held.
 
+The walk's figures above come from before the detectors and pump carried the seed too. The composed bench's first
+step (`make selector-lock CORNER=NAME`, benches/selector_lock.py) locks the line, bias, detectors and pump at
+3.2 GHz with every tap load in place (converters, dummies and both trees' inputs) from the lock control that the
+line and rc_timer benches give without mismatch, 14 cycles without mismatch and then 28 with each seed's mismatch
+on every varied leaf (line cells, muxes, the loop's two detectors and the pump), and records the taps of the last
+cycle. Over its last four cycles it prints the end tap's error for rising and falling edges, their mean e and
+their difference, the split S (schematic, on this design):
+
+| Corner (band, trim) | S without mismatch (ps) | S, seeds one / two / three (ps) | e without mismatch (ps) | e, seeds one / two / three (ps) | rising edge, seeds one / two / three (ps) |
+|---|---|---|---|---|---|
+| tt (1, 3) | +0.09 | -10.37 / -3.16 / -4.43 | +0.86 | +0.69 / +5.05 / +9.00 | -4.49 / +3.47 / +6.79 |
+| ss (1, 7) | +0.19 | -9.06 / -2.08 / -4.74 | +1.38 | -0.53 / +4.80 / +9.41 | -5.06 / +3.76 / +7.04 |
+| ff (2, 1) | +0.04 | -12.79 / -4.65 / -4.37 | +0.52 | +1.46 / +8.95 / +9.50 | -4.93 / +6.62 / +7.32 |
+
+Without mismatch the split stays under 0.2 ps at every corner, so the split is the cells' offset, not a systematic
+asymmetry; seed one's is 1.8 to 2.6 times the 5 ps that the linearity needs. At ss seed two was still moving
+0.06 ps over its last two cycles. Each corner took 990 to 1,050 CPU seconds for the three seeds. The e of seeds two
+and three is the detectors' and pump's offset on this die: at tt, seed three's detectors alone move the lock by
+5.25 ps and its pump alone by 2.07 ps (runs of this deck with only those leaves varied), where the detector bench's
+own seeds move it by at most 1.42 ps (Design failures, Selector).
+
 ![DNL and INL](plots/dnl_inl_tt.png)
 
 ## Clocked blocks

@@ -190,7 +190,10 @@ The same deck closed, started in lock and kicked by 10 mV of vd (a run on the de
 project's benches), keeps 0.71 a cycle at 3.2 GHz and 0.82 at 1.6 GHz,
 as the whole strobe does (0.722 and 0.817; the kick moves the integrator's outputs, and the ratio holds from
 the third cycle to the twelfth), so the gain that the model lacks lies in the closed loop's dynamics of
-the line, detectors and pump, not in the strobe's other loads and not in the held gain. Not fixed: the model keeps
+the line, detectors and pump, not in the strobe's other loads and not in the held gain. In the kicked run the deviation of vd fell to 0.935 of
+the kick in the first cycle and by 0.72 a cycle from the fourth, and the end tap's error reached its static share
+of the kick only one cycle after it: the line lags its control, which the model, setting the line's delay from
+the cycle's own control, does not; whether that lag carries the missing gain is not shown. Not fixed: the model keeps
 the pump bench's gain, and model_steering_gain stands in signoff/pending.
 
 ## Delay line
@@ -270,6 +273,21 @@ internal nodes that .ic cannot reach. Fix: .ic without uic, so the operating poi
 preset ones and the restart continues the run to within 0.01 ps.
 
 ## Selector
+
+**The line's split is its cells' offset, up to 12.8 ps.** `make selector-lock` at tt, ss and ff, the line locked at
+3.2 GHz with every leaf's mismatch: the end tap's rising error less its falling error is under 0.2 ps without
+mismatch and -9.1 to -12.8 ps with seed one, against the 5 ps that INL needs. Cause: the delay cells' own offset
+(10-fin input pair, 4-fin diode loads) moves each tap's rising and falling crossings apart, and the detectors,
+averaging both edges, hold only their mean. Not fixed: the cells are not yet sized for it (line_split in
+signoff/pending).
+
+**A die's detectors and pump can hold the loop 9 ps from lock.** Same runs: with seed three on the detectors, pump,
+line and muxes, the mean of the end tap's rising and falling errors is +9.0 ps at tt, +9.4 at ss and +9.5 at ff, and
+the rising edge alone +6.8 to +7.3 ps, where static_phase_error allows 3. Its detectors alone (the limiter pair
+Nlp of detector a at +2.7 sigma, the PMOS source Nps of detector b at -2.2 sigma) move the lock by 5.25 ps at tt,
+and its pump alone by 2.07 ps. The detector bench's three seeds move it by at most 1.42 ps at tt, so the three seeds
+on which the loop rows are judged understate the spread of the detectors' offset. Not fixed (die_static_phase_error
+in signoff/pending).
 
 **INL missed 2 LSB at ff.** Selector bench at ff_0p735v_m40c, seed one, 128 codes and the wrap: INL +1.740 /
 -2.336 LSB. The INL falls over the first half of the turn, where the strobe follows the taps' rising edges, steps

@@ -58,6 +58,11 @@ Impulse Radio Applications, sections II to V), which was built in 0.35 um CMOS a
 
 @rows@
 
+The random jitter row is an estimate from .noise at the cycle's bias points and simulated charge-kick
+sensitivities. The kit's model cards carry an empty noise section, so its flicker share comes from the default
+flicker coefficients of the kit's BSIM-CMG model code, not from a measured FinFET; the budget bench prints the
+figure again with that share ten times its default (rj_flicker_x10_ps).
+
 ## Unmet rows and open items
 
 @unmet@
