@@ -132,6 +132,11 @@ selector: $(PYTHON_OK)
 selector-lock: $(PYTHON_OK)
 	$(PYTHON) benches/selector_lock.py --corner $(CORNER) --out build/selector_lock/$(CORNER)
 
+# its second step on the recorded taps, and DNL and INL composed from the paths and states (SEEDS as for selector)
+.PHONY: selector-composed
+selector-composed: selector-lock
+	$(PYTHON) benches/selector_replay.py --corner $(CORNER) --lock build/selector_lock/$(CORNER) --seeds $(SEEDS)
+
 # noise budget at one corner: the table by block and source, and the phase noise plot, which DOC_PLOT=1 puts
 # in doc/plots in place of build/budget/
 DOC_PLOT ?=

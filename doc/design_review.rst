@@ -386,11 +386,14 @@ selector and crossings work in signoff/pending.
    * - 37, 45
      - The selector walk costs 9,900 to 11,500 CPU seconds a seed, so dnl and inl never run in sign-off.
      - serious
-     - The composed bench's first step is built: the line, detectors and pump locked with each seed's mismatch on
-       every varied leaf and every tap load in place, the taps of the last cycle recorded. The composition of the
-       128 codes from tree paths and interpolator states is built and tested. The second step and the bench's
-       rows in the sign-off run are not.
-     - `make selector-lock`; tests/test_compose.py; bench_selector_ci in signoff/pending.
+     - The composed bench is built in two steps: the line, detectors and pump locked with each seed's mismatch on
+       every varied leaf and every tap load in place, the taps of the last cycle recorded; then the trees,
+       interpolator and output buffer on the replayed taps, each state judged on its last edge with the settling
+       figure printed, and the 128 codes composed. Run with seed one at tt, ss and ff (settling under 0.01 ps). A
+       seed takes about 790 CPU seconds against 600, the comparison with the walk on the same die is not run, and
+       the bench is not in the sign-off run.
+     - `make selector-lock`, `make selector-composed` (the Blocks document, Selector); tests/test_compose.py and
+       tests/test_selector_replay.py; bench_selector_ci in signoff/pending.
    * - 38, 46
      - The line's crossing split accumulates into INL.
      - serious

@@ -1,0 +1,50 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "block"))
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(1, str(ROOT))
+
+import selector_replay as replay  # noqa: E402
+
+PERIOD = 312.5e-12
+
+
+def test_states_cover_every_path_and_weight_in_both_orientations():
+    order = replay.states()
+    assert sorted(state[1] for state in order if state[0] == "path") == list(range(8))
+    for lead in ("even", "odd"):
+        assert sorted(state[3] for state in order if state[0] == lead) == list(range(9))
+
+
+def test_holds_give_a_moved_select_and_a_path_their_extra_cycles():
+    order = replay.states()
+    holds = replay.holds(order)
+    assert holds[:8] == [4] * 8
+    # the first state of each orientation moves a select, the others move only the weight
+    assert holds[8] == 3 and holds[9] == 2 and holds[17] == 3 and holds[18] == 2
+    begins, length = replay.starts(order)
+    assert begins[0] == replay.LEAD_CYCLES and length == begins[-1] + holds[-1]
+
+
+def test_edge_near_takes_the_one_edge_or_the_latest_of_a_glitch():
+    edges = np.array([100e-12, 400e-12, 420e-12, 700e-12])
+    assert replay.edge_near(edges, 110e-12, PERIOD) == pytest.approx(100e-12)
+    assert replay.edge_near(edges, 410e-12, PERIOD, settled=False) == pytest.approx(420e-12)
+    with pytest.raises(replay.BenchError, match="2 edges"):
+        replay.edge_near(edges, 410e-12, PERIOD)
+    with pytest.raises(replay.BenchError, match="0 edges"):
+        replay.edge_near(edges, 1.2e-9, PERIOD)
+
+
+def test_bit_source_switches_at_each_state_start():
+    text = replay.bit_source("w0", [0, 1, 1, 0], PERIOD, 0.7, [2, 6, 9, 12])
+    points = [float(value) for value in text.split("pwl(")[1].rstrip(")").split()]
+    times, levels = points[0::2], points[1::2]
+    assert times[1] == pytest.approx(6 * PERIOD) and levels[1] == 0 and levels[2] == pytest.approx(0.7)
+    assert times[-2] == pytest.approx(12 * PERIOD) and levels[-1] == 0

@@ -109,12 +109,19 @@ from a preset 45 degrees out until the lock flag has held. Each loop run takes 1
 3.2 GHz with the kit's wire loads, its block benches and the seed search included, 1,826 to 1,928 at 1.6 GHz,
 1,257 and 1,277 with doubled wire loads and 932 to 1,070 for the ripple runs (the CI run above). The run of
 lock_typical is inside the plan's 25 CPU minutes, the 1.6 GHz runs are not, and the specification's two-run form,
-which would shorten them, waits for the model's steering gain (signoff/pending, attempts notes Loop run time and
-Sign-off run time). DNL and INL over 128 codes come from the selector bench, which takes
-about 10,000 CPU seconds a seed and runs outside CI. Seed one gave DNL +0.403 / -0.418 LSB and INL +1.661 /
--1.870 LSB at tt (run before the detectors were sized for mismatch), DNL +0.487 / -0.407 LSB and INL +1.422 /
--1.803 LSB at ss, and DNL +0.396 / -0.411 LSB and INL +1.740 / -2.336 LSB at ff, where INL misses the
-specification's 2 LSB. Seeds two and three are not run (Blocks document, Selector).
+which would shorten them, waits for a model with the closed loop's near-lock decay: the model's steering gain
+taken from the open loop (`make open-loop`) moved model_agreement at tt and 3.2 GHz from 17.0 to 27%, so the model
+keeps the pump bench's (signoff/pending, attempts notes Loop run time and Sign-off run time).
+
+DNL and INL over 128 codes come from the selector benches, outside CI. The composed bench (`make selector-lock`,
+then `make selector-composed`, about 790 CPU seconds a seed) locks the line, detectors and pump with a seed's
+mismatch on every leaf, then runs the trees, interpolator and output buffer on the recorded taps and composes the
+codes. With seed one it gives DNL +0.416 / -0.423 LSB and INL +1.575 / -1.781 LSB at tt, DNL +0.623 / -0.390 and
+INL +1.250 / -1.807 at ss, and DNL +0.456 / -0.489 and INL +2.072 / -2.002 at ff, missing 0.5 LSB of DNL at ss and
+2 LSB of INL at ff. The line's split with that seed is -9.1 to -12.8 ps, under 0.2 ps without mismatch, and seed
+three's detectors and pump hold the end tap 6.8 to 7.3 ps from lock. The walk with the logic in co-simulation
+(`make selector`, about 10,000 CPU seconds a seed), run before the detectors and pump carried the seed, gave
+similar figures. Seeds two and three of the composed bench are not run (Blocks document, Selector).
 
 The logic goes through the kit's stock OpenROAD-flow-scripts (`make flow`) on ASAP7 slvt cells, synthesised at
 the slow library and repaired at the slow and fast ones. The flow bench times the routed netlist with the
@@ -194,6 +201,7 @@ make detector CORNER=ss          # detectors and pump on the line's own taps, no
 make open-loop CORNER=tt FREF=3.2G BAND=1 TRIM=3 VD=-0.16,-0.14,-0.12   # the line's bias held, the loop gain a cycle
 make selector CORNER=ff CODE=0:127   # DNL and INL over the codes with three seeds, and their plot
 make selector-lock CORNER=ff       # the line locked with each seed's mismatch: end tap error and crossing split
+make selector-composed CORNER=ff   # then the trees and interpolator on the recorded taps, DNL and INL composed
 make budget CORNER=tt            # the random jitter estimate by block and source, and the phase noise plot
 make wireload SCALE=2            # every row's figure and margin at 1x and doubled wire loads, side by side
 make datasheet                   # doc/datasheet/datasheet.md from the last whole sign-off run, which it makes if there is none

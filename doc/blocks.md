@@ -198,6 +198,26 @@ and three is the detectors' and pump's offset on this die: at tt, seed three's d
 5.25 ps and its pump alone by 2.07 ps (runs of this deck with only those leaves varied), where the detector bench's
 own seeds move it by at most 1.42 ps (Design failures, Selector).
 
+The second step (`make selector-composed CORNER=NAME`, benches/selector_replay.py) replays the recorded taps of a
+seed as periodic sources on the tap nodes and runs the trees, select inverters, interpolator and output buffer,
+with the same seed's mismatch on the same instance paths and the selects and weights driven through 1 kohm with
+15 ps edges: each tree's eight paths (both trees at once, four cycles a state) and the interpolator's nine weights
+with each tree leading (two cycles a state, three where a select moves), each judged on its last edge, the
+difference between its last two edges printed as the settling figure. The 128 codes and the wrap are composed from
+the measured path delays and, for each code, its state's delay from the leading input plus the state's share of
+its own input spacing (measure/compose.py). Seed one, schematic, on this design:
+
+| Corner | DNL (LSB) | INL (LSB) | settling (ps) | CPU, second step (s) | walk, seed one, before the detectors and pump carried it |
+|---|---|---|---|---|---|
+| tt | +0.416 / -0.423 | +1.575 / -1.781 | +0.008 | 545 | DNL +0.403 / -0.418, INL +1.661 / -1.870 |
+| ss | +0.623 / -0.390 | +1.250 / -1.807 | +0.005 | 531 | DNL +0.487 / -0.407, INL +1.422 / -1.803 |
+| ff | +0.456 / -0.489 | +2.072 / -2.002 | +0.008 | 539 | DNL +0.396 / -0.411, INL +1.740 / -2.336 |
+
+The walk's die differs from the composed one in its detectors and pump, which move the lock, so the columns are
+not the code-by-code comparison of the plan: that needs the walk run again at ff with seed one, about 11,500 CPU
+seconds, which has not been run. A seed takes about 790 CPU seconds, the first step's share included, against the
+plan's 600.
+
 ![DNL and INL](plots/dnl_inl_tt.png)
 
 ## Clocked blocks
