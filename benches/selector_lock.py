@@ -34,11 +34,12 @@ HIERARCHY = ["delay_line", "mux_tree"]
 FREF = 3.2e9
 SEEDS = selector.SEEDS
 PRESET_CYCLES = 14
-# each seed moves the lock by up to 10 ps, and its tail settles at about 0.8 a cycle: 28 cycles leave under 0.05 ps
+# each seed moves the lock by up to 10 ps, and its tail settles at about 0.8 a cycle: 28 cycles leave under 0.1 ps
 SEED_CYCLES = 28
 # the split and error are averaged over the last cycles
 READ_CYCLES = 4
-SETTLED_PS = 0.05
+# the end tap may still move this much over the last two cycles, 0.04 LSB at 3.2 GHz
+SETTLED_PS = 0.1
 LONGEST_STEP = 1.5625e-12
 TAPS = [f"tap{tap}{side}" for tap in range(9) for side in "pn"]
 PROBES = TAPS + ["vcp", "vcn"]

@@ -119,9 +119,10 @@ mismatch on every leaf, then runs the trees, interpolator and output buffer on t
 codes. With seed one it gives DNL +0.416 / -0.423 LSB and INL +1.575 / -1.781 LSB at tt, DNL +0.623 / -0.390 and
 INL +1.250 / -1.807 at ss, and DNL +0.456 / -0.489 and INL +2.072 / -2.002 at ff, missing 0.5 LSB of DNL at ss and
 2 LSB of INL at ff. The line's split with that seed is -9.1 to -12.8 ps, under 0.2 ps without mismatch, and seed
-three's detectors and pump hold the end tap 6.8 to 7.3 ps from lock. The walk with the logic in co-simulation
-(`make selector`, about 10,000 CPU seconds a seed), run before the detectors and pump carried the seed, gave
-similar figures. Seeds two and three of the composed bench are not run (Blocks document, Selector).
+three's detectors and pump hold the end tap 6.8 to 7.3 ps from lock. Over seeds one to three DNL reaches +0.623 /
+-0.656 LSB and INL +2.545 / -2.630 LSB, so neither row is met at any corner. The walk with the logic in
+co-simulation (`make selector`, about 10,000 CPU seconds a seed), run with seed one before the detectors and pump
+carried the seed, gave similar figures for that seed (Blocks document, Selector).
 
 The logic goes through the kit's stock OpenROAD-flow-scripts (`make flow`) on ASAP7 slvt cells, synthesised at
 the slow library and repaired at the slow and fast ones. The flow bench times the routed netlist with the

@@ -213,6 +213,18 @@ its own input spacing (measure/compose.py). Seed one, schematic, on this design:
 | ss | +0.623 / -0.390 | +1.250 / -1.807 | +0.005 | 531 | DNL +0.487 / -0.407, INL +1.422 / -1.803 |
 | ff | +0.456 / -0.489 | +2.072 / -2.002 | +0.008 | 539 | DNL +0.396 / -0.411, INL +1.740 / -2.336 |
 
+Seeds two and three, the same way (their second steps took 524 to 546 CPU seconds each):
+
+| Corner | DNL, seed two (LSB) | INL, seed two (LSB) | DNL, seed three (LSB) | INL, seed three (LSB) |
+|---|---|---|---|---|
+| tt | +0.492 / -0.502 | +1.228 / -1.213 | +0.503 / -0.609 | +2.334 / -2.359 |
+| ss | +0.547 / -0.458 | +1.093 / -1.287 | +0.564 / -0.627 | +2.228 / -2.214 |
+| ff | +0.523 / -0.656 | +2.037 / -1.804 | +0.508 / -0.634 | +2.545 / -2.630 |
+
+Over the three seeds DNL reaches +0.623 / -0.656 LSB and INL +2.545 / -2.630 LSB, so neither row is met at any
+corner. Seed three, whose detectors and pump hold the end tap about 7 ps from lock, is the worst for INL at every
+corner.
+
 The walk's die differs from the composed one in its detectors and pump, which move the lock, so the columns are
 not the code-by-code comparison of the plan: that needs the walk run again at ff with seed one, about 11,500 CPU
 seconds, which has not been run. A seed takes about 790 CPU seconds, the first step's share included, against the

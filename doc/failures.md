@@ -274,10 +274,11 @@ preset ones and the restart continues the run to within 0.01 ps.
 
 ## Selector
 
-**The composed DNL misses 0.5 LSB at ss and the INL 2 LSB at ff.** `make selector-composed` with seed one: DNL
-+0.623 LSB at ss and INL +2.072 / -2.002 LSB at ff. The INL is the line's split ramped along the taps, as in the
-walk; the ss DNL is the interpolator's eight-code pattern on top of it. Not fixed: the line is not yet sized for its
-offset (line_split in signoff/pending).
+**The composed DNL and INL miss at every corner.** `make selector-composed` over seeds one to three: DNL up to
++0.623 / -0.656 LSB and INL up to +2.545 / -2.630 LSB. With seed one the INL is the line's split ramped along the
+taps, as in the walk; with seed three the detectors and pump hold the end tap about 7 ps from lock as well, and its
+INL is the worst at every corner. Not fixed: neither the line nor the detectors and pump are sized for this
+(line_split and die_static_phase_error in signoff/pending).
 
 **The line's split is its cells' offset, up to 12.8 ps.** `make selector-lock` at tt, ss and ff, the line locked at
 3.2 GHz with every leaf's mismatch: the end tap's rising error less its falling error is under 0.2 ps without
