@@ -33,8 +33,9 @@ Every block of the plan is a kit-transistor subcircuit with ideal resistors and 
 synthesisable SystemVerilog. Figures marked schematic come from ngspice on the schematic with estimated wire loads,
 none from a layout. Figures marked model come from the real-number model in Verilator, fitted at its corner to
 schematic block benches that the same run performs. Unless a line says otherwise, every figure comes from the
-whole sign-off run of commit d8a5f00 in CI (`signoff run signoff/strobe.toml`, verdict SIGNOFF OPEN with dnl and
-inl open), whose loop runs at 3.2 GHz carry the worst mismatch seed of the detector bench on the detectors and pump.
+whole sign-off run of commit 88d73c4 in CI (`signoff run signoff/strobe.toml`, verdict SIGNOFF OPEN with dnl and
+inl open; every row's figure equals that of the run of d8a5f00), whose loop runs at 3.2 GHz carry the worst mismatch
+seed of the detector bench on the detectors and pump.
 Its run time is given under CI time below. tt is tt_0p70v_25c, ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
 
 | Row | Limit | tt | ss | ff | Source |
@@ -105,10 +106,11 @@ transistors' by 43%. `make wireload SCALE=2` prints
 every row at both loads side by side.
 
 The loop bench runs at any reference from 1.6 to 3.2 GHz. Every loop row comes from the whole transistor loop,
-from a preset 45 degrees out until the lock flag has held. Each loop run takes 1,341 to 1,573 CPU seconds at
-3.2 GHz with the kit's wire loads, its block benches and the seed search included, 1,826 to 1,928 at 1.6 GHz,
-1,257 and 1,277 with doubled wire loads and 932 to 1,070 for the ripple runs (the CI run above). The run of
-lock_typical is inside the plan's 25 CPU minutes, the 1.6 GHz runs are not, and the specification's two-run form,
+from a preset 45 degrees out until the lock flag has held. Each loop run takes 1,077 to 1,204 CPU seconds at
+3.2 GHz with the kit's wire loads, its block benches and the seed search included, 1,481 to 1,631 at 1.6 GHz,
+998 and 1,019 with doubled wire loads and 709 to 836 for the ripple runs (the CI run above; the same runs took 15
+to 25% longer in the CI run of d8a5f00). The run of lock_typical is inside the plan's 25 CPU
+minutes, the 1.6 GHz runs are not, and the specification's two-run form,
 which would shorten them, waits for a model with the closed loop's near-lock decay: the model's steering gain
 taken from the open loop (`make open-loop`) moved model_agreement at tt and 3.2 GHz from 17.0 to 27%, so the model
 keeps the pump bench's (signoff/pending, attempts notes Loop run time and Sign-off run time).
@@ -164,23 +166,24 @@ The DNL and INL plot comes from the selector bench, seed one at tt, before the d
 
 ### CI time
 
-CI on a clean clone of d8a5f00 with an empty HOME took 4,240 s (70.7 minutes) of wall time on an 8-core machine,
+CI on a clean clone of 88d73c4 with an empty HOME took 3,607 s (60.1 minutes) of wall time on an 8-core machine,
 against 60 minutes before the selector enters the sign-off run (signoff/pending, signoff_run_time). Lint, synthesis,
-the netlist check and the unit tests took about 1.5 minutes, the sign-off rows 53.4 minutes and the four faults,
-which rerun their rows after every row, 15.6 minutes, most of it the flow. Each bench runs one ngspice at a time,
-since signoff hands a command one core. CI on a clean clone of 303e3e3, with two at a time and longer loop runs,
-took 103 minutes (6,159 s).
+the netlist check and the unit tests took about 1.7 minutes, the sign-off rows 43.7 minutes and the four faults,
+which rerun their rows after every row, 14.7 minutes, the model fault's three corners the longest, two at a time.
+Each bench runs one ngspice at a time, since signoff hands a command one core. The same benches took 4,240 s in the
+CI run of d8a5f00, whose rows took 383 CPU minutes against 309 here, and 6,159 s in that of 303e3e3, with two
+ngspice at a time and longer loop runs.
 
 | Bench | Runs | CPU minutes | Longest run (s) |
 |---|---|---|---|
-| loop | 11 | 256.3 | 1,928 (ff, 1.6 GHz) |
-| model | 4 | 41.7 | 634 |
-| bands | 4 | 25.9 | 474 |
-| detector | 3 | 25.6 | 553 |
-| flow | 1 | 16.5 | 990 |
-| budget | 4 | 16.0 | 320 |
-| logic, reset | 2 | 0.4 | 26 |
-| faults (model 3, detector 3, flow, logic) | 8 | 57.5 | 747 (flow) |
+| loop | 11 | 208.4 | 1,631 (ss, 1.6 GHz) |
+| model | 4 | 30.2 | 496 |
+| bands | 4 | 24.3 | 370 |
+| detector | 3 | 20.7 | 429 |
+| flow | 1 | 13.0 | 779 |
+| budget | 4 | 11.7 | 221 |
+| logic, reset | 2 | 0.3 | 18 |
+| faults (model 3, detector 3, flow, logic) | 8 | 54.7 | 734 (flow) |
 
 ## Use
 

@@ -62,6 +62,8 @@ signoff/pending as model_steering_gain.
 
 ## Best figures
 
-4,240 s (70.7 minutes) of wall time for the CI run of d8a5f00, against 60. The two-run form at 1.6 GHz would take
+3,607 s (60.1 minutes) of wall time for the CI run of 88d73c4, against 60: rows 43.7 minutes (309 CPU minutes,
+208 in the loop runs), faults 14.7. Its benches are those of d8a5f00's run, whose 4,240 s (70.7 minutes) came from
+the same runs taking 15 to 25% more CPU time each. The two-run form at 1.6 GHz would take
 about 30 CPU minutes off the rows, and it waits for a model that has the closed loop's near-lock decay, which the
 open loop's steering gain does not give (attempt 3). After three attempts the bound stays open in signoff/pending.
