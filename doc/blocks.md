@@ -192,7 +192,9 @@ their difference, the split S (schematic, on this design):
 | ff (2, 1) | +0.04 | -12.79 / -4.65 / -4.37 | +0.52 | +1.46 / +8.95 / +9.50 | -4.93 / +6.62 / +7.32 |
 
 Without mismatch the split stays under 0.2 ps at every corner, so the split is the cells' offset, not a systematic
-asymmetry; seed one's is 1.8 to 2.6 times the 5 ps that the linearity needs. At ss seed two was still moving
+asymmetry; seed one's is 1.8 to 2.6 times the 5 ps that the linearity needs. At tt it comes from the line cells
+alone (-10.36 ps with only their offsets), about half from the input pairs (-5.43 ps) and half from the loads
+(-4.90 ps), with the tails and band switches under 0.1 ps (Design failures, Selector). At ss seed two was still moving
 0.06 ps over its last two cycles. Each corner took 990 to 1,050 CPU seconds for the three seeds. The e of seeds two
 and three is the detectors' and pump's offset on this die: at tt, seed three's detectors alone move the lock by
 5.25 ps and its pump alone by 2.07 ps (runs of this deck with only those leaves varied), where the detector bench's

@@ -284,8 +284,11 @@ INL is the worst at every corner. Not fixed: neither the line nor the detectors 
 3.2 GHz with every leaf's mismatch: the end tap's rising error less its falling error is under 0.2 ps without
 mismatch and -9.1 to -12.8 ps with seed one, against the 5 ps that INL needs. Cause: the delay cells' own offset
 (10-fin input pair, 4-fin diode loads) moves each tap's rising and falling crossings apart, and the detectors,
-averaging both edges, hold only their mean. Not fixed: the cells are not yet sized for it (line_split in
-signoff/pending).
+averaging both edges, hold only their mean. With seed one at tt on the line cells alone the split is -10.36 ps,
+of which the input pairs give -5.43 ps, the loads (diode and biased halves) -4.90, the tail +0.09 and the band
+switches under 0.1 (runs of the first step's deck with only that group's offsets kept, outside the project's
+benches), so both the pairs and the loads need about seven times their fins for 5 ps at ff. Not fixed: the cells
+are not yet sized for it (line_split in signoff/pending).
 
 **A die's detectors and pump can hold the loop 9 ps from lock.** Same runs: with seed three on the detectors, pump,
 line and muxes, the mean of the end tap's rising and falling errors is +9.0 ps at tt, +9.4 at ss and +9.5 at ff, and
