@@ -10,7 +10,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,11 +21,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(1, str(ROOT))
 
 import corner as corners  # noqa: E402
+import detector  # noqa: E402
 import selector  # noqa: E402
 from measure import MeasureError, differential_crossings, read_waves  # noqa: E402
 from measure.compose import tap_split  # noqa: E402
 from measure.offset import read_raw_last, snapshot_lines  # noqa: E402
-from pump import SUM_LEVELS  # noqa: E402
 
 DECK = ROOT / "benches" / "block" / "pump_loop.sp"
 LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "cml_to_cmos", "mux2", "edge_shaper"]
@@ -49,52 +48,39 @@ class BenchError(Exception):
     pass
 
 
-def deck(header, cells, params, seed=None, snapshot=None, raw=False):
-    """The pump loop deck with its pump named as in the strobe, the seed's mismatch on every varied instance."""
-    text = DECK.read_text().replace("xcp xap", "xpump xap").replace("v(xcp.", "v(xpump.")
-    # one line an instance, so that each finds its cell
-    text = re.sub(r"\n\+", " ", text)
-    text = text.replace(".include header.spice", f".include {header}")
-    hierarchy = "\n".join((ROOT / "analog" / f"{name}.sp").read_text() for name in HIERARCHY)
-    definitions = []
-    if seed is not None:
-        lines, definitions = selector.seeded_lines(text.splitlines(), hierarchy, Path(cells).read_text(), seed)
-        text = "\n".join(lines)
-    text = text.replace(".include cells.spice", f".include {cells}\n"
-                        + "\n".join(f".include {ROOT / 'analog' / (name + '.sp')}" for name in HIERARCHY)
-                        + ("\n" + "\n".join(definitions) if definitions else ""))
-    for key, value in params.items():
-        text, hits = re.subn(rf"(\.param[^\n]*\s){key}=\S+", rf"\g<1>{key}={value}", text)
-        if hits != 1:
-            raise BenchError(f"the deck has no parameter {key}")
-    if snapshot is not None:
-        text, hits = re.subn(r"^\.ic .*$", f".include {snapshot}", text, flags=re.M)
-        if hits != 1:
-            raise BenchError("the deck has no .ic line")
-    text, hits = re.subn(r"^wrdata loop\.out .*$", "wrdata loop.out " + " ".join(f"v({name})" for name in PROBES),
-                         text, flags=re.M)
-    if hits != 1:
-        raise BenchError("the deck has no wrdata line")
-    if raw:
-        text = text.replace('echo "loop bench done"', 'set filetype=binary\nwrite state.raw\necho "loop bench done"')
-    return text
+class LockBench(detector.Bench):
+    """The detector bench's deck and runs, with its pump named as in the strobe, the seed's mismatch on every
+    varied instance and the taps written out."""
 
-
-def run(folder, header, cells, params, seed=None, snapshot=None, raw=False):
-    folder.mkdir(parents=True, exist_ok=True)
-    # a run whose operating point fails takes the pump bench's other guesses of the summing nodes
-    for level in SUM_LEVELS:
-        (folder / "loop.sp").write_text(deck(header, cells, {**params, "sumlevel": level}, seed, snapshot, raw))
-        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        if "operating point could not be simulated" not in log:
-            break
-    (folder / "ngspice.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]
-    if done.returncode or bad or "loop bench done" not in done.stdout:
-        raise BenchError(f"{folder.name}: ngspice failed: {bad[:2] or done.returncode}")
-    return folder
+    def deck(self, params, seed=None, snapshot=None, raw=False):
+        text = DECK.read_text().replace("xcp xap", "xpump xap").replace("v(xcp.", "v(xpump.")
+        # one line an instance, so that each finds its cell
+        text = re.sub(r"\n\+", " ", text)
+        text = text.replace(".include header.spice", f".include {self.header}")
+        hierarchy = "\n".join((ROOT / "analog" / f"{name}.sp").read_text() for name in HIERARCHY)
+        definitions = []
+        if seed is not None:
+            lines, definitions = selector.seeded_lines(text.splitlines(), hierarchy, Path(self.cells).read_text(),
+                                                       seed)
+            text = "\n".join(lines)
+        text = text.replace(".include cells.spice", f".include {self.cells}\n"
+                            + "\n".join(f".include {ROOT / 'analog' / (name + '.sp')}" for name in HIERARCHY)
+                            + ("\n" + "\n".join(definitions) if definitions else ""))
+        for key, value in params.items():
+            text, hits = re.subn(rf"(\.param[^\n]*\s){key}=\S+", rf"\g<1>{key}={value}", text)
+            if hits != 1:
+                raise BenchError(f"the deck has no parameter {key}")
+        if snapshot is not None:
+            text, hits = re.subn(r"^\.ic .*$", f".include {snapshot}", text, flags=re.M)
+            if hits != 1:
+                raise BenchError("the deck has no .ic line")
+        text, hits = re.subn(r"^wrdata loop\.out .*$", "wrdata loop.out " + " ".join(f"v({name})" for name in PROBES),
+                             text, flags=re.M)
+        if hits != 1:
+            raise BenchError("the deck has no wrdata line")
+        if raw:
+            text = text.replace('echo "loop bench done"', 'set filetype=binary\nwrite state.raw\necho "loop bench done"')
+        return text
 
 
 def settled(folder, fref, cycles):
@@ -129,7 +115,8 @@ def lock_seeds(folder, header, cells, fref, band, trim, vd, seeds=SEEDS, jobs=1)
     period = 1 / fref
     params = {"tclk": f"{period:.6e}", "step": f"{min(period / 200, LONGEST_STEP):.4e}",
               **{f"b{n}": int(band >= n) for n in range(1, 6)}, **{f"t{n}": (trim >> n) & 1 for n in range(5)}}
-    preset = run(folder / "preset", header, cells, {**params, "vd0": f"{vd:.5f}", "cycles": PRESET_CYCLES}, raw=True)
+    bench = LockBench(folder, header, cells, jobs)
+    preset = bench.run("preset", {**params, "vd0": f"{vd:.5f}", "cycles": PRESET_CYCLES}, raw=True)
     names, row = read_raw_last(preset / "state.raw")
     snapshot = folder / "lock_state.ic"
     snapshot.write_text("\n".join(snapshot_lines(names, row)) + "\n")
@@ -137,8 +124,7 @@ def lock_seeds(folder, header, cells, fref, band, trim, vd, seeds=SEEDS, jobs=1)
     cases = [("nominal", None)] + [(seed, seed) for seed in seeds]
     continued = {**params, "cycles": SEED_CYCLES}
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        folders = list(pool.map(lambda case: run(folder / case[0], header, cells, continued, case[1], snapshot),
-                                cases))
+        folders = list(pool.map(lambda case: bench.run(case[0], continued, case[1], snapshot), cases))
     return {name: settled(path, fref, SEED_CYCLES) for (name, _), path in zip(cases, folders)}
 
 
@@ -167,7 +153,7 @@ def main():
     try:
         band, vd, trim, log = selector.find_settings(folder / "settings", header, cells, FREF)
         found = lock_seeds(folder, header, cells, FREF, band, trim, vd, args.seeds, args.jobs)
-    except (BenchError, selector.BenchError, MeasureError) as error:
+    except (BenchError, detector.BenchError, selector.BenchError, MeasureError) as error:
         raise SystemExit(f"selector_lock.py: {error}")
     finally:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
