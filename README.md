@@ -172,7 +172,8 @@ the netlist check and the unit tests took about 1.7 minutes, the sign-off rows 4
 which rerun their rows after every row, 14.7 minutes, the model fault's three corners the longest, two at a time.
 Each bench runs one ngspice at a time, since signoff hands a command one core. The same benches took 4,240 s in the
 CI run of d8a5f00, whose rows took 383 CPU minutes against 309 here, and 6,159 s in that of 303e3e3, with two
-ngspice at a time and longer loop runs.
+ngspice at a time and longer loop runs. CI on a clean clone of 8e45d8a, whose code differs only in the selector's
+first step, which CI does not run, took 3,938 s (65.6 minutes; rows 48.7, faults 15.4) with the same figures.
 
 | Bench | Runs | CPU minutes | Longest run (s) |
 |---|---|---|---|
