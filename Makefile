@@ -121,7 +121,7 @@ PLOT ?= build/selector/$(CORNER)/linearity.png
 .PHONY: selector
 
 selector: $(PYTHON_OK)
-	$(PYTHON) benches/selector.py --corner $(CORNER) --code $(CODE) --seeds $(SEEDS) --out build/selector/$(CORNER) \
+	$(PYTHON) benches/selector_walk.py --corner $(CORNER) --code $(CODE) --seeds $(SEEDS) --out build/selector/$(CORNER) \
 	  --table build/selector/$(CORNER)/linearity.txt
 	$(PYTHON) tools/plot_linearity.py --table build/selector/$(CORNER)/linearity.txt \
 	  --out $(PLOT) --title "selector run, $(CORNER), 3.2 GHz, codes $(CODE) (schematic)"
@@ -132,10 +132,13 @@ selector: $(PYTHON_OK)
 selector-lock: $(PYTHON_OK)
 	$(PYTHON) benches/selector_lock.py --corner $(CORNER) --out build/selector_lock/$(CORNER)
 
-# its second step on the recorded taps, and DNL and INL composed from the paths and states (SEEDS as for selector)
+# the composed bench that sign-off runs: both steps for each seed, DNL and INL composed from the paths and states
+# (SEEDS as for selector, SET=wire_scale=2 for the doubled wire loads)
+SET ?=
 .PHONY: selector-composed
-selector-composed: selector-lock
-	$(PYTHON) benches/selector_replay.py --corner $(CORNER) --lock build/selector_lock/$(CORNER) --seeds $(SEEDS)
+selector-composed: $(PYTHON_OK)
+	$(PYTHON) benches/selector.py --corner $(CORNER) --seeds $(SEEDS) $(foreach item,$(SET),--set $(item)) \
+	  --out build/selector_composed/$(CORNER)
 
 # noise budget at one corner: the table by block and source, and the phase noise plot, which DOC_PLOT=1 puts
 # in doc/plots in place of build/budget/

@@ -4,7 +4,7 @@ place and each seed's mismatch, the end tap's error and the line's crossing spli
 the last cycle recorded.
 
 Band, trim and the lock control come once for the corner, without mismatch, from the line and rc_timer benches.
-The line locks from that control without mismatch first, and each seed runs on from that state."""
+The line locks from that control without mismatch first, and each seed runs on from its lock."""
 
 import argparse
 import os
@@ -22,7 +22,7 @@ sys.path.insert(1, str(ROOT))
 
 import corner as corners  # noqa: E402
 import detector  # noqa: E402
-import selector  # noqa: E402
+import selector_walk as walk  # noqa: E402
 from measure import MeasureError, differential_crossings, read_waves  # noqa: E402
 from measure.compose import tap_split  # noqa: E402
 from measure.offset import read_raw_last, snapshot_lines  # noqa: E402
@@ -31,7 +31,7 @@ DECK = ROOT / "benches" / "block" / "pump_loop.sp"
 LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "cml_to_cmos", "mux2", "edge_shaper"]
 HIERARCHY = ["delay_line", "mux_tree"]
 FREF = 3.2e9
-SEEDS = selector.SEEDS
+SEEDS = walk.SEEDS
 PRESET_CYCLES = 14
 # each seed moves the lock by up to 10 ps, and its tail settles at about 0.8 a cycle: 28 cycles leave under 0.1 ps
 SEED_CYCLES = 28
@@ -60,7 +60,7 @@ class LockBench(detector.Bench):
         hierarchy = "\n".join((ROOT / "analog" / f"{name}.sp").read_text() for name in HIERARCHY)
         definitions = []
         if seed is not None:
-            lines, definitions = selector.seeded_lines(text.splitlines(), hierarchy, Path(self.cells).read_text(),
+            lines, definitions = walk.seeded_lines(text.splitlines(), hierarchy, Path(self.cells).read_text(),
                                                        seed)
             text = "\n".join(lines)
         text = text.replace(".include cells.spice", f".include {self.cells}\n"
@@ -110,22 +110,25 @@ def settled(folder, fref, cycles):
     return errors, found
 
 
-def lock_seeds(folder, header, cells, fref, band, trim, vd, seeds=SEEDS, jobs=1):
+def lock_seeds(folder, header, cells, fref, band, trim, vd, seeds=SEEDS, jobs=1, steps=200):
     """The nominal and every seed locked: their end tap errors, splits and errors over the last cycles."""
     period = 1 / fref
-    params = {"tclk": f"{period:.6e}", "step": f"{min(period / 200, LONGEST_STEP):.4e}",
+    params = {"tclk": f"{period:.6e}", "step": f"{min(period / steps, LONGEST_STEP):.4e}",
               **{f"b{n}": int(band >= n) for n in range(1, 6)}, **{f"t{n}": (trim >> n) & 1 for n in range(5)}}
     bench = LockBench(folder, header, cells, jobs)
-    preset = bench.run("preset", {**params, "vd0": f"{vd:.5f}", "cycles": PRESET_CYCLES}, raw=True)
-    names, row = read_raw_last(preset / "state.raw")
+    # the nominal line locks from the control that the line bench found, and each seed runs on from its lock
+    cycles = PRESET_CYCLES + SEED_CYCLES
+    nominal = bench.run("nominal", {**params, "vd0": f"{vd:.5f}", "cycles": cycles}, raw=True)
+    names, row = read_raw_last(nominal / "state.raw")
     snapshot = folder / "lock_state.ic"
     snapshot.write_text("\n".join(snapshot_lines(names, row)) + "\n")
-    (preset / "state.raw").unlink()
-    cases = [("nominal", None)] + [(seed, seed) for seed in seeds]
+    (nominal / "state.raw").unlink()
+    found = {"nominal": settled(nominal, fref, cycles)}
     continued = {**params, "cycles": SEED_CYCLES}
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        folders = list(pool.map(lambda case: bench.run(case[0], continued, case[1], snapshot), cases))
-    return {name: settled(path, fref, SEED_CYCLES) for (name, _), path in zip(cases, folders)}
+        folders = list(pool.map(lambda seed: bench.run(seed, continued, seed, snapshot), seeds))
+    found.update({seed: settled(path, fref, SEED_CYCLES) for seed, path in zip(seeds, folders)})
+    return found
 
 
 def main():
@@ -151,9 +154,9 @@ def main():
                                    for leaf in sorted(set(LEAVES) | {"rc_timer"})) + "\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        band, vd, trim, log = selector.find_settings(folder / "settings", header, cells, FREF)
+        band, vd, trim, log = walk.find_settings(folder / "settings", header, cells, FREF)
         found = lock_seeds(folder, header, cells, FREF, band, trim, vd, args.seeds, args.jobs)
-    except (BenchError, detector.BenchError, selector.BenchError, MeasureError) as error:
+    except (BenchError, detector.BenchError, walk.BenchError, MeasureError) as error:
         raise SystemExit(f"selector_lock.py: {error}")
     finally:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)

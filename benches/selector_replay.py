@@ -3,7 +3,8 @@
 the first step recorded, with the same seed's mismatch, each tree path and interpolator state held for two
 reference cycles and judged on its second edge; the 128 codes composed from those delays.
 
-The recorded taps, which carry the line's own loads, are replayed as periodic sources on the tap nodes. The selects
+The recorded taps, which carry the line's own loads, are replayed as periodic sources on the tap nodes, each the
+Fourier series of its recorded period. The selects
 and weights come from sources behind 1 kohm with 15 ps edges, as the logic's bridges drive them in the loop bench."""
 
 import argparse
@@ -24,7 +25,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(1, str(ROOT))
 
 import corner as corners  # noqa: E402
-import selector  # noqa: E402
+import selector_walk as walk  # noqa: E402
 import selector_lock  # noqa: E402
 from measure import MeasureError, differential_crossings, read_waves  # noqa: E402
 from measure.compose import compose, even_phase, odd_phase, settling  # noqa: E402
@@ -42,6 +43,16 @@ SETTLING_BOUND = 0.5e-12
 GUARD = 0.05
 # the interpolator and output buffer's delay after the leading tree's edge, to find the output's edge
 OUTPUT_PS = 40.0
+# harmonics of the replayed taps, to 128 GHz: those above are each under 0.03 mV, and the series keeps within 0.6 mV
+# of the record at every corner
+HARMONICS = 40
+# the longest time step, a period over each of these in turn: a run that stops on a step too small at one
+# (seed one at ff did at 200, at a select edge) is run again at the next
+STEPS_PER_CYCLE = (256, 320)
+# the current tolerance: at the default 1 pA, seed one at ff stopped on a step too small at a select node held low
+# through its 1 kohm, where the devices' gate currents do not converge to the picoampere; 100 pA ran through, and
+# the tree and interpolator currents are tens of microamperes
+ABSTOL = 1e-10
 TAPS = [f"tap{tap}" for tap in range(8)]
 PROBES = ["tap0p", "tap0n", "oddp", "oddn", "evenp", "evenn", "strobe_p", "strobe_n"]
 
@@ -80,10 +91,36 @@ def states():
     return paths + even_lead + odd_lead
 
 
-def periodic(time, values, period):
-    """A PWL source of one recorded period, repeated."""
-    points = " ".join(f"{t:.6e} {v:.6f}" for t, v in zip(time, values))
-    return f"pwl({points} {period:.6e} {values[0]:.6f}) r=0"
+def harmonics(time, values, period, count=HARMONICS):
+    """Mean and first count cosine and sine amplitudes of one recorded period, taken as piecewise linear between
+    its samples and closed at the period."""
+    inside = time < period * (1 - 1e-6)
+    time = np.append(time[inside], period)
+    values = np.append(values[inside], values[0])
+    if len(time) < 3 or np.any(np.diff(time) <= 0) or time[0] != 0:
+        raise BenchError("the recorded period's times do not rise from 0")
+    dt, dv = np.diff(time), np.diff(values)
+    mean = float(np.sum((values[1:] + values[:-1]) / 2 * dt) / period)
+    found = []
+    for k in range(1, count + 1):
+        w = 2 * math.pi * k / period
+        # exact for each straight segment v0 + s (t - t0): the integral of v exp(-j w t)
+        slope = dv / dt
+        e0, e1 = np.exp(-1j * w * time[:-1]), np.exp(-1j * w * time[1:])
+        part = (values[:-1] * e0 - values[1:] * e1) / (1j * w) + slope * (e1 - e0) / (w * w)
+        c = 2 / period * np.sum(part)
+        found.append((float(c.real), float(-c.imag)))
+    return mean, found
+
+
+def periodic(name, node, time, values, period):
+    """A behavioural source of one recorded period, repeated as its Fourier series: unlike a PWL source of the
+    record, it sets no time-step breakpoint at every sample, which cut the run's step four to five times over."""
+    mean, found = harmonics(time, values, period)
+    w = 2 * math.pi / period
+    terms = "".join(f" {a:+.6e}*cos({k * w:.9e}*time) {b:+.6e}*sin({k * w:.9e}*time)"
+                    for k, (a, b) in enumerate(found, start=1))
+    return f"b{name} {node} 0 v = {mean:.6f}{terms}"
 
 
 def bit_source(name, levels, period, vdd, begins):
@@ -95,14 +132,14 @@ def bit_source(name, levels, period, vdd, begins):
     return f"v{name} {name}_drive 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def deck(header, cells, taps, period, vdd, seed, order):
+def deck(header, cells, taps, period, vdd, seed, order, steps=STEPS_PER_CYCLE[0]):
     time = taps["time"]
     lines = ["selector replay: trees, interpolator and output buffer on the recorded taps", f".include {header}",
              f".include {cells}", *(f".include {ROOT / 'analog' / (name + '.sp')}" for name in HIERARCHY),
-             "@definitions@", ".options method=trap", "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}"]
+             "@definitions@", f".options method=trap abstol={ABSTOL:g}", "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}"]
     for tap in TAPS:
         for side in "pn":
-            lines.append(f"v{tap}{side} {tap}{side} 0 {periodic(time, taps[tap + side], period)}")
+            lines.append(periodic(f"{tap}{side}", f"{tap}{side}", time, taps[tap + side], period))
     bits = {f"osel{n}": [(state[1] >> n) & 1 for state in order] for n in range(3)}
     bits |= {f"esel{n}": [(state[2] >> n) & 1 for state in order] for n in range(3)}
     bits |= {f"w{n}": [int(state[3] > n) for state in order] for n in range(UNITS)}
@@ -121,13 +158,13 @@ def deck(header, cells, taps, period, vdd, seed, order):
             # the strobe drives a gate of the PHY; the select inverter stands for one
             "xloadp strobe_p loadp vdd 0 select_inverter", "xloadn strobe_n loadn vdd 0 select_inverter"]
     hierarchy = "\n".join((ROOT / "analog" / f"{name}.sp").read_text() for name in HIERARCHY)
-    seeded, definitions = (selector.seeded_lines(top, hierarchy, Path(cells).read_text(), seed) if seed
+    seeded, definitions = (walk.seeded_lines(top, hierarchy, Path(cells).read_text(), seed) if seed
                            else (top, []))
     lines += seeded
     for node in ("oddp", "oddn", "evenp", "evenn", "intp", "intn", "strobe_p", "strobe_n"):
         lines.append(f"cw_{node} {node} 0 {{1f*wire_scale*cap_scale}}")
     stop = length * period
-    step = min(period / 200, selector_lock.LONGEST_STEP)
+    step = period / steps
     lines += [f".tran {step:.4e} {stop:.6e} 0 {step:.4e}", ".control", "run", "set wr_singlescale",
               "wrdata replay.out " + " ".join(f"v({name})" for name in PROBES), 'echo "replay bench done"', ".endc",
               ".end"]
@@ -214,18 +251,25 @@ def replay(folder, header, cells, taps_path, seed, fref=FREF, vdd=0.7):
     order = states()
     taps = read_taps(taps_path)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "replay.sp").write_text(deck(header, cells, taps, period, vdd, seed, order))
-    run = subprocess.run(["ngspice", "-b", "replay.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "ngspice.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]
-    if run.returncode or bad or "replay bench done" not in run.stdout:
-        raise BenchError(f"{folder.name}: ngspice failed: {bad[:2] or run.returncode}")
+    for attempt, steps in enumerate(STEPS_PER_CYCLE):
+        (folder / "replay.sp").write_text(deck(header, cells, taps, period, vdd, seed, order, steps))
+        run = subprocess.run(["ngspice", "-b", "replay.sp"], cwd=folder, capture_output=True, text=True)
+        log = run.stdout + run.stderr
+        (folder / "ngspice.log").write_text(log)
+        bad = [line for line in log.splitlines()
+               if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]
+        if not (run.returncode or bad or "replay bench done" not in run.stdout):
+            break
+        small = any("timestep too small" in line.lower() for line in bad)
+        if not small or attempt == len(STEPS_PER_CYCLE) - 1:
+            raise BenchError(f"{folder.name}: ngspice failed: {bad[:2] or run.returncode}")
+        print(f"{folder.name}: the replay stopped on a step too small at {steps} steps a period "
+              f"({bad[0].strip()}); run again at {STEPS_PER_CYCLE[attempt + 1]}", file=sys.stderr)
     waves = read_waves(folder / "replay.out", PROBES, single_scale=True)
     found = measure_states(waves, order, period)
     delays, settle, odd_paths, even_paths, state_delays = composed(order, found, period)
     figures = linearity(delays, period, sweep_order(0, CODES - 1), wrap=True)
+    settle["steps"] = steps
     return figures, settle
 
 
@@ -233,7 +277,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
     parser.add_argument("--lock", required=True, help="the first step's run folder, with a taps.txt for each seed")
-    parser.add_argument("--seeds", nargs="*", default=list(selector.SEEDS))
+    parser.add_argument("--seeds", nargs="*", default=list(walk.SEEDS))
     parser.add_argument("--out", help="run folder")
     args = parser.parse_args()
     name = corners.ALIASES.get(args.corner, args.corner)
@@ -250,7 +294,7 @@ def main():
     try:
         for seed in args.seeds:
             results[seed] = replay(folder / seed, header, cells, lock / seed / "taps.txt", seed, vdd=vdd)
-    except (BenchError, selector.BenchError, MeasureError) as error:
+    except (BenchError, walk.BenchError, MeasureError) as error:
         raise SystemExit(f"selector_replay.py: {error}")
     finally:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -230,7 +230,7 @@ def test_code_delays_fail_on_garbled_input():
 # the bench's code sequence
 
 def test_parts_cover_the_turn_once():
-    import selector
+    import selector_walk as selector
 
     parts = selector.parts_for(0, CODES - 1)
     kept = [code for _, codes in parts for code in codes]
@@ -242,7 +242,7 @@ def test_parts_cover_the_turn_once():
 
 
 def test_walk_cycles_count_the_steps_across_k0():
-    import selector
+    import selector_walk as selector
 
     assert selector.walk_cycles(0, 7) == 7
     assert selector.walk_cycles(0, 8) == 9
@@ -253,7 +253,7 @@ def test_walk_cycles_count_the_steps_across_k0():
 
 
 def test_band_choice_follows_the_search_rule():
-    import selector
+    import selector_walk as selector
 
     half = 156.25
     # band 1 is the first late one, and band 2 is early at its fast rail, so band 2 is kept
@@ -268,7 +268,7 @@ def test_band_choice_follows_the_search_rule():
 
 
 def test_lock_control_interpolates_a_falling_delay():
-    import selector
+    import selector_walk as selector
 
     points = [(-0.5, 300.0), (0.0, 200.0), (0.5, 100.0)]
     assert selector.lock_control(points, 150.0) == pytest.approx(0.25)
@@ -278,7 +278,7 @@ def test_lock_control_interpolates_a_falling_delay():
 
 
 def test_logic_trim_matches_the_rule():
-    import selector
+    import selector_walk as selector
 
     assert selector.logic_trim(33, 35) == 1
     assert selector.logic_trim(10, 22) == 0

@@ -48,3 +48,34 @@ def test_bit_source_switches_at_each_state_start():
     times, levels = points[0::2], points[1::2]
     assert times[1] == pytest.approx(6 * PERIOD) and levels[1] == 0 and levels[2] == pytest.approx(0.7)
     assert times[-2] == pytest.approx(12 * PERIOD) and levels[-1] == 0
+
+
+def test_harmonics_of_a_triangle_have_their_known_amplitudes_and_signs():
+    times = np.array([0.0, PERIOD / 2])
+    mean, found = replay.harmonics(times, np.array([0.0, 1.0]), PERIOD, count=3)
+    assert mean == pytest.approx(0.5)
+    assert found[0][0] == pytest.approx(-4 / np.pi ** 2) and found[0][1] == pytest.approx(0, abs=1e-12)
+    assert found[1][0] == pytest.approx(0, abs=1e-12)
+    assert found[2][0] == pytest.approx(-4 / (9 * np.pi ** 2))
+    # the same wave a quarter period later: its peak at three quarters, so the first sine term is negative
+    later = np.array([0.0, PERIOD / 4, 3 * PERIOD / 4])
+    mean, found = replay.harmonics(later, np.array([0.5, 0.0, 1.0]), PERIOD, count=1)
+    assert found[0][0] == pytest.approx(0, abs=1e-12) and found[0][1] == pytest.approx(-4 / np.pi ** 2)
+
+
+def test_periodic_source_repeats_the_record():
+    times = np.linspace(0, PERIOD, 64, endpoint=False)
+    values = 0.5 + 0.2 * np.tanh((times - PERIOD / 3) / 8e-12) - 0.2 * np.tanh((times - 5 * PERIOD / 6) / 8e-12)
+    line = replay.periodic("tap0p", "tap0p", times, values, PERIOD)
+    assert line.startswith("btap0p tap0p 0 v = ")
+    expression = line.split("v = ")[1].replace("time", "t")
+    for t in (0.3 * PERIOD, 0.3 * PERIOD + 5 * PERIOD):
+        assert eval(expression, {"cos": np.cos, "sin": np.sin, "t": t}) == pytest.approx(
+            np.interp(0.3 * PERIOD, times, values), abs=3e-3)
+
+
+def test_harmonics_refuse_a_garbled_record():
+    with pytest.raises(replay.BenchError):
+        replay.harmonics(np.array([0.0, 2e-12, 1e-12, 5e-12]), np.array([0.1, 0.2, 0.3, 0.4]), PERIOD)
+    with pytest.raises(replay.BenchError):
+        replay.harmonics(np.array([1e-12, 2e-12, 3e-12]), np.array([0.1, 0.2, 0.3]), PERIOD)

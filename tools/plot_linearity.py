@@ -35,7 +35,8 @@ def read_table(path):
 
 def main(argv=None):
     options = argparse.ArgumentParser(description="plot DNL and INL against code from the selector bench's table")
-    options.add_argument("--table", required=True, help="table written by benches/selector.py --table")
+    options.add_argument("--table", required=True,
+                         help="table of the selector walk (--table) or of the composed bench (linearity.txt)")
     options.add_argument("--out", required=True, help="PNG to write")
     options.add_argument("--title", required=True, help="run, corner and source of the figure")
     arguments = options.parse_args(argv)
