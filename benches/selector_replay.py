@@ -46,12 +46,11 @@ OUTPUT_PS = 40.0
 # harmonics of the replayed taps, to 128 GHz: those above are each under 0.03 mV, and the series keeps within 0.6 mV
 # of the record at every corner
 HARMONICS = 40
-# the longest time step, a period over each of these in turn: a run that stops on a step too small at one
-# (seed one at ff did at 200, at a select edge) is run again at the next
-STEPS_PER_CYCLE = (256, 320)
-# the current tolerance: at the default 1 pA, seed one at ff stopped on a step too small at a select node held low
-# through its 1 kohm, where the devices' gate currents do not converge to the picoampere; 100 pA ran through, and
-# the tree and interpolator currents are tens of microamperes
+# the longest time step, a period over each of these in turn: a run can stop on a step too small at a select node
+# held through its 1 kohm (seed one at ff did at 200 and at 256 steps a period), and is then run again at the next
+STEPS_PER_CYCLE = (256, 320, 400)
+# the current tolerance: 100 pA, where the default 1 pA stopped seed one at ff earlier; the tree and interpolator
+# currents are tens of microamperes
 ABSTOL = 1e-10
 TAPS = [f"tap{tap}" for tap in range(8)]
 PROBES = ["tap0p", "tap0n", "oddp", "oddn", "evenp", "evenn", "strobe_p", "strobe_n"]

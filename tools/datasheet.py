@@ -33,8 +33,9 @@ PLOTS = [
      "`make loop CORNER=tt FREF=3.2G` (schematic with the logic in co-simulation)"),
     ("phase_noise.png", "Added phase noise by source at ss and 3.2 GHz",
      "`make budget CORNER=ss DOC_PLOT=1`, an estimate from .noise and charge-kick sensitivities (schematic)"),
-    ("dnl_inl_tt.png", "DNL and INL over the 128 codes, seed one at tt",
-     "`make selector CORNER=tt`, seed one, run before the detectors were sized for mismatch (schematic)"),
+    ("dnl_inl_tt.png", "DNL and INL over the 128 codes and the wrap, seeds one to three at tt",
+     "the composed selector bench, `signoff sim signoff/strobe.toml selector --corner tt_0p70v_25c` on commit "
+     "bceb615 (schematic)"),
 ]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

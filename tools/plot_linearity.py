@@ -8,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from PIL import Image
 
 LARGEST_PNG = 60_000
 DNL_LIMIT = 0.5
@@ -46,11 +47,13 @@ def main(argv=None):
         sys.exit(f"plot_linearity.py: {error}")
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True, dpi=80)
+    # markers only for a single seed, to keep the file small
+    style = ".-" if len(seeds) == 1 else "-"
     for seed, rows in seeds.items():
         # the sweep's order, so a range across the wrap is drawn in one piece
         position = list(range(len(rows)))
-        top.plot(position, [dnl for _, dnl, _ in rows], ".-", lw=0.8, ms=2.5, label=f"seed {seed}")
-        bottom.plot(position, [inl for _, _, inl in rows], ".-", lw=0.8, ms=2.5, label=f"seed {seed}")
+        top.plot(position, [dnl for _, dnl, _ in rows], style, lw=0.8, ms=2.5, label=f"seed {seed}")
+        bottom.plot(position, [inl for _, _, inl in rows], style, lw=0.8, ms=2.5, label=f"seed {seed}")
     codes = [code for code, _, _ in next(iter(seeds.values()))]
     ticks = list(range(0, len(codes), max(1, len(codes) // 8)))
     bottom.set_xticks(ticks, [str(codes[index]) for index in ticks])
@@ -64,6 +67,9 @@ def main(argv=None):
     top.set_title(arguments.title, fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.out)
+    # a palette of 64 colours keeps three seeds' plot small
+    image = Image.open(arguments.out)
+    image.convert("RGB").quantize(colors=64).save(arguments.out, optimize=True)
     if Path(arguments.out).stat().st_size > LARGEST_PNG:
         sys.exit(f"plot_linearity.py: {arguments.out} is over {LARGEST_PNG} bytes")
     return 0

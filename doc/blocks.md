@@ -39,25 +39,24 @@ weak-inversion follower and a long pmos mirror, so the line's currents and swing
 vd = vcp - vcn steers a part of the tail current through a degenerated slvt pair on top of a fixed part; a
 half-size replica cell and an amplifier set vbp so that the low level of every cell sits about 0.31 V below vdd.
 
-Line delay tap0 to tap8 against vd from -0.35 to +0.35 V, each tap loaded by its real next stages (bands bench,
-`python3 benches/bands.py --corner tt`, schematic):
+Line delay tap0 to tap8 against vd from -0.35 to +0.35 V, each tap loaded by its real next stages (bands bench in
+the CI run of 8e45d8a, schematic):
 
 | Band | Delay (ps) | Ratio | fref (GHz) | K_DL slow end (ps/V) | K_DL fast end (ps/V) |
 |---|---|---|---|---|---|
-| 0 | 54.1 to 141.7 | 2.62 | 3.528 to 9.246 | 85.4 | 15.2 |
-| 1 | 68.5 to 184.4 | 2.69 | 2.711 to 7.296 | 113.8 | 19.5 |
-| 2 | 89.4 to 243.5 | 2.72 | 2.053 to 5.592 | 151.7 | 25.7 |
-| 3 | 117.8 to 323.5 | 2.75 | 1.546 to 4.245 | 202.2 | 34.2 |
-| 4 | 154.7 to 427.8 | 2.76 | 1.169 to 3.231 | 267.7 | 45.5 |
-| 5 | 203.5 to 565.7 | 2.78 | 0.884 to 2.457 | 353.7 | 60.7 |
+| 0 | 63.3 to 167.7 | 2.65 | 2.982 to 7.897 | 101.3 | 18.1 |
+| 1 | 78.0 to 210.6 | 2.70 | 2.374 to 6.411 | 129.8 | 22.5 |
+| 2 | 98.8 to 269.5 | 2.73 | 1.855 to 5.059 | 167.6 | 28.7 |
+| 3 | 127.1 to 349.3 | 2.75 | 1.432 to 3.934 | 218.2 | 37.2 |
+| 4 | 164.0 to 453.4 | 2.77 | 1.103 to 3.049 | 283.6 | 48.5 |
+| 5 | 212.7 to 591.1 | 2.78 | 0.846 to 2.351 | 369.6 | 63.6 |
 
-Adjacent bands overlap by 81 to 82% at tt. With the lock window taken off both ends of each band (w = 4.45 ps at
-tt), the kept ranges overlap by 79 to 81%. At ss the bands reach 0.672 to 6.79 GHz with ratios of 2.37 to 2.45
-(worst overlap 76%, kept 72%, w = 6.16 ps), and at ff 1.29 to 12.03 GHz with ratios of 2.69 to 2.89 (worst overlap
-84%, kept 83%, w = 3.47 ps). At tt, 3.2 GHz locks in band 2 at vd = -0.09 V, with tap-to-tap steps within 0.18 ps
-of each other. The line's delay at fixed control moves by at most 2.4% over 0.665 to 0.735 V (line bench at each
-supply end). The tail current (ibias copy) runs from 50 to 151 uA over vd at tt, 46 to 127 uA at ss and 61 to
-188 uA at ff (line.py characterise in the loop runs).
+Adjacent bands overlap by 82.9 to 84.9% at tt. With the lock window taken off both ends of each band (w = 4.45 ps
+at tt), the kept ranges overlap by 81.9 to 82.9%. At ss the bands reach 0.651 to 5.97 GHz with ratios of 2.38 to
+2.45 (worst overlap 77.8%, kept 76.2%, w = 6.16 ps), and at ff 1.21 to 9.83 GHz with ratios of 2.74 to 2.89 (worst
+overlap 85.4%, kept 84.8%, w = 3.47 ps). At tt, 3.2 GHz locks in band 1 (the loop runs). The line's delay at fixed
+control moves by at most 2.4% over 0.665 to 0.735 V (line bench at each supply end). The tail current (ibias copy)
+runs from 50 to 151 uA over vd at tt (line.py characterise).
 
 ![tuning curves at tt](plots/tuning.png)
 
