@@ -204,19 +204,8 @@ def main():
     args = parser.parse_args()
 
     name = corners.ALIASES.get(args.corner, args.corner)
-    if "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        folder = Path(args.out or ROOT / "build" / "detector" / name).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(corners.header(name))
-        corners.spiceinit(folder)
-        os.environ["SPICE_USERINIT_DIR"] = str(folder)
-        cells = folder / "cells.spice"
-        cells.write_text(Path(args.netlist).read_text() if args.netlist else
-                         "\n".join((ROOT / "analog" / f"{leaf}.sp").read_text() for leaf in LEAVES) + "\n")
+    folder, header, cells = corners.run_folder(args.out or ROOT / "build" / "detector" / name, name, LEAVES,
+                                               netlist=args.netlist)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:

@@ -111,17 +111,23 @@ def cells_file(folder):
     return path
 
 
-def compile_logic(folder, band, trim, fref, code=0, lock_count=LOCK_COUNT, preset_band=False):
-    """The logic and the bench wrapper, compiled by Icarus with the run's registers."""
+def logic_sources(wrapper):
+    """The logic's sources from its file list, each present with the wrapper, and Icarus on PATH."""
     try:
         sources = [ROOT / line.strip() for line in LOGIC_LIST.read_text().splitlines() if line.strip()]
     except OSError:
         raise BenchError(f"no logic file list {LOGIC_LIST}") from None
-    missing = [str(path) for path in sources + [WRAPPER] if not path.is_file()]
+    missing = [str(path) for path in sources + [wrapper] if not path.is_file()]
     if missing:
         raise BenchError(f"logic sources missing: {', '.join(missing)}")
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is not on PATH")
+    return sources
+
+
+def compile_logic(folder, band, trim, fref, code=0, lock_count=LOCK_COUNT, preset_band=False):
+    """The logic and the bench wrapper, compiled by Icarus with the run's registers."""
+    sources = logic_sources(WRAPPER)
     values = {"BAND": band, "TRIM": trim, "LOCK_COUNT": lock_count, "START_PS": round(ENABLE_CYCLES * 1e12 / fref),
               "PRESET_BAND": int(preset_band)} | ({"CODE": code} if code else {})
     command = ["iverilog", "-g2012", "-s", "strobe_loop", "-o", str(folder / "strobe_loop.vvp"),
@@ -210,20 +216,12 @@ def supply_lines(ripple):
             f"cdecouple vdd 0 {{{DECOUPLING_F:g}*cap_scale}}"]
 
 
-def deck(header, cells, fref, vd, cycles, vdd, step, hierarchy=None, ripple=None):
-    period = 1 / fref
+def harness_lines(period, sim_args):
+    """The reference clock, the logic in co-simulation behind its bridges, and the gates and wires around the
+    strobe's ports."""
     edge = 0.06 * period
     vdd_half = "{vdd/2}"
-    hierarchy = hierarchy or [ROOT / "analog" / (name + ".sp") for name in HIERARCHY]
-    lines = [f"* loop run at {fref / 1e9:g} GHz with the logic in co-simulation",
-             f".include {header}",
-             f".include {cells}",
-             *(f".include {path}" for path in hierarchy),
-             "",
-             *supply_lines(ripple),
-             "vbench vbench 0 {vdd}",
-             "",
-             "* reference clock, cml levels from a 1 kohm driver",
+    lines = ["* reference clock, cml levels from a 1 kohm driver",
              f"vclkp clk_p_src 0 pulse({{vdd-0.3}} {{vdd}} 0 {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})",
              f"vclkn clk_n_src 0 pulse({{vdd}} {{vdd-0.3}} 0 {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})",
              "rclkp clk_p_src clk_p 1k",
@@ -234,8 +232,7 @@ def deck(header, cells, fref, vd, cycles, vdd, step, hierarchy=None, ripple=None
              f".model sense adc_bridge in_low={vdd_half} in_high={vdd_half} rise_delay={BRIDGE_S:g} fall_delay={BRIDGE_S:g}",
              f"alogic [{' '.join(name + '_d' for name in SENSES)}] "
              f"[{' '.join(name + '_d' for name in CONTROLS + STATUS)}] logic",
-             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"strobe_loop.vvp\" \"+activity+activity.txt\"] "
-             f"delay={BRIDGE_S:g}",
+             f".model logic d_cosim simulation=\"ivlng\" sim_args=[{sim_args}] delay={BRIDGE_S:g}",
              f"adrive [{' '.join(name + '_d' for name in CONTROLS + STATUS)}] "
              f"[{' '.join('drive_' + name for name in CONTROLS + STATUS)}] drive",
              f".model drive dac_bridge out_low=0 out_high={{vdd}} out_undef={vdd_half} t_rise={BRIDGE_S:g} "
@@ -247,15 +244,28 @@ def deck(header, cells, fref, vd, cycles, vdd, step, hierarchy=None, ripple=None
              "Np out in vdd vdd pmos_rvt nfin=2 l=21n",
              "cw_out out vss {0.15f*wire_scale*cap_scale}",
              ".ends"]
-    for name in CONTROLS + STATUS:
-        lines.append(f"xdrive_{name} drive_{name} {name} vbench 0 gate")
-    for name in SENSES + ["strobe_p", "strobe_n"]:
-        lines.append(f"xload_{name} {name} load_{name} vbench 0 gate")
-    lines += ["",
-              "* wires between the strobe, the logic and the next stage",
-              *(f"cw_{name} {name} 0 {{1f*wire_scale*cap_scale}}" for name in SENSES + CONTROLS + ["strobe_p", "strobe_n"]),
-              "",
-              "* device under test",
+    lines += [f"xdrive_{name} drive_{name} {name} vbench 0 gate" for name in CONTROLS + STATUS]
+    lines += [f"xload_{name} {name} load_{name} vbench 0 gate" for name in SENSES + ["strobe_p", "strobe_n"]]
+    return lines + ["",
+                    "* wires between the strobe, the logic and the next stage",
+                    *(f"cw_{name} {name} 0 {{1f*wire_scale*cap_scale}}"
+                      for name in SENSES + CONTROLS + ["strobe_p", "strobe_n"])]
+
+
+def deck(header, cells, fref, vd, cycles, vdd, step, hierarchy=None, ripple=None):
+    period = 1 / fref
+    hierarchy = hierarchy or [ROOT / "analog" / (name + ".sp") for name in HIERARCHY]
+    lines = [f"* loop run at {fref / 1e9:g} GHz with the logic in co-simulation",
+             f".include {header}",
+             f".include {cells}",
+             *(f".include {path}" for path in hierarchy),
+             "",
+             *supply_lines(ripple),
+             "vbench vbench 0 {vdd}",
+             "",
+             *harness_lines(period, '"strobe_loop.vvp" "+activity+activity.txt"'),
+             "",
+             "* device under test",
               "xdut " + " ".join(PORTS) + " strobe",
               "",
               "* the run starts without an operating point, as at power-up: every node but the preset ones starts",

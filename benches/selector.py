@@ -72,21 +72,8 @@ def main():
     if signoff and (args.seeds != list(SEEDS) or args.set):
         raise SystemExit("selector.py: under signoff the bench runs the three seeds with the corner's parameters")
     name = corners.ALIASES.get(args.corner, args.corner)
-    if signoff:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, cells = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        if "SPICE_USERINIT_DIR" not in os.environ:
-            corners.spiceinit(folder)
-            os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    else:
-        folder = Path(args.out or ROOT / "build" / "selector_composed" / name).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(corners.header(name, args.set))
-        corners.spiceinit(folder)
-        os.environ["SPICE_USERINIT_DIR"] = str(folder)
-        cells = folder / "cells.spice"
-        cells.write_text("\n".join((ROOT / "analog" / f"{leaf}.sp").read_text() for leaf in LEAVES) + "\n")
+    folder, header, cells = corners.run_folder(args.out or ROOT / "build" / "selector_composed" / name, name, LEAVES,
+                                               args.set)
     found = re.search(r"^\.param vdd\s*=\s*([0-9.eE+-]+)", header.read_text(), flags=re.M)
     vdd = float(os.environ.get("SIGNOFF_VDD") or (found and found[1]) or "nan")
     if not 0.5 < vdd < 1.0:

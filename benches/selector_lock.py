@@ -139,19 +139,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=1 if "SIGNOFF_DIR" in os.environ else 2)
     args = parser.parse_args()
     name = corners.ALIASES.get(args.corner, args.corner)
-    if "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        folder = Path(args.out or ROOT / "build" / "selector_lock" / name).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(corners.header(name))
-        corners.spiceinit(folder)
-        os.environ["SPICE_USERINIT_DIR"] = str(folder)
-        cells = folder / "cells.spice"
-        cells.write_text("\n".join((ROOT / "analog" / f"{leaf}.sp").read_text()
-                                   for leaf in sorted(set(LEAVES) | {"rc_timer"})) + "\n")
+    folder, header, cells = corners.run_folder(args.out or ROOT / "build" / "selector_lock" / name, name,
+                                               sorted(set(LEAVES) | {"rc_timer"}))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         band, vd, trim, log = walk.find_settings(folder / "settings", header, cells, FREF)

@@ -6,7 +6,6 @@ import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import threading
@@ -21,8 +20,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(1, str(ROOT))
 
 import corner as corners  # noqa: E402
-from loop import (BRIDGE_S, CONTROLS, HIERARCHY, LEAVES, PORTS, SENSES, STATUS, SUMMING_DROP, VCM,  # noqa: E402
-                  header_vdd)
+import loop  # noqa: E402
+from loop import HIERARCHY, LEAVES, PORTS, SUMMING_DROP, VCM, harness_lines, header_vdd  # noqa: E402
 from measure import MeasureError, crossings, differential_crossings, end_tap_phase, read_waves  # noqa: E402
 from measure.linearity import (CODES, code_delays, extremes, held_codes, linearity, sweep_order,  # noqa: E402
                                worst)
@@ -31,7 +30,6 @@ from mismatch import SIGMA_ONE_FIN_V, MismatchError, mismatched  # noqa: E402
 FREF = 3.2e9
 SEEDS = ("one", "two", "three")
 WRAPPER = ROOT / "benches" / "cosim" / "selector_codes.sv"
-LOGIC_LIST = ROOT / "rtl" / "strobe_ctrl.f"
 PACKAGE = ROOT / "rtl" / "strobe_ctrl_pkg.sv"
 STEPS_PER_CYCLE = 200
 LONGEST_STEP = 1.5625e-12
@@ -262,14 +260,9 @@ def seed_netlist(folder, cells_path, seed):
 
 def compile_logic(folder, band, trim, targets):
     try:
-        sources = [ROOT / line.strip() for line in LOGIC_LIST.read_text().splitlines() if line.strip()]
-    except OSError:
-        raise BenchError(f"no logic file list {LOGIC_LIST}") from None
-    missing = [str(path) for path in sources + [WRAPPER] if not path.is_file()]
-    if missing:
-        raise BenchError(f"logic sources missing: {', '.join(missing)}")
-    if shutil.which("iverilog") is None:
-        raise BenchError("iverilog is not on PATH")
+        sources = loop.logic_sources(WRAPPER)
+    except loop.BenchError as error:
+        raise BenchError(str(error)) from None
     if not 1 <= len(targets) <= 2:
         raise BenchError(f"{len(targets)} code targets, the wrapper takes 1 or 2")
     values = {"BAND": band, "TRIM": trim, "SETTLE": SETTLE, "TARGETS": len(targets),
@@ -284,9 +277,7 @@ def compile_logic(folder, band, trim, targets):
 
 def deck(header, cells, netlist, top, fref, vd, cycles, seed):
     period = 1 / fref
-    edge = 0.06 * period
     step = min(period / STEPS_PER_CYCLE, LONGEST_STEP)
-    vdd_half = "{vdd/2}"
     lines = [f"* selector run at {fref / 1e9:g} GHz, mismatch seed {seed}",
              f".include {header}",
              f".include {cells}",
@@ -295,35 +286,9 @@ def deck(header, cells, netlist, top, fref, vd, cycles, seed):
              "vsup vdd 0 {vdd}",
              "vbench vbench 0 {vdd}",
              "",
-             "* reference clock, cml levels from a 1 kohm driver",
-             f"vclkp clk_p_src 0 pulse({{vdd-0.3}} {{vdd}} 0 {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})",
-             f"vclkn clk_n_src 0 pulse({{vdd}} {{vdd-0.3}} 0 {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})",
-             "rclkp clk_p_src clk_p 1k",
-             "rclkn clk_n_src clk_n 1k",
+             *harness_lines(period, '"selector_codes.vvp"'),
              "",
-             "* logic, with bridges of 15 ps",
-             f"asense [{' '.join(SENSES)}] [{' '.join(name + '_d' for name in SENSES)}] sense",
-             f".model sense adc_bridge in_low={vdd_half} in_high={vdd_half} rise_delay={BRIDGE_S:g} fall_delay={BRIDGE_S:g}",
-             f"alogic [{' '.join(name + '_d' for name in SENSES)}] "
-             f"[{' '.join(name + '_d' for name in CONTROLS + STATUS)}] logic",
-             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"selector_codes.vvp\"] delay={BRIDGE_S:g}",
-             f"adrive [{' '.join(name + '_d' for name in CONTROLS + STATUS)}] "
-             f"[{' '.join('drive_' + name for name in CONTROLS + STATUS)}] drive",
-             f".model drive dac_bridge out_low=0 out_high={{vdd}} out_undef={vdd_half} t_rise={BRIDGE_S:g} "
-             f"t_fall={BRIDGE_S:g}",
-             "",
-             "* the logic's inputs and outputs and the strobe's next stage, an inverter each",
-             ".subckt gate in out vdd vss",
-             "Nn out in vss vss nmos_rvt nfin=2 l=21n",
-             "Np out in vdd vdd pmos_rvt nfin=2 l=21n",
-             "cw_out out vss {0.15f*wire_scale*cap_scale}",
-             ".ends"]
-    lines += [f"xdrive_{name} drive_{name} {name} vbench 0 gate" for name in CONTROLS + STATUS]
-    lines += [f"xload_{name} {name} load_{name} vbench 0 gate" for name in SENSES + ["strobe_p", "strobe_n"]]
-    lines += ["",
-              *(f"cw_{name} {name} 0 {{1f*wire_scale*cap_scale}}" for name in SENSES + CONTROLS + ["strobe_p", "strobe_n"]),
-              "",
-              "xdut " + " ".join(PORTS) + f" {top}",
+             "xdut " + " ".join(PORTS) + f" {top}",
               "",
               "* from power-up with the control preset at the lock point found without mismatch",
               f".ic v(vcp)={VCM + vd / 2:.4f} v(vcn)={VCM - vd / 2:.4f} v(xdut.xpump.sp)={{vdd-{SUMMING_DROP}}} "
@@ -477,21 +442,7 @@ def main():
         raise SystemExit("selector_walk.py: --jobs is 1 or 2")
 
     name = corners.ALIASES.get(args.corner, args.corner)
-    if signoff:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, cells = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        if "SPICE_USERINIT_DIR" not in os.environ:
-            corners.spiceinit(folder)
-            os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    else:
-        folder = Path(args.out or ROOT / "build" / "selector" / name).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(corners.header(name))
-        corners.spiceinit(folder)
-        os.environ["SPICE_USERINIT_DIR"] = str(folder)
-        cells = folder / "cells.spice"
-        cells.write_text("\n".join((ROOT / "analog" / f"{leaf}.sp").read_text() for leaf in LEAVES) + "\n")
+    folder, header, cells = corners.run_folder(args.out or ROOT / "build" / "selector" / name, name, LEAVES)
 
     first, last = args.code
     wrap = (first, last) == (0, CODES - 1)

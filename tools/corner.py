@@ -46,6 +46,25 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def run_folder(out, name, leaves, overrides=(), netlist=None):
+    """A bench's folder, header and cells: signoff's under signoff, else written into out for the named corner."""
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        if "SPICE_USERINIT_DIR" not in os.environ:
+            spiceinit(folder)
+            os.environ["SPICE_USERINIT_DIR"] = str(folder)
+        return folder, Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    folder = Path(out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(name, overrides))
+    spiceinit(folder)
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    cells = folder / "cells.spice"
+    cells.write_text(Path(netlist).read_text() if netlist else
+                     "\n".join((ROOT / "analog" / f"{leaf}.sp").read_text() for leaf in leaves) + "\n")
+    return folder, folder / "header.spice", cells
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corner")
