@@ -386,19 +386,23 @@ selector and crossings work in signoff/pending.
    * - 37, 45
      - The selector walk costs 9,900 to 11,500 CPU seconds a seed, so dnl and inl never run in sign-off.
      - serious
-     - The composed bench is built in two steps: the line, detectors and pump locked with each seed's mismatch on
-       every varied leaf and every tap load in place, the taps of the last cycle recorded; then the trees,
-       interpolator and output buffer on the replayed taps, each state judged on its last edge with the settling
-       figure printed, and the 128 codes composed. Run with seed one at tt, ss and ff (settling under 0.01 ps). A
-       seed takes about 790 CPU seconds against 600, the comparison with the walk on the same die is not run, and
-       the bench is not in the sign-off run.
-     - `make selector-lock`, `make selector-composed` (the Blocks document, Selector); tests/test_compose.py and
-       tests/test_selector_replay.py; bench_selector_ci in signoff/pending.
+     - The composed bench, benches/selector.py, runs in the sign-off run at tt, ss and ff and at ss with doubled
+       wire loads, three seeds each: the line, detectors and pump locked with each seed's mismatch on every
+       varied leaf and every tap load in place, the taps of the last cycle recorded; then the trees,
+       interpolator and output buffer on the replayed taps (each the Fourier series of its record), each state
+       judged on its last edge with the settling figure printed, and the 128 codes and the wrap composed. About
+       540 CPU seconds a seed. The walk at ff with seed one on the same die agrees on the extremes but differs
+       code by code by up to 0.137 LSB of DNL and 0.195 LSB of INL, beyond the 0.05 and 0.1 asked.
+     - The selector bench's rows dnl, inl, dnl_wire2, inl_wire2 and line_split in the sign-off run;
+       tests/test_compose.py, tests/test_selector_replay.py and tests/test_compare_linearity.py;
+       `tools/compare_linearity.py` on the walk's table; dnl, inl and selector_walk_agreement in signoff/pending.
    * - 38, 46
      - The line's crossing split accumulates into INL.
      - serious
      - Measured at tt, ss and ff without mismatch and over the three seeds: under 0.2 ps without mismatch, -9.1
        to -12.8 ps with seed one, so it is the cells' offset and not a systematic asymmetry. The same runs show
-       seed three's detectors and pump holding the lock 9 ps off. The line is not yet sized for its offset.
-     - `make selector-lock` (the Blocks document, Selector); line_split and die_static_phase_error in
-       signoff/pending.
+       seed three's detectors and pump holding the lock 9 ps off. A cell at eight times its size with a fixed
+       load kept every band within 2% and cut seed one's split to 3.1 to 4.4 ps, but it slowed the bias nodes
+       into the loop, so the line keeps its first size.
+     - The line_split row of the selector bench (attempts note Line split); line_split and
+       die_static_phase_error in signoff/pending.

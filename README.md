@@ -204,9 +204,10 @@ make model TEST=band_fail        # one case, and what it saw (band_fail: cal_fai
 make model-bench CORNER=tt       # the model fitted at a corner, bandwidth and lock time
 make detector CORNER=ss          # detectors and pump on the line's own taps, nominal and three mismatch seeds
 make open-loop CORNER=tt FREF=3.2G BAND=1 TRIM=3 VD=-0.16,-0.14,-0.12   # the line's bias held, the loop gain a cycle
-make selector CORNER=ff CODE=0:127   # DNL and INL over the codes with three seeds, and their plot
-make selector-lock CORNER=ff       # the line locked with each seed's mismatch: end tap error and crossing split
-make selector-composed CORNER=ff   # then the trees and interpolator on the recorded taps, DNL and INL composed
+make selector-composed CORNER=ff # DNL, INL and the line's split over three seeds, the sign-off run's selector bench
+make selector-composed CORNER=ss SET=wire_scale=2   # the same with doubled wire loads
+make selector-lock CORNER=ff     # its first step alone: the line locked with each seed's mismatch, error and split
+make selector CORNER=ff CODE=0:127   # the walk of the codes with the logic in co-simulation, the reference, and a plot
 make budget CORNER=tt            # the random jitter estimate by block and source, and the phase noise plot
 make wireload SCALE=2            # every row's figure and margin at 1x and doubled wire loads, side by side
 make datasheet                   # doc/datasheet/datasheet.md from the last whole sign-off run, which it makes if there is none
@@ -220,7 +221,8 @@ make test                        # lint, synthesis, netlist check, unit tests, s
 to doc/plots/lock_CORNER_FREF.png. FREF takes any reference from 1.6G to 3.2G; at 3.2G the run carries the worst
 mismatch seed of the detector bench unless SEED says otherwise. With RIPPLE set, `make loop` writes to
 build/loop/CORNER_FREF_rippleNmv/ and draws no lock plot. `make selector` and `make wireload` take hours of
-CPU time (the attempts notes Selector run time and Loop run time), so neither runs in CI.
+CPU time (the attempts notes Selector run time and Loop run time), so neither runs in CI. `tools/compare_linearity.py`
+sets the walk's table against the composed bench's (linearity.txt in its run folder) code by code.
 
 ## Layout
 

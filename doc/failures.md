@@ -288,7 +288,37 @@ averaging both edges, hold only their mean. With seed one at tt on the line cell
 of which the input pairs give -5.43 ps, the loads (diode and biased halves) -4.90, the tail +0.09 and the band
 switches under 0.1 (runs of the first step's deck with only that group's offsets kept, outside the project's
 benches), so both the pairs and the loads need about seven times their fins for 5 ps at ff. Not fixed: the cells
-are not yet sized for it (line_split in signoff/pending).
+are not yet sized for it (line_split in signoff/pending, attempts note Line split).
+
+**The larger cell slowed the bias nodes into the loop.** The delay cell at eight times its size, with a fixed load
+that kept every band within 2%, cut seed one's split to -3.6 / -3.1 / -4.4 ps at tt / ss / ff, but the detector
+bench's loop then kept 0.93 of its error a cycle at tt (0.67 before) and ran its fit to the edge at ss. Cause: the
+cells' tails and loads put eight times their gate capacitance on vbn and vbp, and bias_vi drives both with the
+currents that the first-size cells needed. Not fixed: the vbp amplifier at eight times its size recovers tt only,
+and vbn's master and sources must scale with the cells (attempts note Line split).
+
+**The replayed taps cut every time step.** Selector bench, second step, taps replayed as PWL sources of the
+recorded period: each of the 213 samples a period is a breakpoint, and ngspice cuts its step after each, so the
+run took about 970 time points a period where its longest step allows 200, 545 CPU seconds a seed. Fix: each tap
+is the Fourier series of its record (40 harmonics, within 0.6 mV of it), which sets no breakpoints. A seed's second
+step now takes 197 to 260 CPU seconds at 256 steps a period, and seed one's DNL and INL at tt and ss moved by at
+most 0.011 LSB.
+
+**The replay stopped on a step too small at a select node.** Same bench, seed one at ff: with the Fourier taps
+the run stopped on a step too small at osel0_q, the odd tree's first select behind its 1 kohm, at 3.135 ns with
+200 steps a period and at 17.18 ns with 256, the second time with that select quiet. A voltage tolerance of 10 uV
+did not help, and a current tolerance of 100 pA moved the stop to 17.50 ns. Fix, in part: the replay runs at 256
+steps a period with the 100 pA tolerance, and a run that still stops is run again at 320 and then 400 steps a
+period, each rerun printed (seed one at ff ran at 320). The cause is not found.
+
+**The walk and the composed bench differ at the tree paths' codes.** The walk at ff with seed one (`make selector`,
+9,178 CPU seconds) and the composed bench on the same die agree on the extremes (DNL +0.407 / -0.458 against +0.448
+/ -0.484 LSB, INL +2.066 / -2.049 against +2.066 / -2.004 LSB) but differ code by code by up to +0.137 LSB of DNL,
+at code 64 where the polarity mux changes, and up to -0.195 LSB of INL at code 76, against the 0.05 and 0.1 LSB
+that the plan asks. The largest DNL differences fall where a tree path changes (codes 64, 80 and 112). Not fixed:
+the walk's lock moves by about 0.5 degree over its sweep, which the composed bench, on one locked cycle, does not
+see, and whether that or the tree paths' held states cause the difference is not shown (selector_walk_agreement in
+signoff/pending).
 
 **A die's detectors and pump can hold the loop 9 ps from lock.** Same runs: with seed three on the detectors, pump,
 line and muxes, the mean of the end tap's rising and falling errors is +9.0 ps at tt, +9.4 at ss and +9.5 at ff, and
