@@ -361,8 +361,9 @@ selector and crossings work in signoff/pending.
      - The named levers take a loop run from 2,050 to about 1,430 CPU seconds at best, and eleven loops with
        twelve selector seeds reach about 79 minutes of packing on 8 cores.
      - serious
-     - As for 44. The selector's composed bench is not built yet.
-     - As for 44; bench_selector_ci in signoff/pending.
+     - As for 44. The selector's composed bench is in the sign-off run at about 550 CPU seconds a seed (663 at
+       ff, where a replay ran twice), and CI took 86.4 minutes with it.
+     - As for 44; the CI time in the README; signoff_run_time in signoff/pending.
    * - 41, 49
      - The model takes its steering gain from the pump on its own tap sources, and at ss with passives at 0.8 its
        bandwidth disagrees with the transistor loop.

@@ -33,9 +33,9 @@ Every block of the plan is a kit-transistor subcircuit with ideal resistors and 
 synthesisable SystemVerilog. Figures marked schematic come from ngspice on the schematic with estimated wire loads,
 none from a layout. Figures marked model come from the real-number model in Verilator, fitted at its corner to
 schematic block benches that the same run performs. Unless a line says otherwise, every figure comes from the
-whole sign-off run of commit 88d73c4 in CI (`signoff run signoff/strobe.toml`, verdict SIGNOFF OPEN with dnl and
-inl open; every row's figure equals that of the run of d8a5f00), whose loop runs at 3.2 GHz carry the worst mismatch
-seed of the detector bench on the detectors and pump.
+whole sign-off run of commit 1b2cb48 in CI (`signoff run signoff/strobe.toml`, verdict SIGNOFF OPEN with dnl, inl
+and line_split open; every other row's figure equals that of the runs of 88d73c4 and d8a5f00), whose loop runs at
+3.2 GHz carry the worst mismatch seed of the detector bench on the detectors and pump.
 Its run time is given under CI time below. tt is tt_0p70v_25c, ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
 
 | Row | Limit | tt | ss | ff | Source |
@@ -115,16 +115,19 @@ which would shorten them, waits for a model with the closed loop's near-lock dec
 taken from the open loop (`make open-loop`) moved model_agreement at tt and 3.2 GHz from 17.0 to 27%, so the model
 keeps the pump bench's (signoff/pending, attempts notes Loop run time and Sign-off run time).
 
-DNL and INL over 128 codes come from the selector benches, outside CI. The composed bench (`make selector-lock`,
-then `make selector-composed`, about 790 CPU seconds a seed) locks the line, detectors and pump with a seed's
-mismatch on every leaf, then runs the trees, interpolator and output buffer on the recorded taps and composes the
-codes. With seed one it gives DNL +0.416 / -0.423 LSB and INL +1.575 / -1.781 LSB at tt, DNL +0.623 / -0.390 and
-INL +1.250 / -1.807 at ss, and DNL +0.456 / -0.489 and INL +2.072 / -2.002 at ff, missing 0.5 LSB of DNL at ss and
-2 LSB of INL at ff. The line's split with that seed is -9.1 to -12.8 ps, under 0.2 ps without mismatch, and seed
-three's detectors and pump hold the end tap 6.8 to 7.3 ps from lock. Over seeds one to three DNL reaches +0.623 /
--0.656 LSB and INL +2.545 / -2.630 LSB, so neither row is met at any corner. The walk with the logic in
-co-simulation (`make selector`, about 10,000 CPU seconds a seed), run with seed one before the detectors and pump
-carried the seed, gave similar figures for that seed (Blocks document, Selector).
+DNL and INL over 128 codes and the wrap come from the selector bench of the sign-off run (benches/selector.py),
+three seeds at each corner. It locks the line, detectors and pump with a seed's mismatch on every leaf, then runs
+the trees, interpolator and output buffer on the recorded taps and composes the codes. Over the seeds DNL reaches
++0.503 / -0.607 LSB at tt, +0.621 / -0.627 at ss and +0.529 / -0.657 at ff, and INL +2.338 / -2.363, +2.243 /
+-2.216 and +2.547 / -2.622 LSB, so neither row is met at any corner. The line's split (line_split, 5 ps) reaches
+10.40, 9.13 and 12.80 ps with seed one and stays under 0.2 ps without mismatch, so it is the cells' offset, and
+seed three's detectors and pump hold the end tap about 9 ps from lock. With doubled wire loads at ss DNL reaches
++0.842 / -0.641 LSB and INL +2.204 / -2.141 LSB. At ff the sign-off run took no value from the bench, because the
+bench printed ngspice's stop on a step too small in its first replay of seed one, which it then ran again; the ff
+figures are those of the bench's log (selector_replay_stop in signoff/pending). The walk with the logic in
+co-simulation (`make selector`, 9,178 CPU seconds at ff with seed one) agrees with the composed bench on that die
+within 0.137 LSB of DNL and 0.195 LSB of INL code by code, against the 0.05 and 0.1 LSB that the plan asks (Blocks
+document, Selector).
 
 The logic goes through the kit's stock OpenROAD-flow-scripts (`make flow`) on ASAP7 slvt cells, synthesised at
 the slow library and repaired at the slow and fast ones. The flow bench times the routed netlist with the
@@ -159,32 +162,33 @@ The phase noise plot comes from the budget bench at ss (`signoff sim signoff/str
 ss_0p665v_125c`, drawn by tools/plot_noise.py; `make budget CORNER=ss DOC_PLOT=1` makes the same), an estimate from
 .noise and charge-kick sensitivities on the schematic.
 
-![DNL and INL](doc/plots/dnl_inl_tt.png)
+![DNL and INL](doc/plots/dnl_inl_ff.png)
 
-The DNL and INL plot comes from the selector bench, seed one at tt, before the detectors were sized for mismatch
-(schematic).
+The DNL and INL plot comes from the selector bench at ff, the worst corner, seeds one to three, in the sign-off run
+of 1b2cb48 (schematic).
 
 ### CI time
 
-CI on a clean clone of 88d73c4 with an empty HOME took 3,607 s (60.1 minutes) of wall time on an 8-core machine,
-against 60 minutes before the selector enters the sign-off run (signoff/pending, signoff_run_time). Lint, synthesis,
-the netlist check and the unit tests took about 1.7 minutes, the sign-off rows 43.7 minutes and the four faults,
-which rerun their rows after every row, 14.7 minutes, the model fault's three corners the longest, two at a time.
-Each bench runs one ngspice at a time, since signoff hands a command one core. The same benches took 4,240 s in the
-CI run of d8a5f00, whose rows took 383 CPU minutes against 309 here, and 6,159 s in that of 303e3e3, with two
-ngspice at a time and longer loop runs. CI on a clean clone of 8e45d8a, whose code differs only in the selector's
-first step, which CI does not run, took 3,938 s (65.6 minutes; rows 48.7, faults 15.4) with the same figures.
+CI on a clean clone of 1b2cb48 with an empty HOME took 5,186 s (86.4 minutes) of wall time on an 8-core machine,
+with the selector bench at tt, ss and ff and at ss with doubled wire loads, against the plan's 75 minutes
+(signoff/pending, signoff_run_time). Lint, synthesis, the netlist check and the unit tests took about 1.7 minutes,
+the sign-off rows 70.5 minutes (492 CPU minutes) and the four faults, which rerun their rows after every row, 14.3
+minutes. Each bench runs one ngspice at a time, since signoff hands a command one core. The selector's runs start
+after the model's, in the order of the rows, so the one with doubled wire loads began 50 minutes in and the rows
+ended with it. The loop runs took 257 CPU minutes here against 208 for the same runs in the CI of 88d73c4 (3,607 s
+without the selector), as in earlier runs on this machine whose times varied by 15 to 25%.
 
 | Bench | Runs | CPU minutes | Longest run (s) |
 |---|---|---|---|
-| loop | 11 | 208.4 | 1,631 (ss, 1.6 GHz) |
-| model | 4 | 30.2 | 496 |
-| bands | 4 | 24.3 | 370 |
-| detector | 3 | 20.7 | 429 |
-| flow | 1 | 13.0 | 779 |
-| budget | 4 | 11.7 | 221 |
-| logic, reset | 2 | 0.3 | 18 |
-| faults (model 3, detector 3, flow, logic) | 8 | 54.7 | 734 (flow) |
+| loop | 11 | 257.3 | 2,100 (ff, 1.6 GHz) |
+| selector | 4 | 110.6 | 1,990 (ff) |
+| model | 4 | 41.2 | 663 |
+| bands | 4 | 27.5 | 452 |
+| detector | 3 | 24.2 | 503 |
+| flow | 1 | 16.0 | 960 |
+| budget | 4 | 15.1 | 298 |
+| logic, reset | 2 | 0.5 | 27 |
+| faults (model 3, detector 3, flow, logic) | 8 | 51.1 | 688 (flow) |
 
 ## Use
 

@@ -176,62 +176,59 @@ gave DNL +0.487 / -0.407 LSB and INL +1.422 / -1.803 LSB at ss (band 1, trim 7, 
 from code 4 to code 56, steps up at the polarity change of code 64 and rises again over the second half, and the
 end tap's rising edge sat 7.3 to 7.9 degrees early during the sweep with the lock flag held.
 
-The walk's figures above come from before the detectors and pump carried the seed too. The composed bench's first
-step (`make selector-lock CORNER=NAME`, benches/selector_lock.py) locks the line, bias, detectors and pump at
-3.2 GHz with every tap load in place (converters, dummies and both trees' inputs) from the lock control that the
-line and rc_timer benches give without mismatch, 14 cycles without mismatch and then 28 with each seed's mismatch
-on every varied leaf (line cells, muxes, the loop's two detectors and the pump), and records the taps of the last
-cycle. Over its last four cycles it prints the end tap's error for rising and falling edges, their mean e and
-their difference, the split S (schematic, on this design):
+These walk figures come from before the detectors and pump carried the seed. The walk is now
+benches/selector_walk.py (`make selector`), the reference for the composed bench below.
 
-| Corner (band, trim) | S without mismatch (ps) | S, seeds one / two / three (ps) | e without mismatch (ps) | e, seeds one / two / three (ps) | rising edge, seeds one / two / three (ps) |
+The selector bench of the sign-off run (benches/selector.py, `make selector-composed CORNER=NAME`) composes the 128
+codes for three seeds in two steps each. Band, trim and the lock control come once a corner from the line and
+rc_timer benches without mismatch. The first step (benches/selector_lock.py, also `make selector-lock`) locks the
+line, bias, detectors and pump at 3.2 GHz with every tap load in place (converters, dummies and both trees'
+inputs), 42 cycles without mismatch from that control and then 28 cycles for each seed from the nominal lock, with
+the seed's mismatch on every varied leaf (line cells, muxes, the loop's two detectors and the pump). It records the
+taps of the last cycle and, over the last four, the end tap's error for rising and falling edges, their mean e and
+their difference, the split S. The second step (benches/selector_replay.py) replays each tap as the Fourier series
+of its recorded period (40 harmonics) and runs the trees, select inverters, interpolator and output buffer with
+the same seed's mismatch on the same instance paths, the selects and weights driven through 1 kohm with 15 ps
+edges. Each tree's eight paths (both trees at once, four cycles a state) and the interpolator's nine weights with
+each tree leading (two cycles a state, three where a select moves) are judged on their last edge, and the
+difference between the last two edges is the settling figure. The codes and the wrap are composed from the path
+delays and, for each code, its state's delay from the leading input plus the state's share of its own input
+spacing (measure/compose.py). The replay runs at 256 steps a period, and a run that stops on a step too small is
+run again at 320 and then 400 (Design failures, Selector).
+
+The sign-off run of commit 1b2cb48 in CI (schematic):
+
+| Corner (band, trim) | S without mismatch, seeds one / two / three (ps) | e without mismatch, seeds one / two / three (ps) | DNL, seeds one / two / three (LSB) | INL, seeds one / two / three (LSB) | CPU a seed (s) |
 |---|---|---|---|---|---|
-| tt (1, 3) | +0.09 | -10.37 / -3.16 / -4.43 | +0.86 | +0.69 / +5.05 / +9.00 | -4.49 / +3.47 / +6.79 |
-| ss (1, 7) | +0.19 | -9.06 / -2.08 / -4.74 | +1.38 | -0.53 / +4.80 / +9.41 | -5.06 / +3.76 / +7.04 |
-| ff (2, 1) | +0.04 | -12.79 / -4.65 / -4.37 | +0.52 | +1.46 / +8.95 / +9.50 | -4.93 / +6.62 / +7.32 |
+| tt (1, 3) | +0.09; -10.40 / -3.20 / -4.47 | +0.86; +0.69 / +5.05 / +9.00 | +0.422 / -0.428, +0.495 / -0.503, +0.503 / -0.607 | +1.583 / -1.783, +1.228 / -1.209, +2.338 / -2.363 | 566 |
+| ss (1, 7) | +0.19; -9.13 / -2.17 / -4.81 | +1.38; -0.54 / +4.79 / +9.40 | +0.621 / -0.395, +0.544 / -0.452, +0.563 / -0.627 | +1.267 / -1.822, +1.073 / -1.285, +2.243 / -2.216 | 546 |
+| ff (2, 1) | +0.04; -12.80 / -4.67 / -4.38 | +0.52; +1.46 / +8.95 / +9.50 | +0.448 / -0.484, +0.529 / -0.657, +0.498 / -0.629 | +2.066 / -2.004, +2.037 / -1.799, +2.547 / -2.622 | 663 |
+| ss, doubled wire loads (1, 7) | +0.17; -9.75 / -2.25 / -4.67 | +1.24; -0.96 / +3.91 / +9.60 | +0.842 / -0.440, +0.633 / -0.509, +0.631 / -0.641 | +1.567 / -2.120, +1.105 / -1.553, +2.204 / -2.141 | 435 |
+The settling figure stays under 0.01 ps at every corner at 1x wire loads and under 0.05 ps with them doubled. At
+ff seed one's replay stopped on a step too small at 256 steps a period and ran at 320, so that corner took 663 CPU
+seconds a seed against the plan's 600. The bench printed that stop, with ngspice's own words, so the sign-off run
+took no value from it and the ff column above is read from the bench's log (selector_replay_stop in
+signoff/pending). Over the three seeds DNL reaches +0.621 / -0.657 LSB and INL +2.547 / -2.622 LSB, so neither row
+is met at any corner, nor dnl_wire2 and inl_wire2 (+0.842 / -0.641 and +2.204 / -2.141 LSB).
 
 Without mismatch the split stays under 0.2 ps at every corner, so the split is the cells' offset, not a systematic
-asymmetry; seed one's is 1.8 to 2.6 times the 5 ps that the linearity needs. At tt it comes from the line cells
-alone (-10.36 ps with only their offsets), about half from the input pairs (-5.43 ps) and half from the loads
-(-4.90 ps), with the tails and band switches under 0.1 ps (Design failures, Selector). At ss seed two was still moving
-0.06 ps over its last two cycles. Each corner took 990 to 1,050 CPU seconds for the three seeds. The e of seeds two
-and three is the detectors' and pump's offset on this die: at tt, seed three's detectors alone move the lock by
-5.25 ps and its pump alone by 2.07 ps (runs of this deck with only those leaves varied), where the detector bench's
-own seeds move it by at most 1.42 ps (Design failures, Selector).
+asymmetry, and seed one's is 1.8 to 2.6 times the 5 ps that the linearity needs (line_split). At tt it comes from
+the line cells alone (-10.36 ps with only their offsets), about half from the input pairs (-5.43 ps) and half from
+the loads (-4.90 ps), with the tails and band switches under 0.1 ps. A cell at eight times its size cuts it to 3.1
+to 4.4 ps but slows the bias nodes into the loop (attempts note Line split). The e of seeds two and three is the
+detectors' and pump's offset on this die: at tt, seed three's detectors alone move the lock by 5.25 ps and its
+pump alone by 2.07 ps, where the detector bench's own seeds move it by at most 1.42 ps (Design failures, Selector).
+With seed one, whose e is small, INL follows the split; with seed three it follows e.
 
-The second step (`make selector-composed CORNER=NAME`, benches/selector_replay.py) replays the recorded taps of a
-seed as periodic sources on the tap nodes and runs the trees, select inverters, interpolator and output buffer,
-with the same seed's mismatch on the same instance paths and the selects and weights driven through 1 kohm with
-15 ps edges: each tree's eight paths (both trees at once, four cycles a state) and the interpolator's nine weights
-with each tree leading (two cycles a state, three where a select moves), each judged on its last edge, the
-difference between its last two edges printed as the settling figure. The 128 codes and the wrap are composed from
-the measured path delays and, for each code, its state's delay from the leading input plus the state's share of
-its own input spacing (measure/compose.py). Seed one, schematic, on this design:
+The walk at ff with seed one, on the same die as the composed bench (detectors and pump carrying the seed), gave
+DNL +0.407 / -0.458 LSB and INL +2.066 / -2.049 LSB in 9,178 CPU seconds, with the end tap's rising edge 5.19 to
+5.75 degrees early during the sweep and the lock flag held (`make selector CORNER=ff SEEDS=one`, commit 4e35c0c,
+schematic). Code by code against the composed table of the sign-off run above (ff, seed one, `tools/compare_linearity.py`), the
+composed DNL differs by up to +0.137 LSB at code 64 and the INL by up to -0.195 LSB at code 76, against the 0.05
+and 0.1 LSB that the plan asks. The largest DNL differences fall at codes 64, 80 and 112, where a tree path
+changes; the cause is not found (selector_walk_agreement in signoff/pending).
 
-| Corner | DNL (LSB) | INL (LSB) | settling (ps) | CPU, second step (s) | walk, seed one, before the detectors and pump carried it |
-|---|---|---|---|---|---|
-| tt | +0.416 / -0.423 | +1.575 / -1.781 | +0.008 | 545 | DNL +0.403 / -0.418, INL +1.661 / -1.870 |
-| ss | +0.623 / -0.390 | +1.250 / -1.807 | +0.005 | 531 | DNL +0.487 / -0.407, INL +1.422 / -1.803 |
-| ff | +0.456 / -0.489 | +2.072 / -2.002 | +0.008 | 539 | DNL +0.396 / -0.411, INL +1.740 / -2.336 |
-
-Seeds two and three, the same way (their second steps took 524 to 546 CPU seconds each):
-
-| Corner | DNL, seed two (LSB) | INL, seed two (LSB) | DNL, seed three (LSB) | INL, seed three (LSB) |
-|---|---|---|---|---|
-| tt | +0.492 / -0.502 | +1.228 / -1.213 | +0.503 / -0.609 | +2.334 / -2.359 |
-| ss | +0.547 / -0.458 | +1.093 / -1.287 | +0.564 / -0.627 | +2.228 / -2.214 |
-| ff | +0.523 / -0.656 | +2.037 / -1.804 | +0.508 / -0.634 | +2.545 / -2.630 |
-
-Over the three seeds DNL reaches +0.623 / -0.656 LSB and INL +2.545 / -2.630 LSB, so neither row is met at any
-corner. Seed three, whose detectors and pump hold the end tap about 7 ps from lock, is the worst for INL at every
-corner.
-
-The walk's die differs from the composed one in its detectors and pump, which move the lock, so the columns are
-not the code-by-code comparison of the plan: that needs the walk run again at ff with seed one, about 11,500 CPU
-seconds, which has not been run. A seed takes about 790 CPU seconds, the first step's share included, against the
-plan's 600.
-
-![DNL and INL](plots/dnl_inl_tt.png)
+![DNL and INL at ff](plots/dnl_inl_ff.png)
 
 ## Clocked blocks
 

@@ -309,7 +309,8 @@ the run stopped on a step too small at osel0_q, the odd tree's first select behi
 200 steps a period and at 17.18 ns with 256, the second time with that select quiet. A voltage tolerance of 10 uV
 did not help, and a current tolerance of 100 pA moved the stop to 17.50 ns. Fix, in part: the replay runs at 256
 steps a period with the 100 pA tolerance, and a run that still stops is run again at 320 and then 400 steps a
-period, each rerun printed (seed one at ff ran at 320). The cause is not found.
+period, each rerun printed (seed one at ff ran at 320). The cause is not found. The printed stop quotes ngspice,
+so the sign-off run of 1b2cb48 took no value from the ff run (selector_replay_stop in signoff/pending).
 
 **The walk and the composed bench differ at the tree paths' codes.** The walk at ff with seed one (`make selector`,
 9,178 CPU seconds) and the composed bench on the same die agree on the extremes (DNL +0.407 / -0.458 against +0.448

@@ -67,3 +67,11 @@ signoff/pending as model_steering_gain.
 the same runs taking 15 to 25% more CPU time each. The two-run form at 1.6 GHz would take
 about 30 CPU minutes off the rows, and it waits for a model that has the closed loop's near-lock decay, which the
 open loop's steering gain does not give (attempt 3). After three attempts the bound stays open in signoff/pending.
+
+## With the selector bench
+
+The composed selector bench entered the sign-off run with commit 1b2cb48: four runs (tt, ss, ff, and ss with
+doubled wire loads) of 1,306 to 1,990 CPU seconds, 111 CPU minutes in all, after its second step was cut from 545
+to about 200 CPU seconds a seed by replaying the taps as Fourier series (Design failures, Selector). CI on a clean
+clone of that commit took 5,186 s (86.4 minutes) on 8 cores: the rows 70.5 minutes, the last of them the selector
+run with doubled wire loads, which the order of the rows starts 50 minutes in.
