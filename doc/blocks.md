@@ -162,8 +162,8 @@ All 16 tree and polarity settings land on their own phase with the right sign (w
 Power at tt: 0.360 mW a tree, 0.425 mW the interpolator, 0.077 mW the output buffer. The interpolator's shape DNL is
 slightly above the 0.2 LSB that the linearity budget gives it, because the tree edge is 3.7 times the phase step.
 
-The selector bench (`make selector`, benches/selector.py) runs the whole strobe in a closed loop at 3.2 GHz with the
-logic in co-simulation walking the codes one step a logic cycle, in two halves from code 0 (up to 64, and down
+The selector walk (`make selector`, benches/selector_walk.py) runs the whole strobe in a closed loop at 3.2 GHz with
+the logic in co-simulation walking the codes one step a logic cycle, in two halves from code 0 (up to 64, and down
 through the wrap to 65), with threshold mismatch on the line cells, trees, interpolator, output buffer and retime
 flops. DNL is each code's step against T/128 and INL each code's delay against c T/128 after the mean is removed.
 Seed one at tt (band 2, trim 6), run before the detectors were sized for mismatch, gave DNL +0.403 / -0.418 LSB and
@@ -172,12 +172,11 @@ mismatch the end tap's rising edge locked about 5 ps early, which the detectors,
 The seed took 9,869 CPU seconds, so the bench runs outside CI. With the detectors sized for mismatch, seed one
 gave DNL +0.487 / -0.407 LSB and INL +1.422 / -1.803 LSB at ss (band 1, trim 7, 10,460 CPU seconds), and DNL
 +0.396 / -0.411 LSB and INL +1.740 / -2.336 LSB at ff (band 2, trim 1, 11,517 CPU seconds), where INL misses its
-2 LSB (`benches/selector.py --corner NAME --seeds one --jobs 2`, schematic). At ff the INL falls by about 2.6 LSB
-from code 4 to code 56, steps up at the polarity change of code 64 and rises again over the second half, and the
+2 LSB (`--corner NAME --seeds one --jobs 2`, schematic). At ff the INL falls by about 2.6 LSB from code 4 to code 56, steps up at the polarity change of code 64 and rises again over the second half, and the
 end tap's rising edge sat 7.3 to 7.9 degrees early during the sweep with the lock flag held.
 
-These walk figures come from before the detectors and pump carried the seed. The walk is now
-benches/selector_walk.py (`make selector`), the reference for the composed bench below.
+These walk figures come from before the detectors and pump carried the seed. The walk is the reference for the
+composed bench below.
 
 The selector bench of the sign-off run (benches/selector.py, `make selector-composed CORNER=NAME`) composes the 128
 codes for three seeds in two steps each. Band, trim and the lock control come once a corner from the line and
