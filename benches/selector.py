@@ -8,8 +8,6 @@ co-simulation (benches/selector_walk.py, make selector) is the reference that th
 
 import argparse
 import os
-import re
-import resource
 import sys
 from pathlib import Path
 
@@ -21,6 +19,7 @@ sys.path.insert(1, str(ROOT))
 
 import corner as corners  # noqa: E402
 import detector  # noqa: E402
+import loop  # noqa: E402
 import selector_lock as lock  # noqa: E402
 import selector_replay as replay  # noqa: E402
 import selector_walk as walk  # noqa: E402
@@ -32,10 +31,7 @@ FREF = 3.2e9
 SEEDS = walk.SEEDS
 LEAVES = sorted(set(lock.LEAVES) | set(replay.LEAVES) | {"rc_timer"})
 
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+child_cpu = walk.child_cpu
 
 
 def run(folder, header, cells, seeds, vdd):
@@ -74,10 +70,10 @@ def main():
     name = corners.ALIASES.get(args.corner, args.corner)
     folder, header, cells = corners.run_folder(args.out or ROOT / "build" / "selector_composed" / name, name, LEAVES,
                                                args.set)
-    found = re.search(r"^\.param vdd\s*=\s*([0-9.eE+-]+)", header.read_text(), flags=re.M)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or (found and found[1]) or "nan")
-    if not 0.5 < vdd < 1.0:
-        raise SystemExit(f"selector.py: no supply in {header}")
+    try:
+        vdd = loop.header_vdd(header)
+    except loop.BenchError as error:
+        raise SystemExit(f"selector.py: {error}")
     print(f"mismatch: threshold sigma {SIGMA_ONE_FIN_V * 1e3:g} mV for one fin over the root of the fin count, on "
           f"every device of the line cells, the loop's detectors and pump, the trees, interpolator and output "
           f"buffer; seeds {', '.join(args.seeds)}", file=sys.stderr)

@@ -4,14 +4,11 @@ the first step recorded, with the same seed's mismatch, each tree path and inter
 reference cycles and judged on its second edge; the 128 codes composed from those delays.
 
 The recorded taps, which carry the line's own loads, are replayed as periodic sources on the tap nodes, each the
-Fourier series of its recorded period. The selects
-and weights come from sources behind 1 kohm with 15 ps edges, as the logic's bridges drive them in the loop bench."""
+Fourier series of its recorded period. Each select
+and weight is driven by a select_inverter, a gate of the retime flop's output strength, as in the strobe."""
 
-import argparse
 import math
-import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -24,9 +21,7 @@ sys.path.insert(0, str(ROOT / "benches" / "block"))
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(1, str(ROOT))
 
-import corner as corners  # noqa: E402
 import selector_walk as walk  # noqa: E402
-import selector_lock  # noqa: E402
 from measure import MeasureError, differential_crossings, read_waves  # noqa: E402
 from measure.compose import compose, even_phase, odd_phase, settling  # noqa: E402
 from measure.linearity import CODES, UNITS, extremes, linearity, sweep_order  # noqa: E402
@@ -46,12 +41,7 @@ OUTPUT_PS = 40.0
 # harmonics of the replayed taps, to 128 GHz: those above are each under 0.03 mV, and the series keeps within 0.6 mV
 # of the record at every corner
 HARMONICS = 40
-# the longest time step, a period over each of these in turn: a run can stop on a step too small at a select node
-# held through its 1 kohm (seed one at ff did at 200 and at 256 steps a period), and is then run again at the next
-STEPS_PER_CYCLE = (256, 320, 400)
-# the current tolerance: 100 pA, where the default 1 pA stopped seed one at ff earlier; the tree and interpolator
-# currents are tens of microamperes
-ABSTOL = 1e-10
+STEPS_PER_CYCLE = 256
 TAPS = [f"tap{tap}" for tap in range(8)]
 PROBES = ["tap0p", "tap0n", "oddp", "oddn", "evenp", "evenn", "strobe_p", "strobe_n"]
 
@@ -100,11 +90,11 @@ def harmonics(time, values, period, count=HARMONICS):
         raise BenchError("the recorded period's times do not rise from 0")
     dt, dv = np.diff(time), np.diff(values)
     mean = float(np.sum((values[1:] + values[:-1]) / 2 * dt) / period)
+    slope = dv / dt
     found = []
     for k in range(1, count + 1):
         w = 2 * math.pi * k / period
         # exact for each straight segment v0 + s (t - t0): the integral of v exp(-j w t)
-        slope = dv / dt
         e0, e1 = np.exp(-1j * w * time[:-1]), np.exp(-1j * w * time[1:])
         part = (values[:-1] * e0 - values[1:] * e1) / (1j * w) + slope * (e1 - e0) / (w * w)
         c = 2 / period * np.sum(part)
@@ -123,7 +113,8 @@ def periodic(name, node, time, values, period):
 
 
 def bit_source(name, levels, period, vdd, begins):
-    """A source that holds each state's level from its first cycle, switching at the start of a state in EDGE."""
+    """The input of a select's driver: each state's level held from its first cycle, switching at the start of a
+    state in EDGE."""
     points = [(0.0, levels[0] * vdd)]
     for index, level in enumerate(levels[1:], start=1):
         start = begins[index] * period
@@ -131,11 +122,11 @@ def bit_source(name, levels, period, vdd, begins):
     return f"v{name} {name}_drive 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def deck(header, cells, taps, period, vdd, seed, order, steps=STEPS_PER_CYCLE[0]):
+def deck(header, cells, taps, period, vdd, seed, order, steps=STEPS_PER_CYCLE):
     time = taps["time"]
     lines = ["selector replay: trees, interpolator and output buffer on the recorded taps", f".include {header}",
              f".include {cells}", *(f".include {ROOT / 'analog' / (name + '.sp')}" for name in HIERARCHY),
-             "@definitions@", f".options method=trap abstol={ABSTOL:g}", "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}"]
+             "@definitions@", ".options method=trap", "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}"]
     for tap in TAPS:
         for side in "pn":
             lines.append(periodic(f"{tap}{side}", f"{tap}{side}", time, taps[tap + side], period))
@@ -143,8 +134,10 @@ def deck(header, cells, taps, period, vdd, seed, order, steps=STEPS_PER_CYCLE[0]
     bits |= {f"esel{n}": [(state[2] >> n) & 1 for state in order] for n in range(3)}
     bits |= {f"w{n}": [int(state[3] > n) for state in order] for n in range(UNITS)}
     begins, length = starts(order)
+    # the driver inverts, so its input takes each level's complement
     for name, levels in bits.items():
-        lines += [bit_source(name, levels, period, vdd, begins), f"r{name} {name}_drive {name}_q 1k",
+        lines += [bit_source(name, [1 - level for level in levels], period, vdd, begins),
+                  f"xdrive_{name} {name}_drive {name}_q vdd 0 select_inverter",
                   f"cw_{name}_q {name}_q 0 {{0.15f*wire_scale*cap_scale}}"]
     top = [f"xinv_{name} {name}_q {name}_qb vdd 0 select_inverter" for name in
            [f"osel{n}" for n in range(3)] + [f"esel{n}" for n in range(3)]]
@@ -250,63 +243,18 @@ def replay(folder, header, cells, taps_path, seed, fref=FREF, vdd=0.7):
     order = states()
     taps = read_taps(taps_path)
     folder.mkdir(parents=True, exist_ok=True)
-    for attempt, steps in enumerate(STEPS_PER_CYCLE):
-        (folder / "replay.sp").write_text(deck(header, cells, taps, period, vdd, seed, order, steps))
-        run = subprocess.run(["ngspice", "-b", "replay.sp"], cwd=folder, capture_output=True, text=True)
-        log = run.stdout + run.stderr
-        (folder / "ngspice.log").write_text(log)
-        bad = [line for line in log.splitlines()
-               if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]
-        if not (run.returncode or bad or "replay bench done" not in run.stdout):
-            break
-        small = any("timestep too small" in line.lower() for line in bad)
-        if not small or attempt == len(STEPS_PER_CYCLE) - 1:
-            raise BenchError(f"{folder.name}: ngspice failed: {bad[:2] or run.returncode}")
-        print(f"{folder.name}: the replay stopped on a step too small at {steps} steps a period "
-              f"({bad[0].strip()}); run again at {STEPS_PER_CYCLE[attempt + 1]}", file=sys.stderr)
+    (folder / "replay.sp").write_text(deck(header, cells, taps, period, vdd, seed, order))
+    run = subprocess.run(["ngspice", "-b", "replay.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "ngspice.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]
+    if run.returncode or bad or "replay bench done" not in run.stdout:
+        raise BenchError(f"{folder.name}: ngspice failed: {bad[:2] or run.returncode}")
     waves = read_waves(folder / "replay.out", PROBES, single_scale=True)
     found = measure_states(waves, order, period)
     delays, settle, odd_paths, even_paths, state_delays = composed(order, found, period)
     figures = linearity(delays, period, sweep_order(0, CODES - 1), wrap=True)
-    settle["steps"] = steps
+    settle["steps"] = STEPS_PER_CYCLE
     return figures, settle
 
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
-    parser.add_argument("--lock", required=True, help="the first step's run folder, with a taps.txt for each seed")
-    parser.add_argument("--seeds", nargs="*", default=list(walk.SEEDS))
-    parser.add_argument("--out", help="run folder")
-    args = parser.parse_args()
-    name = corners.ALIASES.get(args.corner, args.corner)
-    lock = Path(args.lock).resolve()
-    folder = Path(args.out or lock / "replay").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = lock / "header.spice"
-    os.environ["SPICE_USERINIT_DIR"] = str(lock)
-    cells = folder / "cells.spice"
-    cells.write_text("\n".join((ROOT / "analog" / f"{leaf}.sp").read_text() for leaf in LEAVES) + "\n")
-    vdd = float(re.search(r"vdd\s*=\s*([0-9.]+)", header.read_text())[1])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results = {}
-    try:
-        for seed in args.seeds:
-            results[seed] = replay(folder / seed, header, cells, lock / seed / "taps.txt", seed, vdd=vdd)
-    except (BenchError, walk.BenchError, MeasureError) as error:
-        raise SystemExit(f"selector_replay.py: {error}")
-    finally:
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_seconds = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
-    for seed, (figures, settle) in results.items():
-        dnl = extremes([value for _, value in figures["dnl"]])
-        inl = extremes([value for _, value in figures["inl"]])
-        print(f"{name} seed {seed}: DNL {dnl[0]:+.3f} / {dnl[1]:+.3f} LSB, INL {inl[0]:+.3f} / {inl[1]:+.3f} LSB, "
-              f"settling {settle['worst_s'] * 1e12:+.3f} ps at {settle['state']}", file=sys.stderr)
-        print(f"dnl_{seed}_lsb = {figures['dnl_worst']:.4f}")
-        print(f"inl_{seed}_lsb = {figures['inl_worst']:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

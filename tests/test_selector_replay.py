@@ -79,3 +79,18 @@ def test_harmonics_refuse_a_garbled_record():
         replay.harmonics(np.array([0.0, 2e-12, 1e-12, 5e-12]), np.array([0.1, 0.2, 0.3, 0.4]), PERIOD)
     with pytest.raises(replay.BenchError):
         replay.harmonics(np.array([1e-12, 2e-12, 3e-12]), np.array([0.1, 0.2, 0.3]), PERIOD)
+
+
+def test_deck_drives_every_select_and_weight_from_an_inverter_on_its_complement():
+    times = np.linspace(0, PERIOD, 32, endpoint=False)
+    wave = 0.5 + 0.2 * np.sign(np.sin(2 * np.pi * times / PERIOD))
+    taps = {"time": times} | {f"tap{tap}{side}": wave for tap in range(8) for side in "pn"}
+    order = replay.states()
+    text = replay.deck("header.spice", "cells.spice", taps, PERIOD, 0.7, None, order)
+    for name in [f"osel{n}" for n in range(3)] + [f"esel{n}" for n in range(3)] + [f"w{n}" for n in range(8)]:
+        assert f"xdrive_{name} {name}_drive {name}_q vdd 0 select_inverter" in text
+    assert not [line for line in text.splitlines() if line.lower().startswith("r") and "_q " in line]
+    # the tree paths hold four units, so w0 is high and its driver's input low until the weight states
+    source = next(line for line in text.splitlines() if line.startswith("vw0 "))
+    levels = [float(value) for value in source.split("pwl(")[1].rstrip(")").split()[1::2]]
+    assert levels[0] == 0 and max(levels) == pytest.approx(0.7)
