@@ -8,8 +8,6 @@ Fourier series of its recorded period. Each select
 and weight is driven by a select_inverter, a gate of the retime flop's output strength, as in the strobe."""
 
 import math
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -243,14 +241,7 @@ def replay(folder, header, cells, taps_path, seed, fref=FREF, vdd=0.7):
     order = states()
     taps = read_taps(taps_path)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "replay.sp").write_text(deck(header, cells, taps, period, vdd, seed, order))
-    run = subprocess.run(["ngspice", "-b", "replay.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "ngspice.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]
-    if run.returncode or bad or "replay bench done" not in run.stdout:
-        raise BenchError(f"{folder.name}: ngspice failed: {bad[:2] or run.returncode}")
+    walk.simulate(folder, deck(header, cells, taps, period, vdd, seed, order), "replay", "replay bench done")
     waves = read_waves(folder / "replay.out", PROBES, single_scale=True)
     found = measure_states(waves, order, period)
     delays, settle, odd_paths, even_paths, state_delays = composed(order, found, period)

@@ -306,14 +306,14 @@ def deck(header, cells, netlist, top, fref, vd, cycles, seed):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text):
-    (folder / "selector.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "selector.sp"], cwd=folder, capture_output=True, text=True)
+def simulate(folder, text, name="selector", done="selector run done"):
+    (folder / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "ngspice.log").write_text(log)
     bad = [line for line in log.splitlines()
            if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|time reversal", line)]
-    if run.returncode or bad or "selector run done" not in run.stdout:
+    if run.returncode or bad or done not in run.stdout:
         raise BenchError(f"ngspice failed ({run.returncode}) in {folder}: {bad[:3]}")
 
 
