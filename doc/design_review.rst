@@ -407,3 +407,28 @@ selector and crossings work in signoff/pending.
        into the loop, so the line keeps its first size.
      - The line_split row of the selector bench (attempts note Line split); line_split and
        die_static_phase_error in signoff/pending.
+
+Review of a whole die
+---------------------
+
+The review of the selector bench in the sign-off run raised findings 51 to 59. Finding 52 is taken here; the
+others stand with the detectors' and pump's sizing for a whole die in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 52
+     - The replay drove the selects through 1 kohm into the trees' switch gates, and at ff ngspice stopped on a
+       step too small at that node, so the sign-off run took no DNL, INL or split from ff.
+     - serious
+     - Each select and weight is driven by a select_inverter, as strong as the retime flop's output, and the
+       replay runs once at 256 steps a period with no rerun. Seeds one to three at ff ran through in 96 to 99
+       CPU seconds of replay each.
+     - The selector rows dnl, inl and line_split with a value at every corner in the sign-off run;
+       tests/test_selector_replay.py (the deck's drivers).

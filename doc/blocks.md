@@ -187,13 +187,12 @@ the seed's mismatch on every varied leaf (line cells, muxes, the loop's two dete
 taps of the last cycle and, over the last four, the end tap's error for rising and falling edges, their mean e and
 their difference, the split S. The second step (benches/selector_replay.py) replays each tap as the Fourier series
 of its recorded period (40 harmonics) and runs the trees, select inverters, interpolator and output buffer with
-the same seed's mismatch on the same instance paths, the selects and weights driven through 1 kohm with 15 ps
-edges. Each tree's eight paths (both trees at once, four cycles a state) and the interpolator's nine weights with
+the same seed's mismatch on the same instance paths. Each select and weight is driven by a select_inverter, as
+strong as the retime flop's output that drives it in the strobe, whose input switches in 15 ps. Each tree's eight paths (both trees at once, four cycles a state) and the interpolator's nine weights with
 each tree leading (two cycles a state, three where a select moves) are judged on their last edge, and the
 difference between the last two edges is the settling figure. The codes and the wrap are composed from the path
 delays and, for each code, its state's delay from the leading input plus the state's share of its own input
-spacing (measure/compose.py). The replay runs at 256 steps a period, and a run that stops on a step too small is
-run again at 320 and then 400 (Design failures, Selector).
+spacing (measure/compose.py). The replay runs once at 256 steps a period, and a run that stops fails the bench.
 
 The sign-off run of commit 1b2cb48 in CI (schematic):
 

@@ -307,16 +307,15 @@ most 0.011 LSB.
 **The replay stopped on a step too small at a select node.** Same bench, seed one at ff: with the Fourier taps
 the run stopped on a step too small at osel0_q, the odd tree's first select behind its 1 kohm, at 3.135 ns with
 200 steps a period and at 17.18 ns with 256, the second time with that select quiet. A voltage tolerance of 10 uV
-did not help, and a current tolerance of 100 pA moved the stop to 17.50 ns. Fix, in part: the replay runs at 256
-steps a period with the 100 pA tolerance, and a run that still stops is run again at 320 and then 400 steps a
-period, each rerun printed (seed one at ff ran at 320). The printed stop quotes ngspice, so the sign-off run of
-1b2cb48 took no value from the ff run (selector_replay_stop in signoff/pending). Runs of that run's deck to 17.6 ns
-at 256 steps a period, outside the project's benches: it stops again at 17.50 ns, as it does with a tighter
-truncation tolerance (trtol 1) and earlier, at 7.19 ns, with 1 fF in place of 0.15 fF on each select node; it runs
-through with the selects driven through 100 ohm in place of 1 kohm, and with Gear integration. The stiff node of
-1 kohm and the gates of both trees' switches is the trouble. Not fixed: the retime flops that drive the selects in
-the strobe are CMOS outputs, and the select_inverter is sized as strong as one, so the replay's selects can come
-from such a gate in place of the 1 kohm source.
+did not help, and a current tolerance of 100 pA moved the stop to 17.50 ns. A rerun at 320 and then 400 steps a
+period got through, but the printed stop quoted ngspice, so the sign-off run of 1b2cb48 took no value from the ff
+run. The deck ran through with the selects behind 100 ohm in place of 1 kohm, and with Gear integration, so the
+stiff node of 1 kohm and the gates of both trees' switches was the trouble. Fix: each select and weight is driven
+by a select_inverter, which is as strong as the retime flop's output that drives it in the strobe, and the replay
+runs once at 256 steps a period with the default tolerances. Seed one at ff ran through in 96 CPU seconds of
+replay, where the replays behind 1 kohm took 197 to 260 at 256 steps a period, and its DNL and INL moved by
+at most 0.01 LSB
+(`make selector-composed CORNER=ff`, commit dac9438, schematic).
 
 **The walk and the composed bench differ at the tree paths' codes.** The walk at ff with seed one (`make selector`,
 9,178 CPU seconds) and the composed bench on the same die agree on the extremes (DNL +0.407 / -0.458 against +0.448
