@@ -219,12 +219,17 @@ pump alone by 2.07 ps, where the detector bench's own seeds move it by at most 1
 With seed one, whose e is small, INL follows the split; with seed three it follows e.
 
 The walk at ff with seed one, on the same die as the composed bench (detectors and pump carrying the seed), gave
-DNL +0.407 / -0.458 LSB and INL +2.066 / -2.049 LSB in 9,178 CPU seconds, with the end tap's rising edge 5.19 to
-5.75 degrees early during the sweep and the lock flag held (`make selector CORNER=ff SEEDS=one`, commit 4e35c0c,
-schematic). Code by code against the composed table of the sign-off run above (ff, seed one, `tools/compare_linearity.py`), the
-composed DNL differs by up to +0.137 LSB at code 64 and the INL by up to -0.195 LSB at code 76, against the 0.05
-and 0.1 LSB that the plan asks. The largest DNL differences fall at codes 64, 80 and 112, where a tree path
-changes; the cause is not found (selector_walk_agreement in signoff/pending).
+DNL +0.407 / -0.458 LSB and INL +2.066 / -2.049 LSB, with the end tap's rising edge 5.19 to 5.75 degrees early
+during the sweep and the lock flag held (`make selector CORNER=ff SEEDS=one`, run twice with the same figures, at
+commit 4e35c0c in 9,178 CPU seconds and at d83c6d2 in 4,961 on another machine, schematic). Code by code against
+the composed table with the selects driven by select inverters (ff, seed one, `make selector-composed CORNER=ff`
+of dac9438, `tools/compare_linearity.py`), the composed DNL differs by up to +0.126 LSB at code 64 and the INL by
+up to -0.189 LSB at code 76, against the 0.05 and 0.1 LSB that the plan asks (+0.137 and -0.195 LSB with the
+selects behind 1 kohm). Codes 0 to 56 agree within 0.045 LSB of DNL and 0.054 LSB of INL. From code 57 on the
+INL difference swings by about +-0.17 LSB with a period of 16 codes, one tree path, and the largest DNL
+differences fall at codes 64, 80, 96 and 112. The walk's end tap stays within -5.70 to -5.73 degrees at the last
+edge of every code, so the lock does not move with the code, and the 5.19 degree extreme falls between codes. The
+cause is not found (selector_walk_agreement in signoff/pending).
 
 ![DNL and INL at ff](plots/dnl_inl_ff.png)
 
