@@ -38,12 +38,14 @@ def run(folder, header, cells, seeds, vdd):
     """Settings, the locked line of every seed and its replay: the figures of each seed and the log."""
     band, vd, trim, log = walk.find_settings(folder / "settings", header, cells, FREF, jobs=1)
     log.append(f"band {band}, trim {trim}, lock control {vd:+.4f} V")
-    locked = lock.lock_seeds(folder / "lock", header, cells, FREF, band, trim, vd, seeds, jobs=1)
+    locked = lock.lock_seeds(folder / "lock", header, cells, FREF, band, trim, vd,
+                             [seed for seed in seeds if seed != "nominal"], jobs=1)
     results = {}
     for seed in seeds:
         begin = child_cpu()
+        # the nominal line's taps replay without mismatch
         figures, settle = replay.replay(folder / "replay" / seed, header, cells, folder / "lock" / seed / "taps.txt",
-                                        seed, fref=FREF, vdd=vdd)
+                                        None if seed == "nominal" else seed, fref=FREF, vdd=vdd)
         results[seed] = {"lock": locked[seed][1], "figures": figures, "settle": settle,
                          "replay_cpu": child_cpu() - begin}
     return band, trim, vd, locked, results, log
@@ -60,7 +62,8 @@ def table(results):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
-    parser.add_argument("--seeds", nargs="+", default=list(SEEDS), help="development: fewer seeds")
+    parser.add_argument("--seeds", nargs="+", default=list(SEEDS), choices=["nominal", *SEEDS],
+                        help="development: fewer seeds, or nominal for the line and selector without mismatch")
     parser.add_argument("--set", action="append", default=[], help="outside signoff: a parameter, name=value")
     parser.add_argument("--out", help="run folder outside signoff")
     args = parser.parse_args()
@@ -98,8 +101,9 @@ def main():
               f"end tap {result['lock']['error_s'] * 1e12:+.2f} ps, split {result['lock']['split_s'] * 1e12:+.2f} ps, "
               f"settling {settle['worst_s'] * 1e12:+.3f} ps at state {settle['state']}, replay at {settle['steps']} steps a period, "
               f"{result['replay_cpu']:.0f} CPU s", file=sys.stderr)
-        print(f"e_{seed}_ps = {result['lock']['error_s'] * 1e12:.4f}")
-        print(f"split_{seed}_ps = {result['lock']['split_s'] * 1e12:.4f}")
+        if seed != "nominal":
+            print(f"e_{seed}_ps = {result['lock']['error_s'] * 1e12:.4f}")
+            print(f"split_{seed}_ps = {result['lock']['split_s'] * 1e12:.4f}")
         print(f"dnl_{seed}_lsb = {steps[0]:.4f}")
         print(f"dnl_{seed}_lsb = {steps[1]:.4f}")
         print(f"inl_{seed}_lsb = {levels[0]:.4f}")

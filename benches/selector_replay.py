@@ -236,6 +236,18 @@ def composed(order, found, period):
     return delays, settle, odd_paths, even_paths, state_delays
 
 
+def state_table(state_delays, odd_paths, even_paths):
+    """Each interpolator state's delay after its leading tree and the spacing of its inputs, then the tree paths."""
+    rows = ["lead units delay_ps spacing_ps"]
+    for lead in ("even", "odd"):
+        rows += [f"{lead} {units} {state_delays[(units, lead)][0] * 1e12:.4f} {state_delays[(units, lead)][1] * 1e12:.4f}"
+                 for units in sorted(units for units, name in state_delays if name == lead)]
+    rows += ["tree select arrival_ps"]
+    rows += [f"{name} {select} {paths[select] * 1e12:.4f}"
+             for name, paths in (("odd", odd_paths), ("even", even_paths)) for select in sorted(paths)]
+    return "\n".join(rows) + "\n"
+
+
 def replay(folder, header, cells, taps_path, seed, fref=FREF, vdd=0.7):
     period = 1 / fref
     order = states()
@@ -245,6 +257,7 @@ def replay(folder, header, cells, taps_path, seed, fref=FREF, vdd=0.7):
     waves = read_waves(folder / "replay.out", PROBES, single_scale=True)
     found = measure_states(waves, order, period)
     delays, settle, odd_paths, even_paths, state_delays = composed(order, found, period)
+    (folder / "states.txt").write_text(state_table(state_delays, odd_paths, even_paths))
     figures = linearity(delays, period, sweep_order(0, CODES - 1), wrap=True)
     settle["steps"] = STEPS_PER_CYCLE
     return figures, settle

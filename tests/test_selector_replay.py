@@ -94,3 +94,14 @@ def test_deck_drives_every_select_and_weight_from_an_inverter_on_its_complement(
     source = next(line for line in text.splitlines() if line.startswith("vw0 "))
     levels = [float(value) for value in source.split("pwl(")[1].rstrip(")").split()[1::2]]
     assert levels[0] == 0 and max(levels) == pytest.approx(0.7)
+
+
+def test_state_table_lists_both_orientations_and_the_paths():
+    states = {(units, lead): ((10 + units) * 1e-12, 19.5e-12) for lead in ("even", "odd") for units in range(9)}
+    paths = {select: select * 1e-12 for select in range(8)}
+    rows = replay.state_table(states, paths, {select: -value for select, value in paths.items()}).splitlines()
+    assert rows[0].split() == ["lead", "units", "delay_ps", "spacing_ps"]
+    assert rows[1].split() == ["even", "0", "10.0000", "19.5000"]
+    assert rows[18].split() == ["odd", "8", "18.0000", "19.5000"]
+    assert rows[19].split()[0] == "tree" and rows[21].split() == ["odd", "1", "1.0000"]
+    assert rows[-1].split() == ["even", "7", "-7.0000"]
