@@ -218,6 +218,22 @@ detectors' and pump's offset on this die: at tt, seed three's detectors alone mo
 pump alone by 2.07 ps, where the detector bench's own seeds move it by at most 1.42 ps (Design failures, Selector).
 With seed one, whose e is small, INL follows the split; with seed three it follows e.
 
+Without mismatch the interpolator's eight steps fall evenly across the phase interval, alike with either tree
+leading (replays of the first step's nominal lock on the design of dac9438, outside the sign-off run, schematic;
+at tt `benches/selector.py --seeds nominal` gave the same figures):
+
+| Corner | Step errors, first to last (LSB) | Composed DNL (LSB) | Composed INL (LSB) |
+|---|---|---|---|
+| tt | +0.162 +0.154 +0.105 +0.045 -0.019 -0.086 -0.156 -0.208 | +0.167 / -0.202 | +0.208 / -0.350 |
+| ss | +0.141 +0.124 +0.085 +0.038 -0.015 -0.069 -0.125 -0.176 | +0.150 / -0.193 | +0.242 / -0.319 |
+| ff | +0.172 +0.166 +0.124 +0.048 -0.027 -0.108 -0.171 -0.221 | +0.184 / -0.204 | +0.218 / -0.362 |
+
+The tree's two-pole edge crosses zero past its steepest point, so each state weighs its leading and lagging inputs
+at unequal slopes. The edge's curvature over its slope at the crossing is -10.4e-3 per ps at tt, and crossings
+solved from the measured tree edge alone give 88% of the pattern. Unit weights cannot cancel a bow that is the same
+in both orientations with one thermometer code. With mismatch, each unit's input-pair offset adds about +-0.2 LSB
+a step (attempts note DNL).
+
 The walk at ff with seed one, on the same die as the composed bench (detectors and pump carrying the seed), gave
 DNL +0.407 / -0.458 LSB and INL +2.066 / -2.049 LSB, with the end tap's rising edge 5.19 to 5.75 degrees early
 during the sweep and the lock flag held (`make selector CORNER=ff SEEDS=one`, run twice with the same figures, at

@@ -317,6 +317,20 @@ replay, where the replays behind 1 kohm took 197 to 260 at 256 steps a period, a
 at most 0.01 LSB
 (`make selector-composed CORNER=ff`, commit dac9438, schematic).
 
+**The interpolation steps bow by +-0.2 LSB.** Selector bench, replays of the nominal lock at tt, ss and ff: the
+eight steps fall evenly from about +0.16 to -0.21 LSB with either tree leading. Cause: the tree's two-pole edge
+crosses zero past its steepest point, so the two inputs are weighed at unequal slopes, and one thermometer code of
+unit weights cannot correct a bow that is the same in both orientations. Not fixed (attempts note DNL).
+
+**Larger interpolator pairs pull the trees apart.** With 8-fin input pairs the odd and even phase spacings
+alternate by +-3.5% without mismatch, and the bow grows to -0.30 LSB at the last step. Cause: the pairs' larger
+capacitance couples the output back into the tree that is not leading. Not taken (attempts note DNL).
+
+**The replay stopped at a select node with the larger interpolator.** The composed bench at ff with seed three and
+the 8-fin interpolator stopped on a step too small at osel0_q at 11.37 ns, with the selects driven by select
+inverters at 256 steps a period, and ran through at 320. The interpolator as built runs through at every corner
+and seed at 256. Not fixed: the select node with both trees' switch gates stays the stiffest node of the replay.
+
 **The walk and the composed bench differ at the tree paths' codes.** The walk at ff with seed one (`make selector`,
 9,178 CPU seconds) and the composed bench on the same die agree on the extremes (DNL +0.407 / -0.458 against +0.448
 / -0.484 LSB, INL +2.066 / -2.049 against +2.066 / -2.004 LSB) but differ code by code by up to +0.137 LSB of DNL,
