@@ -411,8 +411,8 @@ selector and crossings work in signoff/pending.
 Review of a whole die
 ---------------------
 
-The review of the selector bench in the sign-off run raised findings 51 to 59. Finding 52 is taken here; the
-others stand with the detectors' and pump's sizing for a whole die in signoff/pending.
+The review of the selector bench in the sign-off run raised findings 51 to 59. Finding 52 is taken here, and
+finding 54 in part; the others stand with the detectors' and pump's sizing for a whole die in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -432,3 +432,11 @@ others stand with the detectors' and pump's sizing for a whole die in signoff/pe
        CPU seconds of replay each.
      - The selector rows dnl, inl and line_split with a value at every corner in the sign-off run;
        tests/test_selector_replay.py (the deck's drivers).
+   * - 54
+     - The interpolator's eight-code pattern reaches +-0.3 to 0.5 LSB on every seed at every corner, so DNL
+       has no margin even with the line's split cured.
+     - serious
+     - The pattern without mismatch was recorded at tt, ss and ff with its cause, a bow of about +-0.2 LSB from
+       the tree's two-pole edge crossing past its steepest point. An interpolator with 8-fin pairs and one tail a
+       pair lowered the worst DNL at tt and ss but not at ff, and was not taken (attempts note DNL).
+     - The Blocks document (Selector); the selector bench's dnl at every corner; dnl in signoff/pending.
