@@ -36,3 +36,39 @@ into the loop. The vbp amplifier at eight times its devices and current (ramp 50
 its sources scaled with the cells as well. Not taken: the line keeps its first size, and the cell and its bias are
 the next attempt. The line's power would rise by about 5 mW at eight times the current, inside the 20 mW of the
 specification.
+
+## Attempt 2: the cell and its bias at sixteen times their size
+
+The split's standard deviation was taken from each device's sensitivity: one device of a middle stage was offset
+by 10 mV in the line deck with every tap load, open loop at 3.2 GHz near lock. At ff the split moved by 2.12 ps for
+an input device, 4.87 ps for a biased load and 0.47 ps for a diode load, and by under 0.03 ps for the tail and the
+band switches. With 10 mV over the root of the fin count on every device of the eight stages, the first-size line
+has a split of 6.3 ps a sigma at ff and 4.5 ps at tt, about 80% of the variance in the biased loads. A 3 sigma of
+5 ps needs 14.3 times the fins, so eight times (6.7 ps) is not enough, and three seeds alone (8.3 ps rms at ff)
+bound the sigma only loosely.
+
+Every device of delay_cell was made sixteen times its first size (input pair 160 fins, tail 256, loads 64 and
+192, band switches 32 to 96) and its band capacitors 14.8 times theirs (19.98 to 56.98 fF). A load of 27.6 fF and
+a 324-fin nmos_lvt gate on each output takes the place of fifteen more copies of a tap's outside loads, as in
+attempt 1. The whole of bias_vi was scaled by sixteen in fins and currents, with its resistors divided and its
+filter capacitors multiplied by sixteen (rref 2.25 kohm, rsw 1.75 kohm, rdeg 937.5 ohm, ramp 250 ohm, cbn 320 fF,
+cbp 32 fF), so vbn and vbp keep their time constants under the larger gates. Its start-up and the pump's current
+copy keep their first size, so the pump still sees a first-size tail current and the loop's gain law is unchanged.
+
+Runs of the project's benches with this cell (outside the sign-off run, schematic, branch commit 474929d):
+
+| Corner | S, seeds one / two / three (ps) | e, seeds one / two / three (ps) | Band 0 / band 5 rails (ps) | Detector retention, worst seed, nominal | Model fref/bw |
+|---|---|---|---|---|---|
+| tt | -2.40 / -0.59 / -1.04 | +0.87 / +0.89 / +7.61 | 169.3 / 62.0, 596.9 / 207.6 | 0.670, 1.35 ps, 0.90 ps | 23.2 to 41.3 |
+| ss | -2.08 / -0.32 / -1.11 | -0.04 / +1.93 / +8.41 | 205.2 / 82.4, 784.0 / 306.1 | 0.826, 2.27 ps, 1.47 ps | 25.5 to 43.5 |
+| ff | -3.00 / -0.96 / -0.96 | +1.42 / +0.82 / +7.40 | 139.6 / 49.5, 417.2 / 139.6 | 0.660, 1.57 ps, 0.50 ps | 24.6 to 30.8 |
+
+The split stays under 0.2 ps without mismatch, and seed one's fell by 3.5 to 4.4 times. Every band row is met,
+with the rails within 1.5% of attempt 1's. The detector bench's retention stays within 0.5% of the first-size
+line's at every corner (0.8265 at ss and 0.6625 at ff in runs of that line), and the open loop at tt and ss keeps
+its line and pump slopes within 1%. The loop at tt and 3.2 GHz with the worst seed (`benches/loop.py --corner tt
+--fref 3.2e9`) locked 1.39 ps from lock with its flag held and a duty cycle of 50.19%, its settling 4.7% from the
+model's, and drew 13.73 mW, against 4.90 mW with the first-size line. The line and its bias take about 9.4 mW at
+tt at the lock control and about 20 mW at the fast end of band 0. The loops at ss and ff and at 1.6 GHz, the noise
+budget and the selector's replay were not run with this cell, so it is not taken yet. It is the candidate for the
+next change of the line, to be taken with a whole sign-off run.
