@@ -294,8 +294,11 @@ are not yet sized for it (line_split in signoff/pending, attempts note Line spli
 that kept every band within 2%, cut seed one's split to -3.6 / -3.1 / -4.4 ps at tt / ss / ff, but the detector
 bench's loop then kept 0.93 of its error a cycle at tt (0.67 before) and ran its fit to the edge at ss. Cause: the
 cells' tails and loads put eight times their gate capacitance on vbn and vbp, and bias_vi drives both with the
-currents that the first-size cells needed. Not fixed: the vbp amplifier at eight times its size recovers tt only,
-and vbn's master and sources must scale with the cells (attempts note Line split).
+currents that the first-size cells needed. The vbp amplifier at eight times its size recovered tt only. Fix, on
+a branch not yet taken: bias_vi scaled with the cells in fins, currents, resistors and filter capacitors, with the
+pump's current copy kept at a first-size tail. With both at sixteen times their size the retention is 0.670,
+0.826 and 0.660 at tt, ss and ff (0.67, 0.8265 and 0.6625 with the first-size line) and seed one's split -2.4,
+-2.1 and -3.0 ps (attempts note Line split, attempt 2).
 
 **The replayed taps cut every time step.** Selector bench, second step, taps replayed as PWL sources of the
 recorded period: each of the 213 samples a period is a breakpoint, and ngspice cuts its step after each, so the
