@@ -361,8 +361,10 @@ selector and crossings work in signoff/pending.
      - The named levers take a loop run from 2,050 to about 1,430 CPU seconds at best, and eleven loops with
        twelve selector seeds reach about 79 minutes of packing on 8 cores.
      - serious
-     - As for 44. The selector's composed bench is in the sign-off run at about 550 CPU seconds a seed (663 at
-       ff, where a replay ran twice), and CI took 86.4 minutes with it.
+     - As for 44. The selector's composed bench is in the sign-off run, its replay driven by select inverters
+       and run once, at 275 to 286 CPU seconds a seed, and CI took 54.7 minutes with it on a machine that ran the
+       loop runs in 0.61 to 0.76 of their CPU time on the earlier ones, where the same CI would take about 72 to
+       88 minutes.
      - As for 44; the CI time in the README; signoff_run_time in signoff/pending.
    * - 41, 49
      - The model takes its steering gain from the pump on its own tap sources, and at ss with passives at 0.8 its
@@ -392,8 +394,9 @@ selector and crossings work in signoff/pending.
        varied leaf and every tap load in place, the taps of the last cycle recorded; then the trees,
        interpolator and output buffer on the replayed taps (each the Fourier series of its record), each state
        judged on its last edge with the settling figure printed, and the 128 codes and the wrap composed. About
-       540 CPU seconds a seed. The walk at ff with seed one on the same die agrees on the extremes but differs
-       code by code by up to 0.137 LSB of DNL and 0.195 LSB of INL, beyond the 0.05 and 0.1 asked.
+       280 CPU seconds a seed in the CI run of 70e4ad9. The walk at ff with seed one on the same die agrees on the
+       extremes but differs code by code by up to 0.126 LSB of DNL and 0.189 LSB of INL, beyond the 0.05 and 0.1
+       asked, while codes 0 to 56 agree within 0.045 and 0.054 LSB.
      - The selector bench's rows dnl, inl, dnl_wire2, inl_wire2 and line_split in the sign-off run;
        tests/test_compose.py, tests/test_selector_replay.py and tests/test_compare_linearity.py;
        `tools/compare_linearity.py` on the walk's table; dnl, inl and selector_walk_agreement in signoff/pending.

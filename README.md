@@ -33,8 +33,8 @@ Every block of the plan is a kit-transistor subcircuit with ideal resistors and 
 synthesisable SystemVerilog. Figures marked schematic come from ngspice on the schematic with estimated wire loads,
 none from a layout. Figures marked model come from the real-number model in Verilator, fitted at its corner to
 schematic block benches that the same run performs. Unless a line says otherwise, every figure comes from the
-whole sign-off run of commit 1b2cb48 in CI (`signoff run signoff/strobe.toml`, verdict SIGNOFF OPEN with dnl, inl
-and line_split open; every other row's figure equals that of the runs of 88d73c4 and d8a5f00), whose loop runs at
+whole sign-off run of commit 70e4ad9 in CI (`signoff run signoff/strobe.toml`, verdict SIGNOFF OPEN with dnl, inl
+and line_split open; every other row's figure equals that of the runs of 1b2cb48, 88d73c4 and d8a5f00), whose loop runs at
 3.2 GHz carry the worst mismatch seed of the detector bench on the detectors and pump.
 Its run time is given under CI time below. tt is tt_0p70v_25c, ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
 
@@ -85,7 +85,7 @@ run of c654278 read 0.93, 1.71 and 0.48 ps from them, against 0.89, 1.66 and 0.4
 complement through the even tree, so the line's own delay is not in its path. Code 60, which weights tap7 and tap0's
 complement equally, gave 0.82 ps at tt and 1.75 ps at ss over two periods (`benches/loop.py --corner NAME --ripple
 0.01 --code 60`, run before this change), and other codes are not run. The ripple run skips the search over the
-detector bench's seeds and runs without mismatch, and takes 932 to 1,070 CPU seconds a corner. Because the logic walks one
+detector bench's seeds and runs without mismatch, and takes 489 to 548 CPU seconds a corner in the CI run of 70e4ad9. Because the logic walks one
 code a logic cycle, the bench wrapper presets the code register and the code path to the run's code, as the pump's
 control is preset.
 
@@ -106,28 +106,31 @@ transistors' by 43%. `make wireload SCALE=2` prints
 every row at both loads side by side.
 
 The loop bench runs at any reference from 1.6 to 3.2 GHz. Every loop row comes from the whole transistor loop,
-from a preset 45 degrees out until the lock flag has held. Each loop run takes 1,077 to 1,204 CPU seconds at
-3.2 GHz with the kit's wire loads, its block benches and the seed search included, 1,481 to 1,631 at 1.6 GHz,
-998 and 1,019 with doubled wire loads and 709 to 836 for the ripple runs (the CI run above; the same runs took 15
-to 25% longer in the CI run of d8a5f00). The run of lock_typical is inside the plan's 25 CPU
-minutes, the 1.6 GHz runs are not, and the specification's two-run form,
+from a preset 45 degrees out until the lock flag has held. Each loop run takes 891 to 934 CPU seconds at 3.2 GHz
+with the kit's wire loads, its block benches and the seed search included, 1,168 to 1,250 at 1.6 GHz, 742 and 766
+with doubled wire loads and 489 to 548 for the ripple runs (the CI run above, on a machine on which the same runs
+took 0.61 of their CPU time in the CI run of 1b2cb48 and 0.76 of it in that of 88d73c4). The run of lock_typical
+is inside the plan's 25 CPU minutes on every machine so far, the 1.6 GHz runs only on this one, and the
+specification's two-run form,
 which would shorten them, waits for a model with the closed loop's near-lock decay: the model's steering gain
 taken from the open loop (`make open-loop`) moved model_agreement at tt and 3.2 GHz from 17.0 to 27%, so the model
 keeps the pump bench's (signoff/pending, attempts notes Loop run time and Sign-off run time).
 
 DNL and INL over 128 codes and the wrap come from the selector bench of the sign-off run (benches/selector.py),
 three seeds at each corner. It locks the line, detectors and pump with a seed's mismatch on every leaf, then runs
-the trees, interpolator and output buffer on the recorded taps and composes the codes. Over the seeds DNL reaches
-+0.503 / -0.607 LSB at tt, +0.621 / -0.627 at ss and +0.529 / -0.657 at ff, and INL +2.338 / -2.363, +2.243 /
--2.216 and +2.547 / -2.622 LSB, so neither row is met at any corner. The line's split (line_split, 5 ps) reaches
-10.40, 9.13 and 12.80 ps with seed one and stays under 0.2 ps without mismatch, so it is the cells' offset, and
-seed three's detectors and pump hold the end tap about 9 ps from lock. With doubled wire loads at ss DNL reaches
-+0.842 / -0.641 LSB and INL +2.204 / -2.141 LSB. At ff the sign-off run took no value from the bench, because the
-bench printed ngspice's stop on a step too small in its first replay of seed one, which it then ran again; the ff
-figures are those of the bench's log (selector_replay_stop in signoff/pending). The walk with the logic in
-co-simulation (`make selector`, 9,178 CPU seconds at ff with seed one) agrees with the composed bench on that die
-within 0.137 LSB of DNL and 0.195 LSB of INL code by code, against the 0.05 and 0.1 LSB that the plan asks (Blocks
-document, Selector).
+the trees, interpolator and output buffer on the recorded taps, each select and weight driven by a select
+inverter as the retime flops drive them in the strobe, and composes the codes. Over the seeds DNL reaches +0.503 /
+-0.606 LSB at tt, +0.621 / -0.625 at ss and +0.529 / -0.657 at ff, and INL +2.334 / -2.359, +2.233 / -2.207 and
++2.545 / -2.621 LSB, so neither row is met at any corner. The line's split (line_split, 5 ps) reaches 10.40, 9.13
+and 12.80 ps with seed one and stays under 0.2 ps without mismatch, so it is the cells' offset, and seed three's
+detectors and pump hold the end tap about 9 ps from lock. With doubled wire loads at ss DNL reaches +0.843 /
+-0.640 LSB and INL +2.196 / -2.133 LSB. Without mismatch the interpolator's steps bow by about +-0.2 LSB, from the
+tree's edge (Blocks document, Selector; attempts note DNL). A seed takes about 270 CPU seconds, 95 to 125 of them
+in the replay. The walk with the logic in co-simulation (`make selector`, 4,961 CPU seconds at ff with seed one)
+agrees with the composed bench on that die within 0.126 LSB of DNL and 0.189 LSB of INL code by code, and within
+0.045 and 0.054 LSB over codes 0 to 56, against the 0.05 and 0.1 LSB that the plan asks (Blocks document,
+Selector). A line at sixteen times its size cuts seed one's split to 2.1 to 3.0 ps and is not taken yet (attempts
+note Line split).
 
 The logic goes through the kit's stock OpenROAD-flow-scripts (`make flow`) on ASAP7 slvt cells, synthesised at
 the slow library and repaired at the slow and fast ones. The flow bench times the routed netlist with the
@@ -165,30 +168,30 @@ ss_0p665v_125c`, drawn by tools/plot_noise.py; `make budget CORNER=ss DOC_PLOT=1
 ![DNL and INL](doc/plots/dnl_inl_ff.png)
 
 The DNL and INL plot comes from the selector bench at ff, the worst corner, seeds one to three, in the sign-off run
-of 1b2cb48 (schematic).
+of 1b2cb48 (schematic); the run of 70e4ad9 gave the same extremes at ff to 0.005 LSB.
 
 ### CI time
 
-CI on a clean clone of 1b2cb48 with an empty HOME took 5,186 s (86.4 minutes) of wall time on an 8-core machine,
-with the selector bench at tt, ss and ff and at ss with doubled wire loads, against the plan's 75 minutes
-(signoff/pending, signoff_run_time). Lint, synthesis, the netlist check and the unit tests took about 1.7 minutes,
-the sign-off rows 70.5 minutes (492 CPU minutes) and the four faults, which rerun their rows after every row, 14.3
-minutes. Each bench runs one ngspice at a time, since signoff hands a command one core. The selector's runs start
-after the model's, in the order of the rows, so the one with doubled wire loads began 50 minutes in and the rows
-ended with it. The loop runs took 257 CPU minutes here against 208 for the same runs in the CI of 88d73c4 (3,607 s
-without the selector), as in earlier runs on this machine whose times varied by 15 to 25%.
+CI on a clean clone of 70e4ad9 with an empty HOME took 3,284 s (54.7 minutes) of wall time on an 8-core machine,
+with the selector bench at tt, ss and ff and at ss with doubled wire loads. Lint, synthesis, the netlist check, the
+unit tests and the datasheet took about 1.3 minutes, the sign-off rows 42.5 minutes (283 CPU minutes) and the four
+faults, which rerun their rows after every row, 11.0 minutes. Each bench runs one ngspice at a time, since signoff
+hands a command one core. Machines differ: the same loop runs took 1.63 times this CPU time in the CI run of
+1b2cb48 (86.4 minutes) and 1.32 times in that of 88d73c4, so on those machines this commit's CI would take about
+72 to 88 minutes (signoff_run_time in signoff/pending). The selector's seeds cost 275 to 286 CPU seconds each
+here, where the replay behind 1 kohm cost 546 to 663 on the machine of 1b2cb48.
 
 | Bench | Runs | CPU minutes | Longest run (s) |
 |---|---|---|---|
-| loop | 11 | 257.3 | 2,100 (ff, 1.6 GHz) |
-| selector | 4 | 110.6 | 1,990 (ff) |
-| model | 4 | 41.2 | 663 |
-| bands | 4 | 27.5 | 452 |
-| detector | 3 | 24.2 | 503 |
-| flow | 1 | 16.0 | 960 |
-| budget | 4 | 15.1 | 298 |
-| logic, reset | 2 | 0.5 | 27 |
-| faults (model 3, detector 3, flow, logic) | 8 | 51.1 | 688 (flow) |
+| loop | 11 | 157.8 | 1,250 (ss, 1.6 GHz) |
+| selector | 4 | 56.1 | 859 (ss, doubled wire loads) |
+| model | 4 | 22.6 | 359 |
+| bands | 4 | 17.0 | 268 |
+| detector | 3 | 15.5 | 338 |
+| flow | 1 | 7.3 | 436 |
+| budget | 4 | 7.0 | 123 |
+| logic, reset | 2 | 0.2 | 13 |
+| faults (model 3, detector 3, flow, logic) | 8 | 37.9 | 431 (flow) |
 
 ## Use
 

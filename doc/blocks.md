@@ -194,20 +194,21 @@ difference between the last two edges is the settling figure. The codes and the 
 delays and, for each code, its state's delay from the leading input plus the state's share of its own input
 spacing (measure/compose.py). The replay runs once at 256 steps a period, and a run that stops fails the bench.
 
-The sign-off run of commit 1b2cb48 in CI (schematic):
+The sign-off run of commit 70e4ad9 in CI (schematic):
 
 | Corner (band, trim) | S without mismatch, seeds one / two / three (ps) | e without mismatch, seeds one / two / three (ps) | DNL, seeds one / two / three (LSB) | INL, seeds one / two / three (LSB) | CPU a seed (s) |
 |---|---|---|---|---|---|
-| tt (1, 3) | +0.09; -10.40 / -3.20 / -4.47 | +0.86; +0.69 / +5.05 / +9.00 | +0.422 / -0.428, +0.495 / -0.503, +0.503 / -0.607 | +1.583 / -1.783, +1.228 / -1.209, +2.338 / -2.363 | 566 |
-| ss (1, 7) | +0.19; -9.13 / -2.17 / -4.81 | +1.38; -0.54 / +4.79 / +9.40 | +0.621 / -0.395, +0.544 / -0.452, +0.563 / -0.627 | +1.267 / -1.822, +1.073 / -1.285, +2.243 / -2.216 | 546 |
-| ff (2, 1) | +0.04; -12.80 / -4.67 / -4.38 | +0.52; +1.46 / +8.95 / +9.50 | +0.448 / -0.484, +0.529 / -0.657, +0.498 / -0.629 | +2.066 / -2.004, +2.037 / -1.799, +2.547 / -2.622 | 663 |
-| ss, doubled wire loads (1, 7) | +0.17; -9.75 / -2.25 / -4.67 | +1.24; -0.96 / +3.91 / +9.60 | +0.842 / -0.440, +0.633 / -0.509, +0.631 / -0.641 | +1.567 / -2.120, +1.105 / -1.553, +2.204 / -2.141 | 435 |
-The settling figure stays under 0.01 ps at every corner at 1x wire loads and under 0.05 ps with them doubled. At
-ff seed one's replay stopped on a step too small at 256 steps a period and ran at 320, so that corner took 663 CPU
-seconds a seed against the plan's 600. The bench printed that stop, with ngspice's own words, so the sign-off run
-took no value from it and the ff column above is read from the bench's log (selector_replay_stop in
-signoff/pending). Over the three seeds DNL reaches +0.621 / -0.657 LSB and INL +2.547 / -2.622 LSB, so neither row
-is met at any corner, nor dnl_wire2 and inl_wire2 (+0.842 / -0.641 and +2.204 / -2.141 LSB).
+| tt (1, 3) | +0.09; -10.40 / -3.20 / -4.47 | +0.86; +0.69 / +5.05 / +9.00 | +0.422 / -0.426, +0.495 / -0.502, +0.503 / -0.606 | +1.579 / -1.783, +1.223 / -1.208, +2.334 / -2.359 | 283 |
+| ss (1, 7) | +0.19; -9.13 / -2.17 / -4.81 | +1.38; -0.54 / +4.79 / +9.40 | +0.621 / -0.396, +0.544 / -0.452, +0.563 / -0.625 | +1.256 / -1.821, +1.071 / -1.284, +2.233 / -2.207 | 275 |
+| ff (2, 1) | +0.04; -12.80 / -4.67 / -4.38 | +0.52; +1.46 / +8.95 / +9.50 | +0.458 / -0.490, +0.529 / -0.657, +0.499 / -0.628 | +2.061 / -2.005, +2.035 / -1.798, +2.545 / -2.621 | 278 |
+| ss, doubled wire loads (1, 7) | +0.17; -9.75 / -2.25 / -4.67 | +1.24; -0.96 / +3.91 / +9.60 | +0.843 / -0.440, +0.632 / -0.509, +0.631 / -0.640 | +1.557 / -2.119, +1.103 / -1.557, +2.196 / -2.133 | 286 |
+
+The settling figure stays under 0.01 ps at every corner at 1x wire loads and under 0.05 ps with them doubled. Each
+seed's replay ran once at 256 steps a period in 95 to 114 CPU seconds. With the selects driven by select inverters
+in place of 1 kohm, every figure moved by at most 0.011 LSB from the run of 1b2cb48, whose ff column came from the
+bench's log because its replay had stopped once (Design failures, Selector). Over the three seeds DNL reaches
++0.621 / -0.657 LSB and INL +2.545 / -2.621 LSB, so neither row is met at any corner, nor dnl_wire2 and inl_wire2
+(+0.843 / -0.640 and +2.196 / -2.133 LSB).
 
 Without mismatch the split stays under 0.2 ps at every corner, so the split is the cells' offset, not a systematic
 asymmetry, and seed one's is 1.8 to 2.6 times the 5 ps that the linearity needs (line_split). At tt it comes from
