@@ -75,3 +75,9 @@ doubled wire loads) of 1,306 to 1,990 CPU seconds, 111 CPU minutes in all, after
 to about 200 CPU seconds a seed by replaying the taps as Fourier series (Design failures, Selector). CI on a clean
 clone of that commit took 5,186 s (86.4 minutes) on 8 cores: the rows 70.5 minutes, the last of them the selector
 run with doubled wire loads, which the order of the rows starts 50 minutes in.
+
+With its selects and weights driven by select inverters, the replay runs once in 95 to 114 CPU seconds a seed,
+and the four selector runs took 56 CPU minutes in the CI run of 70e4ad9. That CI took 3,284 s (54.7 minutes) on
+8 cores, the rows 42.5 minutes and the faults 11.0, on a machine that ran the same loop runs in 0.61 of their CPU
+time in the CI run of 1b2cb48 and 0.76 of it in that of 88d73c4. On those machines the same CI would take about
+72 to 88 minutes, so the bound stays open.
