@@ -69,6 +69,23 @@ line's at every corner (0.8265 at ss and 0.6625 at ff in runs of that line), and
 its line and pump slopes within 1%. The loop at tt and 3.2 GHz with the worst seed (`benches/loop.py --corner tt
 --fref 3.2e9`) locked 1.39 ps from lock with its flag held and a duty cycle of 50.19%, its settling 4.7% from the
 model's, and drew 13.73 mW, against 4.90 mW with the first-size line. The line and its bias take about 9.4 mW at
-tt at the lock control and about 20 mW at the fast end of band 0. The loops at ss and ff and at 1.6 GHz, the noise
-budget and the selector's replay were not run with this cell, so it is not taken yet. It is the candidate for the
-next change of the line, to be taken with a whole sign-off run.
+tt at the lock control and about 20 mW at the fast end of band 0.
+
+The other loop rows, the budget and the selector bench were then run with this cell on the same branch merged with
+the replay driven by select inverters (`benches/loop.py`, `benches/selector.py` and `signoff sim
+signoff/strobe.toml budget`, outside the sign-off run, schematic):
+
+| Corner | Loop at 3.2 GHz: lock error, spe, settling against the model, power | Loop at 1.6 GHz: lock error, settling against the model | Random jitter (ps) | DNL, INL over seeds one to three (LSB) |
+|---|---|---|---|---|
+| tt | 1.66 deg, 1.39 ps, 4.7%, 13.73 mW | 0.97 deg, 4.4% | 0.82 | +0.433 / -0.514, +1.690 / -1.977 |
+| ss | 2.52 deg, 2.08 ps, 48.2%, 12.88 mW; refused by the bench | 1.71 deg, 5.0% | 1.56 | +0.500 / -0.577, +1.958 / -1.955 |
+| ff | 1.85 deg, 1.58 ps, 3.3%, 17.90 mW | 0.54 deg, 17.7% | 0.59 | +0.467 / -0.504, +1.675 / -2.016 |
+
+Every lock flag rose and held. At ss and 3.2 GHz the end tap read 5.94 degrees in the first cycle after release
+and 42.90 degrees in the next, so the bench refused a run that did not start 30 degrees out, and the transistors
+took 17.1 cycles to settle against the model's 8.8. The budget bench with doubled wire loads at ss failed its own
+check of the quiet edges (23 fs from a periodic train). With seeds one and two the selector's DNL stays within
++0.500 / -0.430 LSB and INL within +0.800 / -1.193 LSB at every corner, and seed three, whose detectors and pump
+hold the end tap 7.4 to 8.4 ps from lock, sets every miss. The cell is not taken: the loop at ss and 3.2 GHz and
+the budget with doubled wire loads must be mended first, and the line's power at ff (17.9 mW in all) leaves
+little of the 20 mW that the typical corner is held to.
