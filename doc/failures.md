@@ -298,7 +298,8 @@ currents that the first-size cells needed. The vbp amplifier at eight times its 
 a branch not yet taken: bias_vi scaled with the cells in fins, currents, resistors and filter capacitors, with the
 pump's current copy kept at a first-size tail. With both at sixteen times their size the retention is 0.670,
 0.826 and 0.660 at tt, ss and ff (0.67, 0.8265 and 0.6625 with the first-size line) and seed one's split -2.4,
--2.1 and -3.0 ps (attempts note Line split, attempt 2).
+-2.1 and -3.0 ps, but the loop at ss and 3.2 GHz still settled 48% slower than the model (attempts note Line split,
+attempt 2).
 
 **The replayed taps cut every time step.** Selector bench, second step, taps replayed as PWL sources of the
 recorded period: each of the 213 samples a period is a breakpoint, and ngspice cuts its step after each, so the
