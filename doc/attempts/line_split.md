@@ -83,7 +83,11 @@ signoff/strobe.toml budget`, outside the sign-off run, schematic):
 
 Every lock flag rose and held. At ss and 3.2 GHz the end tap read 5.94 degrees in the first cycle after release
 and 42.90 degrees in the next, so the bench refused a run that did not start 30 degrees out, and the transistors
-took 17.1 cycles to settle against the model's 8.8. The budget bench with doubled wire loads at ss failed its own
+took 17.1 cycles to settle against the model's 8.8. The line had not reached the preset control by release,
+18.6 cycles in, and arrived there a cycle later. The cause is not diagnosed. The first suspect is the steering
+pair of bias_vi (Nvp and Nvn), which at 384 fins puts sixteen times its gate capacitance on the pump's outputs vcp
+and vcn, although it sets the common current of every cell and needs no matching for the split, so the next
+attempt keeps it and its sinks at their first size. The budget bench with doubled wire loads at ss failed its own
 check of the quiet edges (23 fs from a periodic train). With seeds one and two the selector's DNL stays within
 +0.500 / -0.430 LSB and INL within +0.800 / -1.193 LSB at every corner, and seed three, whose detectors and pump
 hold the end tap 7.4 to 8.4 ps from lock, sets every miss. The cell is not taken: the loop at ss and 3.2 GHz and
