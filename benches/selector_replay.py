@@ -20,9 +20,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(1, str(ROOT))
 
 import selector_walk as walk  # noqa: E402
-from measure import MeasureError, differential_crossings, read_waves  # noqa: E402
+from measure import differential_crossings, read_waves  # noqa: E402
 from measure.compose import compose, even_phase, odd_phase, settling  # noqa: E402
-from measure.linearity import CODES, UNITS, extremes, linearity, sweep_order  # noqa: E402
+from measure.linearity import CODES, UNITS, linearity, sweep_order  # noqa: E402
 
 FREF = 3.2e9
 HIERARCHY = ["mux_tree"]
@@ -120,11 +120,11 @@ def bit_source(name, levels, period, vdd, begins):
     return f"v{name} {name}_drive 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def deck(header, cells, taps, period, vdd, seed, order, steps=STEPS_PER_CYCLE):
+def deck(header, cells, taps, period, vdd, seed, order):
     time = taps["time"]
     lines = ["selector replay: trees, interpolator and output buffer on the recorded taps", f".include {header}",
              f".include {cells}", *(f".include {ROOT / 'analog' / (name + '.sp')}" for name in HIERARCHY),
-             "@definitions@", ".options method=trap", "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}"]
+             "@definitions@", ".options method=trap", "vdd vdd 0 {vdd}"]
     for tap in TAPS:
         for side in "pn":
             lines.append(periodic(f"{tap}{side}", f"{tap}{side}", time, taps[tap + side], period))
@@ -154,7 +154,7 @@ def deck(header, cells, taps, period, vdd, seed, order, steps=STEPS_PER_CYCLE):
     for node in ("oddp", "oddn", "evenp", "evenn", "intp", "intn", "strobe_p", "strobe_n"):
         lines.append(f"cw_{node} {node} 0 {{1f*wire_scale*cap_scale}}")
     stop = length * period
-    step = period / steps
+    step = period / STEPS_PER_CYCLE
     lines += [f".tran {step:.4e} {stop:.6e} 0 {step:.4e}", ".control", "run", "set wr_singlescale",
               "wrdata replay.out " + " ".join(f"v({name})" for name in PROBES), 'echo "replay bench done"', ".endc",
               ".end"]
@@ -259,6 +259,5 @@ def replay(folder, header, cells, taps_path, seed, fref=FREF, vdd=0.7):
     delays, settle, odd_paths, even_paths, state_delays = composed(order, found, period)
     (folder / "states.txt").write_text(state_table(state_delays, odd_paths, even_paths))
     figures = linearity(delays, period, sweep_order(0, CODES - 1), wrap=True)
-    settle["steps"] = STEPS_PER_CYCLE
     return figures, settle
 
