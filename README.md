@@ -126,11 +126,12 @@ and 12.80 ps with seed one and stays under 0.2 ps without mismatch, so it is the
 detectors and pump hold the end tap about 9 ps from lock. With doubled wire loads at ss DNL reaches +0.843 /
 -0.640 LSB and INL +2.196 / -2.133 LSB. Without mismatch the interpolator's steps bow by about +-0.2 LSB, from the
 tree's edge (Blocks document, Selector; attempts note DNL). A seed takes about 270 CPU seconds, 95 to 125 of them
-in the replay. The walk with the logic in co-simulation (`make selector`, 4,961 CPU seconds at ff with seed one)
+in the replay. The walk with the logic in co-simulation (`make selector`, 4,961 CPU seconds at ff with seed one,
+commit d83c6d2, schematic)
 agrees with the composed bench on that die within 0.126 LSB of DNL and 0.189 LSB of INL code by code, and within
 0.045 and 0.054 LSB over codes 0 to 56, against the 0.05 and 0.1 LSB that the plan asks (Blocks document,
-Selector). A line at sixteen times its size cuts seed one's split to 2.1 to 3.0 ps and is not taken yet (attempts
-note Line split).
+Selector). A line at sixteen times its size cuts seed one's split to 2.1 to 3.0 ps (outside the sign-off run,
+schematic) and is not taken yet (attempts note Line split).
 
 The logic goes through the kit's stock OpenROAD-flow-scripts (`make flow`) on ASAP7 slvt cells, synthesised at
 the slow library and repaired at the slow and fast ones. The flow bench times the routed netlist with the

@@ -336,13 +336,19 @@ inverters at 256 steps a period, and ran through at 320. The interpolator as bui
 and seed at 256. Not fixed: the select node with both trees' switch gates stays the stiffest node of the replay.
 
 **The walk and the composed bench differ at the tree paths' codes.** The walk at ff with seed one (`make selector`,
-9,178 CPU seconds) and the composed bench on the same die agree on the extremes (DNL +0.407 / -0.458 against +0.448
-/ -0.484 LSB, INL +2.066 / -2.049 against +2.066 / -2.004 LSB) but differ code by code by up to +0.137 LSB of DNL,
-at code 64 where the polarity mux changes, and up to -0.195 LSB of INL at code 76, against the 0.05 and 0.1 LSB
-that the plan asks. The largest DNL differences fall where a tree path changes (codes 64, 80 and 112). Not fixed:
-the walk's lock moves by about 0.5 degree over its sweep, which the composed bench, on one locked cycle, does not
-see, and whether that or the tree paths' held states cause the difference is not shown (selector_walk_agreement in
-signoff/pending).
+9,178 CPU seconds at 4e35c0c and 4,961 at d83c6d2, the same figures) and the composed bench on the same die agree
+on the extremes (DNL +0.407 / -0.458 against +0.458 / -0.490 LSB, INL +2.066 / -2.049 against +2.061 / -2.005 LSB
+with the selects driven by select inverters, 70e4ad9) but differ code by code by up to +0.126 LSB of DNL at code
+64 and -0.189 LSB of INL at code 76, against the 0.05 and 0.1 LSB that the plan asks (+0.137 and -0.195 LSB with
+the selects behind 1 kohm). Codes 0 to 56 agree within 0.045 and 0.054 LSB, and from code 57 the INL difference
+swings by about +-0.17 LSB with a period of 16 codes. The walk's end tap stays within -5.70 to -5.73 degrees at the
+last edge of every code, so a lock that moves with the code is ruled out, and the 0.5 degree range over the sweep
+falls between codes. Not fixed: the cause is not found (selector_walk_agreement in signoff/pending).
+
+**The larger line's budget failed its quiet-edge check.** The noise budget with the line at sixteen times its size,
+at ss with doubled wire loads, stopped on its own check that the quiet edges of the odd tree form a periodic train
+(23 fs off); at tt and ff with doubled wire loads and at every corner at 1x it ran (0.82, 1.56 and 0.59 ps). Not
+fixed: the line is not taken, and the cause is not looked into (attempts note Line split, attempt 2).
 
 **A die's detectors and pump can hold the loop 9 ps from lock.** Same runs: with seed three on the detectors, pump,
 line and muxes, the mean of the end tap's rising and falling errors is +9.0 ps at tt, +9.4 at ss and +9.5 at ff, and
