@@ -181,6 +181,9 @@ hands a command one core. Machines differ: the same loop runs took 1.63 times th
 1b2cb48 (86.4 minutes) and 1.32 times in that of 88d73c4, so on those machines this commit's CI would take about
 72 to 88 minutes (signoff_run_time in signoff/pending). The selector's seeds cost 275 to 286 CPU seconds each
 here, where the replay behind 1 kohm cost 546 to 663 on the machine of 1b2cb48.
+CI on a clean clone of 6fc1036, which only tidies the replay's code, took 2,980 s (49.7 minutes) on the same
+machine with every figure equal to the run of 70e4ad9; that clone had no shared folder beside it, so its lock
+check was not applicable, and the run of 70e4ad9 compared the lock and passed it.
 
 | Bench | Runs | CPU minutes | Longest run (s) |
 |---|---|---|---|
