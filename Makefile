@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 FREF ?= 3.2G
-LEAVES := delay_cell bias_vi xor_detector charge_pump rc_timer mux2 edge_shaper interpolator cml_to_cmos tspc_div4 \
+LEAVES := delay_cell band_buffer bias_vi xor_detector charge_pump rc_timer mux2 edge_shaper interpolator cml_to_cmos tspc_div4 \
 	retime_flop window_delay clock_driver select_inverter
 HIERARCHY := delay_line mux_tree phase_window strobe
 

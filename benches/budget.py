@@ -50,7 +50,10 @@ LOCK_PROBE = 0.02
 # 0.03 fc moves a node's edge by 2 ps at most, a tenth of a stage delay
 CHARGE = 0.03e-15
 KICK_WIDTH = 3e-12
-SETTLE_CYCLES = 4
+# the larger bias takes its kickback from the switching path over the first four cycles from the operating
+# point, so the kicks and the quiet edges before them start two cycles later
+SETTLE_CYCLES = 6
+QUIET_FROM = SETTLE_CYCLES - 2.5
 AFTER_CYCLES = 4
 UNIFORM_KICKS = 8
 # 3 ps steps over the 24 ps before each node's edge; nodes close together share their kicks
@@ -315,7 +318,7 @@ def sensitivities(waves, times, vdd, charge):
     nodes = {}
     for node, upstream in PATH:
         edges = traced[node][1]
-        quiet = np.flatnonzero(((edges > 1.5 * PERIOD) & (edges < first)) | (edges > last + 1.5 * PERIOD))
+        quiet = np.flatnonzero(((edges > QUIET_FROM * PERIOD) & (edges < first)) | (edges > last + 1.5 * PERIOD))
         try:
             shifts = noise.edge_shifts(edges, quiet, PERIOD)
         except MeasureError as error:

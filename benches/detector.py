@@ -24,7 +24,7 @@ from mismatch import SIGMA_ONE_FIN_V, MismatchError, mismatched  # noqa: E402
 from pump import SUM_LEVELS  # noqa: E402
 
 DECK = ROOT / "benches" / "block" / "pump_loop.sp"
-LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "cml_to_cmos", "mux2", "edge_shaper"]
+LEAVES = ["delay_cell", "band_buffer", "bias_vi", "xor_detector", "charge_pump", "cml_to_cmos", "mux2", "edge_shaper"]
 HIERARCHY = ["delay_line", "mux_tree"]
 SEEDS = ["alder", "birch", "cedar"]
 # each seed's draw goes to detector a, detector b and the pump; the dummy detectors keep none

@@ -28,7 +28,7 @@ from measure.loop import loop_figures  # noqa: E402
 from measure.ripple import ripple_jitter, tone_amplitude  # noqa: E402
 from mismatch import MismatchError, mismatched  # noqa: E402
 
-LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "rc_timer", "mux2", "edge_shaper", "interpolator",
+LEAVES = ["delay_cell", "band_buffer", "bias_vi", "xor_detector", "charge_pump", "rc_timer", "mux2", "edge_shaper", "interpolator",
           "cml_to_cmos", "tspc_div4", "retime_flop", "window_delay", "clock_driver", "select_inverter"]
 HIERARCHY = ["delay_line", "mux_tree", "phase_window", "strobe"]
 WRAPPER = ROOT / "benches" / "cosim" / "strobe_loop.sv"

@@ -28,7 +28,7 @@ from measure.compose import tap_split  # noqa: E402
 from measure.offset import read_raw_last, snapshot_lines  # noqa: E402
 
 DECK = ROOT / "benches" / "block" / "pump_loop.sp"
-LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "cml_to_cmos", "mux2", "edge_shaper"]
+LEAVES = ["delay_cell", "band_buffer", "bias_vi", "xor_detector", "charge_pump", "cml_to_cmos", "mux2", "edge_shaper"]
 HIERARCHY = ["delay_line", "mux_tree"]
 FREF = 3.2e9
 SEEDS = walk.SEEDS

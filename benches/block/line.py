@@ -24,7 +24,7 @@ from measure.timing import differential_crossings  # noqa: E402
 
 DECK = HERE / "line.sp"
 VI_DECK = HERE / "line_vi.sp"
-LEAVES = ["delay_cell", "bias_vi", "xor_detector", "cml_to_cmos", "mux2", "edge_shaper"]
+LEAVES = ["delay_cell", "band_buffer", "bias_vi", "xor_detector", "cml_to_cmos", "mux2", "edge_shaper"]
 HIERARCHY = ["delay_line", "mux_tree"]
 BANDS = tuple(range(6))
 LEVELS = tuple(round(-0.35 + 0.7 * step / 6, 6) + 0.0 for step in range(7))
@@ -176,7 +176,18 @@ def nodeset_text(setup, folder):
     stimulus += ".control\nop\nprint all > operating_point.txt\necho \"operating point done\"\n.endc\n"
     simulate(setup, folder, DECK, stimulus, "operating point done")
     nodes = parse_operating_point((Path(folder) / "operating_point.txt").read_text())
-    return "".join(f".nodeset v({name})={value:.6g}\n" for name, value in nodes.items())
+    # the band bus and its buffers take their levels from each band's bits (band_nodesets)
+    return "".join(f".nodeset v({name})={value:.6g}\n" for name, value in nodes.items()
+                   if not re.search(r"\.x?bb\d", name))
+
+
+def band_nodesets(setup, band):
+    """The band bus and its buffers' middle nodes at the band's logic levels."""
+    lines = []
+    for bit in range(1, 6):
+        high = setup.vdd if bit <= band else 0.0
+        lines.append(f".nodeset v(xline.bb{bit})={high:.6g} v(xline.xbb{bit}.mid)={setup.vdd - high:.6g}\n")
+    return "".join(lines)
 
 
 # bias
@@ -249,7 +260,7 @@ def band_stimulus(setup, band, period, runs, nodeset, estimates, adapt=True):
     A run's step is its share of the estimated delay, scaled by how far the last arrival at tap8 stood from
     its own estimate, so a poor estimate of the corner costs at most the first run a short step.
     """
-    text = stimulus_head(setup, band, period, runs[0][1], single=True) + nodeset
+    text = stimulus_head(setup, band, period, runs[0][1], single=True) + nodeset + band_nodesets(setup, band)
     control = [".control", "option gminsteps=0", "option srcsteps=0", "set wr_singlescale", "let scale = 1"]
     for index, level, step, limit in runs:
         control += [f"let step = {step:.6e} * scale",
@@ -283,7 +294,7 @@ def steps_taken(log):
 
 
 def level_stimulus(setup, band, level, period, step, stop, nodeset):
-    text = stimulus_head(setup, band, period, level) + nodeset
+    text = stimulus_head(setup, band, period, level) + nodeset + band_nodesets(setup, band)
     control = [".control", "option gminsteps=0", "option srcsteps=0", "set wr_singlescale",
                f"tran {step:.4e} {stop:.6e}",
                "wrdata level0.out " + " ".join(f"v({name})" for name in WAVES),

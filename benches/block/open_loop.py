@@ -29,7 +29,7 @@ from measure.steering import open_gain, open_point  # noqa: E402
 from pump import SUM_LEVELS  # noqa: E402
 
 DECK = HERE / "pump_open.sp"
-LEAVES = ["delay_cell", "bias_vi", "xor_detector", "charge_pump", "cml_to_cmos", "mux2", "edge_shaper"]
+LEAVES = ["delay_cell", "band_buffer", "bias_vi", "xor_detector", "charge_pump", "cml_to_cmos", "mux2", "edge_shaper"]
 HIERARCHY = ["delay_line", "mux_tree"]
 PROBES = ["tap0p", "tap0n", "tap8p", "tap8n", "vcp", "vcn"]
 # the line and the detectors' outputs settle in the first two cycles from the held control; the rate is read over

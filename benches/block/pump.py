@@ -47,7 +47,7 @@ SEGMENTS_NS = {"settle": 0.3, "hold": 0.5, "up": 2.5, "down": 3.5}
 LINEAR_SHARE = 0.9
 HOLD_VD = [-0.45, -0.35, 0.35, 0.45]
 APART_LIMIT_MV = 5.0
-CELLS = ("xor_detector", "charge_pump", "delay_cell", "bias_vi", "cml_to_cmos", "mux2", "edge_shaper")
+CELLS = ("xor_detector", "charge_pump", "delay_cell", "band_buffer", "bias_vi", "cml_to_cmos", "mux2", "edge_shaper")
 HIERARCHY = ("delay_line", "mux_tree")
 
 
