@@ -1,6 +1,6 @@
 .subckt delay_line clk_p clk_n tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n vbn vbp bt1 bt2 bt3 bt4 bt5 vdd vss
 
-* band switches, buffered for the nine cells' gates
+* band switches, buffered for the ten cells' gates
 xbb1 bt1 bb1 vdd vss band_buffer
 xbb2 bt2 bb2 vdd vss band_buffer
 xbb3 bt3 bb3 vdd vss band_buffer

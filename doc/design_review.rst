@@ -405,11 +405,83 @@ selector and crossings work in signoff/pending.
      - serious
      - Measured at tt, ss and ff without mismatch and over the three seeds: under 0.2 ps without mismatch, -9.1
        to -12.8 ps with seed one, so it is the cells' offset and not a systematic asymmetry. The same runs show
-       seed three's detectors and pump holding the lock 9 ps off. A cell at eight times its size with a fixed
-       load kept every band within 2% and cut seed one's split to 3.1 to 4.4 ps, but it slowed the bias nodes
-       into the loop, so the line keeps its first size.
-     - The line_split row of the selector bench (attempts note Line split); line_split and
+       seed three's detectors and pump holding the lock 9 ps off. The cell and its bias at sixteen times their
+       size, sized from each device's sensitivity, with padding for the outside loads and a buffer on each band
+       bit, cut the worst split over the seeds to 2.40, 2.08 and 3.00 ps at tt, ss and ff.
+     - The line_split row of the selector bench, met at every corner (attempts note Line split, attempt 3);
        die_static_phase_error in signoff/pending.
+
+Review of the larger line
+-------------------------
+
+A reviewer who had no part in the change read the specification, the plan, the attempts note and the diff of the
+cell, the bias, the band buffer and the benches, measured the loads of a tap, vcp and a band bit with small
+operating-point and AC decks at tt, and read one loop run at ss. No project bench was run in that review. The
+findings are numbered L1 to L10 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The sizing rests on one-device sensitivities (1.58 ps a sigma at ff, 4.7 ps at 3 sigma), and the three
+       seeds read 1.2 times that at both sizes, so 3 sigma may exceed 5 ps.
+     - serious
+     - The split's standard deviation over more seeds at ff.
+     - The Blocks document (Delay line), split over more seeds; the line_split row.
+   * - L2
+     - The line's power rose from 4.90 to 13.73 mW at tt and 17.90 mW at ff, about two thirds of it charging the
+       padding, against the plan's share for the line.
+     - moderate
+     - The power is stated with its cause. A cell at sixteen times the fins and a third of the current with no
+       padding, and longer loads, is a later option; it is not built.
+     - The loop's power row at tt (20 mW); the Blocks document (Delay line).
+   * - L3
+     - The padding is ideal capacitance and gates, and at the passive crossings its capacitor share moves the
+       bands further than at first size.
+     - minor
+     - Described as padding, with its share of a tap's load.
+     - The bands bench at the passive crossings, not run for this line (corner_crossings in signoff/pending).
+   * - L4
+     - The band buffer was checked at one case only.
+     - moderate
+     - Every loop row run with the buffer.
+     - The loop rows at tt, ss and ff at 3.2 and 1.6 GHz (attempts note Line split, attempt 3).
+   * - L5
+     - The documents described the first-size line.
+     - moderate
+     - The Blocks document, attempts note, failures and README brought to the line as built.
+     - This change.
+   * - L6
+     - The pump benches loaded vcp and vcn with an 8-fin pair, against the 384-fin steering pair.
+     - moderate
+     - The pump benches load vcp and vcn with the steering pair at its size and current density.
+     - The pump, model and loop benches in the sign-off run.
+   * - L7
+     - The clock input is sixteen times larger (6.9 fF a leg at tt).
+     - minor
+     - Stated in the Blocks document (Delay line).
+     - The loop and budget benches, which drive it through their source impedance.
+   * - L8
+     - The band buffer's comment counted nine cells, not ten.
+     - minor
+     - Corrected.
+     - The cell.
+   * - L9
+     - The budget bench's later kicks had no figure showing the start-up drift.
+     - minor
+     - The residuals and vbn's settling are recorded (Design failures, Noise budget).
+     - The budget rows at every corner and with doubled wire loads.
+   * - L10
+     - The changed blocks were not run at the crossings.
+     - moderate
+     - None yet.
+     - corner_crossings in signoff/pending.
 
 Review of a whole die
 ---------------------

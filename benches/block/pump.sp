@@ -82,12 +82,12 @@ rvt4 trim4_drive trim4 1k
 
 xcp xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 trim4 ibias vcp vcn vpump 0 charge_pump
 
-* bias_vi input pair as the load
-Nlp lp vcp ls 0 nmos_lvt nfin=8 l=42n
-Nln ln vcn ls 0 nmos_lvt nfin=8 l=42n
-rlp vdd lp {5k*res_scale}
-rln vdd ln {5k*res_scale}
-rls ls 0 {2k*res_scale}
+* bias_vi steering pair as the load, at its size and current density
+Nlp lp vcp ls 0 nmos_slvt nfin=384 l=42n
+Nln ln vcn ls 0 nmos_slvt nfin=384 l=42n
+rlp vdd lp {312.5*res_scale}
+rln vdd ln {312.5*res_scale}
+rls ls 0 {125*res_scale}
 cwp vcp 0 {1f*wire_scale*cap_scale}
 cwn vcn 0 {1f*wire_scale*cap_scale}
 

@@ -25,19 +25,37 @@ Changes against the plan:
 - clock_driver (three inverters) makes the falling-edge clock of the 14 select flops, select_inverter makes each of
   the six select complements of the trees, and edge_shaper holds the MOS capacitors that shape the trees' last two
   nodes.
+- band_buffer (two inverters, a leaf that the plan does not have) drives each band bit inside delay_line, for the
+  larger line's switches. The band bus carries 1 fF a bit, as a phase bus does.
 - A dummy tspc_div4 on end_cmos_b loads the end converter as the divider loads the reference converter.
 - The detector dummies on taps 1 to 7 each compare their tap with one 90 degrees away, as the real detectors do.
 - phase_window keeps the unused port ref so that it takes the converter pair as it is.
 
 ## Delay line
 
-delay_cell is a source-coupled pair (nmos_slvt, 10 fins) with symmetric loads (a 4-fin diode-connected pmos_slvt
-beside a 12-fin one biased by vbp) and a 16-fin slvt tail (l = 42 nm). Five capacitors a side (1.35, 1.75, 2.3,
-2.95 and 3.85 fF) are switched to vss by nmos_lvt switches under bt1 to bt5. bias_vi takes a reference current of
-10 uA from an slvt device near its zero-temperature-coefficient point over a 36 kohm resistor, held by a
-weak-inversion follower and a long pmos mirror, so the line's currents and swing follow the resistors and not vdd.
-vd = vcp - vcn steers a part of the tail current through a degenerated slvt pair on top of a fixed part; a
-half-size replica cell and an amplifier set vbp so that the low level of every cell sits about 0.31 V below vdd.
+delay_cell is a source-coupled pair (nmos_slvt, 160 fins) with symmetric loads (a 64-fin diode-connected pmos_slvt
+beside a 192-fin one biased by vbp) and a 256-fin slvt tail (l = 42 nm). Five capacitors a side (19.98, 25.90,
+34.04, 43.66 and 56.98 fF) are switched to vss by nmos_lvt switches under the band bits. Every device is sixteen
+times the size first designed, because the cells' threshold offsets move a tap's rising and falling crossings
+apart and the detectors, which average both, do not see it: the split at the end tap had 6.3 ps a sigma at ff at
+first size, about 80% of it from the biased loads, against the 5 ps that INL needs (attempts note Line split). The
+cell carries padding on each output (27.6 fF and a 324-fin nmos_lvt gate), so that its delay is that of the first
+cell with fifteen more copies of a tap's outside loads. Part of the padding is a gate, because a capacitor alone
+follows the passives' spread and the tap's gates do not. The padding takes most of the line's current: at tt it is
+72% of a tap's load in band 0 and 20% in band 5.
+
+bias_vi takes a reference current of 160 uA from an slvt device near its zero-temperature-coefficient point over a
+2.25 kohm resistor, held by a weak-inversion follower and a long pmos mirror, so the line's currents and swing follow
+the resistors and not vdd. vd = vcp - vcn steers a part of the tail current through a degenerated slvt pair on top
+of a fixed part; a half-size replica cell and an amplifier set vbp so that the low level of every cell sits about
+0.31 V below vdd. The bias is scaled with the cells, so vbn and vbp keep their time constants under the larger
+gates. Its start-up and the pump's current copy keep their first size, so the pump's gain law is unchanged. The
+steering pair's gates (384 fins a side) load the pump's integrator outputs, and the pump benches carry them.
+
+Each band bit reaches the cells through band_buffer, two inverters inside delay_line. The ten cells put up to
+1,920 fins of switch gate on a bit, which the logic's 2-fin outputs took three reference cycles to switch at ss.
+The logic sees 15 fins a bit. The receiver's input is a cell's pair, 6.9 fF a leg at tt, which the PHY's clock
+driver must drive.
 
 Line delay tap0 to tap8 against vd from -0.35 to +0.35 V, each tap loaded by its real next stages (bands bench in
 the CI run of 8e45d8a, schematic):

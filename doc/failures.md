@@ -225,6 +225,23 @@ master and ibias copy under an input-like device, and 16-fin slvt tails.
 **Line levels stopped at steps of 3 to 4 ps.** The converter outputs had no wire load in the deck. Fix: 0.15 fF on
 them, a 2 ps step, and a failed level run again at half the step.
 
+**The larger line's band bits switched three cycles late.** Loop bench at ss_0p665v_125c and 3.2 GHz with the cell
+and bias at sixteen times their size: the logic sets band 1 at release, and its 2-fin output took about three
+reference cycles to raise bt1 on the line's sixteen-fold band switches. The line stayed in band 0 for the first
+cycle after release, the end tap read 5.94 degrees where the preset aimed at 45, and the bench refused the run.
+Fix: band_buffer, two inverters on each band bit inside delay_line, sized for the ten cells' switches. The same
+run then started 44.6 degrees out and settled within 6.0% of the model (sign-off run of branch commit 8a33707).
+
+**The line bench's operating point failed at ss with the band buffer.** The bench takes band 0's operating point
+as nodesets for every band, which held the band bus against its buffer in band 1; without nodesets on the bus the
+transient operating point failed at the buffer's middle node. Fix: the band bus and the buffers' middle nodes take
+nodesets from each band's own bits.
+
+**A first-size steering pair slowed the larger bias.** With the steering pair of bias_vi and its sinks kept at first
+size and a 40:1 mirror into the master, the detector bench's shared retention at ss ran to the edge of its fit
+(0.98 a cycle, against 0.826 with the pair scaled), because the steer node then carries the mirror's 480 fins behind
+a 12-fin diode. Not taken: the pair is scaled with the rest of the bias.
+
 ## Detectors and pump
 
 **The XOR leaked through its output device.** Pump bench: inputs of 4 fins at 40 uA let 11 of the 40 uA through the
@@ -347,8 +364,11 @@ falls between codes. Not fixed: the cause is not found (selector_walk_agreement 
 
 **The larger line's budget failed its quiet-edge check.** The noise budget with the line at sixteen times its size,
 at ss with doubled wire loads, stopped on its own check that the quiet edges of the odd tree form a periodic train
-(23 fs off); at tt and ff with doubled wire loads and at every corner at 1x it ran (0.82, 1.56 and 0.59 ps). Not
-fixed: the line is not taken, and the cause is not looked into (attempts note Line split, attempt 2).
+(23 fs off); at tt and ff with doubled wire loads and at every corner at 1x it ran (0.82, 1.56 and 0.59 ps). The
+two quiet edges before the first kick (cycles 2 and 3) sat +22.2 and -22.7 fs off the train, and those after the
+last kick within 1.1 fs, because vbn was still falling from its operating point once the path switched (325.92 mV
+at the start, 325.62 mV at cycle 4, within 0.02 mV after). Fix: the kicks start at cycle 6 and the quiet edges
+before them at cycle 3.5, the same two edges and tolerance two cycles later; the run then gave 1.92 ps.
 
 **A die's detectors and pump can hold the loop 9 ps from lock.** Same runs: with seed three on the detectors, pump,
 line and muxes, the mean of the end tap's rising and falling errors is +9.0 ps at tt, +9.4 at ss and +9.5 at ff, and

@@ -93,3 +93,39 @@ check of the quiet edges (23 fs from a periodic train). With seeds one and two t
 hold the end tap 7.4 to 8.4 ps from lock, sets every miss. The cell is not taken: the loop at ss and 3.2 GHz and
 the budget with doubled wire loads must be mended first, and the line's power at ff (17.9 mW in all) leaves
 little of the 20 mW that the typical corner is held to.
+
+## Attempt 3: the same cell and bias, with a band buffer
+
+The late start at ss came from the band bits, not from the bias. The logic sets the band at release, and its 2-fin
+output took about three reference cycles to raise bt1 on the sixteen-fold band switches, so the line spent the
+first cycle after release in band 0 (a probed rerun of attempt 2's deck, outside the sign-off run). Keeping the
+steering pair of bias_vi at first size, the first suspect, was tried first and not taken: with a 40:1 mirror into
+the master the steer node carries 480 fins behind a 12-fin diode, and the detector bench's retention at ss ran to the
+edge of its fit (0.98 a cycle).
+
+The cell and bias are those of attempt 2. Each band bit now passes through band_buffer, two inverters inside
+delay_line sized for the ten cells' switches, so the logic sees 15 fins a bit. The pump's band switches stay on
+the logic's outputs. The line bench sets the band bus's nodesets from each band's bits, and the noise budget starts
+its kicks two cycles later, after the larger bias has taken the path's kickback (Design failures, Delay line and
+Noise budget). The pump benches load vcp and vcn with the steering pair at its new size.
+
+Sign-off run of branch commit 8a33707 in its own worktree (`signoff run signoff/strobe.toml -j 6`, schematic,
+outside CI; the pump benches' load changed during the run, so the model and loop figures are confirmed by CI):
+
+| Corner | S, seeds one / two / three (ps) | e, seeds one / two / three (ps) | DNL, INL over the seeds (LSB) | Loop at 3.2 GHz: lock error, spe, settling against the model, power | Loop at 1.6 GHz: lock error, settling against the model |
+|---|---|---|---|---|---|
+| tt | -2.40 / -0.59 / -1.04 | +0.87 / +0.89 / +7.61 | +0.433 / -0.514, +1.690 / -1.977 | 1.66 deg, 1.39 ps, 9.7%, 13.73 mW | 1.04 deg, 3.1% |
+| ss | -2.08 / -0.32 / -1.11 | -0.04 / +1.93 / +8.41 | +0.500 / -0.577, +1.958 / -1.955 | 2.51 deg, 2.08 ps, 6.0%, 12.88 mW | 1.65 deg, 5.0% |
+| ff | -3.00 / -0.96 / -0.96 | +1.42 / +0.82 / +7.40 | +0.467 / -0.504, +1.675 / -2.016 | 1.85 deg, 1.58 ps, 9.0%, 17.90 mW | 0.46 deg, 1.4% |
+
+line_split is met at every corner, with 2.0 ps of margin at ff. Every loop started 44.6 to 56.6 degrees out, raised
+and held its lock flag, and settled within 9.7% of the model. With doubled wire loads the budget at ss gave 1.92 ps.
+DNL and INL stay open: seeds one and two keep DNL within +0.500 / -0.430 LSB and INL within +0.800 / -1.193 LSB, and
+seed three, whose detectors and pump hold the end tap 7.4 to 8.4 ps from lock, sets every miss of INL and most of
+DNL. Taken: the line of this attempt is the line of the design.
+
+The sizing rests on each device's sensitivity (1.58 ps a sigma at ff at this size, 4.7 ps at 3 sigma). The three
+seeds give an rms split of 1.90 ps at ff and 1.55 ps at tt, 1.2 times the sensitivity figure at both sizes, which
+three samples bound only loosely; at 1.90 ps, 3 sigma would be 5.7 ps. The split's standard deviation over more
+seeds is recorded in the Blocks document (Delay line).
+
