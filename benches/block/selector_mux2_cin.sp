@@ -29,16 +29,31 @@ set vhigh = "$&vs"
 set vmid = "$&vmid"
 set vlow = "$&vlow"
 
+* a failed ac leaves the last plot current, whose stale branch current would pass for the figure, so
+* every analysis starts from no plot and a failed one leaves cin at -1
+
 * input a balanced, a selected then b selected
 alter vsel dc=$vhigh
 alter vselb dc=0
+destroy all
 ac lin 1 3.2e9 3.2e9
+let cin = -1
 let cin = -imag(vap#branch)/(2*pi*3.2e9)*1e15
+if cin < 0
+  echo "result measure_failed input_a_balanced_sel1"
+  quit 1
+end
 echo "result input_a_balanced_sel1_cin_ff $&cin"
 alter vsel dc=0
 alter vselb dc=$vhigh
+destroy all
 ac lin 1 3.2e9 3.2e9
+let cin = -1
 let cin = -imag(vap#branch)/(2*pi*3.2e9)*1e15
+if cin < 0
+  echo "result measure_failed input_a_balanced_sel0"
+  quit 1
+end
 echo "result input_a_balanced_sel0_cin_ff $&cin"
 
 * input a held high
@@ -46,13 +61,25 @@ alter vap dc=$vhigh
 alter van dc=$vlow
 alter vsel dc=$vhigh
 alter vselb dc=0
+destroy all
 ac lin 1 3.2e9 3.2e9
+let cin = -1
 let cin = -imag(vap#branch)/(2*pi*3.2e9)*1e15
+if cin < 0
+  echo "result measure_failed input_a_high_sel1"
+  quit 1
+end
 echo "result input_a_high_sel1_cin_ff $&cin"
 alter vsel dc=0
 alter vselb dc=$vhigh
+destroy all
 ac lin 1 3.2e9 3.2e9
+let cin = -1
 let cin = -imag(vap#branch)/(2*pi*3.2e9)*1e15
+if cin < 0
+  echo "result measure_failed input_a_high_sel0"
+  quit 1
+end
 echo "result input_a_high_sel0_cin_ff $&cin"
 
 * input b balanced
@@ -62,13 +89,25 @@ alter vap ac=0
 alter vbp ac=1
 alter vsel dc=$vhigh
 alter vselb dc=0
+destroy all
 ac lin 1 3.2e9 3.2e9
+let cin = -1
 let cin = -imag(vbp#branch)/(2*pi*3.2e9)*1e15
+if cin < 0
+  echo "result measure_failed input_b_balanced_sel1"
+  quit 1
+end
 echo "result input_b_balanced_sel1_cin_ff $&cin"
 alter vsel dc=0
 alter vselb dc=$vhigh
+destroy all
 ac lin 1 3.2e9 3.2e9
+let cin = -1
 let cin = -imag(vbp#branch)/(2*pi*3.2e9)*1e15
+if cin < 0
+  echo "result measure_failed input_b_balanced_sel0"
+  quit 1
+end
 echo "result input_b_balanced_sel0_cin_ff $&cin"
 .endc
 .end

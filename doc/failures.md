@@ -394,6 +394,13 @@ edge locked about 5 ps early (-5.9 degrees), and INL fell to -1.87 LSB at code 5
 sawtooth of the rising against the falling delay, which the detectors average. Not fixed: the other seeds and corners
 are not run.
 
+**The input capacitance decks could print a stale figure.** Known-answer test of selector_interpolator_cin.sp with
+a stand-in interpolator whose operating point fails once the weights are high: ngspice exited with 1, but the deck
+printed the no-unit figure (0.3 fF) again as the all-unit one. Cause: a failed ac leaves the last ac plot current,
+and the deck read its branch current. Fix: both input capacitance decks (mux2 and interpolator) clear the plots
+before each ac, preset cin to -1 and stop with measure_failed if the analysis left it there. The transistor figures are
+unchanged (0.2833 and 0.2836 fF for mux2 at tt).
+
 ## Noise budget
 
 **The output buffer has no operating point between the rails.** Budget bench, .dc of cml_to_cmos at tt: the sweep
