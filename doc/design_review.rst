@@ -432,7 +432,7 @@ findings are numbered L1 to L10 here.
      - The sizing rests on one-device sensitivities (1.58 ps a sigma at ff, 4.7 ps at 3 sigma), and the three
        seeds read 1.2 times that at both sizes, so 3 sigma may exceed 5 ps.
      - serious
-     - The split's standard deviation over more seeds at ff.
+     - The split's standard deviation over fifteen seeds at ff: 1.27 ps, 3 sigma 3.8 ps.
      - The Blocks document (Delay line), split over more seeds; the line_split row.
    * - L2
      - The line's power rose from 4.90 to 13.73 mW at tt and 17.90 mW at ff, about two thirds of it charging the

@@ -33,51 +33,55 @@ Every block of the plan is a kit-transistor subcircuit with ideal resistors and 
 synthesisable SystemVerilog. Figures marked schematic come from ngspice on the schematic with estimated wire loads,
 none from a layout. Figures marked model come from the real-number model in Verilator, fitted at its corner to
 schematic block benches that the same run performs. Unless a line says otherwise, every figure comes from the
-whole sign-off run of commit 70e4ad9 in CI (`signoff run signoff/strobe.toml`, verdict SIGNOFF OPEN with dnl, inl
-and line_split open; every other row's figure equals that of the runs of 1b2cb48, 88d73c4 and d8a5f00), whose loop runs at
-3.2 GHz carry the worst mismatch seed of the detector bench on the detectors and pump.
+whole sign-off run of commit 0e8fe70 in CI (`signoff run signoff/strobe.toml`, verdict SIGNOFF OPEN with dnl and
+inl open), whose loop runs at 3.2 GHz carry the worst mismatch seed of the detector bench on the detectors and pump.
+That commit takes the line and its bias at sixteen times their first size, for the line's crossing split (attempts
+note Line split, attempt 3), so the line's figures, the power and the loop figures differ from earlier runs.
 Its run time is given under CI time below. tt is tt_0p70v_25c, ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| band_low, lowest reference of the bands (GHz) | at most 1.6 | 0.846 | 0.651 | 1.21 | bands, schematic |
-| band_high, highest reference of the bands (GHz) | at least 3.2 | 7.90 | 5.97 | 9.83 | bands, schematic |
-| band_overlap, worst adjacent pair | at least 10% | 83% | 78% | 85% | bands, schematic |
-| kept_overlap (project row), worst adjacent kept pair | at least 10% | 82% | 76% | 85% | bands, schematic |
-| bandwidth, fref/bw over every band and both ends of its kept share | 20 to 60 | 23.8 to 41.1 | 26.1 to 43.0 | 25.4 to 31.6 | model |
+| band_low, lowest reference of the bands (GHz) | at most 1.6 | 0.840 | 0.648 | 1.20 | bands, schematic |
+| band_high, highest reference of the bands (GHz) | at least 3.2 | 7.97 | 5.99 | 9.97 | bands, schematic |
+| band_overlap, worst adjacent pair | at least 10% | 84% | 79% | 86% | bands, schematic |
+| kept_overlap (project row), worst adjacent kept pair | at least 10% | 82% | 76% | 86% | bands, schematic |
+| bandwidth, fref/bw over every band and both ends of its kept share | 20 to 60 | 23.4 to 41.6 | 25.7 to 43.4 | 24.9 to 31.4 | model |
 | lock_time, reference cycles from reset release at 1.6 and 3.2 GHz | at most 1024 | 450 to 566 | 502 to 530 | 426 to 630 | model |
 | drift_lock (project row), lock held after drift between the temperature and supply ends | 1 | 1 | 1 | 1 | model |
-| static_phase_error, worst seed at 3.2 GHz (ps) | at most 3 | 1.56 | 2.28 | 1.79 | loop, schematic with mismatch |
-| detector_offset (project row), worst of three seeds (ps) | at most 2.5 | 1.42 | 2.32 | 1.76 | detector, schematic with mismatch |
-| detector_nominal (project row), without mismatch (ps) | at most 3 | 1.05 | 1.60 | 0.61 | detector, schematic |
-| lock_typical and lock_corners at 3.2 GHz, end tap error (deg) | at most 5 | 1.86 | 2.76 | 2.08 | loop, schematic with mismatch |
-| lock_corners at 1.6 GHz (deg) | at most 5 | 1.12 | 1.74 | 0.52 | loop, schematic |
+| static_phase_error, worst seed at 3.2 GHz (ps) | at most 3 | 1.39 | 2.08 | 1.58 | loop, schematic with mismatch |
+| detector_offset (project row), worst of three seeds (ps) | at most 2.5 | 1.35 | 2.27 | 1.58 | detector, schematic with mismatch |
+| detector_nominal (project row), without mismatch (ps) | at most 3 | 0.90 | 1.47 | 0.50 | detector, schematic |
+| lock_typical and lock_corners at 3.2 GHz, end tap error (deg) | at most 5 | 1.66 | 2.51 | 1.85 | loop, schematic with mismatch |
+| lock_corners at 1.6 GHz (deg) | at most 5 | 1.04 | 1.65 | 0.46 | loop, schematic |
 | lock_flag at 3.2 and 1.6 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | loop, schematic with the logic |
 | duty_cycle at 3.2 GHz | 47 to 53% | 50.19% | 50.21% | 50.12% | loop, schematic |
-| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 17.0%, 5.8% | 10.2%, 9.3% | 13.7%, 1.5% | loop, model against schematic |
-| power at 3.2 GHz, analog and logic (mW) | at most 20 (tt) | 4.90 | 3.83 | 6.85 | loop, schematic and an OpenSTA estimate |
-| random_jitter, added rms jitter 1 MHz to 1.6 GHz at 3.2 GHz (ps) | at most 4 | 1.61 | 2.10 | 1.42 | budget, estimate from .noise and charge-kick sensitivities (schematic) |
-| ripple_jitter (stretch), peak-to-peak jitter at 3.2 GHz with 10 mV of 100 MHz supply ripple, code 64 (ps) | at most 3 | 0.89 | 1.66 | 0.48 | loop, schematic without mismatch |
+| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 10.5%, 4.0% | 6.8%, 4.7% | 9.9%, 0.3% | loop, model against schematic |
+| power at 3.2 GHz, analog and logic (mW) | at most 20 (tt) | 13.73 | 12.88 | 17.90 | loop, schematic and an OpenSTA estimate |
+| random_jitter, added rms jitter 1 MHz to 1.6 GHz at 3.2 GHz (ps) | at most 4 | 0.81 | 1.56 | 0.59 | budget, estimate from .noise and charge-kick sensitivities (schematic) |
+| ripple_jitter (stretch), peak-to-peak jitter at 3.2 GHz with 10 mV of 100 MHz supply ripple, code 64 (ps) | at most 3 | 1.03 | 1.74 | 0.63 | loop, schematic without mismatch |
+| line_split (project row), worst crossing split of the end tap over three seeds (ps) | at most 5 | 2.40 | 2.08 | 3.00 | selector, schematic with mismatch |
 | logic_bench, failures over 22 cases | 0 | 0 | | | logic, model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | reset, Icarus |
 | logic_setup, worst setup slack of the routed logic, slow library, 5% derate (ns) | at least 0 | 0.0282 | | | flow, routed layout |
 | logic_hold, worst hold slack of the routed logic, fast library, 5% derate (ns) | at least 0 | 0.0130 | | | flow, routed layout |
 | logic_route, violations left by the detailed router | 0 | 0 | | | flow, routed layout |
 
-The power row is the analog supply power of the loop run (4.74 mW at tt) and the logic's power at 800 MHz (0.16 mW),
+The power row is the analog supply power of the loop run (13.56 mW at tt) and the logic's power at 800 MHz (0.17 mW),
 an estimate from OpenSTA on the Yosys netlist for the typical slvt library, the cells that the flow maps the logic
 to, with the activity of every input port taken from the co-simulation. The loop run presets the registers, so the
 register port stays idle, as it does in lock; the run of c654278 wrote three registers through it and read 0.87 mW.
 Propagated from the inputs, the estimate assumes the registers toggle far more than the co-simulation shows, so it
 is an upper bound for the cells, but it leaves out the clock tree and the wires, which the routed figure of the flow
 bench holds. The random jitter is an
-estimate, never the jitter of a noiseless transient: at tt the bias generator (1.20 ps), the line (0.69 ps) and
-the output buffer (0.59 ps) lead it, and flicker noise adds 0.02 ps.
+estimate, never the jitter of a noiseless transient: at tt the output buffer (0.57 ps), the trees (0.40 ps) and
+the bias generator (0.31 ps) lead it, and flicker noise adds 0.01 ps. The line and its bias take most of the power:
+its cells carry sixteen times their first current, about two thirds of it into the padding that keeps each band's
+delay (Blocks document, Delay line).
 
 The ripple_jitter row comes from the loop bench with ripple_v set, run by `signoff sim signoff/strobe.toml loop
 --corner NAME --at fref=3.2e9 --at ripple_v=0.01 --at wire_scale=1.0` at each corner. The strobe's supply comes
 from a source carrying the ripple through 0.2 ohm, with 50 pF of decoupling at the strobe's pins, and the pins saw
-9.96 to 9.97 mV of ripple. The run starts at the model's lock control with code 64 preset in the logic, and holds the line
+9.94 to 9.96 mV of ripple. The run starts at the model's lock control with code 64 preset in the logic, and holds the line
 in its band and the pump at its trim until release, as in lock. From the lock flag's rise one ripple period (32
 reference cycles) gives the time-interval error of the strobe's rising differential crossing against the
 reference's, a 100 MHz sine over the period. One period is enough: over two periods the error repeated, and the CI
@@ -85,7 +89,7 @@ run of c654278 read 0.93, 1.71 and 0.48 ps from them, against 0.89, 1.66 and 0.4
 complement through the even tree, so the line's own delay is not in its path. Code 60, which weights tap7 and tap0's
 complement equally, gave 0.82 ps at tt and 1.75 ps at ss over two periods (`benches/loop.py --corner NAME --ripple
 0.01 --code 60`, run before this change), and other codes are not run. The ripple run skips the search over the
-detector bench's seeds and runs without mismatch, and takes 489 to 548 CPU seconds a corner in the CI run of 70e4ad9. Because the logic walks one
+detector bench's seeds and runs without mismatch, and takes 507 to 574 CPU seconds a corner in the CI run of 0e8fe70. Because the logic walks one
 code a logic cycle, the bench wrapper presets the code register and the code path to the run's code, as the pump's
 control is preset.
 
@@ -96,20 +100,20 @@ sized for this: with the first cells the worst seed settled 4.1 to 7.4 ps from l
 error with mismatch). The end tap's error with the worst seed stays inside the lock window, and the lock flag is
 held at every corner.
 
-With doubled wire loads (stretch rows, ss unless marked, from the same sign-off run) the bands reach 0.610 to
-4.26 GHz with at least 81% overlap, the model's fref/bw lies between 37.7 and 41.4 and its lock time between 434
-and 534 cycles, the loop at 3.2 GHz with the worst seed settles 2.14 ps from lock, with an end tap error of 2.84
-degrees over its last 16 cycles, the lock flag held, a duty cycle of 50.08% and 0.7% from the model's settling
-time, the power at tt is 5.11 mW, and the random jitter estimate is 2.24 ps. DNL and INL with doubled wire loads
-are not run, and at tt with doubled wire loads, where no row judges it, the model's settling differs from the
-transistors' by 43%. `make wireload SCALE=2` prints
+With doubled wire loads (stretch rows, ss unless marked, from the same sign-off run) the bands reach 0.645 to
+5.85 GHz with at least 79% overlap, the model's fref/bw lies between 24.4 and 44.5 and its lock time between 498
+and 530 cycles, the loop at 3.2 GHz with the worst seed settles 1.98 ps from lock, with an end tap error of 2.35
+degrees over its last 16 cycles, the lock flag held, a duty cycle of 50.08% and 7.7% from the model's settling
+time, the power at tt is 13.92 mW, and the random jitter estimate is 1.92 ps. DNL reaches +0.582 / -0.612 LSB and
+INL +2.114 / -1.953 LSB. At tt with doubled wire loads, where no row judges it, the model's settling differs from
+the transistors' by 16.0%. `make wireload SCALE=2` prints
 every row at both loads side by side.
 
 The loop bench runs at any reference from 1.6 to 3.2 GHz. Every loop row comes from the whole transistor loop,
-from a preset 45 degrees out until the lock flag has held. Each loop run takes 891 to 934 CPU seconds at 3.2 GHz
-with the kit's wire loads, its block benches and the seed search included, 1,168 to 1,250 at 1.6 GHz, 742 and 766
-with doubled wire loads and 489 to 548 for the ripple runs (the CI run above, on a machine on which the same runs
-took 0.61 of their CPU time in the CI run of 1b2cb48 and 0.76 of it in that of 88d73c4). The run of lock_typical
+from a preset 45 degrees out until the lock flag has held. Each loop run takes 675 to 751 CPU seconds at 3.2 GHz
+with the kit's wire loads, its block benches and the seed search included, 922 to 975 at 1.6 GHz, 660 and 695
+with doubled wire loads and 507 to 574 for the ripple runs (the CI run above, on a machine on which the loop runs
+of 70e4ad9 took 0.61 of their CPU time in the CI run of 1b2cb48 and 0.76 of it in that of 88d73c4). The run of lock_typical
 is inside the plan's 25 CPU minutes on every machine so far, the 1.6 GHz runs only on this one, and the
 specification's two-run form,
 which would shorten them, waits for a model with the closed loop's near-lock decay: the model's steering gain
@@ -119,19 +123,18 @@ keeps the pump bench's (signoff/pending, attempts notes Loop run time and Sign-o
 DNL and INL over 128 codes and the wrap come from the selector bench of the sign-off run (benches/selector.py),
 three seeds at each corner. It locks the line, detectors and pump with a seed's mismatch on every leaf, then runs
 the trees, interpolator and output buffer on the recorded taps, each select and weight driven by a select
-inverter as the retime flops drive them in the strobe, and composes the codes. Over the seeds DNL reaches +0.503 /
--0.606 LSB at tt, +0.621 / -0.625 at ss and +0.529 / -0.657 at ff, and INL +2.334 / -2.359, +2.233 / -2.207 and
-+2.545 / -2.621 LSB, so neither row is met at any corner. The line's split (line_split, 5 ps) reaches 10.40, 9.13
-and 12.80 ps with seed one and stays under 0.2 ps without mismatch, so it is the cells' offset, and seed three's
-detectors and pump hold the end tap about 9 ps from lock. With doubled wire loads at ss DNL reaches +0.843 /
--0.640 LSB and INL +2.196 / -2.133 LSB. Without mismatch the interpolator's steps bow by about +-0.2 LSB, from the
-tree's edge (Blocks document, Selector; attempts note DNL). A seed takes about 270 CPU seconds, 95 to 125 of them
-in the replay. The walk with the logic in co-simulation (`make selector`, 4,961 CPU seconds at ff with seed one,
-commit d83c6d2, schematic)
-agrees with the composed bench on that die within 0.126 LSB of DNL and 0.189 LSB of INL code by code, and within
-0.045 and 0.054 LSB over codes 0 to 56, against the 0.05 and 0.1 LSB that the plan asks (Blocks document,
-Selector). A line at sixteen times its size cuts seed one's split to 2.1 to 3.0 ps (outside the sign-off run,
-schematic) and is not taken yet (attempts note Line split).
+inverter as the retime flops drive them in the strobe, and composes the codes. Over the seeds DNL reaches +0.433 /
+-0.514 LSB at tt, +0.500 / -0.577 at ss and +0.467 / -0.504 at ff, and INL +1.690 / -1.977, +1.958 / -1.955 and
++1.675 / -2.016 LSB, so neither row is met. Seeds one and two stay within +0.500 / -0.430 LSB of DNL and +0.800 /
+-1.193 LSB of INL at every corner, and seed three, whose detectors and pump hold the end tap 7.4 to 8.4 ps from
+lock, sets every miss of INL and most of DNL (die_static_phase_error in signoff/pending). The line's split
+(line_split, 5 ps) reaches 2.40, 2.08 and 3.00 ps, and over fifteen seeds at ff its standard deviation is 1.27 ps
+(Blocks document, Delay line). Without mismatch the interpolator's steps bow by about +-0.2 LSB, from the tree's
+edge (Blocks document, Selector; attempts note DNL). A seed takes 255 to 278 CPU seconds. The walk with the logic in
+co-simulation (`make selector`, 4,961 CPU seconds at ff with seed one, commit d83c6d2, schematic, with the
+first-size line) agrees with the composed bench on that die within 0.126 LSB of DNL and 0.189 LSB of INL code by
+code, and within 0.045 and 0.054 LSB over codes 0 to 56, against the 0.05 and 0.1 LSB that the plan asks (Blocks
+document, Selector). The walk was not run again with the larger line.
 
 The logic goes through the kit's stock OpenROAD-flow-scripts (`make flow`) on ASAP7 slvt cells, synthesised at
 the slow library and repaired at the slow and fast ones. The flow bench times the routed netlist with the
@@ -148,54 +151,52 @@ The block benches were run once at the crossings of the corners' ranges, outside
 document, Crossings). The bands, rc_timer and pump benches meet every row there, but with the passives crossed
 against the transistors the detectors' offset with mismatch misses detector_offset (3.57 and 4.46 ps), the loop at
 ff with passives at 1.2 settles 5.11 ps from lock without the lock flag, and the model at ss with passives at 0.8
-puts fref/bw at 62.3 to 83.4 where the transistors give 37.7. These stand in signoff/pending with the selector's
-linearity.
+puts fref/bw at 62.3 to 83.4 where the transistors give 37.7. These runs used the first-size line, and none has
+been run with the line at sixteen times its size. They stand in signoff/pending with the selector's linearity.
 
 ![lock transient](doc/plots/lock_tt_3.2G.png)
 
-The plot shows the end tap's error in the loop run at tt and 3.2 GHz of the sign-off run, with the worst seed
-(alder) on the detectors and pump. The pump is held at band 0, where the line settles from power-up, until the
-logic releases it in band 1, trim 3, at reference cycle 18.5. The error settles into the window within 10 cycles to
-its static 1.78 degrees (1.56 ps), and the lock flag (shaded) rises after the 4 in-window samples of LOCK_COUNT and
-the synchroniser, at cycle 50.5, and holds to the end of the run. The tap-to-tap delays at lock are 18.34 ps (clock
-input to tap0) and 19.57 to 20.24 ps.
+The plot shows the end tap's error in the loop run at tt and 3.2 GHz (`make loop CORNER=tt FREF=3.2G` on 0e8fe70,
+schematic, with the same figures as the sign-off run's), with the worst seed (alder) on the detectors and pump. The
+pump is held at band 0, where the line settles from power-up, until the logic releases it in band 1, trim 3, at
+reference cycle 19.5. The error settles into the window within 10 cycles to its static 1.66 degrees (1.39 ps), and
+the lock flag (shaded) rises after the 4 in-window samples of LOCK_COUNT and the synchroniser, at cycle 51.5, and
+holds to the end of the run. The tap-to-tap delays at lock are 18.12 ps (clock input to tap0) and 19.65 to
+19.73 ps.
 
 ![phase noise by source](doc/plots/phase_noise.png)
 
-The phase noise plot comes from the budget bench at ss (`signoff sim signoff/strobe.toml budget --corner
-ss_0p665v_125c`, drawn by tools/plot_noise.py; `make budget CORNER=ss DOC_PLOT=1` makes the same), an estimate from
-.noise and charge-kick sensitivities on the schematic.
+The phase noise plot comes from the budget bench at ss in the sign-off run of 0e8fe70, drawn by tools/plot_noise.py
+(`make budget CORNER=ss DOC_PLOT=1` makes the same), an estimate from .noise and charge-kick sensitivities on the
+schematic.
 
 ![DNL and INL](doc/plots/dnl_inl_ff.png)
 
-The DNL and INL plot comes from the selector bench at ff, the worst corner, seeds one to three, in the sign-off run
-of 1b2cb48 (schematic); the run of 70e4ad9 gave the same extremes at ff to 0.005 LSB.
+The DNL and INL plot comes from the selector bench at ff, the corner of the worst INL, seeds one to three, in the
+sign-off run of 0e8fe70 (schematic); the worst DNL is at ss.
 
 ### CI time
 
-CI on a clean clone of 70e4ad9 with an empty HOME took 3,284 s (54.7 minutes) of wall time on an 8-core machine,
+CI on a clean clone of 0e8fe70 with an empty HOME took 3,172 s (52.9 minutes) of wall time on an 8-core machine,
 with the selector bench at tt, ss and ff and at ss with doubled wire loads. Lint, synthesis, the netlist check, the
-unit tests and the datasheet took about 1.3 minutes, the sign-off rows 42.5 minutes (283 CPU minutes) and the four
-faults, which rerun their rows after every row, 11.0 minutes. Each bench runs one ngspice at a time, since signoff
-hands a command one core. Machines differ: the same loop runs took 1.63 times this CPU time in the CI run of
-1b2cb48 (86.4 minutes) and 1.32 times in that of 88d73c4, so on those machines this commit's CI would take about
-72 to 88 minutes (signoff_run_time in signoff/pending). The selector's seeds cost 275 to 286 CPU seconds each
-here, where the replay behind 1 kohm cost 546 to 663 on the machine of 1b2cb48.
-CI on a clean clone of 6fc1036, which only tidies the replay's code, took 2,980 s (49.7 minutes) on the same
-machine with every figure equal to the run of 70e4ad9; that clone had no shared folder beside it, so its lock
-check was not applicable, and the run of 70e4ad9 compared the lock and passed it.
+unit tests and the datasheet took about 3.9 minutes, the sign-off rows 36.7 minutes (245 CPU minutes) and the four
+faults, which rerun their rows after every row, 12.3 minutes (40 CPU minutes). Each bench runs one ngspice at a
+time, since signoff hands a command one core. Machines differ: the same loop runs of the first-size line took 1.63
+times as much CPU time on the machine of the CI run of 1b2cb48 as on this one, and 1.32 times on that of 88d73c4,
+so on those machines this commit's CI would take about 68 to 84 minutes (signoff_run_time in signoff/pending). A short run of `make loop CORNER=tt
+FREF=3.2G` for the lock plot ran beside the last minutes of that CI run.
 
 | Bench | Runs | CPU minutes | Longest run (s) |
 |---|---|---|---|
-| loop | 11 | 157.8 | 1,250 (ss, 1.6 GHz) |
-| selector | 4 | 56.1 | 859 (ss, doubled wire loads) |
-| model | 4 | 22.6 | 359 |
-| bands | 4 | 17.0 | 268 |
-| detector | 3 | 15.5 | 338 |
-| flow | 1 | 7.3 | 436 |
-| budget | 4 | 7.0 | 123 |
+| loop | 11 | 131.6 | 975 (ff, 1.6 GHz) |
+| selector | 4 | 52.9 | 833 (ff) |
+| model | 4 | 19.2 | 301 |
+| bands | 4 | 14.2 | 231 |
+| detector | 3 | 12.6 | 283 |
+| flow | 1 | 7.2 | 432 |
+| budget | 4 | 6.8 | 134 |
 | logic, reset | 2 | 0.2 | 13 |
-| faults (model 3, detector 3, flow, logic) | 8 | 37.9 | 431 (flow) |
+| faults (model 3, detector 3, flow, logic) | 8 | 39.5 | 446 (flow) |
 
 ## Use
 

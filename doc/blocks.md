@@ -58,25 +58,34 @@ The logic sees 15 fins a bit. The receiver's input is a cell's pair, 6.9 fF a le
 driver must drive.
 
 Line delay tap0 to tap8 against vd from -0.35 to +0.35 V, each tap loaded by its real next stages (bands bench in
-the CI run of 8e45d8a, schematic):
+the CI run of 0e8fe70, schematic):
 
 | Band | Delay (ps) | Ratio | fref (GHz) | K_DL slow end (ps/V) | K_DL fast end (ps/V) |
 |---|---|---|---|---|---|
-| 0 | 63.3 to 167.7 | 2.65 | 2.982 to 7.897 | 101.3 | 18.1 |
-| 1 | 78.0 to 210.6 | 2.70 | 2.374 to 6.411 | 129.8 | 22.5 |
-| 2 | 98.8 to 269.5 | 2.73 | 1.855 to 5.059 | 167.6 | 28.7 |
-| 3 | 127.1 to 349.3 | 2.75 | 1.432 to 3.934 | 218.2 | 37.2 |
-| 4 | 164.0 to 453.4 | 2.77 | 1.103 to 3.049 | 283.6 | 48.5 |
-| 5 | 212.7 to 591.1 | 2.78 | 0.846 to 2.351 | 369.6 | 63.6 |
+| 0 | 62.7 to 168.9 | 2.69 | 2.960 to 7.974 | 105.2 | 17.9 |
+| 1 | 78.1 to 214.6 | 2.75 | 2.330 to 6.405 | 136.3 | 22.6 |
+| 2 | 99.1 to 275.4 | 2.78 | 1.815 to 5.045 | 176.1 | 29.0 |
+| 3 | 127.1 to 356.0 | 2.80 | 1.404 to 3.934 | 228.4 | 37.6 |
+| 4 | 163.1 to 459.8 | 2.82 | 1.088 to 3.066 | 295.0 | 48.9 |
+| 5 | 210.2 to 595.4 | 2.83 | 0.840 to 2.379 | 381.6 | 63.7 |
 
-Adjacent bands overlap by 82.9 to 84.9% at tt. With the lock window taken off both ends of each band (w = 4.45 ps
-at tt), the kept ranges overlap by 81.9 to 82.9%. At ss the bands reach 0.651 to 5.97 GHz with ratios of 2.38 to
-2.45 (worst overlap 77.8%, kept 76.2%, w = 6.16 ps), and at ff 1.21 to 9.83 GHz with ratios of 2.74 to 2.89 (worst
-overlap 85.4%, kept 84.8%, w = 3.47 ps). At tt, 3.2 GHz locks in band 1 (the loop runs). The line's delay at fixed
-control moves by at most 2.4% over 0.665 to 0.735 V (line bench at each supply end). The tail current (ibias copy)
-runs from 50 to 151 uA over vd at tt (line.py characterise).
+Adjacent bands overlap by 83.8 to 84.5% at tt. With the lock window taken off both ends of each band (w = 4.45 ps
+at tt), the kept ranges overlap by 82.4 to 83.4%. At ss the bands reach 0.648 to 5.99 GHz with ratios of 2.42 to
+2.49 (worst overlap 78.6%, kept 75.8%, w = 6.16 ps), and at ff 1.20 to 9.97 GHz with ratios of 2.78 to 2.95 (worst
+overlap 86.2%, kept 85.6%, w = 3.47 ps). At tt, 3.2 GHz locks in band 1 (the loop runs). The line's delay at fixed
+control moved by at most 2.4% over 0.665 to 0.735 V with the first-size line (line bench at each supply end), which
+was not run again at this size. The pump's copy ibias runs from 50 to 151 uA over vd at tt, and a cell's tail is
+sixteen times it (line.py characterise).
 
 ![tuning curves at tt](plots/tuning.png)
+
+The split's spread was taken from fifteen seeds at ff, each a whole die's mismatch on every leaf: the selector
+bench's three seeds in the sign-off run and twelve more from its first step alone (`benches/selector_lock.py
+--corner ff --seeds four ... fifteen`, schematic, outside CI, branch commit 8a33707). The split has a mean of
++0.16 ps and a standard deviation of 1.27 ps, so 3 sigma is 3.8 ps, inside the 5 ps that INL needs, and the device
+sensitivities gave 1.58 ps. The worst of the fifteen is -3.00 ps (seed one). The same dies hold the end tap, the
+mean of both edges, from -4.80 to +11.03 ps from lock, a mean of +2.14 ps and a standard deviation of 4.82 ps,
+far beyond the detector bench's three seeds (Detectors and pump).
 
 ## Detectors and pump
 
@@ -134,6 +143,12 @@ trim, controls 20 mV apart):
 The closed loop converges faster than its held gain gives, most at 3.2 GHz; the detector bench's deck closed and
 kicked by 10 mV of vd (a run outside the project's benches) keeps 0.71 (tt, 3.2 GHz) and 0.82 (tt, 1.6 GHz) a cycle, as the whole strobe does (Design
 failures, Model). The model keeps the pump bench's steering gain.
+
+A whole die's static error is wider than the detector bench's three seeds show. Over fifteen dies at ff with
+every leaf mismatched (Delay line) the end tap sits from -4.80 to +11.03 ps from lock, with a standard deviation
+of 4.82 ps, where the detector bench's worst seed reads 1.58 ps at ff (sign-off run of branch commit 8a33707). On the one die decomposed, seed three at tt,
+its detectors alone move the lock by 5.25 ps and its pump by 2.07 ps (Selector). The detectors and pump are not
+sized for this spread yet (die_static_phase_error in signoff/pending).
 
 ## Real-number model
 

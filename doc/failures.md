@@ -230,7 +230,7 @@ and bias at sixteen times their size: the logic sets band 1 at release, and its 
 reference cycles to raise bt1 on the line's sixteen-fold band switches. The line stayed in band 0 for the first
 cycle after release, the end tap read 5.94 degrees where the preset aimed at 45, and the bench refused the run.
 Fix: band_buffer, two inverters on each band bit inside delay_line, sized for the ten cells' switches. The same
-run then started 44.6 degrees out and settled within 6.0% of the model (sign-off run of branch commit 8a33707).
+run then started 44.6 degrees out and settled within 6.8% of the model (CI run of 0e8fe70).
 
 **The line bench's operating point failed at ss with the band buffer.** The bench takes band 0's operating point
 as nodesets for every band, which held the band bus against its buffer in band 1; without nodesets on the bus the

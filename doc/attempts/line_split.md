@@ -109,17 +109,16 @@ the logic's outputs. The line bench sets the band bus's nodesets from each band'
 its kicks two cycles later, after the larger bias has taken the path's kickback (Design failures, Delay line and
 Noise budget). The pump benches load vcp and vcn with the steering pair at its new size.
 
-Sign-off run of branch commit 8a33707 in its own worktree (`signoff run signoff/strobe.toml -j 6`, schematic,
-outside CI; the pump benches' load changed during the run, so the model and loop figures are confirmed by CI):
+CI run of 0e8fe70 (the sign-off run on a clean clone, schematic):
 
 | Corner | S, seeds one / two / three (ps) | e, seeds one / two / three (ps) | DNL, INL over the seeds (LSB) | Loop at 3.2 GHz: lock error, spe, settling against the model, power | Loop at 1.6 GHz: lock error, settling against the model |
 |---|---|---|---|---|---|
-| tt | -2.40 / -0.59 / -1.04 | +0.87 / +0.89 / +7.61 | +0.433 / -0.514, +1.690 / -1.977 | 1.66 deg, 1.39 ps, 9.7%, 13.73 mW | 1.04 deg, 3.1% |
-| ss | -2.08 / -0.32 / -1.11 | -0.04 / +1.93 / +8.41 | +0.500 / -0.577, +1.958 / -1.955 | 2.51 deg, 2.08 ps, 6.0%, 12.88 mW | 1.65 deg, 5.0% |
-| ff | -3.00 / -0.96 / -0.96 | +1.42 / +0.82 / +7.40 | +0.467 / -0.504, +1.675 / -2.016 | 1.85 deg, 1.58 ps, 9.0%, 17.90 mW | 0.46 deg, 1.4% |
+| tt | -2.40 / -0.59 / -1.04 | +0.87 / +0.89 / +7.61 | +0.433 / -0.514, +1.690 / -1.977 | 1.66 deg, 1.39 ps, 10.5%, 13.73 mW | 1.04 deg, 4.0% |
+| ss | -2.08 / -0.32 / -1.11 | -0.04 / +1.93 / +8.41 | +0.500 / -0.577, +1.958 / -1.955 | 2.51 deg, 2.08 ps, 6.8%, 12.88 mW | 1.65 deg, 4.7% |
+| ff | -3.00 / -0.96 / -0.96 | +1.42 / +0.82 / +7.40 | +0.467 / -0.504, +1.675 / -2.016 | 1.85 deg, 1.58 ps, 9.9%, 17.90 mW | 0.46 deg, 0.3% |
 
 line_split is met at every corner, with 2.0 ps of margin at ff. Every loop started 44.6 to 56.6 degrees out, raised
-and held its lock flag, and settled within 9.7% of the model. With doubled wire loads the budget at ss gave 1.92 ps.
+and held its lock flag, and settled within 10.5% of the model. With doubled wire loads at ss the budget gave 1.92 ps and the loop settled within 7.7% of the model.
 DNL and INL stay open: seeds one and two keep DNL within +0.500 / -0.430 LSB and INL within +0.800 / -1.193 LSB, and
 seed three, whose detectors and pump hold the end tap 7.4 to 8.4 ps from lock, sets every miss of INL and most of
 DNL. Taken: the line of this attempt is the line of the design.
@@ -127,5 +126,5 @@ DNL. Taken: the line of this attempt is the line of the design.
 The sizing rests on each device's sensitivity (1.58 ps a sigma at ff at this size, 4.7 ps at 3 sigma). The three
 seeds give an rms split of 1.90 ps at ff and 1.55 ps at tt, 1.2 times the sensitivity figure at both sizes, which
 three samples bound only loosely; at 1.90 ps, 3 sigma would be 5.7 ps. The split's standard deviation over more
-seeds is recorded in the Blocks document (Delay line).
+seeds is recorded in the Blocks document (Delay line): over fifteen seeds at ff it is 1.27 ps, so 3 sigma is 3.8 ps.
 
