@@ -128,8 +128,9 @@ inverter as the retime flops drive them in the strobe, and composes the codes. O
 +1.675 / -2.016 LSB, so neither row is met. Seeds one and two stay within +0.500 / -0.430 LSB of DNL and +0.800 /
 -1.193 LSB of INL at every corner, and seed three, whose detectors and pump hold the end tap 7.4 to 8.4 ps from
 lock, sets every miss of INL and most of DNL (die_static_phase_error in signoff/pending). The line's split
-(line_split, 5 ps) reaches 2.40, 2.08 and 3.00 ps, and over fifteen seeds at ff its standard deviation is 1.27 ps
-(Blocks document, Delay line). Without mismatch the interpolator's steps bow by about +-0.2 LSB, from the tree's
+(line_split, 5 ps) reaches 2.40, 2.08 and 3.00 ps, and over fifteen seeds a corner its standard deviation is 0.99
+to 1.27 ps, while those dies hold the end tap with a standard deviation of 4.3 to 4.8 ps (Blocks document, Delay
+line). Without mismatch the interpolator's steps bow by about +-0.2 LSB, from the tree's
 edge (Blocks document, Selector; attempts note DNL). A seed takes 255 to 278 CPU seconds. The walk with the logic in
 co-simulation (`make selector`, 4,961 CPU seconds at ff with seed one, commit d83c6d2, schematic, with the
 first-size line) agrees with the composed bench on that die within 0.126 LSB of DNL and 0.189 LSB of INL code by

@@ -73,19 +73,26 @@ Adjacent bands overlap by 83.8 to 84.5% at tt. With the lock window taken off bo
 at tt), the kept ranges overlap by 82.4 to 83.4%. At ss the bands reach 0.648 to 5.99 GHz with ratios of 2.42 to
 2.49 (worst overlap 78.6%, kept 75.8%, w = 6.16 ps), and at ff 1.20 to 9.97 GHz with ratios of 2.78 to 2.95 (worst
 overlap 86.2%, kept 85.6%, w = 3.47 ps). At tt, 3.2 GHz locks in band 1 (the loop runs). The line's delay at fixed
-control moved by at most 2.4% over 0.665 to 0.735 V with the first-size line (line bench at each supply end), which
-was not run again at this size. The pump's copy ibias runs from 50 to 151 uA over vd at tt, and a cell's tail is
+control moves by at most 2.1% over 0.665 to 0.735 V at tt (`benches/block/line.py characterise --corner tt --vdd
+0.665` and 0.735 against 0.70, on 0e8fe70, schematic), against 2.4% with the first-size line. The pump's copy ibias runs from 50 to 151 uA over vd at tt, and a cell's tail is
 sixteen times it (line.py characterise).
 
 ![tuning curves at tt](plots/tuning.png)
 
-The split's spread was taken from fifteen seeds at ff, each a whole die's mismatch on every leaf: the selector
-bench's three seeds in the sign-off run and twelve more from its first step alone (`benches/selector_lock.py
---corner ff --seeds four ... fifteen`, schematic, outside CI, branch commit 8a33707). The split has a mean of
-+0.16 ps and a standard deviation of 1.27 ps, so 3 sigma is 3.8 ps, inside the 5 ps that INL needs, and the device
-sensitivities gave 1.58 ps. The worst of the fifteen is -3.00 ps (seed one). The same dies hold the end tap, the
-mean of both edges, from -4.80 to +11.03 ps from lock, a mean of +2.14 ps and a standard deviation of 4.82 ps,
-far beyond the detector bench's three seeds (Detectors and pump).
+The split's spread was taken from fifteen seeds a corner, each a whole die's mismatch on every leaf: the selector
+bench's three seeds in the CI run of 0e8fe70 and twelve more from its first step alone (`benches/selector_lock.py
+--corner NAME --seeds four ... fifteen`, schematic, outside CI, at 8a33707 for ff and 0e8fe70 for tt and ss, the
+same line, about 150 CPU seconds a seed).
+
+| Corner | Split mean (ps) | Split standard deviation (ps) | Worst split (ps) | End tap, mean of both edges: mean, standard deviation, range (ps) |
+|---|---|---|---|---|
+| tt | +0.17 | 1.06 | 2.40 | +1.83, 4.30, -4.15 to +9.12 |
+| ss | +0.20 | 0.99 | 2.08 | +1.90, 4.59, -4.95 to +10.05 |
+| ff | +0.16 | 1.27 | 3.00 | +2.14, 4.82, -4.80 to +11.03 |
+
+3 sigma of the split is 3.2 to 3.8 ps, inside the 5 ps that INL needs, and the device sensitivities gave 1.58 ps a
+sigma at ff. The same dies hold the end tap far from lock, which the detector bench's three seeds do not show
+(Detectors and pump).
 
 ## Detectors and pump
 
@@ -144,9 +151,11 @@ The closed loop converges faster than its held gain gives, most at 3.2 GHz; the 
 kicked by 10 mV of vd (a run outside the project's benches) keeps 0.71 (tt, 3.2 GHz) and 0.82 (tt, 1.6 GHz) a cycle, as the whole strobe does (Design
 failures, Model). The model keeps the pump bench's steering gain.
 
-A whole die's static error is wider than the detector bench's three seeds show. Over fifteen dies at ff with
-every leaf mismatched (Delay line) the end tap sits from -4.80 to +11.03 ps from lock, with a standard deviation
-of 4.82 ps, where the detector bench's worst seed reads 1.58 ps at ff (sign-off run of branch commit 8a33707). On the one die decomposed, seed three at tt,
+A whole die's static error is wider than the detector bench's three seeds show. Over fifteen dies a corner with
+every leaf mismatched (Delay line) the end tap sits up to 11.03 ps from lock, with a standard deviation of 4.30 ps
+at tt, 4.59 ps at ss and 4.82 ps at ff, where the detector bench's worst seed reads 1.35, 2.27 and 1.58 ps (CI run
+of 0e8fe70). Its rising edge alone, the static phase error of the specification, has a standard deviation of 4.20
+to 4.70 ps. On the one die decomposed, seed three at tt,
 its detectors alone move the lock by 5.25 ps and its pump by 2.07 ps (Selector). The detectors and pump are not
 sized for this spread yet (die_static_phase_error in signoff/pending).
 
