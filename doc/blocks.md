@@ -42,7 +42,7 @@ first size, about 80% of it from the biased loads, against the 5 ps that INL nee
 cell carries padding on each output (27.6 fF and a 324-fin nmos_lvt gate), so that its delay is that of the first
 cell with fifteen more copies of a tap's outside loads. Part of the padding is a gate, because a capacitor alone
 follows the passives' spread and the tap's gates do not. The padding takes most of the line's current: at tt it is
-72% of a tap's load in band 0 and 20% in band 5.
+72% of a tap's load in band 0 and 20% in band 5 (a small AC deck of one tap at tt, in the review of the larger line).
 
 bias_vi takes a reference current of 160 uA from an slvt device near its zero-temperature-coefficient point over a
 2.25 kohm resistor, held by a weak-inversion follower and a long pmos mirror, so the line's currents and swing follow
@@ -54,8 +54,8 @@ steering pair's gates (384 fins a side) load the pump's integrator outputs, and 
 
 Each band bit reaches the cells through band_buffer, two inverters inside delay_line. The ten cells put up to
 1,920 fins of switch gate on a bit, which the logic's 2-fin outputs took three reference cycles to switch at ss.
-The logic sees 15 fins a bit. The receiver's input is a cell's pair, 6.9 fF a leg at tt, which the PHY's clock
-driver must drive.
+The logic sees 15 fins a bit. The receiver's input is a cell's pair, 6.9 fF a leg at tt (the same review's AC deck),
+which the PHY's clock driver must drive.
 
 Line delay tap0 to tap8 against vd from -0.35 to +0.35 V, each tap loaded by its real next stages (bands bench in
 the CI run of 0e8fe70, schematic):
