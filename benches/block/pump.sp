@@ -82,7 +82,7 @@ rvt4 trim4_drive trim4 1k
 
 xcp xap xan xbp xbn force_slow force_fast bt1 bt2 bt3 bt4 bt5 trim0 trim1 trim2 trim3 trim4 ibias vcp vcn vpump 0 charge_pump
 
-* bias_vi steering pair as the load, at its size and current density
+* bias_vi steering pair as the load, at its size; its resistors are those of the first stand-in over sixteen
 Nlp lp vcp ls 0 nmos_slvt nfin=384 l=42n
 Nln ln vcn ls 0 nmos_slvt nfin=384 l=42n
 rlp vdd lp {312.5*res_scale}
