@@ -101,6 +101,13 @@ open-loop: $(PYTHON_OK)
 	$(PYTHON) benches/block/open_loop.py characterise --corner $(CORNER) --fref $(FREF) --band $(BAND) --trim $(TRIM) \
 	  --vd=$(VD) --out build/open_loop/$(CORNER)_$(FREF)_band$(BAND)_trim$(TRIM)
 
+# the spread of the end tap's static offset at one corner and 3.2 GHz: every transistor of the loop's detectors and
+# pump shifted by its own sigma, one at a time, on the open-loop deck, and the line's share from twelve named seeds
+.PHONY: spread
+
+spread: $(PYTHON_OK)
+	$(PYTHON) benches/block/spread.py --corner $(CORNER) --out build/spread/$(CORNER) --jobs $(or $(JOBS),4)
+
 # every bench at 1x and at SCALE times the wire loads, each row's figure and margin side by side; the two
 # sign-off simulations take several CPU hours
 SCALE ?= 2

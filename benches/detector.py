@@ -33,7 +33,9 @@ FREF = 3.2e9
 TRIM = 8
 LEVELS = (-0.3, -0.15, 0.0, 0.15)
 AIM_VD = -0.1
-PRESET_CYCLES = 14
+# the preset starts up to 5 ps from lock, and at ss the loop keeps about 0.89 of an error a cycle: 40 cycles leave
+# under 0.05 ps, where 14 left about 0.4 ps of the nominal's own settling at ss
+PRESET_CYCLES = 40
 RUN_CYCLES = 12
 # the first cycles after a seed is applied carry the settling of the mismatched blocks' own nodes
 SKIP_CYCLES = 2

@@ -24,6 +24,7 @@ import selector_lock as lock  # noqa: E402
 import selector_replay as replay  # noqa: E402
 import selector_walk as walk  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from measure.compose import die_error  # noqa: E402
 from measure.linearity import extremes  # noqa: E402
 from mismatch import SIGMA_ONE_FIN_V  # noqa: E402
 
@@ -104,6 +105,7 @@ def main():
         if seed != "nominal":
             print(f"e_{seed}_ps = {result['lock']['error_s'] * 1e12:.4f}")
             print(f"split_{seed}_ps = {result['lock']['split_s'] * 1e12:.4f}")
+            print(f"rise_{seed}_ps = {result['lock']['rise_s'] * 1e12:.4f}")
         print(f"dnl_{seed}_lsb = {steps[0]:.4f}")
         print(f"dnl_{seed}_lsb = {steps[1]:.4f}")
         print(f"inl_{seed}_lsb = {levels[0]:.4f}")
@@ -114,6 +116,14 @@ def main():
     print(f"inl_lsb = {max(inl):.4f}")
     print(f"inl_lsb = {min(inl):.4f}")
     print(f"split_ps = {max(abs(result['lock']['split_s']) for result in results.values()) * 1e12:.4f}")
+    try:
+        seed, error = die_error({seed: result["lock"]["rise_s"] for seed, result in results.items() if seed != "nominal"})
+    except MeasureError as error:
+        raise SystemExit(f"selector.py: {error}")
+    # the specification's static phase error on a whole die: the end tap's rising edge, the seed's mismatch on every leaf
+    print(f"die_static_error_ps = {abs(error) * 1e12:.4f}")
+    print(f"die_static_error_signed_ps = {error * 1e12:.4f}")
+    print(f"die_static_error_seed = {SEEDS.index(seed) + 1}")
     worst = max((result["settle"] for result in results.values()), key=lambda settle: abs(settle["worst_s"]))
     print(f"settling_ps = {worst['worst_s'] * 1e12:.4f}")
     print(f"band = {band}")

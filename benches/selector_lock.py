@@ -7,6 +7,7 @@ Band, trim and the lock control come once for the corner, without mismatch, from
 The line locks from that control without mismatch first, and each seed runs on from its lock."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -33,12 +34,17 @@ HIERARCHY = ["delay_line", "mux_tree"]
 FREF = 3.2e9
 SEEDS = walk.SEEDS
 PRESET_CYCLES = 14
-# each seed moves the lock by up to 10 ps, and its tail settles at about 0.8 a cycle: 28 cycles leave under 0.1 ps
-SEED_CYCLES = 28
 # the split and error are averaged over the last cycles
 READ_CYCLES = 4
 # the end tap may still move this much over the last two cycles, 0.04 LSB at 3.2 GHz
 SETTLED_PS = 0.1
+# the loop's retention near lock, the largest of the detector bench's fits at tt, ss and ff (0.671, 0.896 and
+# 0.607 with the detectors and pump sized for a whole die), and the largest shift a seed has made (11.03 ps over
+# fifteen dies a corner before that sizing)
+RETENTION = 0.90
+LARGEST_SHIFT_PS = 12.0
+# cycles for that shift to fall to half of SETTLED_PS
+SEED_CYCLES = math.ceil(math.log(SETTLED_PS / 2 / LARGEST_SHIFT_PS) / math.log(RETENTION))
 LONGEST_STEP = 1.5625e-12
 TAPS = [f"tap{tap}{side}" for tap in range(9) for side in "pn"]
 PROBES = TAPS + ["vcp", "vcn"]

@@ -486,8 +486,9 @@ findings are numbered L1 to L10 here.
 Review of a whole die
 ---------------------
 
-The review of the selector bench in the sign-off run raised findings 51 to 59. Finding 52 is taken here, and
-finding 54 in part; the others stand with the detectors' and pump's sizing for a whole die in signoff/pending.
+The review of the selector bench in the sign-off run raised findings 51 to 59. Findings 52, 55, 56, 57 and 59 are
+taken, 51 and 58 in part (one recorded attempt at sizing for a whole die, which leaves die_static_error open), 54
+in part, and 53 stands with the model's steering gain in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -498,6 +499,16 @@ finding 54 in part; the others stand with the detectors' and pump's sizing for a
      - Severity
      - Fix
      - Covered by
+   * - 51
+     - Three seeds on the detector bench understate a whole die's spread; the selector bench's seed three held the
+       end tap 9 ps from lock.
+     - serious
+     - The spread bench (make spread) shifts every transistor of the loop's detectors and pump by its own sigma, one
+       at a time, on the open-loop deck, and takes the line's share from twelve seeds; at tt, ss and ff the
+       detectors' and pump's sigma was 3.59, 3.74 and 3.76 ps. The detectors and pump were sized for it (attempt 1
+       of Die static error), which cut it to the figures of the budget table in the Blocks document.
+     - The project row die_static_error at tt, ss and ff (open, in signoff/pending with its figure); the Blocks
+       document (Detectors and pump); tests/test_spread.py.
    * - 52
      - The replay drove the selects through 1 kohm into the trees' switch gates, and at ff ngspice stopped on a
        step too small at that node, so the sign-off run took no DNL, INL or split from ff.
@@ -507,6 +518,13 @@ finding 54 in part; the others stand with the detectors' and pump's sizing for a
        CPU seconds of replay each.
      - The selector rows dnl, inl and line_split with a value at every corner in the sign-off run;
        tests/test_selector_replay.py (the deck's drivers).
+   * - 53
+     - The model's settling differs from the transistors' by 62% at ss and -40 C and by 24% at an intermediate
+       reference at ff.
+     - moderate
+     - Not taken: the model keeps the pump bench's steering gain (model_steering_gain), and the agreement at the
+       temperature crossing has not been recorded after a fit.
+     - model_steering_gain and corner_crossings in signoff/pending.
    * - 54
      - The interpolator's eight-code pattern reaches +-0.3 to 0.5 LSB on every seed at every corner, so DNL
        has no margin even with the line's split cured.
@@ -515,3 +533,38 @@ finding 54 in part; the others stand with the detectors' and pump's sizing for a
        the tree's two-pole edge crossing past its steepest point. An interpolator with 8-fin pairs and one tail a
        pair lowered the worst DNL at tt and ss but not at ff, and was not taken (attempts note DNL).
      - The Blocks document (Selector); the selector bench's dnl at every corner; dnl in signoff/pending.
+   * - 55
+     - The mean of both edges hides the split; the specification's static phase error is the rising edge.
+     - serious
+     - The selector bench prints each seed's rising-edge error of the end tap and die_static_error_ps, the worst
+       magnitude over the seeds, and the row judges it.
+     - The row die_static_error; tests/test_compose.py (the worst rising edge in both orders, a missing or
+       garbled seed).
+   * - 56
+     - Sizing at tt alone; the offset in ps is a voltage over a slope that changes with the corner.
+     - moderate
+     - The spread measured at tt, ss and ff, before and after the sizing, and the budget taken at the worst
+       corner.
+     - The Blocks document (Detectors and pump) and the attempts note Die static error.
+   * - 57
+     - The allocation summed linearly and left nothing for the loop's own term or the line's share.
+     - moderate
+     - A budget table a corner: the nominal (detector bench), the loop's term (0.15 ps), and three times the root
+       sum of squares of the detectors', pump's and line's sigmas.
+     - The budget table in the Blocks document; measure/spread.py budget with its tests.
+   * - 58
+     - Sizing by fins alone slows the limiter and loads the integrator, while bandwidth and model agreement have
+       little room.
+     - moderate
+     - Sources by degeneration and length, the limiter's share by its own pair on a faster tail, and the
+       integrating capacitors raised with the steering gain: the open-loop pump slope stays within 5% of the
+       first design's at tt, ss and ff (the loop gain a cycle within 8.3%), and the detector bench's retention
+       reads 0.671, 0.896 and 0.607 against 0.670, 0.826 and 0.660.
+     - The bandwidth, model_agreement and loop rows in the sign-off run.
+   * - 59
+     - At a retention of 0.93 a 9 ps seed is not settled after the lock step's 28 cycles.
+     - moderate
+     - SEED_CYCLES follows the largest retention measured by the detector bench (0.90 at ss) and the largest
+       shift seen (12 ps): 53 cycles. The detector bench's preset rose from 14 to 40 cycles, because at ss the
+       nominal was still falling by 0.06 ps a cycle after 14.
+     - The selector bench's settled check at every corner; the detector bench's nominal.

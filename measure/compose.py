@@ -106,3 +106,17 @@ def settling(first_edges, second_edges, bound):
         raise MeasureError(f"state {state} moved {differences[state] * 1e12:+.3f} ps from its first edge to its "
                            f"second, beyond {bound * 1e12:.3f} ps")
     return {"worst_s": float(differences[state]), "state": state}
+
+
+def die_error(rises):
+    """The seed whose end tap's rising edge lies furthest from lock, and that signed error.
+
+    rises maps each seed to its rising-edge error; none, or one not finite, fails; of equal magnitudes the first
+    seed is taken."""
+    if not rises:
+        raise MeasureError("no seeds for the die's error")
+    bad = [seed for seed, value in rises.items() if value is None or not np.isfinite(value)]
+    if bad:
+        raise MeasureError(f"no finite rising-edge error for seeds {bad}")
+    seed = max(rises, key=lambda key: abs(rises[key]))
+    return seed, float(rises[seed])

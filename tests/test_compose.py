@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.compose import compose, even_phase, odd_phase, settling, tap_split  # noqa: E402
+from measure.compose import compose, die_error, even_phase, odd_phase, settling, tap_split  # noqa: E402
 from measure.linearity import CODES, linearity, sweep_order  # noqa: E402
 
 PERIOD = 312.5e-12
@@ -126,3 +126,14 @@ def test_settling_bound_and_missing_second_edge():
         settling(first, {"a": 10.1e-12, "b": 19.0e-12}, 0.5e-12)
     with pytest.raises(MeasureError, match="no second edge"):
         settling(first, {"a": 10.1e-12}, 0.5e-12)
+
+
+def test_die_error_takes_the_largest_rising_edge_in_both_orders():
+    assert die_error({"one": 1.2e-12, "two": -2.5e-12, "three": 2.4e-12}) == ("two", -2.5e-12)
+    assert die_error({"one": -2.4e-12, "two": 2.5e-12, "three": 1.2e-12}) == ("two", 2.5e-12)
+    with pytest.raises(MeasureError):
+        die_error({})
+    with pytest.raises(MeasureError):
+        die_error({"one": 1e-12, "two": float("nan")})
+    with pytest.raises(MeasureError):
+        die_error({"one": None})

@@ -45,8 +45,10 @@ def bits(band, trim):
     return values
 
 
-def deck(header, netlist, params):
-    text = DECK.read_text()
+def deck(header, netlist, params, text=None):
+    """The open-loop deck, or text in its place (a copy of it with some instances on other cells), with the header,
+    the cells and the parameters filled in."""
+    text = DECK.read_text() if text is None else text
     text = text.replace(".include header.spice", f".include {header}")
     text = text.replace(".include cells.spice", f".include {netlist}\n"
                         + "\n".join(f".include {ROOT / 'analog' / (name + '.sp')}" for name in HIERARCHY))
@@ -57,7 +59,7 @@ def deck(header, netlist, params):
     return text
 
 
-def held(folder, header, netlist, fref, band, trim, vd, cm):
+def held(folder, header, netlist, fref, band, trim, vd, cm, text=None):
     """One held control: its line error, the pump's rate and the line error's spread over the read cycles."""
     period = 1 / fref
     folder.mkdir(parents=True, exist_ok=True)
@@ -65,7 +67,7 @@ def held(folder, header, netlist, fref, band, trim, vd, cm):
               "vd0": f"{vd:.5f}", "cm": f"{cm:.5f}", **bits(band, trim)}
     # the pump's summing nodes take the pump bench's other guesses where the first finds no operating point
     for level in SUM_LEVELS:
-        (folder / "open.sp").write_text(deck(header, netlist, {**params, "sumlevel": level}))
+        (folder / "open.sp").write_text(deck(header, netlist, {**params, "sumlevel": level}, text))
         run = subprocess.run(["ngspice", "-b", "open.sp"], cwd=folder, capture_output=True, text=True)
         log = run.stdout + run.stderr
         if "operating point could not be simulated" not in log:

@@ -96,22 +96,28 @@ sigma at ff. The same dies hold the end tap far from lock, which the detector be
 
 ## Detectors and pump
 
-xor_detector follows Wu and Tsao (section III, Fig. 5): two 60 uA tails, each with two slvt input devices and an
+xor_detector follows Wu and Tsao (section III, Fig. 5): two 120 uA tails, each with two slvt input devices and an
 output device whose gate sits at the mean of the four inputs; the four input drains join at outn, and a PMOS
 source returns one tail there, so outn is the complement of outp. A limiter stage after the core gives the pump's
-steering pairs a 0.25 V swing at tt, so that they switch fully at every corner. The devices that decide a pulse
-edge are sized for mismatch: the core inputs (16 fins, 42 nm) move their tap's crossing by their own offset, and the
-limiter pair (64 fins) moves both edges of every pulse by its offset over the core's slope, so each is held near
-0.5 ps a sigma (the attempts note Static phase error with mismatch has the split by device group).
+steering pairs a 0.25 V swing at tt, so that they switch fully at every corner. The detectors are sized for a whole
+die's spread (attempts note Die static error). Every current source is one unit: 128 fins at 168 nm over 0.83 kohm
+of degeneration (0.1 V at 120 uA), so that a threshold offset moves its current a third as much as it would
+undegenerated; the PMOS return and its diode, which have no headroom to degenerate, are 256 fins at 504 nm. The
+core's inputs (64 fins, 42 nm) move their tap's crossing by their own offset; the limiter pair (192 fins, 21 nm) on a
+120 uA tail moves both edges of every pulse by its offset over the slope of the core's output, which follows the
+taps' slope through the input pair, so the core's current alone does not buy it down.
 
 charge_pump takes the tail copy ibias through PMOS fingers that bt1 to bt5 switch off (shares 1, 0.74, 0.55, 0.41,
 0.30 and 0.22 for bands 0 to 5) and an NMOS mirror whose trim fingers give Icp = i1 (8 + trim) / 64, so that the
 pump current follows the line's tail current and the band, and trim 0 to 31 spans 1:4.9. Each detector steers one
-tail into the summing nodes of a fully differential integrator with 100 fF from vcp and vcn to the summing nodes;
+tail into the summing nodes of a fully differential integrator with 128 fF from vcp and vcn to the summing nodes;
 common-mode feedback holds the summing nodes at 0.73 vdd, and the amplifier's own tail is Icp / 2, so it balances at
 every band, trim and bias. force_fast and force_slow route both tails to one side; both together hold. The standing
-sources (384 fins, 84 nm) and the steering pairs (48 fins, 42 nm) are sized for mismatch, because a difference
-between the two standing currents is a differential pump current and moves the lock by T/4 of its share.
+sources (1536 fins, 84 nm) and the steering pairs (96 fins, 42 nm) are sized for a whole die, because a difference
+between the two standing currents is a differential pump current and moves the lock by T/4 of its share. The larger
+limiter and steering pairs steer about 1.2 times the charge a ps of the first design, which divides every offset
+referred to the pump; the integrating capacitors rose from 100 to 128 fF with them, so that the loop gain a cycle
+and the near-lock retention hold at every corner and the logic's trims keep their bandwidth.
 
 rc_timer charges 300 fF from vdd through 200 kohm (the same kinds as the integrating capacitors and the V-I
 degeneration) and trips a 64-fin comparator at 1 - 1/e of vdd, from a divider of the same resistor kind. A 36-fin
@@ -151,13 +157,53 @@ The closed loop converges faster than its held gain gives, most at 3.2 GHz; the 
 kicked by 10 mV of vd (a run outside the project's benches) keeps 0.71 (tt, 3.2 GHz) and 0.82 (tt, 1.6 GHz) a cycle, as the whole strobe does (Design
 failures, Model). The model keeps the pump bench's steering gain.
 
-A whole die's static error is wider than the detector bench's three seeds show. Over fifteen dies a corner with
-every leaf mismatched (Delay line) the end tap sits up to 11.03 ps from lock, with a standard deviation of 4.30 ps
-at tt, 4.59 ps at ss and 4.82 ps at ff, where the detector bench's worst seed reads 1.35, 2.27 and 1.58 ps (CI run
-of 0e8fe70). Its rising edge alone, the static phase error of the specification, has a standard deviation of 4.20
-to 4.70 ps. On the one die decomposed, seed three at tt,
-its detectors alone move the lock by 5.25 ps and its pump by 2.07 ps (Selector). The detectors and pump are not
-sized for this spread yet (die_static_phase_error in signoff/pending).
+A whole die's static error is wider than the detector bench's three seeds show. Before the detectors and pump were
+sized for it, fifteen dies a corner with every leaf mismatched (Delay line) held the end tap up to 11.03 ps from
+lock, with a standard deviation of 4.30 ps at tt, 4.59 ps at ss and 4.82 ps at ff (the mean of both edges), where
+the detector bench's worst seed read 1.35, 2.27 and 1.58 ps (CI run of 0e8fe70).
+
+The spread bench (`make spread CORNER=`, benches/block/spread.py) measures the spread by device. On the open-loop
+deck (the line, detectors and pump with every tap load, the line held at the lock control of the detector bench's
+band at trim 8), it shifts each transistor of detectors a and b and of the pump by one sigma of its own threshold,
+one at a time, and reads the lock's shift from the line error and the pump's rate over cycles 2 to 5; the standard
+deviation is the root sum of squares of the shifts. The line's share (delay cells, tree muxes and shapers, varied as
+the selector bench varies them) comes from twelve named seeds, and the detector bench's three seeds, run on the same
+deck, check the sum. Standard deviations in ps, before (the design of 71f6952) and after the sizing (this design),
+from runs of the spread bench outside CI (schematic):
+
+| | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|
+| detectors and pump | 3.59 / 1.40 | 3.74 / 1.63 | 3.76 / 1.66 |
+| detectors | 3.26 / 1.11 | 3.51 / 1.38 | 3.17 / 1.11 |
+| pump | 1.49 / 0.86 | 1.28 / 0.87 | 2.01 / 1.24 |
+| line, twelve seeds | 0.71 / 0.75 | 0.60 / 0.62 | 0.87 / 0.97 |
+| detector sources (tails, bias, pmos return) | 2.59 / 0.47 | 2.57 / 0.41 | 2.53 / 0.51 |
+| detector core pairs | 1.83 / 0.87 | 2.14 / 1.08 | 1.80 / 0.88 |
+| detector limiter | 0.76 / 0.49 | 1.08 / 0.74 | 0.67 / 0.45 |
+| pump standing sources | 1.05 / 0.43 | 0.77 / 0.36 | 1.45 / 0.62 |
+| pump steering pairs | 0.82 / 0.52 | 0.84 / 0.55 | 1.13 / 0.76 |
+| pump tails | 0.56 / 0.42 | 0.52 / 0.38 | 0.62 / 0.54 |
+| pump amplifier | 0.30 / 0.21 | 0.15 / 0.30 | 0.50 / 0.41 |
+| pump band and trim mirror | 0.19 / 0.25 | 0.24 / 0.28 | 0.24 / 0.34 |
+| seeds alder, birch, cedar after: summed / run | +0.84 / +0.86, -0.59 / -0.55, -0.34 / -0.32 | +0.94 / +0.94, -1.01 / -0.97, -0.04 / +0.06 | +0.95 / +0.98, -0.29 / -0.29, -0.30 / -0.34 |
+
+The largest devices left are the core's reference devices No1 and No2 (0.33 to 0.52 ps a sigma), the limiter pair
+at ss (0.36 to 0.39), and at ff the pump's standing sources (0.44), steering pairs (0.37 to 0.39) and tail mirrors
+of pair b (0.38). The largest group is the core pairs at 0.87 to 1.08 ps, and no single device carries more than 0.52 ps a sigma.
+
+The budget at each corner, with the detector bench's nominal (40 preset cycles, this design, schematic) and the
+loop's own term of 0.15 ps, is nominal + loop term + 3 times the root sum of squares of the detectors', pump's and
+line's sigmas, against the plan's 2.5 ps:
+
+| ps | tt | ss | ff |
+|---|---|---|---|
+| nominal | 0.73 | 1.11 | 0.40 |
+| loop term | 0.15 | 0.15 | 0.15 |
+| detectors, pump and line, sigma | 1.59 | 1.74 | 1.93 |
+| budget | 5.65 | 6.48 | 6.34 |
+
+The budget misses by 2.6 times at ss, the worst corner (13.0 ps before). The sizing and what it cost are in the
+attempts note Die static error; die_static_error stays in signoff/pending with its figure.
 
 ## Real-number model
 

@@ -289,6 +289,29 @@ state, the first two cycles are left out, and the shift is fitted with one reten
 internal nodes that .ic cannot reach. Fix: .ic without uic, so the operating point solves those nodes around the
 preset ones and the restart continues the run to within 0.01 ps.
 
+**The detector bench read the nominal at ss before it had settled.** Detector bench at ss_0p665v_125c, 14 preset
+cycles then 12: the nominal's error fell from +3.49 to +1.42 ps over the 12 cycles, by 0.06 ps in the last, so
+the nominal and every seed's offset (the nominal's last error plus the seed's fitted shift) carried about 0.4 ps of
+the nominal's own settling; the CI run of 0e8fe70 shows the same at ss (+2.35 to +1.47 ps). Cause: the preset
+starts from the line bench's lock control, a few ps from lock, and at ss the loop keeps about 0.9 of an error a
+cycle. Fix: 40 preset cycles, after which the nominal moved by under 0.01 ps a cycle (+1.11 ps at ss with the
+detectors and pump sized for a whole die).
+
+**Halving the detectors' sources and core pairs raised the worst fixed seed past detector_offset.** Detector bench
+at tt with the sources at four times their fins and length and the core pairs at 64 fins: the spread's sigma fell
+from 3.26 to 1.89 ps, but seed alder settled +2.59 ps from lock (+1.35 before), and with the core at 120 uA
++2.78 ps. On alder's die the core pairs' term (-1.74 ps at tt) and the limiter's (+1.67 ps) had cancelled; halving
+the first left the second. Fix: the limiter pair at 192 fins on a 120 uA tail, so that its term fell with the
+others (+1.09 ps), and every source degenerated; alder then read +1.55, +2.41 and +1.40 ps at tt, ss and ff.
+
+**A larger limiter moved the steering gain apart over the corners.** Open-loop deck, pump slope with a 192-fin
+limiter pair on its 60 uA tail and the pump's larger steering pairs: ss fell to 0.79 and ff rose to 1.12 of tt's,
+where they had been within 2%, so no one capacitor could hold the loop gain at all three corners. Cause: the larger
+pair's gate slowed the limiter's output more at the slow corner. Fix: the limiter's tail at 120 uA with its loads
+halved, the same swing; the slopes then lay within 7% of tt's, and with the integrating capacitors at 128 fF each
+corner's slope lies within 5% of the first design's (0.693, 0.635 and 0.652 against 0.662, 0.664 and 0.671 mV a
+cycle per ps at tt, ss and ff) and the loop gain a cycle, with the line's slope, within 8.3%.
+
 ## Selector
 
 **The composed DNL and INL miss at every corner.** `make selector-composed` over seeds one to three: DNL up to

@@ -1,0 +1,104 @@
+# Die static error
+
+The specification allows 3 ps of static phase error at 3.2 GHz, untrimmed, and the specification's figure is the
+end tap's rising edge. The project row die_static_error judges it on a whole die: the worst |error| of the end
+tap's rising edge over the selector bench's three seeds, each with its mismatch on every leaf (line cells, trees,
+interpolator, output buffer, the loop's detectors and pump), at tt, ss and ff. The plan (Architecture document,
+Static phase error) asks that at the worst corner the nominal offset, the loop's own term (0.15 ps at the three
+corners) and three times the root sum of squares of the detectors', pump's and line's standard deviations stay
+within 2.5 ps.
+
+The spread comes from the spread bench (`make spread CORNER=`, benches/block/spread.py): on the open-loop deck
+(line, detectors and pump with every tap load, the line's bias held at the lock control of trim 8 in the band that
+the detector bench picks), each transistor of detectors a and b and of the pump is shifted by one sigma of its own
+threshold (10 mV for one fin over the root of the fin count), one at a time, and the lock's shift follows from the
+line error and the pump's rate read over cycles 2 to 5: shift = de - d(rate) T / pump slope. The line's share comes
+from twelve named seeds on the leaves that the selector bench varies in the line and its loads. The detector bench's
+three seeds, run on the same deck, check the sum. On the first design at tt, seven devices read over cycles 5 to 10
+gave shifts within 10% of those read over cycles 2 to 5 (the shorter read is the larger), and the open-loop lock
+itself is not a settled figure, so the nominal offset is the detector bench's.
+
+## The design before: the spread
+
+Runs of the spread bench on the design of 71f6952 (schematic), standard deviations in ps:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| detectors and pump | 3.59 | 3.74 | 3.76 |
+| detectors | 3.26 | 3.51 | 3.17 |
+| pump | 1.49 | 1.28 | 2.01 |
+| line, twelve seeds | 0.71 | 0.60 | 0.87 |
+| detector sources (tails, bias, pmos return and its mirror) | 2.59 | 2.57 | 2.53 |
+| detector core pairs | 1.83 | 2.14 | 1.80 |
+| detector limiter | 0.76 | 1.08 | 0.67 |
+| pump standing sources | 1.05 | 0.77 | 1.45 |
+| pump steering pairs | 0.82 | 0.84 | 1.13 |
+| pump tails | 0.56 | 0.52 | 0.62 |
+| pump amplifier | 0.30 | 0.15 | 0.50 |
+| pump band and trim mirror | 0.19 | 0.24 | 0.24 |
+| nominal offset, detector bench (CI run of 0e8fe70) | 0.90 | 1.47 | 0.50 |
+
+With the line the standard deviation is 3.66, 3.79 and 3.86 ps; the fifteen dies a corner of the selector bench's
+first step gave 4.30, 4.59 and 4.82 ps for the mean of both edges (Blocks document, Delay line), and fifteen samples
+bound a sigma only to about +-35%. The largest single devices at tt were the detectors' pmos return chain (Nmir 1.06
+to 1.15 ps a sigma, Nps 0.92 to 0.99, Npd 0.85 to 0.93), the core's reference devices No1 and No2 (0.70 to 0.85)
+and the pump's standing sources (0.74 each). The budget at the worst corner (ss) was 1.47 + 0.15 + 3 x 3.79 = 13.0
+ps against 2.5.
+
+The seeds against the sum of the sensitivities (open loop, ps): tt +0.38 / +0.50, -1.64 / -1.74, -0.49 / 0.00 for
+alder, birch and cedar; at ff cedar read -0.01 summed against +0.93 run, so at ff the sum is a first-order figure.
+
+## Attempt 1: sources by area and degeneration, the core's current, and C with the steering gain
+
+Steps, each run at tt with the spread bench on the detectors alone (`--only`) and the detector bench, outside the
+project's benches (schematic):
+
+| step | detectors sigma | pump slope, mV a cycle per ps (tt / ss / ff) | detector bench retention, worst seed |
+|---|---|---|---|
+| before | 3.26 | 0.662 / 0.664 / 0.671 | 0.670, 1.35 |
+| A: every source of the detector 32 fins at 168 nm, core pairs 64 fins | 1.89 | 0.723 at tt | 0.585, 2.59 |
+| B: A with the core at 120 uA and 2.5 kohm loads | 1.67 | 0.616 at tt | 0.640, 2.78 |
+| C: B with a 128-fin unit and a 192-fin limiter | 1.63 | 0.861 at tt | 0.507, 1.70 |
+| C with the pump's standing sources at 4 and steering pairs at 2 times their fins, C 160 fF | | 0.666 / 0.529 / 0.745 | 0.668, 1.26 |
+| F: C with the limiter's tail at 120 uA and its loads halved, 100 fF | | 0.813 / 0.757 / 0.790 | |
+| G: F with C 123 fF | 1.70 (pump 0.87) | | 0.670, 1.53 |
+| H: G with 0.1 V of degeneration on every nmos source | 1.26 | 0.702 / 0.650 / 0.676 | |
+| I: H with the pmos return and its diode at 504 nm, C 128 fF | 1.11 (pump 0.86) | 0.693 / 0.635 / 0.652 | 0.668, 1.61 |
+
+A and B cut the sources by their fins, but the limiter's share did not follow the core's current: the core's
+output follows the taps' slope through the input pair, so an offset at its output costs about as many ps as the
+same offset at its input, and only the limiter's own fins and the sources' degeneration bought more. Alder's dies
+in A and B had their core-pair and limiter terms cancelling before; with the core pairs halved the limiter's term
+stood alone and the detector bench's worst seed rose to 2.59 and 2.78 ps, over detector_offset's 2.5, so the
+limiter had to fall with them (C). A larger limiter and larger steering pairs steer more charge a ps, which divides
+every pump-referred offset, but a 192-fin limiter on a 60 uA tail made the pump slope fall at ss and rise at ff
+(0.79 and 1.12 of tt's); its tail at 120 uA with its loads halved (F) made it flat within 7% over the corners. The
+integrating capacitors then rose with the steering gain, so that the loop gain a cycle and the retention hold (the
+logic's trims keep their bandwidth, because the gain over C is what the table sets).
+
+Attempt 1 is I, as built: the detector's sources are one unit (128 fins, 168 nm, 0.83 kohm of degeneration, 120
+uA) and a pmos return and diode of 256 fins at 504 nm; the core at 120 uA into 2.5 kohm, its pairs at 64 fins; the
+limiter pair at 192 fins on a 120 uA tail into 2.075 kohm; the pump's standing sources at 1536 fins and steering
+pairs at 96; C at 128 fF. The taps' padding lost the 96 fins of gate that the detectors' larger inputs add to each
+output.
+
+With 40 preset cycles in the detector bench (Design failures, Detectors and pump), this design reads, at tt, ss
+and ff: nominal +0.73, +1.11 and +0.40 ps, worst seed (alder) +1.55, +2.41 and +1.40 ps, retention 0.671, 0.896
+and 0.607 (0.670, 0.826 and 0.660 before). The spread bench's standard deviations after the sizing, and the budget
+(Blocks document, Detectors and pump):
+
+| ps | tt | ss | ff |
+|---|---|---|---|
+| detectors and pump, sigma | 1.40 | 1.63 | 1.66 |
+| line, sigma | 0.75 | 0.62 | 0.97 |
+| nominal + 0.15 + 3 sigma | 5.65 | 6.48 | 6.34 |
+
+The spread fell 2.2 to 2.6 times and the budget at ss from 13.0 to 6.48 ps, against 2.5. Not met.
+
+What is left is spread over every group (core pairs 0.87 to 1.08 ps, steering pairs 0.52 to 0.76, limiter 0.45 to
+0.74, pump standing sources and tails 0.36 to 0.62, the line 0.62 to 0.97), so another factor of 2.6 by area alone
+would take about seven times the fins on every sensitive device of the detectors and pump, with their loads on the
+taps and the integrator. Ways not yet tried: one bias for both detectors, so that a current common to them does not
+move one against the other; the core's reference devices (No1, No2, the largest single devices) on their own
+larger copy of the input pair; and an offset that the loop itself cancels, such as swapping the detectors' roles
+from cycle to cycle, which changes the architecture and needs its review.
