@@ -409,7 +409,7 @@ selector and crossings work in signoff/pending.
        size, sized from each device's sensitivity, with padding for the outside loads and a buffer on each band
        bit, cut the worst split over the seeds to 2.40, 2.08 and 3.00 ps at tt, ss and ff.
      - The line_split row of the selector bench, met at every corner (attempts note Line split, attempt 3);
-       die_static_phase_error in signoff/pending.
+       die_static_error in signoff/pending.
 
 Review of the larger line
 -------------------------

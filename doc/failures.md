@@ -317,8 +317,8 @@ cycle per ps at tt, ss and ff) and the loop gain a cycle, with the line's slope,
 **The composed DNL and INL miss at every corner.** `make selector-composed` over seeds one to three: DNL up to
 +0.623 / -0.656 LSB and INL up to +2.545 / -2.630 LSB. With seed one the INL is the line's split ramped along the
 taps, as in the walk; with seed three the detectors and pump hold the end tap about 7 ps from lock as well, and its
-INL is the worst at every corner. Not fixed: neither the line nor the detectors and pump are sized for this
-(line_split and die_static_phase_error in signoff/pending).
+INL is the worst at every corner. The line was later sized for its split (attempts note Line split), and the
+detectors and pump in part for a whole die (attempts note Die static error; die_static_error in signoff/pending).
 
 **The line's split is its cells' offset, up to 12.8 ps.** `make selector-lock` at tt, ss and ff, the line locked at
 3.2 GHz with every leaf's mismatch: the end tap's rising error less its falling error is under 0.2 ps without
@@ -398,8 +398,9 @@ line and muxes, the mean of the end tap's rising and falling errors is +9.0 ps a
 the rising edge alone +6.8 to +7.3 ps, where static_phase_error allows 3. Its detectors alone (the limiter pair
 Nlp of detector a at +2.7 sigma, the PMOS source Nps of detector b at -2.2 sigma) move the lock by 5.25 ps at tt,
 and its pump alone by 2.07 ps. The detector bench's three seeds move it by at most 1.42 ps at tt, so the three seeds
-on which the loop rows are judged understate the spread of the detectors' offset. Not fixed (die_static_phase_error
-in signoff/pending).
+on which the loop rows are judged understate the spread of the detectors' offset. Fixed in part: the detectors and
+pump sized for the spread that the spread bench measures, which cut seed three's summed shift to +2.3 to +3.4 ps
+(attempts note Die static error; die_static_error in signoff/pending).
 
 **INL missed 2 LSB at ff.** Selector bench at ff_0p735v_m40c, seed one, 128 codes and the wrap: INL +1.740 /
 -2.336 LSB. The INL falls over the first half of the turn, where the strobe follows the taps' rising edges, steps
