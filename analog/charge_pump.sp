@@ -95,21 +95,21 @@ Nbf tb fast sp vss nmos_lvt nfin=16 l=21n $ force fast
 Nbl tb slow sn vss nmos_lvt nfin=16 l=21n $ force slow
 
 * steering pairs into the summing nodes
-Nsap sp xap csa vss nmos_lvt nfin=96 l=42n $ 1 mv sigma, for a whole die's spread; leaves the tail 0.2 v at 115 ua
-Nsan sn xan csa vss nmos_lvt nfin=96 l=42n $ matches Nsap
-Nsbp sp xbp csb vss nmos_lvt nfin=96 l=42n $ matches Nsap
-Nsbn sn xbn csb vss nmos_lvt nfin=96 l=42n $ matches Nsap
+Nsap sp xap csa vss nmos_lvt nfin=48 l=42n $ 1 mv sigma; leaves the tail 0.2 v at 115 ua
+Nsan sn xan csa vss nmos_lvt nfin=48 l=42n $ matches Nsap
+Nsbp sp xbp csb vss nmos_lvt nfin=48 l=42n $ matches Nsap
+Nsbn sn xbn csb vss nmos_lvt nfin=48 l=42n $ matches Nsap
 
 * standing sources, four times the diode, return Icp into each summing node
-Npgp gp hold vdd vdd pmos_lvt nfin=256 l=21n $ off in hold; a sixth of the source's fins keeps its drop small
-Npgn gn hold vdd vdd pmos_lvt nfin=256 l=21n $ as Npgp
+Npgp gp hold vdd vdd pmos_lvt nfin=64 l=21n $ off in hold
+Npgn gn hold vdd vdd pmos_lvt nfin=64 l=21n $ off in hold
 rdp gp dp {1k*res_scale} $ 0.1 v at 115 ua leaves the sources in saturation
 rdn gn dn {1k*res_scale}
-Npsp sp vpg dp vdd pmos_lvt nfin=1536 l=84n $ 0.26 mv sigma for a whole die's spread, long for output resistance; lvt, because slvt leaks more than the smallest Icp at 125 c
-Npsn sn vpg dn vdd pmos_lvt nfin=1536 l=84n $ matches Npsp
-Npgd gd vss vdd vdd pmos_lvt nfin=64 l=21n $ always on, matches Npgp
+Npsp sp vpg dp vdd pmos_lvt nfin=384 l=84n $ 0.36 mv sigma, long for output resistance; lvt, because slvt leaks more than the smallest Icp at 125 c
+Npsn sn vpg dn vdd pmos_lvt nfin=384 l=84n $ matches Npsp
+Npgd gd vss vdd vdd pmos_lvt nfin=16 l=21n $ always on, matches Npgp
 rdd gd dd {4k*res_scale} $ four times rdp for the quarter current
-Npcd vpg vpg dd vdd pmos_lvt nfin=384 l=84n $ diode, a quarter of each source
+Npcd vpg vpg dd vdd pmos_lvt nfin=96 l=84n $ diode, a quarter of each source
 
 * common-mode feedback: summing nodes at 0.73 vdd over the whole 80:1 range of Icp
 rscp sp vsc {100k*res_scale}
@@ -147,11 +147,9 @@ rz1 z1 vcn {2k*res_scale}
 cc2 a2 z2 {30f*cap_scale}
 rz2 z2 vcp {2k*res_scale}
 
-* integrating capacitors, C of the loop; the detectors and steering pairs sized for a whole die steer about 1.2 times
-* as much charge a ps as before, so C rose from 100 ff with them and the loop gain a cycle stays within 10% at tt,
-* ss and ff; the trims of the logic's table keep their bandwidth
-cfp vcp sp {128f*cap_scale}
-cfn vcn sn {128f*cap_scale}
+* integrating capacitors, C of the loop; with 100 ff the trims that give fref/35 lie between 3 and 13
+cfp vcp sp {100f*cap_scale}
+cfn vcn sn {100f*cap_scale}
 
 * an .ic on vcp and vcn needs one on sp and sn too, at 0.73 vdd, or the start leaves the summing nodes apart
 

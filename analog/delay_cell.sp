@@ -53,7 +53,7 @@ cw_sw5n sw5n vss {0.15f*wire_scale*cap_scale}
 * a capacitor alone follows the passives' spread and the tap's gates do not, so a gate takes part of it
 cop outp vss {27.6f*cap_scale}
 con outn vss {27.6f*cap_scale}
-Ngp vss outp vss vss nmos_lvt nfin=228 l=21n $ fifteen copies of the tap's gate share, less the 96 fins that the detectors' larger inputs add to each output
-Ngn vss outn vss vss nmos_lvt nfin=228 l=21n $ as Ngp
+Ngp vss outp vss vss nmos_lvt nfin=324 l=21n $ fifteen copies of the tap's gate share
+Ngn vss outn vss vss nmos_lvt nfin=324 l=21n $ as Ngp
 
 .ends delay_cell

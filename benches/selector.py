@@ -100,7 +100,7 @@ def main():
         settle = result["settle"]
         print(f"seed {seed}: DNL {steps[0]:+.3f} / {steps[1]:+.3f} LSB, INL {levels[0]:+.3f} / {levels[1]:+.3f} LSB, "
               f"end tap {result['lock']['error_s'] * 1e12:+.2f} ps, split {result['lock']['split_s'] * 1e12:+.2f} ps, "
-              f"settling {settle['worst_s'] * 1e12:+.3f} ps at state {settle['state']}, replay at {replay.STEPS_PER_CYCLE} steps a period, "
+              f"settling {settle['worst_s'] * 1e12:+.3f} ps at state {settle['state']}, replay at {settle['steps']} steps a period, "
               f"{result['replay_cpu']:.0f} CPU s", file=sys.stderr)
         if seed != "nominal":
             print(f"e_{seed}_ps = {result['lock']['error_s'] * 1e12:.4f}")

@@ -38,10 +38,10 @@ PRESET_CYCLES = 14
 READ_CYCLES = 4
 # the end tap may still move this much over the last two cycles, 0.04 LSB at 3.2 GHz
 SETTLED_PS = 0.1
-# the loop's retention near lock, the largest of the detector bench's fits at tt, ss and ff (0.671, 0.896 and
-# 0.607 with the detectors and pump sized for a whole die), and the largest shift a seed has made (11.03 ps over
-# fifteen dies a corner before that sizing)
-RETENTION = 0.90
+# the loop's retention near lock, the largest of the detector bench's fits at tt, ss and ff (0.670 and 0.660 at tt
+# and ff in the CI run of 0e8fe70, 0.829 at ss with 40 preset cycles), and the largest shift a seed has made
+# (11.03 ps over fifteen dies a corner)
+RETENTION = 0.83
 LARGEST_SHIFT_PS = 12.0
 # cycles for that shift to fall to half of SETTLED_PS
 SEED_CYCLES = math.ceil(math.log(SETTLED_PS / 2 / LARGEST_SHIFT_PS) / math.log(RETENTION))

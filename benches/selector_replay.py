@@ -8,6 +8,7 @@ Fourier series of its recorded period. Each select
 and weight is driven by a select_inverter, a gate of the retime flop's output strength, as in the strobe."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -40,6 +41,10 @@ OUTPUT_PS = 40.0
 # of the record at every corner
 HARMONICS = 40
 STEPS_PER_CYCLE = 256
+# a select node, where a select inverter drives both trees' switch gates, is the stiffest node of the deck, and a
+# few dies stop there on a step too small at 256 steps a period (Design failures, Selector); such a run is repeated
+# at each finer count in turn, which only shortens the longest step
+FINER_STEPS = (320, 400)
 TAPS = [f"tap{tap}" for tap in range(8)]
 PROBES = ["tap0p", "tap0n", "oddp", "oddn", "evenp", "evenn", "strobe_p", "strobe_n"]
 
@@ -120,7 +125,7 @@ def bit_source(name, levels, period, vdd, begins):
     return f"v{name} {name}_drive 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def deck(header, cells, taps, period, vdd, seed, order):
+def deck(header, cells, taps, period, vdd, seed, order, steps=STEPS_PER_CYCLE):
     time = taps["time"]
     lines = ["selector replay: trees, interpolator and output buffer on the recorded taps", f".include {header}",
              f".include {cells}", *(f".include {ROOT / 'analog' / (name + '.sp')}" for name in HIERARCHY),
@@ -154,7 +159,7 @@ def deck(header, cells, taps, period, vdd, seed, order):
     for node in ("oddp", "oddn", "evenp", "evenn", "intp", "intn", "strobe_p", "strobe_n"):
         lines.append(f"cw_{node} {node} 0 {{1f*wire_scale*cap_scale}}")
     stop = length * period
-    step = period / STEPS_PER_CYCLE
+    step = period / steps
     lines += [f".tran {step:.4e} {stop:.6e} 0 {step:.4e}", ".control", "run", "set wr_singlescale",
               "wrdata replay.out " + " ".join(f"v({name})" for name in PROBES), 'echo "replay bench done"', ".endc",
               ".end"]
@@ -253,11 +258,19 @@ def replay(folder, header, cells, taps_path, seed, fref=FREF, vdd=0.7):
     order = states()
     taps = read_taps(taps_path)
     folder.mkdir(parents=True, exist_ok=True)
-    walk.simulate(folder, deck(header, cells, taps, period, vdd, seed, order), "replay", "replay bench done")
+    for steps in (STEPS_PER_CYCLE, *FINER_STEPS):
+        try:
+            walk.simulate(folder, deck(header, cells, taps, period, vdd, seed, order, steps), "replay",
+                          "replay bench done")
+            break
+        except walk.BenchError:
+            log = (folder / "ngspice.log").read_text()
+            if steps == FINER_STEPS[-1] or not re.search(r"(?i)timestep too small", log):
+                raise
     waves = read_waves(folder / "replay.out", PROBES, single_scale=True)
     found = measure_states(waves, order, period)
     delays, settle, odd_paths, even_paths, state_delays = composed(order, found, period)
     (folder / "states.txt").write_text(state_table(state_delays, odd_paths, even_paths))
     figures = linearity(delays, period, sweep_order(0, CODES - 1), wrap=True)
-    return figures, settle
+    return figures, {**settle, "steps": steps}
 

@@ -487,8 +487,9 @@ Review of a whole die
 ---------------------
 
 The review of the selector bench in the sign-off run raised findings 51 to 59. Findings 52, 55, 56, 57 and 59 are
-taken, 51 and 58 in part (one recorded attempt at sizing for a whole die, which leaves die_static_error open), 54
-in part, and 53 stands with the model's steering gain in signoff/pending.
+taken, 51 and 58 in part (one recorded attempt at sizing for a whole die, which leaves die_static_error open and
+the near-lock retention at ss and ff outside 10%), 54 in part, and 53 stands with the model's steering gain in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -556,11 +557,13 @@ in part, and 53 stands with the model's steering gain in signoff/pending.
      - Sizing by fins alone slows the limiter and loads the integrator, while bandwidth and model agreement have
        little room.
      - moderate
-     - Sources by degeneration and length, the limiter's share by its own pair on a faster tail, and the
-       integrating capacitors raised with the steering gain: the open-loop pump slope stays within 5% of the
-       first design's at tt, ss and ff (the loop gain a cycle within 8.3%), and the detector bench's retention
-       reads 0.671, 0.896 and 0.607 against 0.670, 0.826 and 0.660.
-     - The bandwidth, model_agreement and loop rows in the sign-off run.
+     - Taken in part. Sources by degeneration and length, the limiter's share by its own pair on a faster tail,
+       and the integrating capacitors raised with the steering gain: the open-loop pump slope stays within 5% of
+       the first design's at tt, ss and ff (the loop gain a cycle within 8.3%). The closed loop's near-lock
+       retention does not: the detector bench keeps 0.671, 0.896 and 0.607 a cycle at tt, ss and ff against
+       0.670, 0.829 and 0.660 (40 preset cycles both), 1 - r 39% smaller at ss and 16% larger at ff.
+     - The bandwidth, model_agreement and loop rows in the sign-off run; the retention in signoff/pending
+       (die_static_error).
    * - 59
      - At a retention of 0.93 a 9 ps seed is not settled after the lock step's 28 cycles.
      - moderate
@@ -568,3 +571,93 @@ in part, and 53 stands with the model's steering gain in signoff/pending.
        shift seen (12 ps): 53 cycles. The detector bench's preset rose from 14 to 40 cycles, because at ss the
        nominal was still falling by 0.06 ps a cycle after 14.
      - The selector bench's settled check at every corner; the detector bench's nominal.
+
+Review of the sizing for a whole die
+------------------------------------
+
+A reviewer who had no part in the change read the specification, the plan, the issue's findings 51 to 59, the
+diff of the detectors, pump, delay cell, spread bench, selector and detector benches, and the documents. No bench
+was run in that review. The findings are numbered R1 to R13 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The near-lock retention is not held at ss and ff (1 - r 39% smaller and 16% larger), while the documents
+       said it was.
+     - serious
+     - The first design rerun at ss with 40 preset cycles (0.829) for a fair comparison; the documents say the
+       retention is not held, and finding 58 is taken in part.
+     - The attempts note Die static error; signoff/pending (die_static_error).
+   * - R2
+     - The PMOS return Nps has about 42 mV across it while corn sits at its high level, so it leaves saturation,
+       and its 504 nm channel in triode loads corn, which the off dummy on corp does not match.
+     - serious
+     - None yet: the operating point of Nps at ss, ff and the crossings, and a return with 0.1 V of headroom.
+     - signoff/pending (die_static_error).
+   * - R3
+     - The headroom of the degenerated sources is not recorded.
+     - moderate
+     - None yet: a table of vds less vdsat at ss, ff and the crossings.
+     - signoff/pending (die_static_error).
+   * - R4
+     - The 1536-fin standing sources load the integrator's summing nodes and the common-mode feedback's gate
+       node; stability and speed are not checked.
+     - moderate
+     - Standing sources at 768 fins moved the retention at ss from 0.896 to 0.879 only; the AC margins are not
+       run.
+     - The loop rows in the sign-off run; signoff/pending (die_static_error).
+   * - R5
+     - C at 128 fF is not checked against the logic's trim table.
+     - moderate
+     - The model bench's bandwidth rows take the pump bench's gain and C with the logic's table.
+     - The bandwidth row in the sign-off run.
+   * - R6
+     - The detectors draw twice their current, nine of them, seven of them dummies.
+     - moderate
+     - Stated with the power row's figure; a dummy without limiter on a shared bias is a later option.
+     - The power row in the sign-off run.
+   * - R7
+     - The taps' padding was cut fin for fin against inputs of more gate charge a fin.
+     - moderate
+     - Stated in the Blocks document (Delay line), with the lock control's shift.
+     - The band rows in the sign-off run.
+   * - R8
+     - The spread counts no resistor mismatch, although degeneration and loads now set the currents.
+     - moderate
+     - Stated in the Blocks document (Detectors and pump); the kit models no resistor mismatch.
+     - The Blocks document.
+   * - R9
+     - The read of cycles 2 to 5 was compared with a longer read on the first design at tt only; the linear-sum
+       check has no tolerance; the line's sigma from twelve seeds carries about 40%.
+     - moderate
+     - Stated; the check is printed beside each sum, and the die's own figure comes from the selector bench.
+     - The selector bench's die_static_error at every corner.
+   * - R10
+     - SEED_CYCLES rests on the detector bench's retention at trim 8, while the selector locks at the logic's
+       trim, where the loop may be slower.
+     - moderate
+     - The selector bench's settled check fails a seed whose end tap still moves; not otherwise changed.
+     - The selector rows in the sign-off run.
+   * - R11
+     - Rows met before are not shown met, and the longer preset and seed runs cost CPU time.
+     - moderate
+     - The whole CI on a clean clone.
+     - The README (CI time and results).
+   * - R12
+     - Parts of the issue are not done, and pending should say so plainly.
+     - serious
+     - signoff/pending names the attempt, the budget and the retention.
+     - signoff/pending.
+   * - R13
+     - The model cards are fitted at 21 nm, so 168 and 504 nm rest on the model's length scaling; Npdp's comment
+       reads as if Nps were off.
+     - minor
+     - Stated in the Blocks document; the comment reads "off, loads corp as Nps loads corn".
+     - The cell.

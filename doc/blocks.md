@@ -39,8 +39,10 @@ beside a 192-fin one biased by vbp) and a 256-fin slvt tail (l = 42 nm). Five ca
 times the size first designed, because the cells' threshold offsets move a tap's rising and falling crossings
 apart and the detectors, which average both, do not see it: the split at the end tap had 6.3 ps a sigma at ff at
 first size, about 80% of it from the biased loads, against the 5 ps that INL needs (attempts note Line split). The
-cell carries padding on each output (27.6 fF and a 324-fin nmos_lvt gate), so that its delay is that of the first
-cell with fifteen more copies of a tap's outside loads. Part of the padding is a gate, because a capacitor alone
+cell carries padding on each output (27.6 fF and a 228-fin nmos_lvt gate), so that its delay is that of the first
+cell with fifteen more copies of a tap's outside loads; the gate was 324 fins until the detectors' inputs grew by 96
+fins a tap output, and was cut fin for fin, although a 42 nm slvt input carries more gate charge a fin than a 21 nm
+lvt padding fin (the line's lock control at tt moved from -0.043 to -0.054 V with it, about 2.5% more delay). Part of the padding is a gate, because a capacitor alone
 follows the passives' spread and the tap's gates do not. The padding takes most of the line's current: at tt it is
 72% of a tap's load in band 0 and 20% in band 5 (a small AC deck of one tap at tt, in the review of the larger line).
 
@@ -116,8 +118,12 @@ every band, trim and bias. force_fast and force_slow route both tails to one sid
 sources (1536 fins, 84 nm) and the steering pairs (96 fins, 42 nm) are sized for a whole die, because a difference
 between the two standing currents is a differential pump current and moves the lock by T/4 of its share. The larger
 limiter and steering pairs steer about 1.2 times the charge a ps of the first design, which divides every offset
-referred to the pump; the integrating capacitors rose from 100 to 128 fF with them, so that the loop gain a cycle
-and the near-lock retention hold at every corner and the logic's trims keep their bandwidth.
+referred to the pump; the integrating capacitors rose from 100 to 128 fF with them, so that the open loop's gain a
+cycle stays within 8.3% of the first design's at tt, ss and ff. The closed loop's near-lock retention did not hold
+with it at ss and ff (the detector bench at trim 8 keeps 0.896 and 0.607 of an error a cycle, against 0.829 and
+0.660 for the first design with the same 40 preset cycles, so 1 - r is 39% smaller at ss and 16% larger at ff; at tt
+0.671 against 0.670); the larger steering pairs and C together slow the closed loop at ss beyond what the open
+loop's rate shows (attempts note Die static error).
 
 rc_timer charges 300 fF from vdd through 200 kohm (the same kinds as the integrating capacitors and the V-I
 degeneration) and trips a 64-fin comparator at 1 - 1/e of vdd, from a divider of the same resistor kind. A 36-fin
@@ -202,8 +208,12 @@ line's sigmas, against the plan's 2.5 ps:
 | detectors, pump and line, sigma | 1.59 | 1.74 | 1.93 |
 | budget | 5.65 | 6.48 | 6.34 |
 
-The budget misses by 2.6 times at ss, the worst corner (13.0 ps before). The sizing and what it cost are in the
-attempts note Die static error; die_static_error stays in signoff/pending with its figure.
+The budget misses by 2.6 times at ss, the worst corner (13.0 ps before, with the nominal read after 14 preset
+cycles). The sizing and what it cost are in the attempts note Die static error; die_static_error stays in
+signoff/pending with its figure. Two limits of these figures: the kit models no mismatch of resistors, so the
+degeneration that now sets the sources' currents and the loads count as exact, and the figures are low by the
+resistors' own spread; and the kit's model cards are fitted at 21 nm, so the 168 and 504 nm sources rest on the
+model's length scaling beyond the 42 and 84 nm used elsewhere in the design.
 
 ## Real-number model
 

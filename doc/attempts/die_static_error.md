@@ -84,7 +84,14 @@ output.
 
 With 40 preset cycles in the detector bench (Design failures, Detectors and pump), this design reads, at tt, ss
 and ff: nominal +0.73, +1.11 and +0.40 ps, worst seed (alder) +1.55, +2.41 and +1.40 ps, retention 0.671, 0.896
-and 0.607 (0.670, 0.826 and 0.660 before). The spread bench's standard deviations after the sizing, and the budget
+and 0.607. The first design with the same 40 preset cycles reads at ss nominal +1.30 ps, worst seed +2.10 ps and
+retention 0.829 (0.670 and 0.660 at tt and ff, with 14). So the nominal at ss fell by 0.19 ps with the sizing and
+by 0.17 ps with the longer preset. The near-lock retention is not held: 1 - r is 39% smaller at ss and 16% larger
+at ff, although the open loop's rate a ps stays within 5% at every corner. At ss, with the detectors sized and the
+first pump at 100 fF the retention read 0.813; with the steering pairs at 96 fins and 128 fF, 0.856; with the
+standing sources at 768 fins, 0.879 (worst seed +2.57 ps); at 1536, 0.896 (the first two with 14 preset cycles,
+the last two with 40). The steering pairs and C together slow the closed loop at ss more than the open loop's rate
+over cycles 2 to 5 shows, as the model's steering gain does (model_steering_gain). The spread bench's standard deviations after the sizing, and the budget
 (Blocks document, Detectors and pump):
 
 | ps | tt | ss | ff |
