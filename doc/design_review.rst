@@ -487,9 +487,9 @@ Review of a whole die
 ---------------------
 
 The review of the selector bench in the sign-off run raised findings 51 to 59. Findings 52, 55, 56, 57 and 59 are
-taken, 51 and 58 in part (one recorded attempt at sizing for a whole die, which leaves die_static_error open and
-the near-lock retention at ss and ff outside 10%), 54 in part, and 53 stands with the model's steering gain in
-signoff/pending.
+taken, and 54 in part. 51 and 58 stand: one recorded attempt at sizing the detectors and pump for a whole die met
+die_static_error at tt and ss in CI but failed bandwidth at tt and model_agreement at ss, and was not taken. 53
+stands with the model's steering gain in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -506,8 +506,9 @@ signoff/pending.
      - serious
      - The spread bench (make spread) shifts every transistor of the loop's detectors and pump by its own sigma, one
        at a time, on the open-loop deck, and takes the line's share from twelve seeds; at tt, ss and ff the
-       detectors' and pump's sigma was 3.59, 3.74 and 3.76 ps. The detectors and pump were sized for it (attempt 1
-       of Die static error), which cut it to the figures of the budget table in the Blocks document.
+       detectors' and pump's sigma is 3.59, 3.74 and 3.76 ps. Attempt 1 of Die static error sized them for it
+       (1.40 to 1.66 ps) and met die_static_error at tt and ss in CI, but failed bandwidth and model_agreement and
+       was not taken.
      - The project row die_static_error at tt, ss and ff (open, in signoff/pending with its figure); the Blocks
        document (Detectors and pump); tests/test_spread.py.
    * - 52
@@ -515,7 +516,8 @@ signoff/pending.
        step too small at that node, so the sign-off run took no DNL, INL or split from ff.
      - serious
      - Each select and weight is driven by a select_inverter, as strong as the retime flop's output, and the
-       replay runs once at 256 steps a period with no rerun. Seeds one to three at ff ran through in 96 to 99
+       replay runs at 256 steps a period (320 and then 400 after a stop on a step too small, since a die of a
+       later sizing stopped at a select node at 256). Seeds one to three at ff ran through in 96 to 99
        CPU seconds of replay each.
      - The selector rows dnl, inl and line_split with a value at every corner in the sign-off run;
        tests/test_selector_replay.py (the deck's drivers).
@@ -557,18 +559,17 @@ signoff/pending.
      - Sizing by fins alone slows the limiter and loads the integrator, while bandwidth and model agreement have
        little room.
      - moderate
-     - Taken in part. Sources by degeneration and length, the limiter's share by its own pair on a faster tail,
-       and the integrating capacitors raised with the steering gain: the open-loop pump slope stays within 5% of
-       the first design's at tt, ss and ff (the loop gain a cycle within 8.3%). The closed loop's near-lock
-       retention does not: the detector bench keeps 0.671, 0.896 and 0.607 a cycle at tt, ss and ff against
-       0.670, 0.829 and 0.660 (40 preset cycles both), 1 - r 39% smaller at ss and 16% larger at ff.
-     - The bandwidth, model_agreement and loop rows in the sign-off run; the retention in signoff/pending
-       (die_static_error).
+     - Not taken. Attempt 1 bought offset with degeneration and length, the limiter's share with its own pair on
+       a faster tail, and raised the integrating capacitors with the steering gain: the open-loop pump slope stayed
+       within 5% of the design as built at tt, ss and ff, but the closed loop's near-lock retention did not (0.671,
+       0.896 and 0.607 a cycle against 0.670, 0.829 and 0.660), and in CI bandwidth at tt (fref/19.0) and
+       model_agreement at ss (20.4%) failed.
+     - The attempts note Die static error; die_static_error in signoff/pending.
    * - 59
      - At a retention of 0.93 a 9 ps seed is not settled after the lock step's 28 cycles.
      - moderate
-     - SEED_CYCLES follows the largest retention measured by the detector bench (0.90 at ss) and the largest
-       shift seen (12 ps): 53 cycles. The detector bench's preset rose from 14 to 40 cycles, because at ss the
+     - SEED_CYCLES follows the largest retention measured by the detector bench (0.83 at ss) and the largest
+       shift seen (12 ps): 30 cycles. The detector bench's preset rose from 14 to 40 cycles, because at ss the
        nominal was still falling by 0.06 ps a cycle after 14.
      - The selector bench's settled check at every corner; the detector bench's nominal.
 
@@ -577,7 +578,8 @@ Review of the sizing for a whole die
 
 A reviewer who had no part in the change read the specification, the plan, the issue's findings 51 to 59, the
 diff of the detectors, pump, delay cell, spread bench, selector and detector benches, and the documents. No bench
-was run in that review. The findings are numbered R1 to R13 here.
+was run in that review. The findings are numbered R1 to R13 here. The attempt was then run in CI and not taken
+(attempts note Die static error), so the findings on its circuits stand for the next attempt.
 
 .. list-table::
    :header-rows: 1
@@ -616,18 +618,19 @@ was run in that review. The findings are numbered R1 to R13 here.
    * - R5
      - C at 128 fF is not checked against the logic's trim table.
      - moderate
-     - The model bench's bandwidth rows take the pump bench's gain and C with the logic's table.
-     - The bandwidth row in the sign-off run.
+     - The bandwidth row in CI read fref/19.0 at tt, under 20; one of the two reasons the attempt was not taken.
+     - The attempts note Die static error.
    * - R6
      - The detectors draw twice their current, nine of them, seven of them dummies.
      - moderate
-     - Stated with the power row's figure; a dummy without limiter on a shared bias is a later option.
-     - The power row in the sign-off run.
+     - CI read 15.82 mW at tt (13.73 as built); a dummy without limiter on a shared bias is the next attempt's.
+     - The attempts note Die static error.
    * - R7
      - The taps' padding was cut fin for fin against inputs of more gate charge a fin.
      - moderate
-     - Stated in the Blocks document (Delay line), with the lock control's shift.
-     - The band rows in the sign-off run.
+     - The line's lock control at tt moved from -0.043 to -0.054 V, about 2.5% more delay; the next attempt
+       sizes the cut from the measured input capacitance.
+     - The attempts note Die static error.
    * - R8
      - The spread counts no resistor mismatch, although degeneration and loads now set the currents.
      - moderate
@@ -648,8 +651,8 @@ was run in that review. The findings are numbered R1 to R13 here.
    * - R11
      - Rows met before are not shown met, and the longer preset and seed runs cost CPU time.
      - moderate
-     - The whole CI on a clean clone.
-     - The README (CI time and results).
+     - CI on a clean clone of 75478f7: bandwidth and model_agreement failed, and the attempt was not taken.
+     - The attempts note Die static error.
    * - R12
      - Parts of the issue are not done, and pending should say so plainly.
      - serious
@@ -659,5 +662,5 @@ was run in that review. The findings are numbered R1 to R13 here.
      - The model cards are fitted at 21 nm, so 168 and 504 nm rest on the model's length scaling; Npdp's comment
        reads as if Nps were off.
      - minor
-     - Stated in the Blocks document; the comment reads "off, loads corp as Nps loads corn".
-     - The cell.
+     - Stated in the Blocks document; the comment is the next attempt's.
+     - The Blocks document.

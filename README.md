@@ -33,11 +33,13 @@ Every block of the plan is a kit-transistor subcircuit with ideal resistors and 
 synthesisable SystemVerilog. Figures marked schematic come from ngspice on the schematic with estimated wire loads,
 none from a layout. Figures marked model come from the real-number model in Verilator, fitted at its corner to
 schematic block benches that the same run performs. Unless a line says otherwise, every figure comes from the
-whole sign-off run of commit 0e8fe70 in CI (`signoff run signoff/strobe.toml`, verdict SIGNOFF OPEN with dnl and
-inl open), whose loop runs at 3.2 GHz carry the worst mismatch seed of the detector bench on the detectors and pump.
-That commit takes the line and its bias at sixteen times their first size, for the line's crossing split (attempts
-note Line split, attempt 3), so the line's figures, the power and the loop figures differ from earlier runs.
-Its run time is given under CI time below. tt is tt_0p70v_25c, ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
+whole sign-off run of commit 3b47b59 in CI (`signoff run signoff/strobe.toml`, verdict SIGNOFF OPEN with dnl, inl
+and die_static_error open), whose loop runs at 3.2 GHz carry the worst mismatch seed of the detector bench on the
+detectors and pump. The line and its bias are at sixteen times their first size, for the line's crossing split
+(attempts note Line split, attempt 3), as since 0e8fe70. 3b47b59 adds the row die_static_error, a detector bench
+that presets its loop for 40 cycles in place of 14 and a selector lock step of 30 cycles a seed in place of 28; the
+detector rows' figures and the run times differ from the CI run of 0e8fe70, and every other row reads as there
+within the last digit given. Its run time is given under CI time below. tt is tt_0p70v_25c, ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -49,8 +51,9 @@ Its run time is given under CI time below. tt is tt_0p70v_25c, ss is ss_0p665v_1
 | lock_time, reference cycles from reset release at 1.6 and 3.2 GHz | at most 1024 | 450 to 566 | 502 to 530 | 426 to 630 | model |
 | drift_lock (project row), lock held after drift between the temperature and supply ends | 1 | 1 | 1 | 1 | model |
 | static_phase_error, worst seed at 3.2 GHz (ps) | at most 3 | 1.39 | 2.08 | 1.58 | loop, schematic with mismatch |
-| detector_offset (project row), worst of three seeds (ps) | at most 2.5 | 1.35 | 2.27 | 1.58 | detector, schematic with mismatch |
-| detector_nominal (project row), without mismatch (ps) | at most 3 | 0.90 | 1.47 | 0.50 | detector, schematic |
+| detector_offset (project row), worst of three seeds (ps) | at most 2.5 | 1.31 | 2.10 | 1.56 | detector, schematic with mismatch |
+| detector_nominal (project row), without mismatch (ps) | at most 3 | 0.85 | 1.30 | 0.48 | detector, schematic |
+| die_static_error (project row), end tap's rising edge, worst of three whole dies (ps) | at most 3 | 7.09 | 7.85 | 6.92 | selector, schematic with mismatch |
 | lock_typical and lock_corners at 3.2 GHz, end tap error (deg) | at most 5 | 1.66 | 2.51 | 1.85 | loop, schematic with mismatch |
 | lock_corners at 1.6 GHz (deg) | at most 5 | 1.04 | 1.65 | 0.46 | loop, schematic |
 | lock_flag at 3.2 and 1.6 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | loop, schematic with the logic |
@@ -89,7 +92,7 @@ run of c654278 read 0.93, 1.71 and 0.48 ps from them, against 0.89, 1.66 and 0.4
 complement through the even tree, so the line's own delay is not in its path. Code 60, which weights tap7 and tap0's
 complement equally, gave 0.82 ps at tt and 1.75 ps at ss over two periods (`benches/loop.py --corner NAME --ripple
 0.01 --code 60`, run before this change), and other codes are not run. The ripple run skips the search over the
-detector bench's seeds and runs without mismatch, and takes 507 to 574 CPU seconds a corner in the CI run of 0e8fe70. Because the logic walks one
+detector bench's seeds and runs without mismatch, and takes 601 to 686 CPU seconds a corner in the CI run of 3b47b59. Because the logic walks one
 code a logic cycle, the bench wrapper presets the code register and the code path to the run's code, as the pump's
 control is preset.
 
@@ -98,23 +101,29 @@ and applies each of three named mismatch seeds from that state. At 3.2 GHz the l
 seeds again at its own band, trim and lock control and runs the whole strobe with it. The detectors and pump were
 sized for this: with the first cells the worst seed settled 4.1 to 7.4 ps from lock (attempts note Static phase
 error with mismatch). The end tap's error with the worst seed stays inside the lock window, and the lock flag is
-held at every corner.
+held at every corner. A whole die spreads wider than those three seeds show: the spread bench (`make spread`,
+outside CI, schematic) shifts each transistor of the detectors and pump by its own sigma and gives a standard
+deviation of the end tap's offset, with the line's share, of 3.66, 3.79 and 3.86 ps at tt, ss and ff, led by each
+detector's pmos return chain and core reference devices and the pump's standing sources, so the die_static_error
+row, the end tap's rising edge on the selector bench's whole dies, reads 6.9 to 7.9 ps against 3. One attempt at
+sizing the detectors and pump for it cut that spread 2.2 to 2.6 times and met the row at tt and ss (2.70 and 2.77
+ps, CI run of 75478f7), but took the model's bandwidth at tt under fref/20 and model_agreement at ss over 20%, and
+was not taken (attempts note Die static error; Blocks document, Detectors and pump).
 
 With doubled wire loads (stretch rows, ss unless marked, from the same sign-off run) the bands reach 0.645 to
 5.85 GHz with at least 79% overlap, the model's fref/bw lies between 24.4 and 44.5 and its lock time between 498
 and 530 cycles, the loop at 3.2 GHz with the worst seed settles 1.98 ps from lock, with an end tap error of 2.35
 degrees over its last 16 cycles, the lock flag held, a duty cycle of 50.08% and 7.7% from the model's settling
-time, the power at tt is 13.92 mW, and the random jitter estimate is 1.92 ps. DNL reaches +0.582 / -0.612 LSB and
-INL +2.114 / -1.953 LSB. At tt with doubled wire loads, where no row judges it, the model's settling differs from
+time, the power at tt is 13.92 mW, and the random jitter estimate is 1.92 ps. DNL reaches +0.582 / -0.611 LSB and
+INL +2.112 / -1.953 LSB. At tt with doubled wire loads, where no row judges it, the model's settling differs from
 the transistors' by 16.0%. `make wireload SCALE=2` prints
 every row at both loads side by side.
 
 The loop bench runs at any reference from 1.6 to 3.2 GHz. Every loop row comes from the whole transistor loop,
-from a preset 45 degrees out until the lock flag has held. Each loop run takes 675 to 751 CPU seconds at 3.2 GHz
-with the kit's wire loads, its block benches and the seed search included, 922 to 975 at 1.6 GHz, 660 and 695
-with doubled wire loads and 507 to 574 for the ripple runs (the CI run above, on a machine on which the loop runs
-of 70e4ad9 took 0.61 of their CPU time in the CI run of 1b2cb48 and 0.76 of it in that of 88d73c4). The run of lock_typical
-is inside the plan's 25 CPU minutes on every machine so far, the 1.6 GHz runs only on this one, and the
+from a preset 45 degrees out until the lock flag has held. Each loop run takes 993 to 1,161 CPU seconds at 3.2 GHz
+with the kit's wire loads, its block benches and the seed search included, 1,167 to 1,280 at 1.6 GHz, 872 and 882
+with doubled wire loads and 601 to 686 for the ripple runs (the CI run above). The run of lock_typical (1,024 s)
+is inside the plan's 25 CPU minutes, and the
 specification's two-run form,
 which would shorten them, waits for a model with the closed loop's near-lock decay: the model's steering gain
 taken from the open loop (`make open-loop`) moved model_agreement at tt and 3.2 GHz from 17.0 to 27%, so the model
@@ -124,14 +133,14 @@ DNL and INL over 128 codes and the wrap come from the selector bench of the sign
 three seeds at each corner. It locks the line, detectors and pump with a seed's mismatch on every leaf, then runs
 the trees, interpolator and output buffer on the recorded taps, each select and weight driven by a select
 inverter as the retime flops drive them in the strobe, and composes the codes. Over the seeds DNL reaches +0.433 /
--0.514 LSB at tt, +0.500 / -0.577 at ss and +0.467 / -0.504 at ff, and INL +1.690 / -1.977, +1.958 / -1.955 and
+-0.514 LSB at tt, +0.501 / -0.577 at ss and +0.467 / -0.504 at ff, and INL +1.689 / -1.977, +1.956 / -1.955 and
 +1.675 / -2.016 LSB, so neither row is met. Seeds one and two stay within +0.500 / -0.430 LSB of DNL and +0.800 /
 -1.193 LSB of INL at every corner, and seed three, whose detectors and pump hold the end tap 7.4 to 8.4 ps from
-lock, sets every miss of INL and most of DNL (die_static_phase_error in signoff/pending). The line's split
+lock, sets every miss of INL and most of DNL (die_static_error in signoff/pending). The line's split
 (line_split, 5 ps) reaches 2.40, 2.08 and 3.00 ps, and over fifteen seeds a corner its standard deviation is 0.99
 to 1.27 ps, while those dies hold the end tap with a standard deviation of 4.3 to 4.8 ps (Blocks document, Delay
 line). Without mismatch the interpolator's steps bow by about +-0.2 LSB, from the tree's
-edge (Blocks document, Selector; attempts note DNL). A seed takes 255 to 278 CPU seconds. The walk with the logic in
+edge (Blocks document, Selector; attempts note DNL). A seed takes 301 to 368 CPU seconds. The walk with the logic in
 co-simulation (`make selector`, 4,961 CPU seconds at ff with seed one, commit d83c6d2, schematic, with the
 first-size line) agrees with the composed bench on that die within 0.126 LSB of DNL and 0.189 LSB of INL code by
 code, and within 0.045 and 0.054 LSB over codes 0 to 56, against the 0.05 and 0.1 LSB that the plan asks (Blocks
@@ -178,26 +187,27 @@ sign-off run of 0e8fe70 (schematic); the worst DNL is at ss.
 
 ### CI time
 
-CI on a clean clone of 0e8fe70 with an empty HOME took 3,172 s (52.9 minutes) of wall time on an 8-core machine,
-with the selector bench at tt, ss and ff and at ss with doubled wire loads. Lint, synthesis, the netlist check, the
-unit tests and the datasheet took about 3.9 minutes, the sign-off rows 36.7 minutes (245 CPU minutes) and the four
-faults, which rerun their rows after every row, 12.3 minutes (40 CPU minutes). Each bench runs one ngspice at a
-time, since signoff hands a command one core. Machines differ: the same loop runs of the first-size line took 1.63
-times as much CPU time on the machine of the CI run of 1b2cb48 as on this one, and 1.32 times on that of 88d73c4,
-so on those machines this commit's CI would take about 68 to 84 minutes (signoff_run_time in signoff/pending). A short run of `make loop CORNER=tt
-FREF=3.2G` for the lock plot ran beside the last minutes of that CI run.
+CI on a clean clone of 3b47b59 with an empty HOME took 3,570 s (59.5 minutes) of wall time on an 8-core machine,
+with the selector bench at tt, ss and ff and at ss with doubled wire loads, and exited 0. Lint, synthesis, the
+netlist check, the unit tests and the datasheet took about 4.3 minutes, the sign-off rows 43.7 minutes (323 CPU
+minutes) and the four faults, which rerun their rows after every row, 11.5 minutes (28 CPU minutes). Each bench
+runs one ngspice at a time, since signoff hands a command one core. The CI run of 0e8fe70 took 52.9 minutes: since
+then the detector bench and the loop's seed search preset for 40 cycles and the selector's seeds run 30 cycles, and
+the benches that did not change (model, bands, budget, flow) took 1.1 to 1.4 times their CPU time there, so the
+machine ran slower in this run. On the machines of the CI runs of 88d73c4 and 1b2cb48 the same CI would take about
+63 to 78 minutes (signoff_run_time in signoff/pending).
 
 | Bench | Runs | CPU minutes | Longest run (s) |
 |---|---|---|---|
-| loop | 11 | 131.6 | 975 (ff, 1.6 GHz) |
-| selector | 4 | 52.9 | 833 (ff) |
-| model | 4 | 19.2 | 301 |
-| bands | 4 | 14.2 | 231 |
-| detector | 3 | 12.6 | 283 |
-| flow | 1 | 7.2 | 432 |
-| budget | 4 | 6.8 | 134 |
-| logic, reset | 2 | 0.2 | 13 |
-| faults (model 3, detector 3, flow, logic) | 8 | 39.5 | 446 (flow) |
+| loop | 11 | 175.2 | 1,280 (ff, 1.6 GHz) |
+| selector | 4 | 67.9 | 1,104 (ff) |
+| model | 4 | 24.8 | 388 |
+| detector | 3 | 19.9 | 415 |
+| bands | 4 | 17.3 | 298 |
+| budget | 4 | 9.6 | 185 |
+| flow | 1 | 8.1 | 486 |
+| logic, reset | 2 | 0.3 | 15 |
+| faults (model 2, detector 2, flow, logic) | 6 | 28.0 | 405 (flow) |
 
 ## Use
 
@@ -217,6 +227,7 @@ make model TEST=band_fail        # one case, and what it saw (band_fail: cal_fai
 make model-bench CORNER=tt       # the model fitted at a corner, bandwidth and lock time
 make detector CORNER=ss          # detectors and pump on the line's own taps, nominal and three mismatch seeds
 make open-loop CORNER=tt FREF=3.2G BAND=1 TRIM=3 VD=-0.16,-0.14,-0.12   # the line's bias held, the loop gain a cycle
+make spread CORNER=ss JOBS=8     # the end tap's offset spread: each detector and pump device at one sigma, the line's seeds
 make selector-composed CORNER=ff # DNL, INL and the line's split over three seeds, the sign-off run's selector bench
 make selector-composed CORNER=ss SET=wire_scale=2   # the same with doubled wire loads
 make selector-lock CORNER=ff     # its first step alone: the line locked with each seed's mismatch, error and split

@@ -39,10 +39,8 @@ beside a 192-fin one biased by vbp) and a 256-fin slvt tail (l = 42 nm). Five ca
 times the size first designed, because the cells' threshold offsets move a tap's rising and falling crossings
 apart and the detectors, which average both, do not see it: the split at the end tap had 6.3 ps a sigma at ff at
 first size, about 80% of it from the biased loads, against the 5 ps that INL needs (attempts note Line split). The
-cell carries padding on each output (27.6 fF and a 228-fin nmos_lvt gate), so that its delay is that of the first
-cell with fifteen more copies of a tap's outside loads; the gate was 324 fins until the detectors' inputs grew by 96
-fins a tap output, and was cut fin for fin, although a 42 nm slvt input carries more gate charge a fin than a 21 nm
-lvt padding fin (the line's lock control at tt moved from -0.043 to -0.054 V with it, about 2.5% more delay). Part of the padding is a gate, because a capacitor alone
+cell carries padding on each output (27.6 fF and a 324-fin nmos_lvt gate), so that its delay is that of the first
+cell with fifteen more copies of a tap's outside loads. Part of the padding is a gate, because a capacitor alone
 follows the passives' spread and the tap's gates do not. The padding takes most of the line's current: at tt it is
 72% of a tap's load in band 0 and 20% in band 5 (a small AC deck of one tap at tt, in the review of the larger line).
 
@@ -98,32 +96,22 @@ sigma at ff. The same dies hold the end tap far from lock, which the detector be
 
 ## Detectors and pump
 
-xor_detector follows Wu and Tsao (section III, Fig. 5): two 120 uA tails, each with two slvt input devices and an
+xor_detector follows Wu and Tsao (section III, Fig. 5): two 60 uA tails, each with two slvt input devices and an
 output device whose gate sits at the mean of the four inputs; the four input drains join at outn, and a PMOS
 source returns one tail there, so outn is the complement of outp. A limiter stage after the core gives the pump's
-steering pairs a 0.25 V swing at tt, so that they switch fully at every corner. The detectors are sized for a whole
-die's spread (attempts note Die static error). Every current source is one unit: 128 fins at 168 nm over 0.83 kohm
-of degeneration (0.1 V at 120 uA), so that a threshold offset moves its current a third as much as it would
-undegenerated; the PMOS return and its diode, which have no headroom to degenerate, are 256 fins at 504 nm. The
-core's inputs (64 fins, 42 nm) move their tap's crossing by their own offset; the limiter pair (192 fins, 21 nm) on a
-120 uA tail moves both edges of every pulse by its offset over the slope of the core's output, which follows the
-taps' slope through the input pair, so the core's current alone does not buy it down.
+steering pairs a 0.25 V swing at tt, so that they switch fully at every corner. The devices that decide a pulse
+edge are sized for mismatch: the core inputs (16 fins, 42 nm) move their tap's crossing by their own offset, and the
+limiter pair (64 fins) moves both edges of every pulse by its offset over the core's slope, so each is held near
+0.5 ps a sigma (the attempts note Static phase error with mismatch has the split by device group).
 
 charge_pump takes the tail copy ibias through PMOS fingers that bt1 to bt5 switch off (shares 1, 0.74, 0.55, 0.41,
 0.30 and 0.22 for bands 0 to 5) and an NMOS mirror whose trim fingers give Icp = i1 (8 + trim) / 64, so that the
 pump current follows the line's tail current and the band, and trim 0 to 31 spans 1:4.9. Each detector steers one
-tail into the summing nodes of a fully differential integrator with 128 fF from vcp and vcn to the summing nodes;
+tail into the summing nodes of a fully differential integrator with 100 fF from vcp and vcn to the summing nodes;
 common-mode feedback holds the summing nodes at 0.73 vdd, and the amplifier's own tail is Icp / 2, so it balances at
 every band, trim and bias. force_fast and force_slow route both tails to one side; both together hold. The standing
-sources (1536 fins, 84 nm) and the steering pairs (96 fins, 42 nm) are sized for a whole die, because a difference
-between the two standing currents is a differential pump current and moves the lock by T/4 of its share. The larger
-limiter and steering pairs steer about 1.2 times the charge a ps of the first design, which divides every offset
-referred to the pump; the integrating capacitors rose from 100 to 128 fF with them, so that the open loop's gain a
-cycle stays within 8.3% of the first design's at tt, ss and ff. The closed loop's near-lock retention did not hold
-with it at ss and ff (the detector bench at trim 8 keeps 0.896 and 0.607 of an error a cycle, against 0.829 and
-0.660 for the first design with the same 40 preset cycles, so 1 - r is 39% smaller at ss and 16% larger at ff; at tt
-0.671 against 0.670); the larger steering pairs and C together slow the closed loop at ss beyond what the open
-loop's rate shows (attempts note Die static error).
+sources (384 fins, 84 nm) and the steering pairs (48 fins, 42 nm) are sized for mismatch, because a difference
+between the two standing currents is a differential pump current and moves the lock by T/4 of its share.
 
 rc_timer charges 300 fF from vdd through 200 kohm (the same kinds as the integrating capacitors and the V-I
 degeneration) and trips a 64-fin comparator at 1 - 1/e of vdd, from a divider of the same resistor kind. A 36-fin
@@ -163,10 +151,10 @@ The closed loop converges faster than its held gain gives, most at 3.2 GHz; the 
 kicked by 10 mV of vd (a run outside the project's benches) keeps 0.71 (tt, 3.2 GHz) and 0.82 (tt, 1.6 GHz) a cycle, as the whole strobe does (Design
 failures, Model). The model keeps the pump bench's steering gain.
 
-A whole die's static error is wider than the detector bench's three seeds show. Before the detectors and pump were
-sized for it, fifteen dies a corner with every leaf mismatched (Delay line) held the end tap up to 11.03 ps from
-lock, with a standard deviation of 4.30 ps at tt, 4.59 ps at ss and 4.82 ps at ff (the mean of both edges), where
-the detector bench's worst seed read 1.35, 2.27 and 1.58 ps (CI run of 0e8fe70).
+A whole die's static error is wider than the detector bench's three seeds show. Fifteen dies a corner with every
+leaf mismatched (Delay line) held the end tap up to 11.03 ps from lock, with a standard deviation of 4.30 ps at tt,
+4.59 ps at ss and 4.82 ps at ff (the mean of both edges), where the detector bench's worst seed read 1.35, 2.27 and
+1.58 ps (CI run of 0e8fe70).
 
 The spread bench (`make spread CORNER=`, benches/block/spread.py) measures the spread by device. On the open-loop
 deck (the line, detectors and pump with every tap load, the line held at the lock control of the detector bench's
@@ -174,10 +162,10 @@ band at trim 8), it shifts each transistor of detectors a and b and of the pump 
 one at a time, and reads the lock's shift from the line error and the pump's rate over cycles 2 to 5; the standard
 deviation is the root sum of squares of the shifts. The line's share (delay cells, tree muxes and shapers, varied as
 the selector bench varies them) comes from twelve named seeds, and the detector bench's three seeds, run on the same
-deck, check the sum. Standard deviations in ps, before (the design of 71f6952) and after the sizing (this design),
-from runs of the spread bench outside CI (schematic):
+deck, check the sum. Standard deviations in ps for the detectors and pump as built, and for attempt 1 of the attempts
+note Die static error, which was not taken (runs of the spread bench outside CI, schematic):
 
-| | tt before / after | ss before / after | ff before / after |
+| | tt as built / attempt 1 | ss as built / attempt 1 | ff as built / attempt 1 |
 |---|---|---|---|
 | detectors and pump | 3.59 / 1.40 | 3.74 / 1.63 | 3.76 / 1.66 |
 | detectors | 3.26 / 1.11 | 3.51 / 1.38 | 3.17 / 1.11 |
@@ -191,29 +179,31 @@ from runs of the spread bench outside CI (schematic):
 | pump tails | 0.56 / 0.42 | 0.52 / 0.38 | 0.62 / 0.54 |
 | pump amplifier | 0.30 / 0.21 | 0.15 / 0.30 | 0.50 / 0.41 |
 | pump band and trim mirror | 0.19 / 0.25 | 0.24 / 0.28 | 0.24 / 0.34 |
-| seeds alder, birch, cedar after: summed / run | +0.84 / +0.86, -0.59 / -0.55, -0.34 / -0.32 | +0.94 / +0.94, -1.01 / -0.97, -0.04 / +0.06 | +0.95 / +0.98, -0.29 / -0.29, -0.30 / -0.34 |
 
-The largest devices left are the core's reference devices No1 and No2 (0.33 to 0.52 ps a sigma), the limiter pair
-at ss (0.36 to 0.39), and at ff the pump's standing sources (0.44), steering pairs (0.37 to 0.39) and tail mirrors
-of pair b (0.38). The largest group is the core pairs at 0.87 to 1.08 ps, and no single device carries more than 0.52 ps a sigma.
+As built, the largest devices are each detector's pmos return chain (the copy Nmir, 1.06 to 1.15 ps a sigma at tt,
+the source Nps 0.92 to 0.99 and its diode Npd 0.85 to 0.93), the core's reference devices No1 and No2 (0.70 to
+0.85) and the pump's standing sources (0.74 each). The sum of the sensitivities against the detector bench's seeds
+run on the same deck (ps, summed / run): +0.38 / +0.50, -1.64 / -1.74 and -0.49 / 0.00 at tt for alder, birch and
+cedar; at ff cedar read -0.01 summed against +0.93 run, so the sum is a first-order figure there. On the first
+design at tt, seven devices read over cycles 5 to 10 gave shifts within 10% of those over cycles 2 to 5.
 
-The budget at each corner, with the detector bench's nominal (40 preset cycles, this design, schematic) and the
-loop's own term of 0.15 ps, is nominal + loop term + 3 times the root sum of squares of the detectors', pump's and
-line's sigmas, against the plan's 2.5 ps:
+The budget at each corner is the detector bench's nominal, the loop's own term of 0.15 ps, and 3 times the root sum
+of squares of the detectors', pump's and line's sigmas, against the plan's 2.5 ps:
 
 | ps | tt | ss | ff |
 |---|---|---|---|
-| nominal | 0.73 | 1.11 | 0.40 |
-| loop term | 0.15 | 0.15 | 0.15 |
-| detectors, pump and line, sigma | 1.59 | 1.74 | 1.93 |
-| budget | 5.65 | 6.48 | 6.34 |
+| nominal, as built (40 preset cycles at ss; the CI run of 0e8fe70 at tt and ff) | 0.90 | 1.30 | 0.50 |
+| sigma, as built | 3.66 | 3.79 | 3.86 |
+| budget, as built | 12.03 | 12.82 | 12.23 |
+| nominal, attempt 1 (40 preset cycles) | 0.73 | 1.11 | 0.40 |
+| sigma, attempt 1 | 1.59 | 1.74 | 1.93 |
+| budget, attempt 1 | 5.65 | 6.48 | 6.34 |
 
-The budget misses by 2.6 times at ss, the worst corner (13.0 ps before, with the nominal read after 14 preset
-cycles). The sizing and what it cost are in the attempts note Die static error; die_static_error stays in
-signoff/pending with its figure. Two limits of these figures: the kit models no mismatch of resistors, so the
-degeneration that now sets the sources' currents and the loads count as exact, and the figures are low by the
-resistors' own spread; and the kit's model cards are fitted at 21 nm, so the 168 and 504 nm sources rest on the
-model's length scaling beyond the 42 and 84 nm used elsewhere in the design.
+Two limits of these figures: the kit models no mismatch of resistors, so degeneration and loads count as exact; and
+the kit's model cards are fitted at 21 nm, so long sources rest on the model's length scaling. The detectors and pump
+as built are not sized for this spread (die_static_error in signoff/pending). Attempt 1 met die_static_error at tt
+and ss in CI, but slowed the closed loop at ss and moved the model's bandwidth at tt below fref/20, and was not
+taken (attempts note Die static error).
 
 ## Real-number model
 
@@ -290,7 +280,9 @@ strong as the retime flop's output that drives it in the strobe, whose input swi
 each tree leading (two cycles a state, three where a select moves) are judged on their last edge, and the
 difference between the last two edges is the settling figure. The codes and the wrap are composed from the path
 delays and, for each code, its state's delay from the leading input plus the state's share of its own input
-spacing (measure/compose.py). The replay runs once at 256 steps a period, and a run that stops fails the bench.
+spacing (measure/compose.py). The replay runs at 256 steps a period; a run that stops on a step too small is
+repeated at 320 and then 400 steps a period, the count used is printed with the seed, and a run that stops at 400
+fails the bench.
 
 The sign-off run of commit 70e4ad9 in CI (schematic):
 

@@ -294,15 +294,16 @@ cycles then 12: the nominal's error fell from +3.49 to +1.42 ps over the 12 cycl
 the nominal and every seed's offset (the nominal's last error plus the seed's fitted shift) carried about 0.4 ps of
 the nominal's own settling; the CI run of 0e8fe70 shows the same at ss (+2.35 to +1.47 ps). Cause: the preset
 starts from the line bench's lock control, a few ps from lock, and at ss the loop keeps about 0.9 of an error a
-cycle. Fix: 40 preset cycles, after which the nominal moved by under 0.01 ps a cycle (+1.11 ps at ss with the
-detectors and pump sized for a whole die).
+cycle. Fix: 40 preset cycles, after which the nominal moved by under 0.01 ps a cycle (+1.30 ps at ss, and worst
+seed +2.10 ps, against +1.47 and +2.27 ps after 14).
 
 **Halving the detectors' sources and core pairs raised the worst fixed seed past detector_offset.** Detector bench
 at tt with the sources at four times their fins and length and the core pairs at 64 fins: the spread's sigma fell
 from 3.26 to 1.89 ps, but seed alder settled +2.59 ps from lock (+1.35 before), and with the core at 120 uA
 +2.78 ps. On alder's die the core pairs' term (-1.74 ps at tt) and the limiter's (+1.67 ps) had cancelled; halving
 the first left the second. Fix: the limiter pair at 192 fins on a 120 uA tail, so that its term fell with the
-others (+1.09 ps), and every source degenerated; alder then read +1.55, +2.41 and +1.40 ps at tt, ss and ff.
+others (+1.09 ps), and every source degenerated; alder then read +1.55, +2.41 and +1.40 ps at tt, ss and ff. Part
+of attempt 1 of Die static error, which was not taken.
 
 **A larger limiter moved the steering gain apart over the corners.** Open-loop deck, pump slope with a 192-fin
 limiter pair on its 60 uA tail and the pump's larger steering pairs: ss fell to 0.79 and ff rose to 1.12 of tt's,
@@ -310,7 +311,16 @@ where they had been within 2%, so no one capacitor could hold the loop gain at a
 pair's gate slowed the limiter's output more at the slow corner. Fix: the limiter's tail at 120 uA with its loads
 halved, the same swing; the slopes then lay within 7% of tt's, and with the integrating capacitors at 128 fF each
 corner's slope lies within 5% of the first design's (0.693, 0.635 and 0.652 against 0.662, 0.664 and 0.671 mV a
-cycle per ps at tt, ss and ff) and the loop gain a cycle, with the line's slope, within 8.3%.
+cycle per ps at tt, ss and ff) and the loop gain a cycle, with the line's slope, within 8.3%. Part of attempt 1 of
+Die static error, which was not taken.
+
+**The detectors and pump sized for a whole die broke two loop rows.** CI on a clean clone of 75478f7: with the
+detectors' sources degenerated, the core and limiter on 120 uA, the pump's larger sources and steering pairs and
+128 fF, die_static_error read 2.70 and 2.77 ps at tt and ss, but bandwidth read fref/19.0 at tt (at least 20) and
+model_agreement 20.4% at ss and 3.2 GHz (at most 20). Cause: C was raised to hold the open loop's rate a ps, but
+the model's bandwidth takes the pump bench's steering gain, which rose more on that bench's own taps, and the closed
+loop at ss slowed (retention 0.896 against 0.829) where the open loop's rate did not. Not taken (attempts note Die
+static error).
 
 ## Selector
 
@@ -374,6 +384,13 @@ capacitance couples the output back into the tree that is not leading. Not taken
 the 8-fin interpolator stopped on a step too small at osel0_q at 11.37 ns, with the selects driven by select
 inverters at 256 steps a period, and ran through at 320. The interpolator as built runs through at every corner
 and seed at 256. Not fixed: the select node with both trees' switch gates stays the stiffest node of the replay.
+
+**The replay stopped at a select node on a die of the sized detectors.** Selector bench in the CI run of 75478f7
+(attempt 1 of Die static error), ff, seed three: the replay stopped on a step too small at osel0_q at 19.52 ns at
+256 steps a period, so the sign-off run took no DNL, INL, split or die error from ff and failed. The same replay at
+320 steps a period ran through (DNL +0.423 / -0.443 LSB, INL +1.030 / -1.294 LSB, from that run's recorded taps).
+Cause: the stiff select node, as above, with that die's taps. Fix: a replay that stops on a step too small is
+repeated at 320 and then 400 steps a period, and the count used is printed with the seed.
 
 **The walk and the composed bench differ at the tree paths' codes.** The walk at ff with seed one (`make selector`,
 9,178 CPU seconds at 4e35c0c and 4,961 at d83c6d2, the same figures) and the composed bench on the same die agree

@@ -18,9 +18,13 @@ three seeds, run on the same deck, check the sum. On the first design at tt, sev
 gave shifts within 10% of those read over cycles 2 to 5 (the shorter read is the larger), and the open-loop lock
 itself is not a settled figure, so the nominal offset is the detector bench's.
 
-## The design before: the spread
+## The design as built: the spread
 
-Runs of the spread bench on the design of 71f6952 (schematic), standard deviations in ps:
+In the CI run of 3b47b59 (the design as built, schematic) the row reads 7.09, 7.85 and 6.92 ps at tt, ss and ff, and
+7.98 ps at ss with doubled wire loads, each time seed three's rising edge; seeds one and two stay within -1.09 to
++1.77 ps at the three corners.
+
+Runs of the spread bench on the design as built (that of 71f6952, schematic), standard deviations in ps:
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -42,8 +46,8 @@ With the line the standard deviation is 3.66, 3.79 and 3.86 ps; the fifteen dies
 first step gave 4.30, 4.59 and 4.82 ps for the mean of both edges (Blocks document, Delay line), and fifteen samples
 bound a sigma only to about +-35%. The largest single devices at tt were the detectors' pmos return chain (Nmir 1.06
 to 1.15 ps a sigma, Nps 0.92 to 0.99, Npd 0.85 to 0.93), the core's reference devices No1 and No2 (0.70 to 0.85)
-and the pump's standing sources (0.74 each). The budget at the worst corner (ss) was 1.47 + 0.15 + 3 x 3.79 = 13.0
-ps against 2.5.
+and the pump's standing sources (0.74 each). The budget at the worst corner (ss) is 1.30 + 0.15 + 3 x 3.79 = 12.8
+ps against 2.5, with the nominal read after 40 preset cycles (1.47 after 14).
 
 The seeds against the sum of the sensitivities (open loop, ps): tt +0.38 / +0.50, -1.64 / -1.74, -0.49 / 0.00 for
 alder, birch and cedar; at ff cedar read -0.01 summed against +0.93 run, so at ff the sum is a first-order figure.
@@ -76,11 +80,12 @@ every pump-referred offset, but a 192-fin limiter on a 60 uA tail made the pump 
 integrating capacitors then rose with the steering gain, so that the loop gain a cycle and the retention hold (the
 logic's trims keep their bandwidth, because the gain over C is what the table sets).
 
-Attempt 1 is I, as built: the detector's sources are one unit (128 fins, 168 nm, 0.83 kohm of degeneration, 120
+Attempt 1 is I: the detector's sources are one unit (128 fins, 168 nm, 0.83 kohm of degeneration, 120
 uA) and a pmos return and diode of 256 fins at 504 nm; the core at 120 uA into 2.5 kohm, its pairs at 64 fins; the
 limiter pair at 192 fins on a 120 uA tail into 2.075 kohm; the pump's standing sources at 1536 fins and steering
 pairs at 96; C at 128 fF. The taps' padding lost the 96 fins of gate that the detectors' larger inputs add to each
-output.
+output, fin for fin, although a 42 nm slvt input carries more gate charge a fin than a 21 nm lvt padding fin: the
+line's lock control at tt moved from -0.043 to -0.054 V, about 2.5% more delay.
 
 With 40 preset cycles in the detector bench (Design failures, Detectors and pump), this design reads, at tt, ss
 and ff: nominal +0.73, +1.11 and +0.40 ps, worst seed (alder) +1.55, +2.41 and +1.40 ps, retention 0.671, 0.896
@@ -100,7 +105,7 @@ over cycles 2 to 5 shows, as the model's steering gain does (model_steering_gain
 | line, sigma | 0.75 | 0.62 | 0.97 |
 | nominal + 0.15 + 3 sigma | 5.65 | 6.48 | 6.34 |
 
-The spread fell 2.2 to 2.6 times and the budget at ss from 13.0 to 6.48 ps, against 2.5. Not met.
+The spread fell 2.2 to 2.6 times and the budget at ss from 12.8 to 6.48 ps, against 2.5.
 
 What is left is spread over every group (core pairs 0.87 to 1.08 ps, steering pairs 0.52 to 0.76, limiter 0.45 to
 0.74, pump standing sources and tails 0.36 to 0.62, the line 0.62 to 0.97), so another factor of 2.6 by area alone
@@ -109,3 +114,34 @@ taps and the integrator. Ways not yet tried: one bias for both detectors, so tha
 move one against the other; the core's reference devices (No1, No2, the largest single devices) on their own
 larger copy of the input pair; and an offset that the loop itself cancels, such as swapping the detectors' roles
 from cycle to cycle, which changes the architecture and needs its review.
+
+### Result in CI, and why it was not taken
+
+CI on a clean clone of 75478f7 (this attempt, empty HOME) ran every row. From its sign-off rows (schematic):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| die_static_error, worst rising edge over seeds one to three (ps) | 2.70 | 2.77 | no value |
+| seed three's end tap, mean of both edges (ps) | +3.19 | +3.31 | |
+| DNL over the seeds (LSB) | +0.433 / -0.455 | +0.498 / -0.487 | |
+| INL over the seeds (LSB) | +0.963 / -1.151 | +1.066 / -1.166 | |
+| detector_offset, worst seed (ps) | 1.55 | 2.41 | 1.40 |
+| static_phase_error, loop (ps) | 1.48 | 2.24 | 1.57 |
+| model_agreement at 3.2 / 1.6 GHz (%) | 9.6 / 12.3 | 20.4 / 11.9 | 15.7 / 12.9 |
+| power at 3.2 GHz (mW) | 15.82 | 14.44 | 20.84 |
+
+At ss with doubled wire loads DNL read +0.588 / -0.544 and INL +1.204 / -1.413 LSB, and model_agreement 23.0%. The
+selector at ff gave no value: seed three's replay stopped on a step too small at the select node osel0_q (Design
+failures, Selector). The bandwidth row read fref/19.0 at tt, under its 20, where the design as built reads 23.4.
+
+So the attempt met die_static_error at tt and ss and brought DNL and INL within their limits at both, but two rows
+met before failed: bandwidth at tt, because the model takes the pump bench's steering gain, which rose more on the
+pump bench's own taps than C, and model_agreement at ss (20.4% against 20), because the closed loop on the line's
+taps slowed at ss (retention 0.896 against 0.829) while the model's gain did not. The model's agreement fell at
+every corner and reference (9.6 to 20.4% against 0.3 to 10.5%). The attempt is not taken: the detectors and pump are
+those of 71f6952 again, and die_static_error stays in signoff/pending. The cells of this attempt are those of commit
+f929e83.
+
+Next: hold the closed loop's near-lock retention at each corner, not the open loop's rate, when C follows the
+steering gain (the model's steering gain, model_steering_gain in signoff/pending, is the same gap), and check the
+bandwidth from the pump bench's gain before CI.
