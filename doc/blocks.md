@@ -192,9 +192,9 @@ of squares of the detectors', pump's and line's sigmas, against the plan's 2.5 p
 
 | ps | tt | ss | ff |
 |---|---|---|---|
-| nominal, as built (40 preset cycles at ss; the CI run of 0e8fe70 at tt and ff) | 0.90 | 1.30 | 0.50 |
+| nominal, as built (40 preset cycles, the CI run of 3b47b59) | 0.85 | 1.30 | 0.48 |
 | sigma, as built | 3.66 | 3.79 | 3.86 |
-| budget, as built | 12.03 | 12.82 | 12.23 |
+| budget, as built | 11.98 | 12.82 | 12.21 |
 | nominal, attempt 1 (40 preset cycles) | 0.73 | 1.11 | 0.40 |
 | sigma, attempt 1 | 1.59 | 1.74 | 1.93 |
 | budget, attempt 1 | 5.65 | 6.48 | 6.34 |
