@@ -585,8 +585,10 @@ def from_model(folder, header, cells, fref, from_lock=False):
         # the detectors' steering gain depends on the period, so the pump is characterised at the run's reference,
         # and the line at every level only in the band that the search keeps
         binary = model.build(folder / "model")
-        parameters, _ = model.characterise_kept(folder / "blocks", header, cells, fref,
-                                                lambda fitted: int(model.search(binary, fitted, fref)["band"]), JOBS)
+        searched, _ = model.characterise_kept(folder / "blocks", header, cells, fref,
+                                              lambda fitted: int(model.search(binary, fitted, fref)["band"]), JOBS)
+        point = model.held_loop(folder / "held", header, cells, binary, searched, fref, JOBS)
+        parameters = model.lagged(searched, [point])
         found = model.search(binary, parameters, fref)
         band, trim = int(found["band"]), int(found["trim"])
         x, y, slopes = (parameters[f"line.{band}.{key}"] for key in ("x", "y", "slope"))

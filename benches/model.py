@@ -18,8 +18,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches" / "block"))
+
+from measure import MeasureError, lag  # noqa: E402
 
 MODEL = ROOT / "model"
 SOURCES = ["parameters", "line", "bias", "detector", "pump", "phase_window", "divider", "rc_timer", "retime",
@@ -38,6 +41,9 @@ SCAN_POINTS = 33
 SCAN_RESOLUTION_HZ = 2e6
 STEP_V = 0.002
 STEP_CYCLES = 64
+NEAR_LOCK_FLOOR = 1e-4
+# the lag moves the loop's root fast near critical damping, so the bandwidth is printed at these shares of it too
+LAG_SHARES = (0.9, 1.1)
 # a band whose slow rail is this much late is late under force_slow, whatever the window and the rail's extrapolation
 SEARCH_MARGIN_PS = 10.0
 # the window's edges for one reference's search, at the plan's 1 ps for a short block bench
@@ -139,6 +145,7 @@ def check_pump(data):
             "icp_over_ibias": [numbers(row, f"pump icp_over_ibias band {band}", len(trims), 1e-4, 100)
                                for band, row in enumerate(ratios)],
             "steer": steer_table(field(data, "steer_table", "pump")),
+            "lag": lag_table(data["lag_table"]) if "lag_table" in data else None,
             "offset_ps": number(field(data, "offset_ps", "pump"), "pump offset_ps", -100, 100),
             "force_v_per_ns": {side: number(field(force, side, "pump force_v_per_ns"), f"pump force {side}")
                                for side in ("slow", "fast")},
@@ -161,6 +168,17 @@ def steer_table(rows):
              for period, gain in rows]
     if any(later[0] <= earlier[0] for earlier, later in zip(table, table[1:])):
         raise ModelError(f"pump steer_table periods must rise: {rows}")
+    return table
+
+
+def lag_table(rows):
+    """The loop's lag in reference cycles against the period, in rising period."""
+    if not isinstance(rows, list) or not rows or not all(isinstance(row, list) and len(row) == 2 for row in rows):
+        raise ModelError(f"pump lag_table must list [period_s, cycles] pairs: {rows}")
+    table = [(number(period, "pump lag period", 1e-12, 1e-6), number(cycles, "pump lag", 0, lag.LONGEST_LAG))
+             for period, cycles in rows]
+    if any(later[0] <= earlier[0] for earlier, later in zip(table, table[1:])):
+        raise ModelError(f"pump lag_table periods must rise: {rows}")
     return table
 
 
@@ -318,6 +336,10 @@ def fit(line, pump, rc, window, drift=None):
         parameters[f"pump.ratio.{band}"] = row
     parameters["pump.steer_period_ps"] = [period * 1e12 for period, _ in pump["steer"]]
     parameters["pump.steer_gain"] = [gain for _, gain in pump["steer"]]
+    if not pump.get("lag"):
+        raise ModelError("the pump has no lag table")
+    parameters["pump.lag_period_ps"] = [period * 1e12 for period, _ in pump["lag"]]
+    parameters["pump.lag_cycles"] = [cycles for _, cycles in pump["lag"]]
     for key in ("hold_v_per_ns", "sign"):
         parameters[f"pump.{key}"] = [pump[key]]
 
@@ -332,6 +354,25 @@ def fit(line, pump, rc, window, drift=None):
     return parameters
 
 
+def unlagged(pump):
+    """The pump's characterisation with no lag, for a search alone: the search's band, trim and lock control depend on
+    the line, rc and window, not on the loop's gain or lag."""
+    return {**pump, "lag": [(pump["steer"][0][0], 0.0)]}
+
+
+def lagged(parameters, points):
+    """The parameters with the steering gain and the lag of the open-loop step points, straight between them by
+    period."""
+    if not points:
+        raise ModelError("no open-loop step point")
+    ordered = sorted(points, key=lambda point: 1 / point["fref"])
+    return {**parameters,
+            "pump.steer_period_ps": [1e12 / point["fref"] for point in ordered],
+            "pump.steer_gain": [point["steer"] for point in ordered],
+            "pump.lag_period_ps": [1e12 / point["fref"] for point in ordered],
+            "pump.lag_cycles": [point["lag"] for point in ordered]}
+
+
 def write_parameters(parameters, path):
     lines = []
     for name, values in parameters.items():
@@ -343,27 +384,31 @@ def write_parameters(parameters, path):
 
 # measurement
 
-def retention(deviations, floor=1e-6):
-    """Per-cycle retention r of a first-order decay, least squares of d[n+1] = r d[n]."""
-    values = [number(value, "deviation") for value in deviations]
-    if len(values) < 3:
-        raise ModelError(f"retention needs three or more cycles, got {len(values)}")
-    largest = max(abs(value) for value in values)
-    if largest == 0:
-        raise ModelError("the step left no deviation")
-    pairs = [(now, after) for now, after in zip(values, values[1:]) if abs(now) > floor * largest]
-    if len(pairs) < 2:
-        raise ModelError("the deviation vanished within one cycle")
-    r = sum(now * after for now, after in pairs) / sum(now * now for now, _ in pairs)
-    if not 0 < r < 1:
-        raise ModelError(f"retention {r:.4f} is not a decay")
-    return r
+def retention(deviations):
+    """The dominant root of the lagged law fitted to a decay whose control and line start consistent, with the
+    fitted gain and lag."""
+    try:
+        return lag.fit_law(deviations)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def fref_over_bw(r):
     if not 0 < r < 1:
         raise ModelError(f"retention {r} is not a decay")
     return 2 * math.pi / -math.log(r)
+
+
+def law_gain(parameters, band, trim, vd):
+    """4 Icp K_DL / C of the model's blocks at a band, trim and control, without the steering gain."""
+    x, y, slopes = (parameters[f"line.{band}.{key}"] for key in ("x", "y", "slope"))
+    k_dl = -(hermite(x, y, slopes, vd + 1e-6) - hermite(x, y, slopes, vd - 1e-6)) / 2e-6 * 1e-12
+    ibias = hermite(parameters["bias.x"], parameters["bias.y"], parameters["bias.slope"], vd) * 1e-6
+    ratio = ratio_at(parameters["pump.trims"], parameters[f"pump.ratio.{band}"], trim)
+    gain = parameters["pump.sign"][0] * 4 * ibias * ratio * k_dl / parameters["pump.c_farad"][0]
+    if not gain > 0:
+        raise ModelError(f"band {band}, trim {trim}, vd {vd:+.4f} V: the blocks' law gives no loop gain ({gain:+.4g})")
+    return gain
 
 
 # model build and runs
@@ -523,9 +568,40 @@ def step_response(binary, parameters, fref, step_v=STEP_V, cycles=STEP_CYCLES):
         raise ModelError("step: too few traced cycles")
     deviations = [kicked["error_deg"] - still["error_deg"]
                   for kicked, still in zip(stepped.reference[1:cycles + 1], quiet.reference[1:cycles + 1])]
-    result["retention"] = retention(deviations)
-    result["fref_over_bw"] = fref_over_bw(result["retention"])
+    found = retention(near_lock(deviations))
+    result |= {"retention": found["retention"], "complex": found["complex"], "fitted_gain": found["gain"],
+               "fitted_lag": found["lag"], "fref_over_bw": fref_over_bw(found["retention"])}
     return result
+
+
+def near_lock(deviations, floor=NEAR_LOCK_FLOOR):
+    """The part of a decay before it falls under floor of its largest deviation, where the model's rounding
+    would take over the fit."""
+    largest = max((abs(value) for value in deviations), default=0.0)
+    if not largest > 0:
+        raise ModelError("the step left no deviation")
+    last = max(index for index, value in enumerate(deviations) if abs(value) >= floor * largest)
+    return deviations[:last + 1]
+
+
+def held_loop(folder, header, netlist, binary, parameters, fref, jobs=1):
+    """Held gain and lag of the line, detectors and pump from the open-loop step bench at the band, trim and lock
+    control that the model's search keeps at fref, and the steering gain that gives the model the held gain."""
+    import open_loop
+    found = search(binary, parameters, fref)
+    band, trim, vd = int(found["band"]), int(found["trim"]), float(found["vd_lock"])
+    try:
+        step = open_loop.step(Path(folder), header, netlist, fref, band, trim, vd,
+                              open_loop.line_common_mode(header), jobs)
+    except MeasureError as error:
+        raise ModelError(f"open-loop step at {fref / 1e9:g} GHz: {error}") from None
+    point = {"fref": fref, "band": band, "trim": trim, "vd": vd, "gain": step["gain"], "lag": step["lag"],
+             "lag_ns": step["lag"] / fref * 1e9, "sumlevel": step["sumlevel"],
+             "steer": step["gain"] / law_gain(parameters, band, trim, vd)}
+    print(f"open-loop step at {fref / 1e9:g} GHz, band {band}, trim {trim}, vd {vd:+.4f} V: held gain "
+          f"{point['gain']:.4f}, lag {point['lag']:.3f} cycles ({point['lag_ns']:.3f} ns), steering gain "
+          f"{point['steer']:.3f} of the law, summing nodes at {point['sumlevel']:g} vdd")
+    return point
 
 
 def kept_band(binary, parameters, fref):
@@ -644,9 +720,8 @@ def characterise(folder, header, netlist, jobs=2, drift=False):
                 lines[f"line_{end_temp:g}c_{end_vdd:g}v"] = ("--temp", f"{end_temp:g}", "--vdd", f"{end_vdd:g}",
                                                              f"--levels={DRIFT_LEVELS}", "--bands", DRIFT_BANDS)
     tasks = {name: (block_bench, "line.py", arguments, folder / name) for name, arguments in lines.items()}
-    # the steering gain rises as the period shrinks, so the model takes it at both ends of the operating range
-    steering = ("--fref", f"{OPERATING_HZ[1]:.6g}", "--steer-fref", f"{OPERATING_HZ[0]:.6g}")
-    tasks["pump"] = (block_bench, "pump.py", steering, folder / "pump")
+    # the steering gain and the lag come from the open-loop step bench at both ends of the operating range
+    tasks["pump"] = (block_bench, "pump.py", ("--fref", f"{OPERATING_HZ[1]:.6g}"), folder / "pump")
     tasks["rc"] = (block_bench, "rc.py", (), folder / "rc")
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {name: pool.submit(function, script, arguments, path, header, netlist)
@@ -695,6 +770,7 @@ def characterise_kept(folder, header, netlist, fref, keep, jobs=2):
         raw = {name: future.result() for name, future in futures.items()}
     first = raw["line"]
     pump, rc, window = check_pump(raw["pump"]), check_rc(raw["rc"]), check_window(raw["window"])
+    pump = unlagged(pump)
     band = keep(fit(first, pump, rc, window))
     tried = []
     while band not in tried:
@@ -774,9 +850,19 @@ def bandwidth_figures(binary, parameters, problems):
                     problems.append(f"band {band} {end} end {fref / 1e9:.4f} GHz: "
                                     f"the step run kept band {result['band']}")
                     continue
+                shares = []
+                for share in LAG_SHARES:
+                    try:
+                        moved = step_response(binary, {**parameters, "pump.lag_scale": [share]}, fref)
+                        shares.append(f"{1 - moved['retention']:.4f}")
+                    except ModelError as error:
+                        shares.append(f"none ({error})")
                 print(f"band {band} {end} end of {low / 1e9:.4f} to {high / 1e9:.4f} GHz at {fref / 1e9:.4f} GHz: "
                       f"trim {result['trim']}, rc_count {result['rc_count']}, vd {result['vd_lock']:+.4f} V, "
-                      f"retention {result['retention']:.4f}")
+                      f"retention {result['retention']:.4f}{' (complex)' if result['complex'] else ''}, fitted gain "
+                      f"{result['fitted_gain']:.4f} and lag {result['fitted_lag']:.3f} cycles, 1 - r "
+                      f"{1 - result['retention']:.4f}, at " + " and ".join(f"{share:g}" for share in LAG_SHARES)
+                      + " of the lag " + " and ".join(shares))
                 print(f"fref_over_bw = {result['fref_over_bw']:.3f}")
                 values.append(result["fref_over_bw"])
     return values
@@ -794,11 +880,11 @@ def lock_figures(binary, parameters, problems):
         print(f"lock_cycles = {result['lock_cycles']}")
 
 
-def drift_figures(binary, data, problems):
+def drift_figures(binary, data, points, problems):
     held, margins = True, []
     for first, second in ((0, 1), (1, 0)):
         start, end = data["ends"][first], data["ends"][second]
-        parameters = fit(start, data["pump"], data["rc"], data["window"], drift=end)
+        parameters = lagged(fit(start, unlagged(data["pump"]), data["rc"], data["window"], drift=end), points)
         for fref in OPERATING_HZ:
             label = (f"drift from {start['temp']:g} C, {start['vdd']:g} V to {end['temp']:g} C, {end['vdd']:g} V "
                      f"at {fref / 1e9:g} GHz")
@@ -842,10 +928,13 @@ def main():
             delays = data["line"]["bands"][band]["delay_ps"]
             print(f"line band {band}: {min(delays):.1f} to {max(delays):.1f} ps over the tuning levels")
         binary = build(folder)
-        parameters = fit(data["line"], data["pump"], data["rc"], data["window"])
+        searched = fit(data["line"], unlagged(data["pump"]), data["rc"], data["window"])
+        points = [held_loop(folder / "held" / f"{fref / 1e9:g}g", header, netlist, binary, searched, fref, args.jobs)
+                  for fref in OPERATING_HZ]
+        parameters = lagged(searched, points)
         bandwidth_figures(binary, parameters, problems)
         lock_figures(binary, parameters, problems)
-        drift_figures(binary, data, problems)
+        drift_figures(binary, data, points, problems)
     except ModelError as error:
         problems.append(str(error))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -25,6 +25,7 @@ FINE_STEP = 0.0005
 # a fit whose residual keeps more than this share of the signal does not follow the law
 WORST_RESIDUAL = 0.35
 FEWEST_EQUATIONS = 6
+TIE = 1e-12
 
 
 def weights(lag):
@@ -54,7 +55,7 @@ def dominant(gain, lag):
     """The root of largest modulus; of a complex pair, the one with positive imaginary part."""
     roots = np.roots(polynomial(gain, lag))
     largest = max(abs(root) for root in roots)
-    near = [root for root in roots if abs(root) > largest * (1 - 1e-9)]
+    near = [root for root in roots if abs(root) >= largest * (1 - 1e-9)]
     return max(near, key=lambda root: root.imag)
 
 
@@ -68,11 +69,16 @@ def retention(gain, lag):
     return float(abs(root)), is_complex(root)
 
 
-def ringing_gain(lag, highest=2.0):
-    """The least gain at which the dominant root turns complex, or infinity where it stays real up to highest."""
-    if not is_complex(dominant(highest, lag)):
+def ringing_gain(lag, highest=2.0, steps=400):
+    """The least gain at which the dominant root turns complex, or infinity where it stays real up to highest.
+
+    At short lags the roots turn real again at higher gains, so the first complex gain is found on a grid before it
+    is bisected."""
+    grid = [highest * (index + 1) / steps for index in range(steps)]
+    first = next((index for index, gain in enumerate(grid) if is_complex(dominant(gain, lag))), None)
+    if first is None:
         return math.inf
-    low, high = 0.0, highest
+    low, high = (grid[first - 1] if first else 0.0), grid[first]
     for _ in range(60):
         middle = (low + high) / 2
         if is_complex(dominant(middle, lag)):
@@ -97,15 +103,19 @@ def _filtered(source, lag):
 
 
 def _best(equations, lags):
-    found = None
+    """The fit of least residual; of fits that tie within rounding, the shortest lag, since a sequence of one mode
+    fits many lags exactly."""
+    fits = []
     for lag in lags:
         try:
-            fitted = equations(lag)
+            fits.append(equations(lag))
         except MeasureError:
             continue
-        if found is None or fitted["sse"] < found["sse"]:
-            found = fitted
-    return found
+    if not fits:
+        return None
+    least = min(fitted["sse"] for fitted in fits)
+    energy = max(float(np.dot(fitted["signal"], fitted["signal"])) for fitted in fits)
+    return next(fitted for fitted in fits if fitted["sse"] <= least + TIE * energy)
 
 
 def _search(equations):
@@ -113,8 +123,8 @@ def _search(equations):
     if coarse is None:
         raise MeasureError("no lag gives enough equations to fit")
     centre = coarse["lag"]
-    fine = np.arange(max(0.0, centre - GRID_STEP), min(LONGEST_LAG, centre + GRID_STEP) + FINE_STEP / 2, FINE_STEP)
-    return _best(equations, fine) or coarse
+    fine = np.clip(np.arange(centre - GRID_STEP, centre + GRID_STEP + FINE_STEP / 2, FINE_STEP), 0.0, LONGEST_LAG)
+    return _best(equations, np.unique(fine)) or coarse
 
 
 def _checked(values, what):
@@ -157,8 +167,10 @@ def fit_law(errors):
         return {"lag": float(lag), "gain": float(solution[0]), "static": float(solution[1]),
                 "sse": float(np.dot(residual, residual)), "equations": len(change), "signal": change}
 
-    if len(error) < FEWEST_EQUATIONS + 2:
-        raise MeasureError(f"retention: {len(error)} cycles, at least {FEWEST_EQUATIONS + 2} are needed")
+    # every lag up to the longest must be fitted, or a short sequence would choose among the short lags alone
+    needed = FEWEST_EQUATIONS + int(LONGEST_LAG) + 2
+    if len(error) < needed:
+        raise MeasureError(f"retention: {len(error)} cycles, at least {needed} are needed")
     found = _search(equations)
     share = _quality(found, found["signal"], "retention")
     if not found["gain"] > 0:
@@ -166,8 +178,10 @@ def fit_law(errors):
     root = dominant(found["gain"], found["lag"])
     if not abs(root) < 1:
         raise MeasureError(f"retention: the fitted law grows ({abs(root):.4f} a cycle)")
-    return {"gain": found["gain"], "lag": found["lag"], "retention": float(abs(root)), "complex": is_complex(root),
-            "residual_share": share, "equations": found["equations"]}
+    if not is_complex(root) and root.real <= 0:
+        raise MeasureError(f"retention: the fitted law changes sign every cycle (root {root.real:+.4f})")
+    return {"gain": found["gain"], "lag": found["lag"], "static": found["static"], "retention": float(abs(root)),
+            "complex": is_complex(root), "residual_share": share, "equations": found["equations"]}
 
 
 def fit_step(increments, control):
@@ -180,6 +194,9 @@ def fit_step(increments, control):
         raise MeasureError(f"step: {len(change)} increments against {len(held)} controls")
     if not np.any(held):
         raise MeasureError("step: the held control never moves")
+    needed = FEWEST_EQUATIONS + int(LONGEST_LAG) + 1
+    if len(change) < needed:
+        raise MeasureError(f"step: {len(change)} cycles, at least {needed} are needed")
 
     def equations(lag):
         history, first = _filtered(held, lag)

@@ -11,7 +11,8 @@ module pump (
   input  real        period_ps,
   input  logic       preset,
   input  real        preset_vd,
-  output real        vd
+  output real        vd,
+  output real        seen
 );
 
   real capacitance;
@@ -29,6 +30,12 @@ module pump (
   real period_ns;
   real trims[$];
   real ratios[$];
+  real lag_periods[$];
+  real lag_cycles[$];
+  real lag_scale;
+  real history[4];
+  real lag_now;
+  int whole;
 
   initial begin
     capacitance = parameters::value("pump.c_farad");
@@ -50,7 +57,13 @@ module pump (
     for (int b = 0; b < 6; b++)
       for (int i = 0; i < trims.size(); i++)
         ratios.push_back(parameters::value($sformatf("pump.ratio.%0d", b), i));
+    for (int i = 0; i < parameters::count("pump.lag_cycles"); i++) begin
+      lag_periods.push_back(parameters::value("pump.lag_period_ps", i));
+      lag_cycles.push_back(parameters::value("pump.lag_cycles", i));
+    end
+    lag_scale = parameters::present("pump.lag_scale") ? parameters::value("pump.lag_scale") : 1.0;
     vd = 0.0;
+    for (int i = 0; i < 4; i++) history[i] = 0.0;
   end
 
   // icp over ibias for each band, straight between the characterised trims
@@ -75,6 +88,22 @@ module pump (
          + (period - steer_periods[i]) / (steer_periods[i + 1] - steer_periods[i]) * (steer_gains[i + 1] - steer_gains[i]);
   endfunction
 
+  // the lag straight between the characterised periods, held beyond them
+  function automatic real lag(real period);
+    int i = 0;
+    int last = lag_cycles.size() - 1;
+    if (last < 0) return 0.0;
+    if (last == 0 || period <= lag_periods[0]) return lag_cycles[0];
+    if (period >= lag_periods[last]) return lag_cycles[last];
+    while (i < last - 1 && period > lag_periods[i + 1]) i++;
+    return lag_cycles[i]
+         + (period - lag_periods[i]) / (lag_periods[i + 1] - lag_periods[i]) * (lag_cycles[i + 1] - lag_cycles[i]);
+  endfunction
+
+  function automatic real past(int cycles);
+    return cycles == 0 ? vd : history[cycles - 1];
+  endfunction
+
   function automatic real toward(real from, real rail, real step);
     if (from < rail) return from + step < rail ? from + step : rail;
     return from - step > rail ? from - step : rail;
@@ -90,6 +119,22 @@ module pump (
   assign icp_ua = ibias_ua * ratio($countones(band_therm), int'(trim));
   assign current_ua = steering(period_ps) * icp_ua * (steer - 4.0 * zero_ps / period_ps);
   assign period_ns = period_ps * 1e-3;
+
+  // the line and bias see the control through the lag: whole cycles of the history and a share of the next
+  always_comb begin
+    lag_now = lag_scale * lag(period_ps);
+    lag_now = lag_now < 0.0 ? 0.0 : lag_now > 3.0 ? 3.0 : lag_now;
+    whole = int'($floor(lag_now));
+    if (whole > 2) whole = 2;
+    seen = (1.0 - (lag_now - whole)) * past(whole) + (lag_now - whole) * past(whole + 1);
+  end
+
+  // a preset leaves the control at rest at its value, so the history takes it too
+  always @(posedge clk)
+    if (preset)
+      for (int i = 0; i < 4; i++) history[i] <= preset_vd;
+    else
+      history <= '{vd, history[0], history[1], history[2]};
 
   always @(posedge clk)
     if (preset)

@@ -35,6 +35,7 @@ module strobe_model (
 );
 
   real ibias_ua;
+  real vd_seen;
   real steer_a;
   real steer_b;
   real range_low;
@@ -51,13 +52,13 @@ module strobe_model (
   // line and bias
   line delay_line (
     .band_therm(band_therm),
-    .vd(vd),
+    .vd(vd_seen),
     .drift(drift),
     .delay_ps(delay_ps)
   );
 
   bias bias_vi (
-    .vd(vd),
+    .vd(vd_seen),
     .drift(drift),
     .ibias_ua(ibias_ua)
   );
@@ -86,7 +87,8 @@ module strobe_model (
     .period_ps(period_ps),
     .preset(preset),
     .preset_vd(preset_vd),
-    .vd(vd)
+    .vd(vd),
+    .seen(vd_seen)
   );
 
   // end edge against the complement of tap0

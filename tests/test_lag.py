@@ -86,9 +86,7 @@ def test_retention_under_a_cycle(gain, lag):
 
 # least root of (1 - g + g f)^2 = 4 g f
 @pytest.mark.parametrize("lag", [
-    pytest.param(0.05, marks=pytest.mark.xfail(strict=True, reason=(
-        "ringing_gain looks for a complex root only at gain 2; below a lag of about 0.086 cycle the pair has "
-        "turned real again there, so it returns infinity in place of 0.668"))),
+    0.05,
     0.1, 0.4, 0.75, 0.99,
 ])
 def test_ringing_gain_under_a_cycle(lag):
@@ -101,10 +99,7 @@ def test_ringing_gain_at_whole_cycles():
 
 
 LAW_CASES = [
-    pytest.param(0.6, 0.0, marks=pytest.mark.xfail(strict=True, reason=(
-        "without lag a consistent start is one geometric decay, which every lag fits exactly; fit_law picks "
-        "among them by rounding noise, here gain 0.078 and 0.038 at lags 2.16 and 3.0, with retention 0.90 and "
-        "0.96 for a 0.4 decay"))),
+    (0.6, 0.0),
     (0.3, 0.35), (0.5, 0.6), (0.2, 1.0), (0.2, 1.35), (0.15, 2.2),
 ]
 
@@ -120,7 +115,6 @@ def test_fit_law_lagged_loop(gain, lag, offset):
     assert fitted["complex"] == ringing
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError, reason="fit_law fits the static term but leaves it out of its result")
 @pytest.mark.parametrize("offset", [0.0, 0.2])
 def test_fit_law_static_term(offset):
     # the law's constant is the gain times the offset
@@ -145,9 +139,7 @@ def test_fit_law_two_modes(first, second):
 
 @pytest.mark.parametrize("gain, lag, cycles", [
     (0.3, 0.35, 7),
-    pytest.param(0.2, 1.35, 8, marks=pytest.mark.xfail(strict=True, reason=(
-        "fit_law drops the lags a short sequence has too few equations for and fits the rest, so 8 cycles of a "
-        "1.35 cycle lag return lag 1.0 and gain 0.214 in place of failing"))),
+    (0.2, 1.35, 8),
 ])
 def test_fit_law_too_short(gain, lag, cycles):
     with pytest.raises(MeasureError):
@@ -173,9 +165,7 @@ def test_fit_law_growing(errors):
 
 @pytest.mark.parametrize("gain, lag", [
     (0.2, 0.0), (0.3, 0.45), (0.12, 1.8), (0.5, 2.65),
-    pytest.param(0.2, LONGEST_LAG, marks=pytest.mark.xfail(strict=True, reason=(
-        "the fine search around the longest lag steps to 3.0000000000000036, which weights rejects, so a lag "
-        "of 3 cycles comes back as 2.9995 with gain 0.2000058"))),
+    (0.2, LONGEST_LAG),
 ])
 def test_fit_step(gain, lag):
     control = held_control()

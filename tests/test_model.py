@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
 from model import ModelError  # noqa: E402
+from measure import lag  # noqa: E402
 
 NOMINAL = ROOT / "tests" / "cases" / "model" / "nominal.json"
 
@@ -147,12 +148,12 @@ def test_moved_line_holds_a_reversed_end_flat():
 @pytest.mark.parametrize("r", [0.25, 0.5, 0.83, 0.95])
 def test_retention_of_a_known_decay(r):
     for first in (2.0, -0.7):
-        assert model.retention([first * r ** n for n in range(40)]) == pytest.approx(r, abs=1e-9)
+        assert model.retention([first * r ** n for n in range(40)])["retention"] == pytest.approx(r, abs=1e-9)
 
 
 def test_retention_and_bandwidth_of_fref_over_35():
     r = math.exp(-2 * math.pi / 35)
-    assert model.fref_over_bw(model.retention([r ** n for n in range(60)])) == pytest.approx(35, rel=1e-9)
+    assert model.fref_over_bw(model.retention([r ** n for n in range(60)])["retention"]) == pytest.approx(35, rel=1e-9)
     assert model.fref_over_bw(r * r) == pytest.approx(17.5, rel=1e-9)
 
 
@@ -262,15 +263,25 @@ def binary(tmp_path_factory):
     return model.build(tmp_path_factory.mktemp("model"))
 
 
-def steering(parameters, fref):
-    periods, gains = parameters["pump.steer_period_ps"], parameters["pump.steer_gain"]
+def by_period(parameters, name, fref):
+    periods, values = parameters[f"pump.{name}_period_ps"], parameters[f"pump.{name}"]
     period = 1e12 / fref
     if period <= periods[0]:
-        return gains[0]
+        return values[0]
     if period >= periods[-1]:
-        return gains[-1]
+        return values[-1]
     i = max(index for index in range(len(periods) - 1) if periods[index] <= period)
-    return gains[i] + (period - periods[i]) / (periods[i + 1] - periods[i]) * (gains[i + 1] - gains[i])
+    return values[i] + (period - periods[i]) / (periods[i + 1] - periods[i]) * (values[i + 1] - values[i])
+
+
+def steering(parameters, fref):
+    return by_period({"pump.steer_period_ps": parameters["pump.steer_period_ps"],
+                      "pump.steer": parameters["pump.steer_gain"]}, "steer", fref)
+
+
+def lag_cycles(parameters, fref):
+    return by_period({"pump.lag_period_ps": parameters["pump.lag_period_ps"],
+                      "pump.lag": parameters["pump.lag_cycles"]}, "lag", fref)
 
 
 def loop_gain(parameters, band, trim, vd, fref):
@@ -288,11 +299,44 @@ def loop_gain(parameters, band, trim, vd, fref):
 def test_model_retention_matches_the_loop_equation(binary, fref):
     parameters = nominal_parameters()
     result = model.step_response(binary, parameters, fref)
-    expected = 1 - loop_gain(parameters, result["band"], result["trim"], result["vd_lock"], fref)
+    gain = loop_gain(parameters, result["band"], result["trim"], result["vd_lock"], fref)
+    expected, _ = lag.retention(gain, lag_cycles(parameters, fref))
     assert result["retention"] == pytest.approx(expected, rel=0.01)
     doubled = dict(parameters, **{"pump.c_farad": [parameters["pump.c_farad"][0] / 2]})
     faster = model.step_response(binary, doubled, fref)
-    assert 1 - faster["retention"] == pytest.approx(2 * (1 - result["retention"]), rel=0.05)
+    expected, _ = lag.retention(2 * gain, lag_cycles(parameters, fref))
+    assert faster["retention"] == pytest.approx(expected, rel=0.01)
+
+
+def test_model_gain_and_lag_come_back_at_3g2(binary):
+    # at 1.6 ghz the loop's fast root dies within a cycle, so the decay fixes its dominant root but not the lag
+    parameters = nominal_parameters()
+    result = model.step_response(binary, parameters, 3.2e9)
+    gain = loop_gain(parameters, result["band"], result["trim"], result["vd_lock"], 3.2e9)
+    assert result["fitted_gain"] == pytest.approx(gain, rel=0.02)
+    assert result["fitted_lag"] == pytest.approx(lag_cycles(parameters, 3.2e9), abs=0.03)
+
+
+def test_lag_scale_moves_the_model_lag(binary):
+    parameters = nominal_parameters()
+    longer = model.step_response(binary, {**parameters, "pump.lag_scale": [1.1]}, 3.2e9)
+    assert longer["fitted_lag"] == pytest.approx(1.1 * lag_cycles(parameters, 3.2e9), abs=0.03)
+
+
+def test_unlagged_and_lagged_parameters():
+    parameters = nominal_parameters()
+    points = [{"fref": 1.6e9, "steer": 0.9, "lag": 0.4}, {"fref": 3.2e9, "steer": 1.2, "lag": 0.8}]
+    moved = model.lagged(parameters, points)
+    assert moved["pump.lag_period_ps"] == pytest.approx([312.5, 625.0])
+    assert moved["pump.lag_cycles"] == [0.8, 0.4] and moved["pump.steer_gain"] == [1.2, 0.9]
+    assert model.lagged(parameters, points[::-1]) == moved
+    with pytest.raises(ModelError):
+        model.lagged(parameters, [])
+    pump = model.check_pump(model.read_json(NOMINAL, "nominal")["pump"])
+    assert model.unlagged(pump)["lag"] == [(pump["steer"][0][0], 0.0)]
+    with pytest.raises(ModelError, match="lag table"):
+        model.fit({**model.check_line(model.read_json(NOMINAL, "nominal")["line"])}, {**pump, "lag": None},
+                  {"t_rc_ns": 60.0}, {"early_ps": -4.0, "late_ps": 4.0})
 
 
 def test_settle_starts_at_the_preset_error(binary):
