@@ -24,6 +24,7 @@ import logic_power  # noqa: E402
 from measure import (MeasureError, Waves, divide_ratio, end_tap_record, lock_flag, read_waves,  # noqa: E402
                      release_time, settling_cycles, settling_error_pct)
 from measure.__main__ import frequency  # noqa: E402
+from measure import lag  # noqa: E402
 from measure.loop import loop_figures  # noqa: E402
 from measure.ripple import ripple_jitter, tone_amplitude  # noqa: E402
 from mismatch import MismatchError, mismatched  # noqa: E402
@@ -65,6 +66,9 @@ SLOW_END_DEG = 40.0
 FAST_EXTRA_DEG = 20.0
 RANGE_MARGIN = 0.1
 SETTLE_SHARE = 0.1
+# the near-lock retention is fitted from 20 degrees of the final error down to 0.05, where the crossings' rounding
+# is still small against the error
+NEAR_LOCK_DEG = (20.0, 0.05)
 STEPS_PER_CYCLE = 200
 # the kit's models stopped with 3.125 ps steps at ff within 0.4 ns of power-up, and at tt and 1.6 ghz 28 ns into
 # the run, and ngspice cannot retry a failed point of an osdi device, so no step is longer than this
@@ -415,6 +419,7 @@ def measure(folder, fref, cycles, model_errors):
             model = settling_cycles(model_errors[:len(errors)], SETTLE_SHARE)
             results |= {"settling_cycles_transistor": transistor, "settling_cycles_model": model,
                         "settling_error_pct": settling_error_pct(transistor, model)}
+            results |= retention_figures(errors, model_errors[:len(errors)])
     except MeasureError as error:
         raise BenchError(str(error)) from None
 
@@ -429,6 +434,19 @@ def measure(folder, fref, cycles, model_errors):
     if model_errors is not None:
         log.append("model error from release, deg: " + " ".join(f"{value:+.2f}" for value in model_errors[:len(errors)]))
     return results, log
+
+
+def retention_figures(transistor_errors, model_errors):
+    """Near-lock retention a cycle of the transistors and of the model, each the dominant root of the lagged law
+    fitted to its own settling, and their 1 - r apart as a share of the transistors'."""
+    found = {}
+    for name, errors in (("transistor", transistor_errors), ("model", model_errors)):
+        fitted = lag.fit_law(lag.near_lock(errors, *NEAR_LOCK_DEG))
+        found |= {f"retention_{name}": fitted["retention"], f"fitted_gain_{name}": fitted["gain"],
+                  f"fitted_lag_{name}": fitted["lag"]}
+    transistor, model = 1 - found["retention_transistor"], 1 - found["retention_model"]
+    found["retention_error_pct"] = abs(transistor - model) / transistor * 100
+    return found
 
 
 def measure_ripple(folder, fref, vdd, ripple):

@@ -25,7 +25,7 @@ FINE_STEP = 0.0005
 # a fit whose residual keeps more than this share of the signal does not follow the law
 WORST_RESIDUAL = 0.35
 FEWEST_EQUATIONS = 6
-TIE = 1e-12
+TIE = 1e-20
 
 
 def weights(lag):
@@ -216,3 +216,19 @@ def fit_step(increments, control):
     if not found["gain"] > 0:
         raise MeasureError(f"step: the pump moves vd with the control, gain {found['gain']:+.4f}")
     return {"gain": found["gain"], "lag": found["lag"], "residual_share": share, "equations": found["equations"]}
+
+
+def near_lock(errors, start, floor, final_cycles=16):
+    """The part of a settling that the law is fitted to: from the first cycle within start of the final value (the
+    mean of the last final_cycles) to the last cycle still floor or more from it."""
+    error = _checked(errors, "near lock")
+    if not 0 < floor < start:
+        raise MeasureError(f"near lock: the floor {floor} must lie between 0 and the start {start}")
+    if len(error) < final_cycles + 2:
+        raise MeasureError(f"near lock: {len(error)} cycles, at least {final_cycles + 2} are needed")
+    deviation = np.abs(error - np.mean(error[-final_cycles:]))
+    inside = np.flatnonzero(deviation <= start)
+    above = np.flatnonzero(deviation >= floor)
+    if not len(inside) or not len(above) or above[-1] <= inside[0]:
+        raise MeasureError(f"near lock: the settling never passes from {start:g} to {floor:g} of its final value")
+    return error[inside[0]:above[-1] + 1]

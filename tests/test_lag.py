@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.lag import (LONGEST_LAG, dominant, fit_law, fit_step, polynomial, retention,  # noqa: E402
+from measure.lag import (LONGEST_LAG, dominant, fit_law, fit_step, near_lock, polynomial, retention,  # noqa: E402
                          ringing_gain, weights)
 
 TIGHT = 1e-9
@@ -198,3 +198,36 @@ def test_fit_step_garbled():
     increments[20] = math.nan
     with pytest.raises(MeasureError):
         fit_step(increments, control)
+
+
+# near-lock window
+
+def settling(gain, lag, cycles=60, start=45.0, final=1.2):
+    return lagged_loop(gain, lag, cycles) / lagged_loop(gain, lag, cycles)[0] * start + final
+
+
+def test_near_lock_window_edges():
+    errors = settling(0.25, 0.6)
+    window = near_lock(errors, 15.0, 0.1)
+    deviation = np.abs(errors - 1.2)
+    first = int(np.argmax(deviation <= 15.0))
+    last = int(np.flatnonzero(deviation >= 0.1)[-1])
+    assert len(window) == last - first + 1
+    assert window[0] == errors[first] and window[-1] == errors[last]
+    assert abs(window[0] - 1.2) <= 15.0 < abs(errors[first - 1] - 1.2)
+
+
+def test_near_lock_fit_returns_the_loop():
+    fitted = fit_law(near_lock(settling(0.25, 0.6), 15.0, 0.1))
+    assert fitted["retention"] == pytest.approx(retention(0.25, 0.6)[0], abs=FITTED)
+
+
+@pytest.mark.parametrize("errors, start, floor", [
+    (settling(0.25, 0.6)[:10], 15.0, 0.1),
+    (np.full(40, 30.0), 15.0, 0.1),
+    (settling(0.25, 0.6), 0.1, 15.0),
+    (np.where(np.arange(60) == 3, math.nan, settling(0.25, 0.6)), 15.0, 0.1),
+])
+def test_near_lock_fails(errors, start, floor):
+    with pytest.raises(MeasureError):
+        near_lock(errors, start, floor)

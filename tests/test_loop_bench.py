@@ -232,3 +232,43 @@ def test_wrapper_holds_in_the_run_band_when_it_starts_at_lock(tmp_path):
     assert release == 2
     assert all(lines[edge][3:8:2] == ["00111", "21", "11"] for edge in range(1, release))
     assert all(lines[edge][3:8:2] == ["00111", "21", "00"] for edge in range(release, 24))
+
+
+# near-lock retention of transistors and model
+
+def settling(gain, lag_cycles, cycles=60, start=45.0, final=1.3):
+    from measure import lag
+    taps = lag.weights(lag_cycles)
+    control = [1.0] * 5
+    for _ in range(cycles):
+        seen = sum(weight * control[-1 - index] for index, weight in enumerate(taps))
+        control.append(control[-1] - gain * seen)
+    return [start * value + final for value in control[4:4 + cycles]]
+
+
+def test_retention_figures_of_known_loops():
+    from measure import lag
+    faster, slower = settling(0.28, 0.7), settling(0.236, 0.0)
+    found = loop.retention_figures(faster, slower)
+    r_transistor, r_model = lag.retention(0.28, 0.7)[0], 1 - 0.236
+    assert found["retention_transistor"] == pytest.approx(r_transistor, abs=1e-4)
+    assert found["retention_model"] == pytest.approx(r_model, abs=1e-4)
+    expected = abs((1 - r_transistor) - (1 - r_model)) / (1 - r_transistor) * 100
+    assert found["retention_error_pct"] == pytest.approx(expected, abs=0.05)
+
+    # the transistors' 1 - r is the reference, so the swapped pair gives another share
+    swapped = loop.retention_figures(slower, faster)
+    assert swapped["retention_error_pct"] == pytest.approx(expected * (1 - r_transistor) / (1 - r_model), abs=0.05)
+
+
+def test_retention_figures_of_one_loop_agree():
+    same = settling(0.25, 0.5)
+    assert loop.retention_figures(same, same)["retention_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_retention_figures_fail_on_a_short_or_garbled_settling():
+    from measure import MeasureError
+    with pytest.raises(MeasureError):
+        loop.retention_figures(settling(0.25, 0.5)[:12], settling(0.25, 0.5))
+    with pytest.raises(MeasureError):
+        loop.retention_figures(settling(0.25, 0.5), [float("nan")] * 60)
