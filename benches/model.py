@@ -729,7 +729,7 @@ def characterise(folder, header, netlist, jobs=2, drift=False):
         futures["window"] = pool.submit(window_bench, folder / "window", header, netlist)
         raw = {name: future.result() for name, future in futures.items()}
     data = {"line": check_line(raw["line"]), "pump": check_pump(raw["pump"]), "rc": check_rc(raw["rc"]),
-            "window": check_window(raw["window"]), "ends": []}
+            "window": check_window(raw["window"]), "ends": [], "raw": raw}
     if drift:
         for end_temp, end_vdd in DRIFT_ENDS:
             name = f"line_{end_temp:g}c_{end_vdd:g}v"
@@ -905,10 +905,25 @@ def drift_figures(binary, data, points, problems):
         problems.append("no drift case ran")
 
 
+def write_trim_inputs(folder, data, points):
+    """The trim table's inputs at this corner: the line, pump and rc characterisations, the window's edge and the
+    open-loop step points."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    note = "written by benches/model.py --trim-inputs from the block benches of one run (schematic)"
+    for name in ("line", "pump", "rc"):
+        (folder / f"{name}.json").write_text(json.dumps({"about": note, **data["raw"][name]}, indent=1) + "\n")
+    edge = (abs(data["window"]["early_ps"]) + abs(data["window"]["late_ps"])) / 2
+    (folder / "window.txt").write_text(f"{edge:.4f}\n")
+    steps = [{key: point[key] for key in ("fref", "band", "trim", "vd", "gain", "lag")} for point in points]
+    (folder / "step.json").write_text(json.dumps({"about": note, "points": steps}, indent=1) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
     parser.add_argument("--out", help="run folder outside signoff")
+    parser.add_argument("--trim-inputs", help="write the trim table's inputs of this corner into this folder")
     # signoff hands each command one core
     parser.add_argument("--jobs", type=int, default=1 if "SIGNOFF_DIR" in os.environ else 2)
     args = parser.parse_args()
@@ -932,6 +947,8 @@ def main():
         points = [held_loop(folder / "held" / f"{fref / 1e9:g}g", header, netlist, binary, searched, fref, args.jobs)
                   for fref in OPERATING_HZ]
         parameters = lagged(searched, points)
+        if args.trim_inputs:
+            write_trim_inputs(args.trim_inputs, data, points)
         bandwidth_figures(binary, parameters, problems)
         lock_figures(binary, parameters, problems)
         drift_figures(binary, data, points, problems)
