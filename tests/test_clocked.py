@@ -20,7 +20,7 @@ WINDOW = ["window_early_ps", "window_late_ps", "window_width_ps", "window_centre
 
 def test_figures_of_a_known_log():
     log = "sweep: offset -20 ps early 1 late 0\nwindow_early_ps = -4.45\nwindow_late_ps = 4.5\n" \
-          "window_width_ps = 8.95\nwindow_centre_ps = 0.025\n"
+          "window_width_ps = 8.95\nwindow_centre_ps = 0.025\nclocked bench done\n"
     found, problems = clocked.check(log, 0, WINDOW)
     assert problems == []
     assert found["window_early_ps"] == pytest.approx(-4.45)
@@ -28,12 +28,27 @@ def test_figures_of_a_known_log():
 
 
 def test_garbled_or_failed_logs_fail():
-    good = "window_early_ps = -4.45\nwindow_late_ps = 4.5\nwindow_width_ps = 8.95\nwindow_centre_ps = 0.025\n"
+    good = "window_early_ps = -4.45\nwindow_late_ps = 4.5\nwindow_width_ps = 8.95\nwindow_centre_ps = 0.025\n" \
+           "clocked bench done\n"
     assert clocked.check(good, 1, WINDOW)[1]
     assert clocked.check(good.replace("8.95", "abc"), 0, WINDOW)[1] == ["figure window_width_ps missing"]
     assert clocked.check(good.replace("8.95", "nan"), 0, WINDOW)[1] == ["figure window_width_ps is nan"]
     assert clocked.check("error: ref or end edge missing\n" + good, 0, WINDOW)[1]
     assert clocked.check("", 0, WINDOW)[1]
+
+
+def test_a_log_without_the_end_marker_fails():
+    cut = "window_early_ps = -4.45\nwindow_late_ps = 4.5\nwindow_width_ps = 8.95\nwindow_centre_ps = 0.025\n"
+    message = "ngspice stopped before the end of the deck, no 'clocked bench done' in its output"
+    assert clocked.check(cut, 0, WINDOW)[1] == [message]
+    assert clocked.check(cut + 'Error on line 140: echo "clocked bench done"\n', 0, WINDOW)[1][-1] == message
+
+
+@pytest.mark.parametrize("name", sorted(clocked.BENCHES))
+def test_every_clocked_deck_ends_with_the_marker(name):
+    deck = (ROOT / "benches" / "block" / clocked.BENCHES[name][0]).read_text()
+    control = deck.split("\n.control\n", 1)[1].split("\n.endc\n", 1)[0]
+    assert control.splitlines()[-1] == 'echo "clocked bench done"'
 
 
 # a stand-in window with known, unequal edges replaces the transistor one, and the deck's own sweep and

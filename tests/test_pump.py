@@ -7,8 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "block"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import pump  # noqa: E402
+from ngspice_stand_in import ngspice_on_path  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "pump"
 
@@ -74,3 +76,34 @@ def test_force_figures_of_a_made_up_run():
     assert found["fast_v_per_ns"] == pytest.approx(0.6, rel=1e-6)
     assert found["slow_v_per_ns"] == pytest.approx(-0.5, rel=1e-6)
     assert (found["rail_slow"], found["rail_fast"]) == pytest.approx((-0.6, 0.55))
+
+
+# end markers
+
+HOLD_LOG = "result vd_v 0.3512\nresult apart_v 0.0011\nresult drift_v_per_ns 0.002\nresult end_ns 1.2\n"
+
+
+def hold_run(tmp_path, monkeypatch, stdout):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    ngspice_on_path(tmp_path / "bin", stdout, monkeypatch)
+    bench = pump.Bench("tt", tmp_path / "run", 1)
+    return bench.run("pump_hold", {"vd0": 0.35}, ["vd_v", "end_ns"])
+
+
+def test_a_run_that_printed_its_marker_passes(tmp_path, monkeypatch):
+    values = hold_run(tmp_path, monkeypatch, HOLD_LOG + "hold bench done\n")
+    assert values == {"vd_v": pytest.approx(0.3512), "end_ns": pytest.approx(1.2)}
+
+
+def test_a_run_without_its_marker_fails(tmp_path, monkeypatch):
+    with pytest.raises(pump.BenchError, match="no 'hold bench done'"):
+        hold_run(tmp_path, monkeypatch, HOLD_LOG)
+    with pytest.raises(pump.BenchError, match="no 'hold bench done'"):
+        hold_run(tmp_path, monkeypatch, HOLD_LOG + "pump bench done\n")
+
+
+@pytest.mark.parametrize("name", sorted(pump.ENDS))
+def test_every_pump_deck_ends_with_the_marker_its_bench_requires(name):
+    deck = (ROOT / "benches" / "block" / f"{name}.sp").read_text()
+    control = deck.split("\n.control\n", 1)[1].split("\n.endc\n", 1)[0]
+    assert control.splitlines()[-1] == f'echo "{pump.ENDS[name]}"'

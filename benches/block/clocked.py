@@ -26,6 +26,8 @@ BENCHES = {
                                      "window_centre_ps"]),
 }
 
+# the echo with which every clocked deck ends
+END = "clocked bench done"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+(\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
@@ -60,6 +62,8 @@ def check(log, returncode, expected):
     for line in log.splitlines():
         if line.lower().startswith("error"):
             problems.append(line.strip())
+    if END not in (line.strip() for line in log.splitlines()):
+        problems.append(f"ngspice stopped before the end of the deck, no '{END}' in its output")
     found = figures(log)
     for name in expected:
         if name not in found:

@@ -113,5 +113,6 @@ print division_runs
 print division_failures
 print duty_low_pct
 print duty_high_pct
+echo "clocked bench done"
 .endc
 .end

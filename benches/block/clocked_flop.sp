@@ -258,5 +258,6 @@ print clk_to_q_rise_ps clk_to_q_fall_ps setup_rise_ps setup_fall_ps hold_rise_ps
 let clk_to_q_800m_ps = tcq_slow*1e12
 let q_droop_800m_mv = droop*1e3
 print clk_to_q_ps setup_ps hold_ps clk_to_q_800m_ps q_droop_800m_mv
+echo "clocked bench done"
 .endc
 .end

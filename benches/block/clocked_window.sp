@@ -136,5 +136,6 @@ let window_late_ps = edge_late
 let window_width_ps = edge_late - edge_early
 let window_centre_ps = (edge_late + edge_early)/2
 print window_early_ps window_late_ps window_width_ps window_centre_ps
+echo "clocked bench done"
 .endc
 .end

@@ -41,5 +41,6 @@ end
 let w_rise_ps = (tor-tir)*1e12
 let w_fall_ps = (tof-tif)*1e12
 print w_rise_ps w_fall_ps
+echo "clocked bench done"
 .endc
 .end

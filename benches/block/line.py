@@ -141,8 +141,8 @@ def simulate(setup, folder, deck, stimulus, done):
         raise StepFailure(f"ngspice reported {failed[0]!r}, see {folder / 'ngspice.log'}")
     if failed:
         raise MeasureError(f"ngspice reported {failed[0]!r}, see {folder / 'ngspice.log'}")
-    if run.returncode or done not in run.stdout:
-        raise MeasureError(f"ngspice did not finish, see {folder / 'ngspice.log'}")
+    if run.returncode or done not in run.stdout.splitlines():
+        raise MeasureError(f"ngspice did not finish, no '{done}' in its output, see {folder / 'ngspice.log'}")
     return run.stdout
 
 
@@ -279,7 +279,7 @@ def band_stimulus(setup, band, period, runs, nodeset, estimates, adapt=True):
                     "if arrival > 0",
                     f"  let scale = arrival / {estimates[index]:.6e}" if adapt else "  let scale = 1",
                     "end"]
-    control += ["rusage all", ".endc"]
+    control += ["rusage all", "echo \"line bench done\"", ".endc"]
     return text + "\n".join(control) + "\n"
 
 
@@ -352,7 +352,7 @@ def run_band(setup, folder, band, levels, tails, nodeset):
             (place / f"level{index}.out").unlink(missing_ok=True)
         try:
             log = simulate(setup, place, DECK, band_stimulus(setup, band, period, runs, nodeset, estimates, attempt == 0),
-                           f"level {runs[-1][0]} done")
+                           "line bench done")
         except StepFailure:
             log = (place / "ngspice.log").read_text()
         taken = steps_taken(log)

@@ -47,6 +47,9 @@ SEGMENTS_NS = {"settle": 0.3, "hold": 0.5, "up": 2.5, "down": 3.5}
 LINEAR_SHARE = 0.9
 HOLD_VD = [-0.45, -0.35, 0.35, 0.45]
 APART_LIMIT_MV = 5.0
+# the echo with which each deck ends
+ENDS = {"pump": "pump bench done", "pump_hold": "hold bench done", "pump_cin": "input bench done",
+        "pump_law": "dc law bench done", "pump_force": "force bench done", "pump_loop": "loop bench done"}
 CELLS = ("xor_detector", "charge_pump", "delay_cell", "band_buffer", "bias_vi", "cml_to_cmos", "mux2", "edge_shaper")
 HIERARCHY = ("delay_line", "mux_tree")
 
@@ -357,7 +360,7 @@ class Bench:
     def run(self, name, params, names, straight=False, seed=None):
         return self.run_log(name, params, names, straight, seed)[0]
 
-    def run_log(self, name, params, names, straight=False, seed=None, control="", done=None):
+    def run_log(self, name, params, names, straight=False, seed=None, control=""):
         """Values, run folder and log of one deck, each run in a folder of its own."""
         with self.lock:
             self.count += 1
@@ -377,8 +380,10 @@ class Bench:
         bad = [line for line in log.splitlines()
                if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)
                and not re.match(r"\s*Error: (measure |RHS \"|&\w+: no such variable)", line)]
-        if run.returncode or bad or (done and done not in run.stdout):
+        if run.returncode or bad:
             raise BenchError(f"{stem}: ngspice failed: {bad[:2] or run.returncode}")
+        if ENDS[name] not in run.stdout.splitlines():
+            raise BenchError(f"{stem}: ngspice stopped before the end of {name}.sp, no '{ENDS[name]}' in its output")
         values = results(log, names)
         if "end_periods" in values and values["end_periods"] < float(params.get("clast", 20)) - 1e-6:
             raise BenchError(f"{stem}: the run stopped at {values['end_periods']:.2f} periods")
@@ -421,8 +426,7 @@ def supply_of(bench):
 
 def law(bench, settings):
     try:
-        values, _, log = bench.run_log("pump_law", {}, ["c_farad"], control=law_control(settings, supply_of(bench)),
-                                       done="dc law bench done")
+        values, _, log = bench.run_log("pump_law", {}, ["c_farad"], control=law_control(settings, supply_of(bench)))
         return law_rows(log, len(settings)), values["c_farad"]
     except BenchError:
         pass
@@ -431,8 +435,7 @@ def law(bench, settings):
     # alone and takes the other guesses that run_log tries
     rows, capacitance = [], None
     for setting in settings:
-        values, _, log = bench.run_log("pump_law", {}, ["c_farad"], control=law_control([setting], supply_of(bench)),
-                                       done="dc law bench done")
+        values, _, log = bench.run_log("pump_law", {}, ["c_farad"], control=law_control([setting], supply_of(bench)))
         rows += law_rows(log, 1)
         capacitance = values["c_farad"]
     return rows, capacitance
@@ -441,7 +444,7 @@ def law(bench, settings):
 def force_run(bench):
     params = {"ib": f"{LAW_IBIAS_UA}u", **bit_params(FORCE_BAND, FORCE_TRIM),
               **{key: f"{value}n" for key, value in SEGMENTS_NS.items()}}
-    _, folder, _ = bench.run_log("pump_force", params, [], done="force bench done")
+    _, folder, _ = bench.run_log("pump_force", params, [])
     try:
         waves = read_waves(folder / "force.out", ["vcp", "vcn", "force_slow", "force_fast"], single_scale=True)
     except MeasureError as error:
@@ -625,7 +628,7 @@ def loopgain(bench, fref, band, trim, vd0, cycles):
     # T/200, and no longer than 1.5625 ps: at ff and 1.6 GHz a 3.1 ps step stopped at clk_p on the first edge
     params = {"tclk": f"{period:.6e}", "vd0": vd0, "cycles": cycles, "step": f"{min(period / 200, 1.5625e-12):.4e}",
               **bit_params(band, trim)}
-    _, folder, _ = bench.run_log("pump_loop", params, [], done="loop bench done")
+    _, folder, _ = bench.run_log("pump_loop", params, [])
     try:
         waves = read_waves(folder / "loop.out", ["tap0p", "tap0n", "tap8p", "tap8n", "vcp", "vcn"], single_scale=True)
     except MeasureError as error:

@@ -143,5 +143,6 @@ echo "result tap_high_v $&tapmax"
 echo "result tap_low_v $&tapmin"
 echo "result tap_edge_ps $&edge_ps"
 echo "result end_periods $&tlast"
+echo "pump bench done"
 .endc
 .end

@@ -56,5 +56,6 @@ alter vbp ac=1
 ac lin 1 3.2e9 3.2e9
 let cap = -imag(vbp#branch)/(2*pi*3.2e9)*1e15
 echo "result b_a_low_ff $&cap"
+echo "input bench done"
 .endc
 .end

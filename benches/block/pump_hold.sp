@@ -68,5 +68,6 @@ echo "result vd_v $&late"
 echo "result apart_v $&spread"
 echo "result drift_v_per_ns $&drift"
 echo "result end_ns $&ends"
+echo "hold bench done"
 .endc
 .end
