@@ -281,6 +281,7 @@ def deck(header, cells, fref, vd, cycles, vdd, step, hierarchy=None, ripple=None
               "set wr_singlescale",
               "wrdata waves.txt " + " ".join(probe for probe, _ in probes(ripple)),
               "rusage all",
+              "echo \"loop run done\"",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -314,6 +315,10 @@ def simulate(folder, text):
     if run.returncode or bad:
         print("\n".join(log.splitlines()[-30:]), file=sys.stderr)
         raise BenchError(f"ngspice failed ({run.returncode}): {bad[:3]}")
+    # ngspice can leave a deck part run and still exit with 0, so the deck's last command must show
+    if "loop run done" not in run.stdout.splitlines():
+        print("\n".join(log.splitlines()[-30:]), file=sys.stderr)
+        raise BenchError("ngspice stopped before the end of loop.sp: no 'loop run done' in its output")
 
 
 def seeded_hierarchy(folder, cells, seed):
@@ -463,6 +468,38 @@ def measure_ripple(folder, fref, vdd, ripple):
     return results, log
 
 
+def judged_figures(fref, ripple, seeded, modelled):
+    """Figures that a row reads from this run, and the start error that the run itself is held to."""
+    if ripple:
+        return ["pp_jitter_ps"]
+    names = ["lock_error_deg", "lock_flag", "initial_error_deg"]
+    if abs(fref - SEED_FREF) < 1e6:
+        names += ["duty_pct", "power_mw"] + (["spe_ps"] if seeded else [])
+    return names + (["settling_error_pct"] if modelled else [])
+
+
+def printed_figures(results, judged):
+    """The figures to print: every judged one must be a finite number, and any other that is not is left out."""
+    missing = [name for name in judged if not finite(results.get(name))]
+    if missing:
+        raise BenchError("judged figures missing or not finite: "
+                         + ", ".join(f"{name} {results.get(name, 'missing')}" for name in missing))
+    printed = {}
+    for name, value in results.items():
+        if finite(value):
+            printed[name] = value
+        else:
+            print(f"loop.py: {name} left out as {value}, a figure that no row judges in this run", file=sys.stderr)
+    return printed
+
+
+def finite(value):
+    try:
+        return math.isfinite(value)
+    except TypeError:
+        return False
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
@@ -547,6 +584,8 @@ def main():
         if seeding:
             log[1:1] = seeding["log"]
             results = with_seed(results, seeding)
+        results = printed_figures(results, judged_figures(args.fref, ripple, seeding is not None,
+                                                          model_errors is not None))
     except BenchError as error:
         raise SystemExit(f"loop.py: {error}")
     finally:

@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 import sys
@@ -8,8 +9,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import loop  # noqa: E402
+from ngspice_stand_in import ngspice_on_path  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "loop"
 
 FREF = 3.2e9
 PERIOD_PS = 1e12 / FREF
@@ -124,6 +129,39 @@ def test_deck_stops_once_the_lock_flag_has_held(deck):
     assert "stop when" not in check and re.search(r"^run$", check, re.M)
 
 
+def last_control_command(text):
+    control = text.split(".control", 1)[1].split(".endc", 1)[0]
+    return [line.strip() for line in control.splitlines() if line.strip() and not line.startswith("*")][-1]
+
+
+def test_deck_ends_with_its_marker(deck):
+    assert last_control_command(deck) == 'echo "loop run done"'
+    check = loop.deck(Path("header.spice"), Path("cells.spice"), FREF, 0.0, 2, 0.7, 1.5625e-12)
+    assert last_control_command(check) == 'echo "loop run done"'
+    ripple = loop.deck(Path("header.spice"), Path("cells.spice"), FREF, 0.0, 100, 0.7, 1.5625e-12, ripple=0.01)
+    assert last_control_command(ripple) == 'echo "loop run done"'
+
+
+# the cases are the stdout of ngspice under python3 benches/loop.py --check at tt, whole and cut where the
+# transient starts
+
+def test_a_run_that_printed_its_marker_passes(tmp_path, monkeypatch):
+    ngspice_on_path(tmp_path / "bin", (CASES / "ngspice_done.log").read_text(), monkeypatch)
+    loop.simulate(tmp_path, "* deck\n")
+    assert "loop run done" in (tmp_path / "ngspice.log").read_text()
+
+
+def test_a_run_without_its_marker_fails_though_ngspice_exits_with_0(tmp_path, monkeypatch):
+    ngspice_on_path(tmp_path / "bin", (CASES / "ngspice_cut.log").read_text(), monkeypatch)
+    with pytest.raises(loop.BenchError, match="no 'loop run done'"):
+        loop.simulate(tmp_path, "* deck\n")
+    # the deck's own echo line, quoted in a message, is no marker
+    quoted = (CASES / "ngspice_cut.log").read_text() + 'Error on line 3674: echo "loop run done"\n'
+    ngspice_on_path(tmp_path / "bin", quoted, monkeypatch)
+    with pytest.raises(loop.BenchError):
+        loop.simulate(tmp_path, "* deck\n")
+
+
 def test_header_vdd_is_read_or_refused(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 125\n.param vdd=0.665\n")
@@ -232,3 +270,84 @@ def test_wrapper_holds_in_the_run_band_when_it_starts_at_lock(tmp_path):
     assert release == 2
     assert all(lines[edge][3:8:2] == ["00111", "21", "11"] for edge in range(1, release))
     assert all(lines[edge][3:8:2] == ["00111", "21", "00"] for edge in range(release, 24))
+
+
+# judged figures
+
+JUDGED_3G2 = ["lock_error_deg", "lock_flag", "initial_error_deg", "duty_pct", "power_mw", "spe_ps",
+              "settling_error_pct"]
+
+
+def test_judged_figures_of_each_run():
+    assert sorted(loop.judged_figures(3.2e9, None, True, True)) == sorted(JUDGED_3G2)
+    assert sorted(loop.judged_figures(1.6e9, None, False, True)) == sorted(
+        ["lock_error_deg", "lock_flag", "initial_error_deg", "settling_error_pct"])
+    assert "spe_ps" not in loop.judged_figures(3.2e9, None, False, True)
+    assert "settling_error_pct" not in loop.judged_figures(3.2e9, None, True, False)
+    assert loop.judged_figures(3.2e9, 0.01, False, False) == ["pp_jitter_ps"]
+
+
+def run_figures():
+    return {"lock_error_deg": 1.2, "lock_flag": 1, "duty_pct": 50.3, "analog_power_mw": 7.5, "logic_power_mw": 0.4,
+            "power_mw": 7.9, "initial_error_deg": 44.0, "divide_ratio": 4.0, "spe_ps": 1.1, "worst_seed": 2,
+            "settling_error_pct": 12.0}
+
+
+@pytest.mark.parametrize("name", JUDGED_3G2)
+@pytest.mark.parametrize("value", [math.nan, math.inf, None])
+def test_a_judged_figure_missing_or_not_finite_fails(name, value):
+    figures = run_figures()
+    if value is None:
+        del figures[name]
+    else:
+        figures[name] = value
+    with pytest.raises(loop.BenchError, match=rf"not finite: {name} "):
+        loop.printed_figures(figures, JUDGED_3G2)
+
+
+def test_figures_that_no_row_judges_are_left_out_when_not_finite(capsys):
+    figures = run_figures() | {"spe_nominal_ps": math.nan, "analog_power_mw": math.inf}
+    del figures["spe_ps"]
+    printed = loop.printed_figures(figures, loop.judged_figures(1.6e9, None, False, True))
+    assert "spe_nominal_ps" not in printed and "analog_power_mw" not in printed
+    assert printed["power_mw"] == 7.9 and printed["lock_flag"] == 1
+    notes = capsys.readouterr().err
+    assert "spe_nominal_ps left out as nan" in notes and "analog_power_mw left out as inf" in notes
+
+
+def bench_without_runs(monkeypatch, tmp_path, figures):
+    """main() at tt and 3.2 GHz with the model, the detector seeds and the transistor run replaced by figures."""
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--corner", "tt", "--fref", "3.2G", "--out", str(tmp_path)])
+    model = (3, 21, -0.2, 60, [40.0 - n for n in range(40)], 0.1)
+    seeding = {"seed": "cedar", "index": 2, "offsets": [0.5, -1.0, 1.5], "nominal": 0.2, "log": ["seeds"]}
+    monkeypatch.setattr(loop, "from_model", lambda *args, **kwargs: model)
+    monkeypatch.setattr(loop, "worst_seed", lambda *args, **kwargs: seeding)
+    monkeypatch.setattr(loop, "seeded_hierarchy", lambda *args, **kwargs: None)
+    monkeypatch.setattr(loop, "compile_logic", lambda *args, **kwargs: None)
+    monkeypatch.setattr(loop, "simulate", lambda *args, **kwargs: None)
+    monkeypatch.setattr(loop, "measure", lambda *args, **kwargs: (dict(figures), ["run"]))
+
+
+def test_bench_prints_its_figures_without_nan(monkeypatch, tmp_path, capsys):
+    figures = run_figures() | {"spe_nominal_ps": 1.1, "analog_power_mw": math.nan}
+    del figures["spe_ps"], figures["worst_seed"]
+    bench_without_runs(monkeypatch, tmp_path, figures)
+    assert loop.main() == 0
+    printed = capsys.readouterr()
+    assert "spe_ps = 1.1000" in printed.out and "power_mw = 7.9000" in printed.out and "worst_seed = 2" in printed.out
+    assert "nan" not in printed.out and "analog_power_mw" not in printed.out
+    assert "analog_power_mw left out as nan" in printed.err
+
+
+@pytest.mark.parametrize("name, measured", [("power_mw", "power_mw"), ("spe_ps", "spe_nominal_ps")])
+def test_bench_fails_when_a_judged_figure_was_not_computed(monkeypatch, tmp_path, capsys, name, measured):
+    figures = run_figures() | {"spe_nominal_ps": 1.1, measured: math.nan}
+    del figures["spe_ps"], figures["worst_seed"]
+    bench_without_runs(monkeypatch, tmp_path, figures)
+    with pytest.raises(SystemExit) as stopped:
+        loop.main()
+    assert stopped.value.code == f"loop.py: judged figures missing or not finite: {name} nan"
+    printed = capsys.readouterr().out
+    assert "cpu_seconds" in printed and "lock_error_deg" not in printed and " = nan" not in printed
