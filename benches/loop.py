@@ -493,7 +493,7 @@ def judged_figures(fref, ripple, seeded, modelled):
     names = ["lock_error_deg", "lock_flag", "initial_error_deg"]
     if abs(fref - SEED_FREF) < 1e6:
         names += ["duty_pct", "power_mw"] + (["spe_ps"] if seeded else [])
-    return names + (["settling_error_pct"] if modelled else [])
+    return names + (["settling_error_pct", "retention_error_pct"] if modelled else [])
 
 
 def printed_figures(results, judged):

@@ -311,25 +311,27 @@ def test_retention_figures_fail_on_a_short_or_garbled_settling():
     with pytest.raises(MeasureError):
         loop.retention_figures(settling(0.25, 0.5), [float("nan")] * 60)
 
+
 # judged figures
 
 JUDGED_3G2 = ["lock_error_deg", "lock_flag", "initial_error_deg", "duty_pct", "power_mw", "spe_ps",
-              "settling_error_pct"]
+              "settling_error_pct", "retention_error_pct"]
 
 
 def test_judged_figures_of_each_run():
     assert sorted(loop.judged_figures(3.2e9, None, True, True)) == sorted(JUDGED_3G2)
     assert sorted(loop.judged_figures(1.6e9, None, False, True)) == sorted(
-        ["lock_error_deg", "lock_flag", "initial_error_deg", "settling_error_pct"])
+        ["lock_error_deg", "lock_flag", "initial_error_deg", "settling_error_pct", "retention_error_pct"])
     assert "spe_ps" not in loop.judged_figures(3.2e9, None, False, True)
     assert "settling_error_pct" not in loop.judged_figures(3.2e9, None, True, False)
+    assert "retention_error_pct" not in loop.judged_figures(3.2e9, None, True, False)
     assert loop.judged_figures(3.2e9, 0.01, False, False) == ["pp_jitter_ps"]
 
 
 def run_figures():
     return {"lock_error_deg": 1.2, "lock_flag": 1, "duty_pct": 50.3, "analog_power_mw": 7.5, "logic_power_mw": 0.4,
             "power_mw": 7.9, "initial_error_deg": 44.0, "divide_ratio": 4.0, "spe_ps": 1.1, "worst_seed": 2,
-            "settling_error_pct": 12.0}
+            "settling_error_pct": 12.0, "retention_error_pct": 4.0}
 
 
 @pytest.mark.parametrize("name", JUDGED_3G2)
