@@ -193,6 +193,13 @@ $(CROSSING_DIR)/%/$(1).log: $(CROSSING_DIR)/%/header.spice $(HIERARCHY:%=analog/
 endef
 $(foreach bench,$(CROSSING_BENCHES),$(eval $(call crossing_bench,$(bench))))
 
+# TRIM_BAND reset values and the loop's bandwidth from the committed characterisations of tt, ss and ff, each
+# corner's line, pump, rc and step bench results and its window edge in tools/trim_inputs/CORNER/
+.PHONY: trim-table
+
+trim-table: $(PYTHON_OK)
+	$(PYTHON) tools/trim_table.py --inputs tools/trim_inputs --corners tt,ss,ff
+
 # the logic through the stock OpenROAD flow, timed at the slow and fast corners with a 5% derate
 .PHONY: flow
 

@@ -1,18 +1,27 @@
 #!/usr/bin/env python3
 """Reset values of TRIM_BAND0 to TRIM_BAND5 from the block characterisations, and the bandwidth they give.
 
-Inputs are the JSON files of `line.py characterise`, `pump.py characterise` and `rc.py characterise`, one set for
-each corner. The loop is first order: each reference cycle keeps r = 1 - s 4 Icp K_DL / C of the line's delay
-error, where s is the steering gain, Icp = ratio(band, trim) ibias(vd), K_DL = -dD/dvd at the lock point D = T/2
-and C the pump's capacitance, and fref / f_bw = 2 pi / (-ln r). The logic sets the trim from the RC count:
-count = ceil(t_rc / 4T), m = ((count TRIM_BAND + 64) >> 7) limited to 8..39, trim = m - 8.
+Inputs are the JSON files of `line.py characterise`, `pump.py characterise`, `rc.py characterise` and the open-loop
+step bench, and the lock window edge, one set for each corner. The law of the loop's held gain is
+4 Icp K_DL / C, with Icp = ratio(band, trim) ibias(vd), K_DL = -dD/dvd at the lock point D = T/2 and C the pump's
+capacitance. The step bench gives the held gain g and the lag L at a few references, so their steering ratio
+g / law and L are taken straight between them by period. Each reference cycle keeps r of the line's delay error,
+the dominant root of the lagged loop of measure.lag, and fref / f_bw = 2 pi / (-ln r). The logic sets the trim
+from the RC count: count = ceil(t_rc / 4T), m = (count TRIM_BAND + 64) >> 7, trim = m - 8 limited to 0..31.
 """
 
 import argparse
+import functools
 import json
 import math
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import lag as lag_model  # noqa: E402
+from measure.waves import MeasureError  # noqa: E402
 
 BANDS = 6
 TARGET = 35.0
@@ -21,6 +30,9 @@ OPERATING_HZ = (1.6e9, 3.2e9)
 SCAN_POINTS = 4000
 SCAN_HZ = (0.3e9, 12e9)
 TRIM_BAND_MAX = 255
+TRIM_MAX = 31
+RINGING_SHARE = 0.8
+CORNERS = ("tt", "ss", "ff")
 
 
 class TableError(Exception):
@@ -39,6 +51,12 @@ def numbers(values, what, count=None):
     if not isinstance(values, list) or (count is not None and len(values) != count):
         raise TableError(f"{what} must be a list of {count or 'some'} numbers: {values!r}")
     return [number(value, what) for value in values]
+
+
+def whole(value, what, low, high):
+    if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+        raise TableError(f"{what} must be a whole number from {low} to {high}: {value!r}")
+    return value
 
 
 def field(data, key, what):
@@ -77,6 +95,18 @@ class Line:
             if any(later >= earlier for (_, earlier), (_, later) in zip(points, points[1:])):
                 raise TableError(f"line band {index}: delay does not fall with vd")
             self.delay.append(Curve([x for x, _ in points], [math.log(y * 1e-12) for _, y in points]))
+
+    def delay_at(self, band, vd):
+        if not self.rail_slow <= vd <= self.rail_fast:
+            raise TableError(f"vd {vd:+.3f} V lies outside the line's rails")
+        return math.exp(self.delay[band].value(vd))
+
+    def delay_gain_at(self, band, vd):
+        """-dD/dvd (s/V) of the band at vd."""
+        return -self.delay[band].slope(vd) * self.delay_at(band, vd)
+
+    def ibias_at(self, vd):
+        return interpolate(self.vd, self.ibias, vd)
 
     def longest(self, band):
         return math.exp(self.delay[band].ys[0])
@@ -170,24 +200,91 @@ class Pump:
         if any(value <= 0 for row in self.ratio for value in row):
             raise TableError("pump ratios must be positive")
         self.capacitance = number(field(data, "c_farad", "pump"), "pump c_farad")
-        self.steer = number(field(data, "steer_gain", "pump"), "pump steer_gain")
         self.sign = number(field(data, "sign", "pump"), "pump sign")
-        if self.capacitance <= 0 or self.steer <= 0 or self.sign not in (1.0, -1.0):
-            raise TableError("pump c_farad and steer_gain must be positive and sign +1 or -1")
+        if self.capacitance <= 0 or self.sign not in (1.0, -1.0):
+            raise TableError("pump c_farad must be positive and sign +1 or -1")
 
     def icp_over_ibias(self, band, trim):
         return interpolate(self.trims, self.ratio[band], trim)
 
+    def law(self, band, trim, ibias, delay_gain):
+        """Held gain a cycle of a fully steering pump, 4 Icp K_DL / C with the pump's sign."""
+        return self.sign * 4 * self.icp_over_ibias(band, trim) * ibias * delay_gain / self.capacitance
+
+
+def held(xs, ys, x):
+    """Straight line through the two points around x, held at the end values past the ends."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    return interpolate(xs, ys, x)
+
+
+class Step:
+    """Steering ratio (held gain over the law) and lag of the open-loop step bench, against the period."""
+
+    def __init__(self, data, line, pump, window):
+        points = field(data, "points", "step")
+        if not isinstance(points, list) or not points:
+            raise TableError("step must give a list of one or more points")
+        self.points = []
+        for index, point in enumerate(points):
+            what = f"step point {index}"
+            fref = number(field(point, "fref", what), f"{what} fref")
+            band = whole(field(point, "band", what), f"{what} band", 0, BANDS - 1)
+            trim = whole(field(point, "trim", what), f"{what} trim", 0, TRIM_MAX)
+            vd = number(field(point, "vd", what), f"{what} vd")
+            gain = number(field(point, "gain", what), f"{what} gain")
+            lag = number(field(point, "lag", what), f"{what} lag")
+            if not fref > 0 or not gain > 0:
+                raise TableError(f"{what}: fref and the held gain must be positive")
+            if not 0 <= lag <= lag_model.LONGEST_LAG:
+                raise TableError(f"{what}: lag {lag} cycles lies outside 0 to {lag_model.LONGEST_LAG:g}")
+            if not line.rail_slow < vd < line.rail_fast:
+                raise TableError(f"{what}: vd {vd:+.4f} V lies outside the line's rails")
+            period = 1 / fref
+            error = line.delay_at(band, vd) - period / 2
+            if abs(error) > window:
+                raise TableError(f"{what}: band {band} is not locked at vd {vd:+.4f} V and {fref * 1e-9:.3f} GHz, "
+                                 f"its delay lies {error * 1e12:+.2f} ps from T/2, outside the window of "
+                                 f"{window * 1e12:.2f} ps")
+            delay_gain = line.delay_gain_at(band, vd)
+            law = pump.law(band, trim, line.ibias_at(vd), delay_gain)
+            if not law > 0:
+                raise TableError(f"{what}: the law gives {law:+.4f} a cycle, against the measured gain {gain:.4f}, "
+                                 "so the pump's sign disagrees with the step bench")
+            self.points.append({"fref_ghz": fref * 1e-9, "period": period, "band": band, "trim": trim, "vd": vd,
+                                "k_dl_ps_per_v": delay_gain * 1e12, "gain": gain, "law": law, "ratio": gain / law,
+                                "lag": lag})
+        self.points.sort(key=lambda point: point["period"])
+        periods = [point["period"] for point in self.points]
+        if any(later <= earlier * (1 + 1e-9) for earlier, later in zip(periods, periods[1:])):
+            raise TableError("step points must lie at different references")
+        self.periods = periods
+        self.ratios = [point["ratio"] for point in self.points]
+        self.lags = [point["lag"] for point in self.points]
+
+    def ratio(self, period):
+        return held(self.periods, self.ratios, period)
+
+    def lag(self, period):
+        return held(self.periods, self.lags, period)
+
 
 class Corner:
-    def __init__(self, name, line, pump, rc, window_ps):
+    def __init__(self, name, line, pump, rc, window_ps, step):
         self.name = name
         self.line = Line(line)
         self.pump = Pump(pump)
         self.t_rc = number(field(rc, "t_rc_ns", "rc"), "rc t_rc_ns") * 1e-9
-        self.window = window_ps * 1e-12
+        self.window = number(window_ps, "window") * 1e-12
         if self.t_rc <= 0 or self.window < 0:
             raise TableError(f"{name}: t_rc and the window must be positive")
+        try:
+            self.step = Step(step, self.line, self.pump, self.window)
+        except TableError as error:
+            raise TableError(f"{name}: {error}") from None
 
 
 # the logic's rules
@@ -197,9 +294,13 @@ def rc_count(t_rc, period):
     return math.ceil(t_rc / (4 * period) - 1e-12)
 
 
+def wanted_trim(count, scale):
+    """m - 8 before the logic limits it."""
+    return ((count * scale + 64) >> 7) - 8
+
+
 def trim_of(count, scale):
-    m = (count * scale + 64) >> 7
-    return min(31, max(0, m - 8))
+    return min(TRIM_MAX, max(0, wanted_trim(count, scale)))
 
 
 def kept_band(line, period, window):
@@ -237,15 +338,61 @@ def fref_over_bw(corner, band, fref, scale):
     locked = corner.line.lock(band, period)
     if locked is None:
         return None
-    vd, gain, ibias = locked
+    vd, delay_gain, ibias = locked
     count = rc_count(corner.t_rc, period)
-    trim = trim_of(count, scale)
+    wanted = wanted_trim(count, scale)
+    trim = min(TRIM_MAX, max(0, wanted))
     icp = corner.pump.icp_over_ibias(band, trim) * ibias
-    loop = corner.pump.sign * corner.pump.steer * 4 * icp * gain / corner.pump.capacitance
-    keep = 1 - loop
+    ratio = corner.step.ratio(period)
+    lag = corner.step.lag(period)
+    gain = ratio * corner.pump.law(band, trim, ibias, delay_gain)
+    try:
+        keep, complex_root = lag_model.retention(gain, lag)
+    except (MeasureError, ValueError, ArithmeticError) as error:
+        raise TableError(f"{corner.name} band {band} at {fref * 1e-9:.3f} GHz: no retention ({error})") from None
     value = 2 * math.pi / -math.log(keep) if 0 < keep < 1 else math.inf
-    return {"fref_over_bw": value, "vd": vd, "k_dl_ps_per_v": gain * 1e12, "ibias_ua": ibias * 1e6,
-            "count": count, "trim": trim, "icp_ua": icp * 1e6, "retention": keep}
+    return {"fref_over_bw": value, "vd": vd, "k_dl_ps_per_v": delay_gain * 1e12, "ibias_ua": ibias * 1e6,
+            "count": count, "wanted_trim": wanted, "trim": trim, "icp_ua": icp * 1e6, "ratio": ratio, "gain": gain,
+            "lag": lag, "retention": keep, "complex": bool(complex_root)}
+
+
+@functools.lru_cache(maxsize=None)
+def ringing_gain(lag):
+    return lag_model.ringing_gain(lag)
+
+
+def failures(row):
+    """Reasons why a judged row fails the table, none for a row outside the operating range."""
+    if not row["judged"]:
+        return []
+    if "gain" not in row:
+        return ["the band does not lock here"]
+    found = []
+    if row["wanted_trim"] < 0:
+        found.append(f"trim clamped at 0 from m - 8 = {row['wanted_trim']}")
+    elif row["wanted_trim"] > TRIM_MAX:
+        found.append(f"trim clamped at {TRIM_MAX} from m - 8 = {row['wanted_trim']}")
+    if not 0 < row["retention"] < 1:
+        found.append(f"no decay, the dominant root keeps {row['retention']:.4f} a cycle")
+    if row["complex"]:
+        found.append(f"complex dominant root, {row['retention']:.4f} a cycle")
+    ringing = row["ringing_gain"]
+    # every lag above zero rings at some gain, so a ringing gain not found leaves the check undecided
+    if not math.isfinite(ringing) and row["lag"] > 0:
+        found.append(f"no ringing gain found at a lag of {row['lag']:.3f} cycles")
+    elif row["gain"] > RINGING_SHARE * ringing:
+        found.append(f"held gain {row['gain']:.4f} above {RINGING_SHARE:g} of the ringing gain {ringing:.4f}")
+    return found
+
+
+def judge(corner, band, fref, scale, inside=True):
+    """A report row at one reference, with its ringing gain and its failures when it lies inside the range."""
+    found = fref_over_bw(corner, band, fref, scale)
+    row = {"fref_ghz": fref * 1e-9, "judged": inside, **(found or {"fref_over_bw": math.nan})}
+    if found:
+        row["ringing_gain"] = ringing_gain(found["lag"])
+    row["failures"] = failures(row)
+    return row
 
 
 def judged(low, high, operating=OPERATING_HZ):
@@ -263,14 +410,15 @@ def choose(corners, band, centres, target=TARGET):
     best = None
     for scale in range(TRIM_BAND_MAX + 1):
         values = [fref_over_bw(corner, band, fref, scale) for corner, fref in zip(corners, centres)]
-        if any(value is None or not math.isfinite(value["fref_over_bw"]) for value in values):
+        if any(value is None or not math.isfinite(value["fref_over_bw"]) or value["complex"] for value in values):
             continue
         mean = sum(math.log(value["fref_over_bw"]) for value in values) / len(values)
         miss = abs(mean - math.log(target))
         if best is None or miss < best[0] - 1e-12:
             best = (miss, scale, math.exp(mean))
     if best is None:
-        raise TableError(f"band {band}: no TRIM_BAND value gives a stable loop at the share centres")
+        raise TableError(f"band {band}: no TRIM_BAND value gives a stable loop with a real dominant root at the "
+                         "share centres")
     return best[1], best[2]
 
 
@@ -303,18 +451,13 @@ def table(corners, centre_on="corners", target=TARGET):
             if share is None:
                 continue
             inside = judged(*share)
-            for end, fref in (("low", share[0]), ("high", share[1])):
-                found = fref_over_bw(corner, band, fref, values[band])
-                rows.append({"corner": corner.name, "band": band, "end": end, "fref_ghz": fref * 1e-9,
-                             "judged": inside is not None and inside[0] <= fref <= inside[1],
-                             **(found or {"fref_over_bw": math.nan})})
+            ends = [(end, fref, inside is not None and inside[0] <= fref <= inside[1])
+                    for end, fref in (("low", share[0]), ("high", share[1]))]
             if inside:
-                for end, fref in (("low", inside[0]), ("high", inside[1])):
-                    if fref in share:
-                        continue
-                    found = fref_over_bw(corner, band, fref, values[band])
-                    rows.append({"corner": corner.name, "band": band, "end": f"{end} (range edge)",
-                                 "fref_ghz": fref * 1e-9, "judged": True, **(found or {"fref_over_bw": math.nan})})
+                ends += [(f"{end} (range edge)", fref, True)
+                         for end, fref in (("low", inside[0]), ("high", inside[1])) if fref not in share]
+            rows += [{"corner": corner.name, "band": band, "end": end,
+                      **judge(corner, band, fref, values[band], inside_range)} for end, fref, inside_range in ends]
     return values, notes, rows, kept
 
 
@@ -344,8 +487,32 @@ def centring(names, centre_on):
 def read(path, what):
     try:
         return json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise TableError(f"{what} {path}: {error}") from None
+
+
+def read_window(path):
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"window {path}: {error}") from None
+    try:
+        return number(float(text.strip()), f"window {path}")
+    except ValueError:
+        raise TableError(f"window {path} holds no number of ps: {text.strip()[:40]!r}") from None
+
+
+def load(folder, names=CORNERS):
+    """Corners from the committed inputs folder/CORNER/: line.json, pump.json, rc.json, step.json, window.txt."""
+    corners = []
+    for name in names:
+        place = Path(folder) / name
+        if not place.is_dir():
+            raise TableError(f"no inputs for {name}: {place} does not exist")
+        corners.append(Corner(name, read(place / "line.json", "line"), read(place / "pump.json", "pump"),
+                              read(place / "rc.json", "rc"), read_window(place / "window.txt"),
+                              read(place / "step.json", "step")))
+    return corners
 
 
 def pairs(items, what):
@@ -358,27 +525,41 @@ def pairs(items, what):
     return found
 
 
+def given(args):
+    """Corners from the command line's files, every corner with all five inputs."""
+    lines, pumps, rcs = pairs(args.line, "--line"), pairs(args.pump, "--pump"), pairs(args.rc, "--rc")
+    steps, windows = pairs(args.step, "--step"), pairs(args.window, "--window")
+    names = list(lines)
+    if not names or any(set(names) != set(inputs) for inputs in (pumps, rcs, steps, windows)):
+        raise TableError("every corner needs --line, --pump, --rc, --window and --step")
+    return [Corner(name, read(lines[name], "line"), read(pumps[name], "pump"), read(rcs[name], "rc"),
+                   float(windows[name]), read(steps[name], "step")) for name in names]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--line", action="append", default=[], help="CORNER=line characterisation JSON")
     parser.add_argument("--pump", action="append", default=[], help="CORNER=pump characterisation JSON")
     parser.add_argument("--rc", action="append", default=[], help="CORNER=rc characterisation JSON")
     parser.add_argument("--window", action="append", default=[], help="CORNER=lock window edge in ps")
+    parser.add_argument("--step", action="append", default=[], help="CORNER=open-loop step bench JSON")
+    parser.add_argument("--inputs", help="folder of CORNER/ folders with line.json, pump.json, rc.json, step.json "
+                                         "and window.txt, in place of the five options")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners read from --inputs")
     parser.add_argument("--centre", choices=["corners", "tt"], default="corners",
                         help="centre each band on the geometric mean of the corners, or on tt alone")
     parser.add_argument("--target", type=float, default=TARGET)
-    parser.add_argument("--json", help="write the values and rows here")
+    parser.add_argument("--json", help="write the values, rows and checks here")
     args = parser.parse_args(argv)
     try:
-        lines, pumps, rcs = pairs(args.line, "--line"), pairs(args.pump, "--pump"), pairs(args.rc, "--rc")
-        windows = {name: float(value) for name, value in pairs(args.window, "--window").items()}
-        names = list(lines)
-        if not names or set(names) != set(pumps) or set(names) != set(rcs) or set(names) != set(windows):
-            raise TableError("every corner needs --line, --pump, --rc and --window")
-        corners = [Corner(name, read(lines[name], "line"), read(pumps[name], "pump"), read(rcs[name], "rc"),
-                          windows[name]) for name in names]
+        if args.inputs:
+            if args.line or args.pump or args.rc or args.window or args.step:
+                raise TableError("--inputs takes the place of --line, --pump, --rc, --window and --step")
+            corners = load(args.inputs, [name for name in args.corners.split(",") if name])
+        else:
+            corners = given(args)
+        names = [corner.name for corner in corners]
         values, notes, rows, kept = table(corners, args.centre, args.target)
-        low, high = worst(rows)
     except (TableError, ValueError) as error:
         sys.exit(f"trim_table.py: {error}")
 
@@ -393,29 +574,61 @@ def main(argv=None):
     print()
     print(f"TRIM_BAND_RESET = {packed(values)}")
     print()
-    print("| corner | band | share end | fref GHz | judged | count | trim | vd V | K_DL ps/V | Icp uA | fref/f_bw |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|")
-    for row in rows:
-        if math.isnan(row["fref_over_bw"]):
-            print(f"| {row['corner']} | {row['band']} | {row['end']} | {row['fref_ghz']:.3f} | "
-                  f"{'yes' if row['judged'] else 'no'} | - | - | - | - | - | no lock |")
-            continue
-        print(f"| {row['corner']} | {row['band']} | {row['end']} | {row['fref_ghz']:.3f} | "
-              f"{'yes' if row['judged'] else 'no'} | {row['count']} | {row['trim']} | {row['vd']:+.3f} | "
-              f"{row['k_dl_ps_per_v']:.0f} | {row['icp_ua']:.2f} | {row['fref_over_bw']:.1f} |")
+    print("Step bench points:")
     print()
-    print(f"lowest judged fref/f_bw = {low['fref_over_bw']:.2f} ({low['corner']}, band {low['band']}, "
-          f"{low['fref_ghz']:.3f} GHz)")
-    print(f"highest judged fref/f_bw = {high['fref_over_bw']:.2f} ({high['corner']}, band {high['band']}, "
-          f"{high['fref_ghz']:.3f} GHz)")
-    inside = LIMITS[0] <= low["fref_over_bw"] and high["fref_over_bw"] <= LIMITS[1]
+    print("| corner | fref GHz | band | trim | vd V | K_DL ps/V | held gain | law | steering ratio | lag cycles |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    for corner in corners:
+        for point in corner.step.points:
+            print(f"| {corner.name} | {point['fref_ghz']:.3f} | {point['band']} | {point['trim']} | "
+                  f"{point['vd']:+.3f} | {point['k_dl_ps_per_v']:.0f} | {point['gain']:.4f} | {point['law']:.4f} | "
+                  f"{point['ratio']:.3f} | {point['lag']:.3f} |")
+    print()
+    print("| corner | band | share end | fref GHz | judged | count | trim | vd V | K_DL ps/V | Icp uA | held gain | "
+          "lag cycles | ringing gain | retention | fref/f_bw | checks |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        start = (f"| {row['corner']} | {row['band']} | {row['end']} | {row['fref_ghz']:.3f} | "
+                 f"{'yes' if row['judged'] else 'no'} |")
+        checks = "fail" if row["failures"] else "pass" if row["judged"] else "-"
+        if "gain" not in row:
+            print(f"{start} - | - | - | - | - | - | - | - | - | no lock | {checks} |")
+            continue
+        print(f"{start} {row['count']} | {row['trim']} | {row['vd']:+.3f} | {row['k_dl_ps_per_v']:.0f} | "
+              f"{row['icp_ua']:.2f} | {row['gain']:.4f} | {row['lag']:.3f} | {row['ringing_gain']:.4f} | "
+              f"{row['retention']:.4f}{' complex' if row['complex'] else ''} | {row['fref_over_bw']:.1f} | "
+              f"{checks} |")
+    print()
+
+    failing = [row for row in rows if row["failures"]]
+    for row in failing:
+        print(f"FAIL {row['corner']} band {row['band']} {row['end']} at {row['fref_ghz']:.3f} GHz: "
+              + "; ".join(row["failures"]))
+    if failing:
+        print()
+    inside = False
+    try:
+        low, high = worst(rows)
+    except TableError as error:
+        print(f"no worst judged fref/f_bw: {error}")
+    else:
+        print(f"lowest judged fref/f_bw = {low['fref_over_bw']:.2f} ({low['corner']}, band {low['band']}, "
+              f"{low['fref_ghz']:.3f} GHz)")
+        print(f"highest judged fref/f_bw = {high['fref_over_bw']:.2f} ({high['corner']}, band {high['band']}, "
+              f"{high['fref_ghz']:.3f} GHz)")
+        inside = LIMITS[0] <= low["fref_over_bw"] and high["fref_over_bw"] <= LIMITS[1]
     print(f"inside fref/{LIMITS[0]:g} to fref/{LIMITS[1]:g}: {'yes' if inside else 'no'}")
+    print(f"judged rows failing the checks: {len(failing)}")
     if args.json:
-        Path(args.json).write_text(json.dumps({"trim_band": values, "notes": notes, "rows": rows,
-                                               "shares_ghz": {name: {str(band): [v * 1e-9 for v in share]
-                                                                     for band, share in kept[name].items()}
-                                                              for name in kept}}, indent=1) + "\n")
-    return 0 if inside else 1
+        checks = [{"corner": row["corner"], "band": row["band"], "end": row["end"], "fref_ghz": row["fref_ghz"],
+                   "failures": row["failures"]} for row in rows if row["judged"]]
+        Path(args.json).write_text(json.dumps({
+            "trim_band": values, "notes": notes, "rows": rows, "checks": checks,
+            "passed": inside and not failing,
+            "steps": {corner.name: corner.step.points for corner in corners},
+            "shares_ghz": {name: {str(band): [v * 1e-9 for v in share] for band, share in kept[name].items()}
+                           for name in kept}}, indent=1) + "\n")
+    return 0 if inside and not failing else 1
 
 
 if __name__ == "__main__":
