@@ -836,7 +836,7 @@ def main():
     default = ROOT / "build" / "pump" / args.corner
     if args.what == "characterise" and args.json:
         default = Path(args.json).resolve().parent / "pump_run"
-    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or default)
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or default).resolve()
     bench = Bench(args.corner, folder, args.jobs, args.header, args.netlist)
     if args.what == "loopgain":
         try:
