@@ -1,10 +1,14 @@
 """Open loop: the pump's output rate with the line held at one control, and the loop gain that a few such controls
-give."""
+give; and the open-loop step record, the pump's change of vd a cycle against the line's held control when that
+control steps, from which measure.lag.fit_step finds the held gain and the lag."""
 
 import numpy as np
 
+from .lag import fit_step
 from .timing import differential_crossings
 from .waves import MeasureError
+
+STEP_PROBES = ("hp", "hn", "vcp", "vcn")
 
 
 def open_point(time, waves, period, skip, cycles):
@@ -64,3 +68,100 @@ def open_gain(points, period):
     if not gain > 0:
         raise MeasureError(f"the pump moves vd with its error, loop gain {gain:+.4f} per cycle")
     return {"line_s_per_v": float(line), "pump_v_per_s": float(pump), "loop_gain": float(gain)}
+
+
+def _covered(time, period, first, last, what):
+    """time as an array, checked to run from first T to last T or beyond and to increase."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise MeasureError(f"{what}: fewer than two time points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{what}: time does not increase")
+    if period <= 0 or first < 0 or last <= first:
+        raise MeasureError(f"{what}: no whole cycles from {first} to {last} at period {period}")
+    start, stop = first * period, last * period
+    if time[0] > start * (1 + 1e-9) + 1e-18 or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"{what}: the run covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
+                           f"{start * 1e9:.3f} to {stop * 1e9:.3f} ns asked for")
+    return time
+
+
+def _wave(time, wave, what):
+    wave = np.asarray(wave, dtype=float)
+    if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+        raise MeasureError(f"{what}: {wave.shape} finite values against {time.shape} time points")
+    return wave
+
+
+def cycle_samples(time, wave, period, first, last):
+    """The wave at each reference cycle boundary t_n = n T, n from first to last, read between the written points."""
+    time = _covered(time, period, first, last, "cycle samples")
+    wave = _wave(time, wave, "cycle samples")
+    return np.interp(np.arange(first, last + 1) * period, time, wave)
+
+
+def cycle_means(time, wave, period, first, last):
+    """The time mean of the piecewise linear wave over each reference cycle n, from first to last - 1."""
+    time = _covered(time, period, first, last, "cycle means")
+    wave = _wave(time, wave, "cycle means")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (wave[1:] + wave[:-1]) / 2)])
+    bounds = np.clip(np.arange(first, last + 1) * period, time[0], time[-1])
+    index = np.clip(np.searchsorted(time, bounds, side="right") - 1, 0, len(time) - 2)
+    inside = bounds - time[index]
+    # the area up to each boundary: the whole steps before it and the trapezoid from the last point to it
+    level = np.interp(bounds, time, wave)
+    upto = area[index] + inside * (wave[index] + level) / 2
+    return np.diff(upto) / period
+
+
+def _step_run(run, what):
+    time, waves = run
+    missing = [name for name in STEP_PROBES if not _has(waves, name)]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} in the {what} run")
+    return time, {name: waves[name] for name in STEP_PROBES}
+
+
+def _has(waves, name):
+    try:
+        waves[name]
+    except (KeyError, MeasureError):
+        return False
+    return True
+
+
+def step_record(stepped, unstepped, period, skip, cycles):
+    """The open-loop step record over the reference cycles n from skip to cycles - 1.
+
+    stepped and unstepped: each a pair of time and waves with hp, hn (the line's held control) and vcp, vcn (the
+    pump's outputs), from two runs alike but for the steps of the control. increments[n] is the change of
+    vd = vcp - vcn from t_n = n T to t_n+1 in the stepped run less that in the unstepped one, so that the pump's own
+    drift and its ripple at the boundaries drop out; control[n] is the time mean of hp - hn over cycle n, stepped less
+    unstepped."""
+    found = {}
+    for what, run in (("stepped", stepped), ("unstepped", unstepped)):
+        time, waves = _step_run(run, what)
+        time = _covered(time, period, skip, cycles, f"{what} run")
+        vd = cycle_samples(time, _wave(time, waves["vcp"], what) - _wave(time, waves["vcn"], what), period, skip,
+                           cycles)
+        held = cycle_means(time, _wave(time, waves["hp"], what) - _wave(time, waves["hn"], what), period, skip,
+                           cycles)
+        found[what] = (np.diff(vd), held)
+    # the unstepped run holds its control, so a pair given the wrong way round shows at once
+    moved = float(np.ptp(found["stepped"][1]))
+    if not moved > 0:
+        raise MeasureError("the stepped run's control never moves")
+    if np.ptp(found["unstepped"][1]) > 0.01 * moved:
+        raise MeasureError(f"the unstepped run's control moves by {np.ptp(found['unstepped'][1]) * 1e3:.3f} mV "
+                           f"against the stepped run's {moved * 1e3:.3f} mV: are the runs swapped?")
+    increments = found["stepped"][0] - found["unstepped"][0]
+    control = found["stepped"][1] - found["unstepped"][1]
+    return {"cycle": list(range(skip, cycles)), "increments": [float(value) for value in increments],
+            "control": [float(value) for value in control]}
+
+
+def step_gain(stepped, unstepped, period, skip, cycles):
+    """Held gain, lag (cycles and seconds) and residual share fitted to the step record, with the record."""
+    record = step_record(stepped, unstepped, period, skip, cycles)
+    fitted = fit_step(record["increments"], record["control"])
+    return {**fitted, "lag_s": fitted["lag"] * period, "record": record}

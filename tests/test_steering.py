@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.steering import open_gain, open_point  # noqa: E402
+from measure.lag import weights  # noqa: E402
+from measure.steering import cycle_means, cycle_samples, open_gain, open_point, step_gain  # noqa: E402
 
 PS = 1e-12
 PERIOD = 312.5 * PS
@@ -87,3 +88,93 @@ def test_open_gain_positive_feedback_or_one_control_fails():
         open_gain(points()[:1], PERIOD)
     with pytest.raises(MeasureError, match="one control"):
         open_gain(points(controls=(-0.14, -0.14)), PERIOD)
+
+
+# the step bench's schedule: one step a spacing, each at its own phase of the cycle, with a ramp of a few ps
+SKIP, SPACING, RAMP = 2, 4, 5 * PS
+PHASES, LEVELS = (0.125, 0.375, 0.625, 0.875), (1, 0, -1, 0)
+CYCLES = SKIP + len(PHASES) * SPACING
+
+
+def grid(spacing, extra=()):
+    """Time points every spacing up to the run's end, with the cycle boundaries and extra corners among them, as
+    ngspice's breakpoints put them."""
+    points = np.arange(0, CYCLES * PERIOD, spacing)
+    return np.unique(np.concatenate([points, np.arange(CYCLES + 1) * PERIOD, extra]))
+
+
+def step_runs(gain, lag, dv=4e-3):
+    """The stepped and unstepped runs of a pump that follows the lagged law exactly, with a settling drift and a
+    ripple shared by both runs, each on its own time points."""
+    corners_t, corners_v, level = [0.0], [0.0], 0
+    means = np.zeros(CYCLES)
+    for index, (phase, new) in enumerate(zip(PHASES, LEVELS)):
+        cycle = SKIP + index * SPACING
+        centre = (cycle + phase) * PERIOD
+        corners_t += [centre - RAMP / 2, centre + RAMP / 2]
+        corners_v += [level * dv, new * dv]
+        # a ramp even about its centre holds the same area as a jump there
+        means[cycle] = level * dv * phase + new * dv * (1 - phase)
+        means[cycle + 1:] = new * dv
+        level = new
+    taps = weights(lag)
+    seen = np.array([sum(w * (means[n - k] if n >= k else 0.0) for k, w in enumerate(taps)) for n in range(CYCLES)])
+    drift = -1.9e-3 * np.exp(-np.arange(CYCLES) / 5) - 0.4e-3
+
+    def run(time, moved, control):
+        boundaries = np.concatenate([[-0.14], -0.14 + np.cumsum(moved)])
+        cycle = np.minimum((time // PERIOD).astype(int), CYCLES - 1)
+        share = time / PERIOD - cycle
+        vd = boundaries[cycle] + (boundaries[cycle + 1] - boundaries[cycle]) * share ** 2
+        vd = vd + 0.004 * np.sin(2 * np.pi * time / PERIOD + 0.3)
+        held = -0.14 + control(time)
+        return time, {"hp": 0.35 + held / 2, "hn": 0.35 - held / 2, "vcp": 0.33 + vd / 2, "vcn": 0.33 - vd / 2}
+
+    stepped = run(grid(0.5 * PS, corners_t), drift - gain * seen, lambda time: np.interp(time, corners_t, corners_v))
+    unstepped = run(grid(0.7 * PS), drift, np.zeros_like)
+    return stepped, unstepped
+
+
+def test_cycle_means_and_samples():
+    time = grid(0.5 * PS, [1.2 * PERIOD, 1.2 * PERIOD + RAMP])
+    wave = np.interp(time, [0, 1.2 * PERIOD, 1.2 * PERIOD + RAMP], [0, 0, 1])
+    means = cycle_means(time, wave, PERIOD, 0, 3)
+    assert means == pytest.approx([0, 0.8 - RAMP / 2 / PERIOD, 1], abs=1e-9)
+    assert cycle_samples(time, wave, PERIOD, 1, 3) == pytest.approx([0, 1, 1], abs=1e-12)
+
+
+@pytest.mark.parametrize("gain, lag", [(0.217, 0.0), (0.217, 0.6), (0.1, 1.3), (0.35, 2.2)])
+def test_step_gain_known_gain_and_lag(gain, lag):
+    found = step_gain(*step_runs(gain, lag), PERIOD, SKIP, CYCLES)
+    # within 2% and 0.03 cycles, where a factor of 2 or half a cycle would be far outside
+    assert found["gain"] == pytest.approx(gain, rel=0.02)
+    assert found["lag"] == pytest.approx(lag, abs=0.03)
+    assert found["lag_s"] == pytest.approx(found["lag"] * PERIOD)
+    assert found["residual_share"] < 0.02
+    record = found["record"]
+    assert record["cycle"] == list(range(SKIP, CYCLES))
+    assert max(record["control"]) == pytest.approx(4e-3) and min(record["control"]) == pytest.approx(-4e-3)
+
+
+def test_step_gain_swapped_runs_fail():
+    stepped, unstepped = step_runs(0.217, 0.6)
+    # the pump's outputs of the two runs exchanged: vd moves with the control
+    pump = ("vcp", "vcn")
+    exchanged = ((stepped[0], {**stepped[1], **{name: np.interp(stepped[0], unstepped[0], unstepped[1][name])
+                                                   for name in pump}}),
+                 (unstepped[0], {**unstepped[1], **{name: np.interp(unstepped[0], stepped[0], stepped[1][name])
+                                                   for name in pump}}))
+    with pytest.raises(MeasureError, match="gain -0.2"):
+        step_gain(*exchanged, PERIOD, SKIP, CYCLES)
+    # the whole runs exchanged: the unstepped run's control moves
+    with pytest.raises(MeasureError, match="swapped"):
+        step_gain(unstepped, stepped, PERIOD, SKIP, CYCLES)
+
+
+def test_step_gain_missing_probe_or_short_run_fails():
+    stepped, unstepped = step_runs(0.217, 0.6)
+    with pytest.raises(MeasureError, match="covers"):
+        step_gain(stepped, unstepped, PERIOD, SKIP, CYCLES + 1)
+    del unstepped[1]["hn"]
+    with pytest.raises(MeasureError, match="no hn in the unstepped run"):
+        step_gain(stepped, unstepped, PERIOD, SKIP, CYCLES)
