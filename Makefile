@@ -101,6 +101,15 @@ open-loop: $(PYTHON_OK)
 	$(PYTHON) benches/block/open_loop.py characterise --corner $(CORNER) --fref $(FREF) --band $(BAND) --trim $(TRIM) \
 	  --vd=$(VD) --out build/open_loop/$(CORNER)_$(FREF)_band$(BAND)_trim$(TRIM)
 
+# the same open loop with its held control stepped by a few mV at a few phases of the reference cycle against an
+# unstepped run: the held gain and the lag of the line, its bias and the pump's integrator; at the lock control
+# from two short held runs unless VD (one control) is given
+STEP_OUT = build/open_loop_step/$(CORNER)_$(FREF)_band$(BAND)_trim$(TRIM)
+.PHONY: open-loop-step
+open-loop-step: $(PYTHON_OK)
+	$(PYTHON) benches/block/open_loop.py step --corner $(CORNER) --fref $(FREF) --band $(BAND) --trim $(TRIM) \
+	  $(if $(filter file,$(origin VD)),,--vd=$(VD)) --out $(STEP_OUT) --json $(STEP_OUT)/step.json
+
 # the spread of the end tap's static offset at one corner and 3.2 GHz: every transistor of the loop's detectors and
 # pump shifted by its own sigma, one at a time, on the open-loop deck, and the line's share from twelve named seeds
 .PHONY: spread
