@@ -145,15 +145,18 @@ def test_cycle_means_and_samples():
 
 @pytest.mark.parametrize("gain, lag", [(0.217, 0.0), (0.217, 0.6), (0.1, 1.3), (0.35, 2.2)])
 def test_step_gain_known_gain_and_lag(gain, lag):
-    found = step_gain(*step_runs(gain, lag), PERIOD, SKIP, CYCLES)
-    # within 2% and 0.03 cycles, where a factor of 2 or half a cycle would be far outside
-    assert found["gain"] == pytest.approx(gain, rel=0.02)
-    assert found["lag"] == pytest.approx(lag, abs=0.03)
-    assert found["lag_s"] == pytest.approx(found["lag"] * PERIOD)
-    assert found["residual_share"] < 0.02
-    record = found["record"]
-    assert record["cycle"] == list(range(SKIP, CYCLES))
-    assert max(record["control"]) == pytest.approx(4e-3) and min(record["control"]) == pytest.approx(-4e-3)
+    runs = step_runs(gain, lag)
+    for start in (0, SKIP):
+        found = step_gain(*runs, PERIOD, start, CYCLES)
+        # within 2% and 0.03 cycles, where a factor of 2 or half a cycle would be far outside
+        assert found["gain"] == pytest.approx(gain, rel=0.02)
+        assert found["lag"] == pytest.approx(lag, abs=0.03)
+        assert found["lag_s"] == pytest.approx(found["lag"] * PERIOD)
+        assert found["residual_share"] < 0.02
+        record = found["record"]
+        assert record["cycle"] == list(range(start, CYCLES))
+        assert max(record["control"]) == pytest.approx(4e-3) and min(record["control"]) == pytest.approx(-4e-3)
+        assert record["increments"][:SKIP - start] == pytest.approx([0] * (SKIP - start), abs=1e-12)
 
 
 def test_step_gain_swapped_runs_fail():

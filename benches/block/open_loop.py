@@ -48,7 +48,9 @@ END_MARKER = "open bench done"
 # SKIP_CYCLES, at the phases of the reference cycle in STEP_PHASES, to STEP_LEVELS times STEP_V about the held
 # control, so that the line stays near lock; each step is a ramp of STEP_RAMP centred on its phase
 STEP_V = 0.004
-STEP_SPACING = 4
+# at tt, band 1, trim 3 at 3.2 GHz and band 4 at 1.6 GHz, steps 3 cycles apart hold the gain and lag of steps 6
+# apart within 2.2%, where 2 cycles apart miss them by 5% at 1.6 GHz; 2 mV steps give the same as 4 mV
+STEP_SPACING = 3
 STEP_PHASES = (0.125, 0.375, 0.625, 0.875)
 STEP_LEVELS = (1, 0, -1, 0)
 STEP_RAMP = 5e-12
@@ -201,7 +203,9 @@ def step(folder, header, netlist, fref, band, trim, vd, cm, jobs=1, dv=STEP_V, s
         clock = differential_crossings(found.time, found["clk_p"], found["clk_n"], "rise")
         check_period(clock, fref, name=f"{name} clock")
         waves[name] = (found.time, found)
-    fitted = step_gain(waves["stepped"], waves["unstepped"], period, SKIP_CYCLES, cycles)
+    # the record starts at cycle 0, since both runs are alike up to the first step after the pump's settling; the
+    # fit drops more of the first cycles the longer the lag it tries, and these must carry no step
+    fitted = step_gain(waves["stepped"], waves["unstepped"], period, 0, cycles)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return {"fref": fref, "band": band, "trim": trim, "vd": vd, "cm": cm, "sumlevel": level, "dv": dv,
             "spacing": spacing, "steps": steps, "skip_cycles": SKIP_CYCLES, "cycles": cycles,
@@ -289,8 +293,8 @@ def step_mode(args):
             print(f"held {point['vd']:+.4f} V: line error {point['error_s'] * 1e12:+.3f} ps")
         print(f"lock_control = {found['vd']:+.5f}")
     print(f"band {args.band}, trim {args.trim}, {args.fref / 1e9:g} GHz, held control {found['vd']:+.5f} V, steps of "
-          f"{found['dv'] * 1e3:g} mV {found['spacing']} cycles apart, {found['cycles']} cycles read from cycle "
-          f"{found['skip_cycles']}")
+          f"{found['dv'] * 1e3:g} mV {found['spacing']} cycles apart, {found['cycles']} cycles, the first step "
+          f"in cycle {found['skip_cycles']}")
     print(f"sumlevel = {found['sumlevel']}")
     print(f"held_gain = {found['gain']:.4f}")
     print(f"lag_cycles = {found['lag']:.3f}")
