@@ -56,3 +56,32 @@ def test_step_deck_drives_both_sides_and_writes_the_probes():
         assert hp[1] + hn[1] == pytest.approx(0.7)
     assert re.search(r"^wrdata open\.out v\(hp\) v\(hn\) v\(vcp\) v\(vcn\) v\(clk_p\) v\(clk_n\)$", text, re.M)
     assert re.search(rf"\bcycles={cycles}\b", text) and "sumlevel=0.73" in text
+
+
+def curved_line(lock, slope=-0.45e-9, bend=0.8e-9):
+    """A held line whose error falls with the control and flattens above lock, as the line's does."""
+    runs = []
+
+    def held(folder, header, netlist, fref, band, trim, vd, cm, cycles):
+        runs.append(vd)
+        offset = vd - lock
+        return {"vd": vd, "error_s": slope * offset + bend * offset ** 2, "sumlevel": 0.73}
+    return held, runs
+
+
+@pytest.mark.parametrize("lock, count", [(-0.1, 2), (-0.143, 3), (-0.06, 3)])
+def test_lock_control_reads_the_zero_of_the_line_error(monkeypatch, tmp_path, lock, count):
+    held, runs = curved_line(lock)
+    monkeypatch.setattr(open_loop, "held", held)
+    vd, points = open_loop.lock_control(tmp_path, "header", "cells", 3.2e9, 1, 3, 0.35)
+    assert len(runs) == count and len(points) == count
+    assert vd == pytest.approx(lock, abs=0.001)
+
+
+def test_lock_control_outside_the_band_or_a_rising_line_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(open_loop, "held", curved_line(-0.6, bend=0)[0])
+    with pytest.raises(MeasureError, match="outside the band"):
+        open_loop.lock_control(tmp_path, "header", "cells", 3.2e9, 1, 3, 0.35)
+    monkeypatch.setattr(open_loop, "held", curved_line(-0.1, slope=+0.45e-9, bend=0)[0])
+    with pytest.raises(MeasureError, match="does not fall"):
+        open_loop.lock_control(tmp_path, "header", "cells", 3.2e9, 1, 3, 0.35)

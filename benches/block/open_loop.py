@@ -58,6 +58,7 @@ STEP_PROBES = ["hp", "hn", "vcp", "vcn", "clk_p", "clk_n"]
 # two held runs either side of AIM_VD of the detector bench find the lock control, read over LOCK_CYCLES
 LOCK_GUESSES = (-0.12, -0.08)
 LOCK_CYCLES = 4
+LOCK_MARGIN = 0.005
 # the pump's summing nodes stay put over this vd (pump bench), so a lock control beyond it lies outside the band
 WIDEST_VD = 0.45
 
@@ -126,18 +127,31 @@ def held(folder, header, netlist, fref, band, trim, vd, cm, text=None, cycles=CY
     return {"vd": vd, "sumlevel": level, **point}
 
 
-def lock_control(folder, header, netlist, fref, band, trim, cm, jobs=1, guesses=LOCK_GUESSES):
-    """The control at which the held line's error is zero, read straight between two short held runs, and the
-    runs' points."""
-    with ThreadPoolExecutor(max(1, min(jobs, len(guesses)))) as pool:
-        points = list(pool.map(lambda vd: held(Path(folder) / f"lock_{vd:+.4f}", header, netlist, fref, band, trim,
-                                               vd, cm, cycles=LOCK_CYCLES), guesses))
-    (low, high) = points[0], points[-1]
-    slope = (high["error_s"] - low["error_s"]) / (high["vd"] - low["vd"])
+def crossing(first, second):
+    """The control at which the line error is zero, straight through two held points."""
+    slope = (second["error_s"] - first["error_s"]) / (second["vd"] - first["vd"])
     if not slope < 0:
         raise MeasureError(f"the held line's error does not fall with the control ({slope * 1e9:+.4f} ps/mV) "
-                           f"between {low['vd']:+.4f} and {high['vd']:+.4f} V")
-    vd = low["vd"] - low["error_s"] / slope
+                           f"between {first['vd']:+.4f} and {second['vd']:+.4f} V")
+    return first["vd"] - first["error_s"] / slope
+
+
+def lock_control(folder, header, netlist, fref, band, trim, cm, jobs=1, guesses=LOCK_GUESSES):
+    """The control at which the held line's error is zero, read straight between two short held runs (and a third
+    near lock where the two lie well to one side of it), and the runs' points."""
+    def run(vd):
+        return held(Path(folder) / f"lock_{vd:+.4f}", header, netlist, fref, band, trim, vd, cm, cycles=LOCK_CYCLES)
+
+    with ThreadPoolExecutor(max(1, min(jobs, len(guesses)))) as pool:
+        points = list(pool.map(run, guesses))
+    vd = crossing(points[0], points[1])
+
+    # the line's slope changes by about 15% over 40 mV, so a lock found well outside the guesses takes one more run
+    # there and is read again between it and the nearer guess
+    if not min(guesses) - LOCK_MARGIN <= vd <= max(guesses) + LOCK_MARGIN and abs(vd) <= WIDEST_VD:
+        nearer = min(points, key=lambda point: abs(point["vd"] - vd))
+        points.append(run(vd))
+        vd = crossing(nearer, points[-1])
     if abs(vd) > WIDEST_VD:
         raise MeasureError(f"the lock control {vd:+.4f} V lies outside the band (beyond +-{WIDEST_VD} V): band "
                            f"{band}, trim {trim} does not lock at {fref / 1e9:g} GHz")
