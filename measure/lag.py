@@ -95,9 +95,10 @@ def fref_over_bw(retained):
 
 
 def _filtered(source, lag):
-    """sum_k w_k source[n - k] for every n with a whole history, and the first such n."""
+    """sum_k w_k source[n - k] from the first n that has a whole history at the longest lag, so that every lag is
+    fitted over the same cycles, and that n."""
     taps = weights(lag)
-    first = len(taps) - 1
+    first = int(LONGEST_LAG) + 1
     rows = np.array([np.dot(taps, source[n - np.arange(len(taps))]) for n in range(first, len(source))])
     return rows, first
 
@@ -220,7 +221,8 @@ def fit_step(increments, control):
 
 def near_lock(errors, start, floor, final_cycles=16):
     """The part of a settling that the law is fitted to: from the first cycle within start of the final value (the
-    mean of the last final_cycles) to the last cycle still floor or more from it."""
+    mean of the last final_cycles) to the last cycle still floor or more from it, behind the cycles before it that
+    the fit takes as history."""
     error = _checked(errors, "near lock")
     if not 0 < floor < start:
         raise MeasureError(f"near lock: the floor {floor} must lie between 0 and the start {start}")
@@ -231,4 +233,4 @@ def near_lock(errors, start, floor, final_cycles=16):
     above = np.flatnonzero(deviation >= floor)
     if not len(inside) or not len(above) or above[-1] <= inside[0]:
         raise MeasureError(f"near lock: the settling never passes from {start:g} to {floor:g} of its final value")
-    return error[inside[0]:above[-1] + 1]
+    return error[max(0, inside[0] - int(LONGEST_LAG) - 1):above[-1] + 1]

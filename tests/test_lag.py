@@ -212,9 +212,11 @@ def test_near_lock_window_edges():
     deviation = np.abs(errors - 1.2)
     first = int(np.argmax(deviation <= 15.0))
     last = int(np.flatnonzero(deviation >= 0.1)[-1])
-    assert len(window) == last - first + 1
-    assert window[0] == errors[first] and window[-1] == errors[last]
-    assert abs(window[0] - 1.2) <= 15.0 < abs(errors[first - 1] - 1.2)
+    history = int(LONGEST_LAG) + 1
+    assert first >= history
+    assert len(window) == last - first + 1 + history
+    assert window[history] == errors[first] and window[-1] == errors[last]
+    assert abs(window[history] - 1.2) <= 15.0 < abs(window[history - 1] - 1.2)
 
 
 def test_near_lock_fit_returns_the_loop():

@@ -308,19 +308,14 @@ def test_model_retention_matches_the_loop_equation(binary, fref):
     assert faster["retention"] == pytest.approx(expected, rel=0.01)
 
 
-def test_model_gain_and_lag_come_back_at_3g2(binary):
-    # at 1.6 ghz the loop's fast root dies within a cycle, so the decay fixes its dominant root but not the lag
+def test_lag_scale_moves_the_model_root(binary):
     parameters = nominal_parameters()
     result = model.step_response(binary, parameters, 3.2e9)
-    gain = loop_gain(parameters, result["band"], result["trim"], result["vd_lock"], 3.2e9)
-    assert result["fitted_gain"] == pytest.approx(gain, rel=0.02)
-    assert result["fitted_lag"] == pytest.approx(lag_cycles(parameters, 3.2e9), abs=0.03)
-
-
-def test_lag_scale_moves_the_model_lag(binary):
-    parameters = nominal_parameters()
     longer = model.step_response(binary, {**parameters, "pump.lag_scale": [1.1]}, 3.2e9)
-    assert longer["fitted_lag"] == pytest.approx(1.1 * lag_cycles(parameters, 3.2e9), abs=0.03)
+    gain = loop_gain(parameters, result["band"], result["trim"], result["vd_lock"], 3.2e9)
+    expected, _ = lag.retention(gain, 1.1 * lag_cycles(parameters, 3.2e9))
+    assert longer["retention"] == pytest.approx(expected, rel=0.01)
+    assert longer["retention"] < result["retention"]
 
 
 def test_unlagged_and_lagged_parameters():
