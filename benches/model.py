@@ -850,19 +850,19 @@ def bandwidth_figures(binary, parameters, problems):
                     problems.append(f"band {band} {end} end {fref / 1e9:.4f} GHz: "
                                     f"the step run kept band {result['band']}")
                     continue
-                shares = []
+                at_shares = []
                 for share in LAG_SHARES:
                     try:
                         moved = step_response(binary, {**parameters, "pump.lag_scale": [share]}, fref)
-                        shares.append(f"{1 - moved['retention']:.4f}")
+                        at_shares.append(f"{1 - moved['retention']:.4f}")
                     except ModelError as error:
-                        shares.append(f"none ({error})")
+                        at_shares.append(f"none ({error})")
                 print(f"band {band} {end} end of {low / 1e9:.4f} to {high / 1e9:.4f} GHz at {fref / 1e9:.4f} GHz: "
                       f"trim {result['trim']}, rc_count {result['rc_count']}, vd {result['vd_lock']:+.4f} V, "
                       f"retention {result['retention']:.4f}{' (complex)' if result['complex'] else ''}, fitted gain "
                       f"{result['fitted_gain']:.4f} and lag {result['fitted_lag']:.3f} cycles, 1 - r "
                       f"{1 - result['retention']:.4f}, at " + " and ".join(f"{share:g}" for share in LAG_SHARES)
-                      + " of the lag " + " and ".join(shares))
+                      + " of the lag " + " and ".join(at_shares))
                 print(f"fref_over_bw = {result['fref_over_bw']:.3f}")
                 values.append(result["fref_over_bw"])
     return values

@@ -313,3 +313,18 @@ def test_garbled_numbers_fail():
         step["points"][0][key] = value
         with pytest.raises(trim_table.TableError):
             corner(step=step)
+
+
+@pytest.mark.parametrize("side", ["slow", "fast"])
+def test_saturated_rail_held_flat_and_a_rising_one_fails(side):
+    data = load("line.json")
+    end = data["bands"][0]["delay_ps"][0 if side == "slow" else -1]
+    sign = -1 if side == "slow" else 1
+    data["bands"][0]["rail_delay_ps"][side] = end * (1 + sign * 0.0001)
+    line = trim_table.Line(data)
+    rail = line.rail_slow if side == "slow" else line.rail_fast
+    assert line.delay_at(0, rail) == pytest.approx(end * 1e-12, rel=1e-5)
+    assert line.delay_gain_at(0, rail) == pytest.approx(0, abs=1e-3 * line.delay_gain_at(0, 0.0))
+    data["bands"][0]["rail_delay_ps"][side] = end * (1 + sign * 0.01)
+    with pytest.raises(trim_table.TableError, match="does not fall"):
+        trim_table.Line(data)

@@ -33,6 +33,9 @@ TRIM_BAND_MAX = 255
 TRIM_MAX = 31
 RINGING_SHARE = 0.8
 CORNERS = ("tt", "ss", "ff")
+# a rail delay this close past the end of the tuning range is a saturated line, held flat there
+SATURATED = 0.002
+FLAT = 1e-6
 
 
 class TableError(Exception):
@@ -88,8 +91,13 @@ class Line:
                 raise TableError(f"line bands out of order at {index}")
             delays = numbers(field(entry, "delay_ps", f"line band {index}"), f"line band {index} delay_ps", len(vd))
             rail = field(entry, "rail_delay_ps", f"line band {index}")
-            points = ([(self.rail_slow, number(field(rail, "slow", "rail"), "rail"))] + list(zip(vd, delays))
-                      + [(self.rail_fast, number(field(rail, "fast", "rail"), "rail"))])
+            slow, fast = number(field(rail, "slow", "rail"), "rail"), number(field(rail, "fast", "rail"), "rail")
+            # a line saturated past its tuning range reads the same delay at the rail, within the bench's noise
+            if delays[0] * (1 - SATURATED) < slow <= delays[0]:
+                slow = delays[0] * (1 + FLAT)
+            if delays[-1] <= fast < delays[-1] * (1 + SATURATED):
+                fast = delays[-1] * (1 - FLAT)
+            points = [(self.rail_slow, slow)] + list(zip(vd, delays)) + [(self.rail_fast, fast)]
             if any(delay <= 0 for _, delay in points):
                 raise TableError(f"line band {index}: delays must be positive")
             if any(later >= earlier for (_, earlier), (_, later) in zip(points, points[1:])):
