@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -328,3 +329,25 @@ def test_saturated_rail_held_flat_and_a_rising_one_fails(side):
     data["bands"][0]["rail_delay_ps"][side] = end * (1 + sign * 0.01)
     with pytest.raises(trim_table.TableError, match="does not fall"):
         trim_table.Line(data)
+
+
+def test_committed_reset_values():
+    folder = ROOT / "tools" / "trim_inputs"
+    missing = [name for name in trim_table.CORNERS if not (folder / name).is_dir()]
+    if missing:
+        pytest.fail(f"no committed trim inputs for {', '.join(missing)} in {folder}, so TRIM_BAND_RESET of "
+                    "rtl/strobe_ctrl_pkg.sv cannot be checked against the table")
+    try:
+        values, _, rows, _ = trim_table.table(trim_table.load(folder))
+    except trim_table.TableError as error:
+        pytest.fail(f"the trim table of {folder} fails: {error}")
+    failing = [f"{row['corner']} band {row['band']} {row['end']}: {'; '.join(row['failures'])}"
+               for row in rows if row["failures"]]
+    assert not failing, "the table's checks fail: " + ", ".join(failing)
+
+    text = (ROOT / "rtl" / "strobe_ctrl_pkg.sv").read_text()
+    found = re.search(r"TRIM_BAND_RESET\s*=\s*\{([^}]*)\}", text)
+    assert found, "rtl/strobe_ctrl_pkg.sv holds no TRIM_BAND_RESET"
+    committed = [int(value) for value in re.findall(r"8'd(\d+)", found.group(1))][::-1]
+    assert committed == values, (f"TRIM_BAND_RESET is {trim_table.packed(committed)} in the logic, the table of "
+                                 f"{folder} gives {trim_table.packed(values)}")
