@@ -147,9 +147,9 @@ rz1 z1 vcn {2k*res_scale}
 cc2 a2 z2 {30f*cap_scale}
 rz2 z2 vcp {2k*res_scale}
 
-* integrating capacitors, C of the loop; with 100 ff the trims that give fref/35 lie between 3 and 13
-cfp vcp sp {100f*cap_scale}
-cfn vcn sn {100f*cap_scale}
+* integrating capacitors, C of the loop; 250 ff puts ff's lowest count at trim 6 or above
+cfp vcp sp {250f*cap_scale}
+cfn vcn sn {250f*cap_scale}
 
 * an .ic on vcp and vcn needs one on sp and sn too, at 0.73 vdd, or the start leaves the summing nodes apart
 

@@ -30,7 +30,9 @@ SEEDS = ["alder", "birch", "cedar"]
 # each seed's draw goes to detector a, detector b and the pump; the dummy detectors keep none
 MISMATCHED = [("xxora", "xor_detector", "a"), ("xxorb", "xor_detector", "b"), ("xcp", "charge_pump", "pump")]
 FREF = 3.2e9
-TRIM = 8
+# with C at 250 fF, trim 31 keeps within 3% the gain a cycle that trim 8 gave with 100 fF, for which the cycle counts
+# below were set
+TRIM = 31
 LEVELS = (-0.3, -0.15, 0.0, 0.15)
 AIM_VD = -0.1
 # the preset starts up to 5 ps from lock, and at ss the loop keeps about 0.89 of an error a cycle: 40 cycles leave

@@ -72,7 +72,7 @@ def test_force_figures_of_a_made_up_run():
     time = [n * step for n in range(int(6.8e-9 / step) + 1)]
     vd = [0.0 if t < 0.8e-9 else min(0.55, 0.6 * (t - 0.8e-9) / 1e-9) if t < 3.3e-9 else
           max(-0.6, 0.55 - 0.5 * (t - 3.3e-9) / 1e-9) for t in time]
-    found = pump.force_figures(time, vd)
+    found = pump.force_figures(time, vd, {"settle": 0.3, "hold": 0.5, "up": 2.5, "down": 3.5})
     assert found["fast_v_per_ns"] == pytest.approx(0.6, rel=1e-6)
     assert found["slow_v_per_ns"] == pytest.approx(-0.5, rel=1e-6)
     assert (found["rail_slow"], found["rail_fast"]) == pytest.approx((-0.6, 0.55))

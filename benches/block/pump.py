@@ -43,7 +43,8 @@ BAND_SCALE = [1.0, 0.751, 0.563, 0.423, 0.312, 0.230]
 SEEDS = ["alder", "birch", "cedar"]
 # the operating point is found or not depending on the summing-node guess, so a few are tried
 SUM_LEVELS = [0.73, 0.76, 0.65]
-SEGMENTS_NS = {"settle": 0.3, "hold": 0.5, "up": 2.5, "down": 3.5}
+# the force runs span rail to rail at the slowest force rate, with C at 250 fF
+SEGMENTS_NS = {"settle": 0.3, "hold": 0.5, "up": 6.5, "down": 9.0}
 LINEAR_SHARE = 0.9
 HOLD_VD = [-0.45, -0.35, 0.35, 0.45]
 APART_LIMIT_MV = 5.0
@@ -720,7 +721,8 @@ def selftest():
     check("twice the capacitance doubles the steering", abs(steer_gain(ideal, 16e-6, 200e-15) - 2.0) < 1e-12)
     check("no current fails", raises(steer_gain, ideal, 0.0, 100e-15))
 
-    # force figures on a made-up run: flat, 0.5 V/ns up to 0.6 V, -0.4 V/ns down to -0.6 V
+    # force figures on a made-up run of its own segments: flat, 0.5 V/ns up to 0.6 V, -0.4 V/ns down to -0.6 V
+    segments = {"settle": 0.3, "hold": 0.5, "up": 2.5, "down": 3.5}
     step = 1e-12
     time = [n * step for n in range(int(6.8e-9 / step) + 1)]
     vd = []
@@ -732,17 +734,17 @@ def selftest():
         else:
             value = max(-0.6, 0.6 - 0.4 * (moment - 3.3e-9) / 1e-9)
         vd.append(value)
-    found = force_figures(time, vd)
+    found = force_figures(time, vd, segments)
     check("known fast rate", abs(found["fast_v_per_ns"] - 0.5) < 1e-6)
     check("known slow rate", abs(found["slow_v_per_ns"] + 0.4) < 1e-6)
     check("known hold drift", abs(found["hold_v_per_ns"] - 1e-3) < 1e-6)
     check("known rails", abs(found["rail_fast"] - 0.6) < 1e-9 and abs(found["rail_slow"] + 0.6) < 1e-9)
     check("linear range ends at the rails", abs(found["range_high"] - 0.6) < 0.011 and abs(found["range_low"] + 0.6) < 0.011)
     swapped = [-value for value in vd]
-    check("swapped force sense fails", raises(force_figures, time, swapped))
-    check("a run cut short fails", raises(force_figures, time[:len(time) // 2], vd[:len(vd) // 2]))
+    check("swapped force sense fails", raises(force_figures, time, swapped, segments))
+    check("a run cut short fails", raises(force_figures, time[:len(time) // 2], vd[:len(vd) // 2], segments))
     never = [value if moment < 3.3e-9 else 0.6 - 0.4 * (moment - 3.3e-9) / 1e-9 for moment, value in zip(time, vd)]
-    check("a ramp that never reaches its rail fails", raises(force_figures, time, never))
+    check("a ramp that never reaches its rail fails", raises(force_figures, time, never, segments))
 
     errors = [0.3e-12 + 12e-12 * 0.84 ** k for k in range(30)]
     fit = fit_retention(errors)

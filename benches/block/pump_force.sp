@@ -1,7 +1,7 @@
 pump force: hold, then force_fast and force_slow, each to its rail
 .include header.spice
 .include ../../analog/charge_pump.sp
-.param ib=90u settle=0.3n hold=0.5n up=2.5n down=3.5n hi=0.08 lo=0.33 sumlevel=0.73
+.param ib=90u settle=0.3n hold=0.5n up=6.5n down=9.0n hi=0.08 lo=0.33 sumlevel=0.73
 .param b1=0 b2=0 b3=0 b4=0 b5=0 t0=0 t1=0 t2=0 t3=0 t4=1
 .options method=trap
 
