@@ -85,3 +85,10 @@ def test_lock_control_outside_the_band_or_a_rising_line_fails(monkeypatch, tmp_p
     monkeypatch.setattr(open_loop, "held", curved_line(-0.1, slope=+0.45e-9, bend=0)[0])
     with pytest.raises(MeasureError, match="does not fall"):
         open_loop.lock_control(tmp_path, "header", "cells", 3.2e9, 1, 3, 0.35)
+
+
+@pytest.mark.parametrize("fref", [1.6e9, 2.3e9, 3.2e9, 1.7e9])
+def test_deck_period_covers_every_cycle_asked_for(fref):
+    cycles = 14
+    period = float(open_loop.params_of(fref, 1, 3, -0.1, 0.0, cycles)["tclk"])
+    assert cycles * period >= cycles / fref * (1 - 1e-9)

@@ -85,7 +85,7 @@ def deck(header, netlist, params, text=None):
 
 def params_of(fref, band, trim, vd, cm, cycles):
     period = 1 / fref
-    return {"tclk": f"{period:.6e}", "step": f"{min(period / 200, LONGEST_STEP):.4e}", "cycles": cycles,
+    return {"tclk": f"{period:.12e}", "step": f"{min(period / 200, LONGEST_STEP):.4e}", "cycles": cycles,
             "vd0": f"{vd:.5f}", "cm": f"{cm:.5f}", **bits(band, trim)}
 
 
