@@ -66,10 +66,9 @@ SLOW_END_DEG = 40.0
 FAST_EXTRA_DEG = 20.0
 RANGE_MARGIN = 0.1
 SETTLE_SHARE = 0.1
-# the near-lock retention is fitted from 10 degrees of the final error down to 0.05, where the crossings' rounding
-# is still small against the error; from 20 degrees the model's line, interpolated between tuning levels 117 mv
-# apart, steers up to 16% faster than at lock, where the transistors' retention holds within 0.3%
-NEAR_LOCK_DEG = (10.0, 0.05)
+# the near-lock retention is fitted from 20 degrees of the final error down to 0.05, where the crossings' rounding
+# is still small against the error
+NEAR_LOCK_DEG = (20.0, 0.05)
 STEPS_PER_CYCLE = 200
 # the kit's models stopped with 3.125 ps steps at ff within 0.4 ns of power-up, and at tt and 1.6 ghz 28 ns into
 # the run, and ngspice cannot retry a failed point of an osdi device, so no step is longer than this

@@ -664,3 +664,147 @@ was run in that review. The findings are numbered R1 to R13 here. The attempt wa
      - minor
      - Stated in the Blocks document; the comment is the next attempt's.
      - The Blocks document.
+
+Review of the loop's lag
+------------------------
+
+The review of the loop's near-lock dynamics raised findings 60, 61, 65, 67, 68 and 76. The fixes of all six are
+built. 60 stands in part: the lagged model holds the transistors' near-lock decay at tt and 3.2 GHz within 12% of
+1 - r, not the row's 10%, and at 1.6 GHz misses by 36% (attempts note Loop lag), so retention_agreement and
+model_agreement at 1.6 GHz are open in signoff/pending. The figures below are from runs of the schematic named in
+each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 60
+     - The model's line took the control of the same cycle, so the model kept exactly 1 - g of an error a cycle,
+       while the transistors delay the control's effect through the line's transit, bias_vi and the integrator.
+     - serious
+     - The open-loop step bench (`make open-loop-step`, benches/block/open_loop.py step) steps the held control by
+       4 mV on the detector bench's deck with the pump free, at three instants within the cycle, and fits the held
+       gain and the lag in the model's discrete form from the control's increments; the model's line takes its
+       control through that lag, and its steering gain is the held gain. At tt and 3.2 GHz (band 1, trim 11, C at
+       250 fF) the held gain is 0.1427 and the lag 0.746 cycles; the loop bench there read a near-lock retention
+       of 0.849 on the transistors and 0.831 on the model, 11.9% apart in 1 - r, and at 1.6 GHz 0.863 and 0.814.
+       The model's line, interpolated between tuning levels 117 mV apart, steers faster than the transistors
+       away from lock; not yet fixed.
+     - The project row retention_agreement at every loop run; tests/test_open_loop.py and tests/test_lag.py.
+   * - 61
+     - The bandwidth row passed on a model slower than the transistors, and TRIM_BAND_RESET stayed on the pump
+       bench's first-order gain.
+     - serious
+     - tools/trim_table.py takes the step bench's held gain and lag, and TRIM_BAND_RESET is its output on the
+       committed inputs of tt, ss and ff (tools/trim_inputs, written by the model bench).
+     - tests/test_trim_table.py (test_committed_reset_values); the bandwidth row.
+   * - 65
+     - Three estimators gave three figures for one loop (a one-pole fit of a kicked lagged model, the loop
+       bench's fit from the third cycle, the trim table's first-order gain).
+     - moderate
+     - measure/lag.py holds the one definition: the dominant root of the lagged law fitted by least squares to the
+       error sequence, over every lag from 0 to 3 cycles on the same cycles, from a run whose line and control
+       start consistent. The trim table, the model bench's bandwidth and both retentions of the loop bench use it.
+     - tests/test_lag.py: a synthetic lagged sequence with a known root, two unequal roots in both orders, and
+       sequences too short, garbled or growing, which fail.
+   * - 67
+     - The lag is not one time constant, and near 3.2 GHz 5% of lag moves 1 - r by more than 6%.
+     - moderate
+     - The lag is fitted in cycles, per band at the band's own reference, averaged over three step instants, and the
+       model bench prints 1 - r at 0.9 and 1.1 of the lag beside each bandwidth figure (at tt and 3.2 GHz, band 1,
+       trim 11: 0.1631, and 0.1607 and 0.1656).
+     - The model bench's print; retention_agreement.
+   * - 68
+     - The trim clamped at 0 in bands 2 to 4 at ff, and with the lag fref/20 lay close to the ringing point.
+     - serious
+     - C raised from 100 to 250 fF a side, with TRIM_BAND 45 to 168 in place of 22 to 78; on the committed inputs
+       ff's lowest count lands at trim 8 and ss's highest at 22, every judged root is real, and the held gain stays
+       at or under 0.59 of the ringing gain. trim_table.py fails a judged row that is clamped, complex or above
+       0.8 of the ringing gain.
+     - tests/test_trim_table.py: the checks on made-up inputs, and on the committed inputs of tt, ss and ff.
+   * - 76
+     - The loop bench printed a missing figure as nan and exited 0, and no deck echoed an end marker.
+     - moderate
+     - The loop bench fails when a judged figure is missing, and every deck that a row reads ends with an echo
+       that its bench requires before it reads the results.
+     - tests/test_loop_bench.py and the benches' own tests of their end markers.
+
+Review of the integrating capacitor and the trim table
+------------------------------------------------------
+
+A reviewer who had no part in the change read the diff of the capacitor, the trim table and its inputs, the
+detector, pump and loop benches and their tests, the attempts note Loop lag and the documents, and worked the
+committed inputs by arithmetic; no bench or test was run in that review. The findings are numbered L1 to L9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The detector bench runs at trim 31, whose Icp is 1.3 to 2.4 times the loop's at trims 8 to 22, so an
+       error in absolute current reads smaller there than in the loop.
+     - serious
+     - Not changed: trim 31 keeps the gain a cycle for which the bench's preset and run lengths were set (within
+       3% of trim 8 at 100 fF), and a lower trim needs longer runs. The loop rows judge the worst seed at the
+       loop's own trim.
+     - static_phase_error at every corner in the sign-off run; detector_trim in signoff/pending.
+   * - L2
+     - The start of the near-lock fit was moved from 20 to 10 degrees after the runs had been read, which brought
+       the model into agreement.
+     - serious
+     - Taken: the start is back at 20 degrees, and the model's line away from lock is recorded as the cause of
+       the miss (Design failures, Model).
+     - retention_agreement (open, signoff/pending).
+   * - L3
+     - With C at 250 fF the force ramps of the band search are 2.5 times slower, and at ss in band 2 a ramp at
+       trim 16 takes about 8 of the force check's 10 ns; the model takes band 0's slew for every band, and the
+       transistor search is not run.
+     - moderate
+     - In part: the force checks run at trim 31 (TRIM_RESET), 1.6 times the current of trim 16. The model's slew
+       by band and a transistor run of the search are not built.
+     - force_timing in signoff/pending; tests/test_rtl.py and tests/test_loop_bench.py for the reset trim.
+   * - L4
+     - The integrator's feedback capacitor grew 2.5 times with its compensation unchanged, and no ac margin of the
+       differential or common-mode loop is run.
+     - moderate
+     - Not built.
+     - integrator_margins in signoff/pending.
+   * - L5
+     - The committed reset values are not a fixed point of the table: the step points ran at the trims of the
+       first regenerated values, one to three codes lower.
+     - moderate
+     - Not iterated further; the committed inputs say so, and the loop runs of the sign-off run measure their own
+       step points at the committed values.
+     - trim_fixed_point in signoff/pending.
+   * - L6
+     - Documents claimed all six findings taken, mixed development figures into a CI table, and quoted the first
+       regenerated values and trims.
+     - moderate
+     - Taken: the text states the open rows and the committed values.
+     - This document, the README and Design failures.
+   * - L7
+     - With a count of 28 the row of band 0 in test_band_kept may release when the search ends rather than when the
+       count does.
+     - minor
+     - Not changed.
+     - tests/test_rtl.py.
+   * - L8
+     - The trim table's 0.2% tolerance for a saturated rail is about 1000 times the 0.0003 ps observed.
+     - minor
+     - Not changed; a rail 1% past the range still fails.
+     - tests/test_trim_table.py.
+   * - L9
+     - The pump bench's comment on the force segments claimed the slowest rate.
+     - minor
+     - Taken: the comment names the band, trim and bias that the bench runs.
+     - benches/block/pump.py.

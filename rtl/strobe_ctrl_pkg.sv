@@ -7,7 +7,8 @@ package strobe_ctrl_pkg;
   // kept flat because Icarus has no packed array parameters
   localparam logic [47:0] TRIM_BAND_RESET = {8'd168, 8'd114, 8'd90, 8'd66, 8'd51, 8'd45};
 
-  localparam logic [4:0] TRIM_RESET = 5'd16;
+  // full pump current for the force checks, whose ramps slowed 2.5 times with C at 250 ff
+  localparam logic [4:0] TRIM_RESET = 5'd31;
   localparam logic [5:0] LOCK_COUNT_RESET = 6'd32;
   localparam logic [3:0] LOSS_COUNT_RESET = 4'd8;
   localparam logic [2:0] SLOWEST_BAND = 3'd5;

@@ -251,10 +251,10 @@ def test_wrapper_holds_then_releases_in_track_start(tmp_path):
 
     # held at reset values until the sequencer sees MODE on the second rising edge, then band 3, trim 21 and no
     # force
-    assert "start band_therm 00000 trim 16 force 11" in stdout
+    assert "start band_therm 00000 trim 31 force 11" in stdout
     release = min(edge for edge, words in lines.items() if words[7] == "00")
     assert release == 2
-    assert all(lines[edge][3:8:2] == ["00000", "16", "11"] for edge in range(1, release))
+    assert all(lines[edge][3:8:2] == ["00000", "31", "11"] for edge in range(1, release))
     assert all(lines[edge][3:8:2] == ["00111", "21", "00"] for edge in range(release, 24))
 
     # the code stays at 0, with no weight unit set; lock after eight samples in the window

@@ -221,7 +221,7 @@ def test_random_walk(simulate):
 
 def test_register_reset_values(simulate):
     run = simulate(["reset"] + [f"read {address}" for address in range(16)])
-    assert run.reads == [0, 0, 16] + TRIM_BAND_RESET + [32, 8, 0, 0, 0, 0, 0]
+    assert run.reads == [0, 0, 31] + TRIM_BAND_RESET + [32, 8, 0, 0, 0, 0, 0]
 
 
 def test_register_fields_and_read_only(simulate):
@@ -359,7 +359,7 @@ def test_band_kept(simulate, late_band, early_band, override, kept, cycles, trim
     assert expected_trim(28, TRIM_BAND_RESET[kept]) == trim
     run = simulate(search(late_band, early_band, override, rc_cycles=27.5))
     start = search_start(run)
-    assert run.at(start)["trim"] == 16
+    assert run.at(start)["trim"] == 31
     release = released(run)
     assert release["cycle"] - start == cycles
     assert band_of(release) == kept and (release["status"] >> 3) & 7 == kept

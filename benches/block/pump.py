@@ -43,7 +43,7 @@ BAND_SCALE = [1.0, 0.751, 0.563, 0.423, 0.312, 0.230]
 SEEDS = ["alder", "birch", "cedar"]
 # the operating point is found or not depending on the summing-node guess, so a few are tried
 SUM_LEVELS = [0.73, 0.76, 0.65]
-# the force runs span rail to rail at the slowest force rate, with C at 250 fF
+# the force runs reach both rails at band 0, trim 16 and 90 ua with C at 250 ff
 SEGMENTS_NS = {"settle": 0.3, "hold": 0.5, "up": 6.5, "down": 9.0}
 LINEAR_SHARE = 0.9
 HOLD_VD = [-0.45, -0.35, 0.35, 0.45]

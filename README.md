@@ -59,6 +59,7 @@ within the last digit given. Its run time is given under CI time below. tt is tt
 | lock_flag at 3.2 and 1.6 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | loop, schematic with the logic |
 | duty_cycle at 3.2 GHz | 47 to 53% | 50.19% | 50.21% | 50.12% | loop, schematic |
 | model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 10.5%, 4.0% | 6.8%, 4.7% | 9.9%, 0.3% | loop, model against schematic |
+| retention_agreement (project row), near-lock 1 - r of the model against the transistors, 3.2 and 1.6 GHz | at most 10% | 6.4%, 19.6% (development runs, see below) | | | loop, model against schematic |
 | power at 3.2 GHz, analog and logic (mW) | at most 20 (tt) | 13.73 | 12.88 | 17.90 | loop, schematic and an OpenSTA estimate |
 | random_jitter, added rms jitter 1 MHz to 1.6 GHz at 3.2 GHz (ps) | at most 4 | 0.81 | 1.56 | 0.59 | budget, estimate from .noise and charge-kick sensitivities (schematic) |
 | ripple_jitter (stretch), peak-to-peak jitter at 3.2 GHz with 10 mV of 100 MHz supply ripple, code 64 (ps) | at most 3 | 1.03 | 1.74 | 0.63 | loop, schematic without mismatch |
@@ -124,10 +125,10 @@ from a preset 45 degrees out until the lock flag has held. Each loop run takes 9
 with the kit's wire loads, its block benches and the seed search included, 1,167 to 1,280 at 1.6 GHz, 872 and 882
 with doubled wire loads and 601 to 686 for the ripple runs (the CI run above). The run of lock_typical (1,024 s)
 is inside the plan's 25 CPU minutes, and the
-specification's two-run form,
-which would shorten them, waits for a model with the closed loop's near-lock decay: the model's steering gain
-taken from the open loop (`make open-loop`) moved model_agreement at tt and 3.2 GHz from 17.0 to 27%, so the model
-keeps the pump bench's (signoff/pending, attempts notes Loop run time and Sign-off run time).
+specification's two-run form, which would shorten them, is not built: the model now takes the open-loop step
+bench's held gain and lag (Blocks document, Real-number model), which hold the transistors' near-lock decay within
+6.4% of 1 - r at tt and 3.2 GHz but not at 1.6 GHz, where the model settles 23% faster (attempts note Loop lag;
+signoff/pending).
 
 DNL and INL over 128 codes and the wrap come from the selector bench of the sign-off run (benches/selector.py),
 three seeds at each corner. It locks the line, detectors and pump with a seed's mismatch on every leaf, then runs
@@ -227,6 +228,8 @@ make model TEST=band_fail        # one case, and what it saw (band_fail: cal_fai
 make model-bench CORNER=tt       # the model fitted at a corner, bandwidth and lock time
 make detector CORNER=ss          # detectors and pump on the line's own taps, nominal and three mismatch seeds
 make open-loop CORNER=tt FREF=3.2G BAND=1 TRIM=3 VD=-0.16,-0.14,-0.12   # the line's bias held, the loop gain a cycle
+make open-loop-step CORNER=tt FREF=3.2G BAND=1 TRIM=11   # the held control stepped by 4 mV: the held gain and the lag
+make trim-table                  # TRIM_BAND_RESET and fref/bw from the committed inputs, with the table's checks
 make spread CORNER=ss JOBS=8     # the end tap's offset spread: each detector and pump device at one sigma, the line's seeds
 make selector-composed CORNER=ff # DNL, INL and the line's split over three seeds, the sign-off run's selector bench
 make selector-composed CORNER=ss SET=wire_scale=2   # the same with doubled wire loads

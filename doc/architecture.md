@@ -110,7 +110,7 @@ reg_rdata is combinational from reg_addr, so the two bus budgets leave 500 ps fo
 | 0xC | APPLIED_CODE (read only) | [6:0] code now at the output |
 | 0xD | RC_COUNT (read only) | [6:0] logic cycles of the last RC measurement |
 
-Unused addresses read 0 and ignore writes. TRIM_OVERRIDE resets to 16, CODE and every MODE field to 0. MODE.band
+Unused addresses read 0 and ignore writes. TRIM_OVERRIDE resets to 31, CODE and every MODE field to 0. MODE.band
 values 6 and 7 act as 5.
 
 ## Operation
@@ -160,7 +160,7 @@ The trim is
 
     trim = min(31, max(0, ((RC_COUNT x TRIM_BANDb + 64) >> 7) - 8))
 
-or TRIM_OVERRIDE under trim override. The trim outputs hold their last value during a search (16 after reset).
+or TRIM_OVERRIDE under trim override. The trim outputs hold their last value during a search (31 after reset, the full pump current, so that the force ramps, 2.5 times slower since C is 250 fF, still cross the lock point early in their 8 logic cycles).
 
 ### Lock and loss
 
@@ -254,7 +254,7 @@ reference cycles.
 | bands | the line with its real tap loads against control for each band | fref_low_ghz, fref_high_ghz, overlap_pct, K_DL at both ends, the overlap of the kept ranges against the window |
 | model | block benches at the corner, the model fitted to them, the Verilator model with the logic | fref_over_bw for every band at both ends of its share, lock_cycles at 1.6 and 3.2 GHz |
 | loop | block benches at the bench's fref (the pump, rc_timer and window, every band that the search can reach at the rails and the ends of the tuning range, and the band that it keeps at every level) and the model's search; at 3.2 GHz the detector bench's seeds at the searched band, trim and lock control; then the transistor loop with the logic in d_cosim under Icarus in track start from a preset 45 degrees out, with the worst seed's mismatch on the detectors and pump at 3.2 GHz, and the model from the same preset | lock_error_deg, lock_flag, duty_pct, spe_ps (3.2 GHz), power_mw (analog and the logic's OpenSTA estimate), settling_error_pct, divide_ratio, cpu_seconds; with ripple_v, from the model's lock control without the seed search, pp_jitter_ps at code 64 over one ripple period |
-| detector | the line, bias, detectors and pump in a closed loop with every tap load at 3.2 GHz and trim 8, locked, then each of three named seeds from that state | offset_ps (worst seed), nominal_offset_ps, the offset of every seed |
+| detector | the line, bias, detectors and pump in a closed loop with every tap load at 3.2 GHz and trim 31, locked, then each of three named seeds from that state | offset_ps (worst seed), nominal_offset_ps, the offset of every seed |
 | budget | .noise of each block on the strobe's path at seven bias points of the cycle, and 41 to 44 charge kicks of 0.03 fC in one transient for the impulse sensitivity | rj_ps, an estimate, and its share by block |
 | logic | Verilator bench of the logic around the model | failures |
 | reset | Icarus reset test | unknown_outputs |

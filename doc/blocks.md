@@ -107,7 +107,7 @@ limiter pair (64 fins) moves both edges of every pulse by its offset over the co
 charge_pump takes the tail copy ibias through PMOS fingers that bt1 to bt5 switch off (shares 1, 0.74, 0.55, 0.41,
 0.30 and 0.22 for bands 0 to 5) and an NMOS mirror whose trim fingers give Icp = i1 (8 + trim) / 64, so that the
 pump current follows the line's tail current and the band, and trim 0 to 31 spans 1:4.9. Each detector steers one
-tail into the summing nodes of a fully differential integrator with 100 fF from vcp and vcn to the summing nodes;
+tail into the summing nodes of a fully differential integrator with 250 fF from vcp and vcn to the summing nodes;
 common-mode feedback holds the summing nodes at 0.73 vdd, and the amplifier's own tail is Icp / 2, so it balances at
 every band, trim and bias. force_fast and force_slow route both tails to one side; both together hold. The standing
 sources (384 fins, 84 nm) and the steering pairs (48 fins, 42 nm) are sized for mismatch, because a difference
@@ -136,20 +136,28 @@ end tap, which the loop then settles; at tt there is no such step.
 
 The open-loop bench (`make open-loop CORNER= FREF= BAND= TRIM= VD=`, benches/block/open_loop.py) runs the detector
 bench's deck with the line's bias held at each control of VD and the pump's outputs free, and prints the line's
-slope, the pump's slope and their product, the loop gain a reference cycle near lock. A loop of these blocks with
-that gain alone would keep 1 - g of an error a cycle. Against the near-lock retention of the whole transistor loop
-and of the model in the CI run of d8a5f00 (schematic; the open loop run on this design at each loop run's band and
-trim, controls 20 mV apart):
+slope, the pump's slope and their product, the held gain a reference cycle near lock. Its step mode (`make
+open-loop-step`, and inside the model and loop benches at their own band, trim and lock control) steps the held
+control by 4 mV at three instants within the cycle, 3 cycles apart, against an unstepped run, and fits the held
+gain and the lag in the model's discrete form (measure/lag.py) from the control's increments. A loop of these
+blocks keeps the dominant root r of that lagged law a cycle. With C at 250 fF, from the model benches at tt, ss and
+ff (schematic, the step points at the trims of the reset values {160, 108, 84, 62, 47, 42}; these are the committed
+trim inputs):
 
-| Run | line (ps/mV) | pump (mV a cycle per ps) | open loop 1 - g | transistor loop | model |
+| Corner, fref, band, trim | held gain | steering gain of the law | lag (cycles) | lag (ns) | r of the lagged law |
 |---|---|---|---|---|---|
-| tt, 3.2 GHz, band 1, trim 3 | 0.448 | 0.484 | 0.783 | 0.722 | 0.764 |
-| tt, 1.6 GHz, band 4, trim 3 | 0.898 | 0.186 | 0.833 | 0.817 | 0.842 |
-| ss, 3.2 GHz, band 1, trim 7 | 0.302 | 0.614 | 0.814 | 0.759 | 0.783 |
+| tt, 3.2 GHz, 1, 11 | 0.1427 | 1.218 | 0.746 | 0.233 | 0.836 |
+| tt, 1.6 GHz, 4, 14 | 0.1350 | 1.239 | 0.617 | 0.386 | 0.850 |
+| ss, 3.2 GHz, 1, 18 | 0.1316 | 1.218 | 0.751 | 0.235 | 0.851 |
+| ss, 1.6 GHz, 3, 16 | 0.1208 | 1.131 | 0.640 | 0.400 | 0.867 |
+| ff, 3.2 GHz, 2, 8 | 0.1453 | 1.147 | 0.761 | 0.238 | 0.832 |
+| ff, 1.6 GHz, 5, 13 | 0.1530 | 1.109 | 0.611 | 0.382 | 0.828 |
 
-The closed loop converges faster than its held gain gives, most at 3.2 GHz; the detector bench's deck closed and
-kicked by 10 mV of vd (a run outside the project's benches) keeps 0.71 (tt, 3.2 GHz) and 0.82 (tt, 1.6 GHz) a cycle, as the whole strobe does (Design
-failures, Model). The model keeps the pump bench's steering gain.
+The whole transistor loop at tt (`benches/loop.py --corner tt_0p70v_25c`, schematic, the worst detector seed at
+3.2 GHz) kept 0.849 of its error a cycle near lock at 3.2 GHz and 0.863 at 1.6 GHz, fitted from 20 degrees of the
+final error, against 0.836 and 0.850 from the lagged law of the step points. At 1.6 GHz the transistors decay as a
+held gain about 10% under the step bench's would (attempts note Loop lag). With C at 100 fF the same step bench
+gave 0.2146 and 0.927 cycles at tt and 3.2 GHz, 0.1737 and 0.678 at 1.6 GHz.
 
 A whole die's static error is wider than the detector bench's three seeds show. Fifteen dies a corner with every
 leaf mismatched (Delay line) held the end tap up to 11.03 ps from lock, with a standard deviation of 4.30 ps at tt,
@@ -158,7 +166,7 @@ leaf mismatched (Delay line) held the end tap up to 11.03 ps from lock, with a s
 
 The spread bench (`make spread CORNER=`, benches/block/spread.py) measures the spread by device. On the open-loop
 deck (the line, detectors and pump with every tap load, the line held at the lock control of the detector bench's
-band at trim 8), it shifts each transistor of detectors a and b and of the pump by one sigma of its own threshold,
+band at the detector bench's trim, 31 since C is 250 fF and 8 before), it shifts each transistor of detectors a and b and of the pump by one sigma of its own threshold,
 one at a time, and reads the lock's shift from the line error and the pump's rate over cycles 2 to 5; the standard
 deviation is the root sum of squares of the shifts. The line's share (delay cells, tree muxes and shapers, varied as
 the selector bench varies them) comes from twelve named seeds, and the detector bench's three seeds, run on the same
@@ -210,17 +218,23 @@ taken (attempts note Die static error).
 model/ holds a SystemVerilog real-number model of each analog block (line per band, bias and V-I, detectors, pump
 with band, trim, force and hold, phase window, divider, trees and interpolator) around the unchanged logic, run in
 Verilator. Its parameters are fitted at the bench's own corner from the line, pump, rc and window benches that the
-bench runs itself; none is committed. The pump bench gives the model the detectors' steering gain at 1.6 and
-3.2 GHz, and the model takes it straight between the two by period. The model bench prints, at each corner
+bench runs itself; none is committed. The open-loop step bench gives the model the held gain and the lag at the
+band, trim and lock control that the model's search keeps at 1.6 and 3.2 GHz (Detectors and pump); the model's
+steering gain is the held gain over the law there, its line takes its control through the lag, and both are taken
+straight between the two points by period. Neither is fitted to a closed loop. Retention, everywhere in the
+project, is the dominant root of the lagged law fitted to a settling from a consistent start (measure/lag.py): the
+model bench's bandwidth reads it from a small step of the model, and the loop bench from 10 degrees of the final
+error down to 0.05. The model bench prints, at each corner, fref/bw of every band at both ends of its kept share
+with 1 - r at 0.9 and 1.1 of the lag beside it. With C at 250 fF and the first regenerated reset values
 (`benches/model.py --corner NAME`, fitted to schematic block benches):
 
 | Corner | fref/bw, every band at both ends of its kept share | lock_cycles at 1.6 and 3.2 GHz | drift_lock | CPU (s) |
 |---|---|---|---|---|
-| tt | 23.8 to 41.1 | 566, 450 | 1 | 439 |
-| ss | 26.1 to 43.0 | 502, 530 | 1 | 357 |
-| ff | 25.4 to 31.6 | 630, 426 | 1 | 502 |
+| tt | 32.4 to 39.1 | 566, 462 | 1 | 558 |
+| ss | 39.0 to 44.5 | 502, 542 | 1 | 567 |
+| ff | 33.2 to 38.2 | 634, 438 | 1 | 554 |
 
-The widest fref/bw at tt and ss is the low end of band 4 at 1.6 GHz, where the steering gain is lowest.
+Near 3.2 GHz 10% of lag moves 1 - r by 1.5 to 3% (tt, band 1 at 3.2 GHz: 0.1631, and 0.1607 and 0.1656).
 
 drift_lock is the case that calibrates at one end of temperature and supply (-40 C and 0.735 V, or 125 C and
 0.665 V) and drifts to the other, with the line measured at both ends.

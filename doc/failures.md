@@ -196,6 +196,34 @@ of the kick only one cycle after it: the line lags its control, which the model,
 the cycle's own control, does not; whether that lag carries the missing gain is not shown. Not fixed: the model keeps
 the pump bench's gain, and model_steering_gain stands in signoff/pending.
 
+**The model steered faster than the transistors away from lock.** Loop bench at tt (`benches/loop.py --corner
+tt_0p70v_25c --fref F`, schematic, C at 100 fF, band 1, trim 3 at 3.2 GHz and band 4, trim 3 at 1.6 GHz), the
+retention fitted from 20 degrees of the final error: transistors 0.7268 and 0.8142, model 0.6769 and 0.7439,
+18.3% and 37.9% apart in 1 - r. The transistors' error fell by the same ratio within 0.3% from 20 degrees down,
+while the model's fell by 0.75 a cycle above 5 degrees and by 0.80 near lock. Its line, interpolated between
+tuning levels 117 mV apart, has 16% more delay gain times ibias 32 to 52 mV from the lock control than at it (band
+4). Read from 10 degrees, the same runs give 10.4% and 2.2%, but the start of the fit stays at 20 degrees, where it
+was set before these runs, because the row is there to catch such a model. Not fixed: the next attempt
+characterises the kept band's line at levels near the lock control (attempts note Loop lag).
+
+**The trim clamped at 0 with C at 100 fF.** Trim table on the model bench's inputs at tt, ss and ff (C at 100 fF):
+12 judged rows clamped at trim 0, band 2 at every corner with TRIM_BAND 0 (m - 8 = -8), since trim 0 already
+gave fref/bw 21 to 57 there. The trim cannot lower Icp under i1 8 / 64. Fix: C at 250 fF, with the scales 45 to 168
+in place of 22 to 78; ff's lowest count then lands at trim 8 and the highest trim at ss is 22. The pump bench's force segments,
+the detector bench's trim (31, the gain a cycle that trim 8 gave at 100 fF) and the trim of the force checks (31)
+follow.
+
+**The force ramp did not reach its rail with C at 250 fF.** Pump bench at tt: "the ramp never slowed to its rail",
+since 2.5 ns of force at 0.28 V/ns moves vd 0.7 V. Fix: force segments of 6.5 and 9.0 ns.
+
+**The model bench's shares hid their function.** Model bench at tt, ss and ff: UnboundLocalError in
+bandwidth_figures, whose list of 1 - r at the lag's shares took the name of the shares function. Fix: renamed; the
+model bench's tests did not reach bandwidth_figures.
+
+**A saturated line failed the trim table.** Trim table on the ff inputs: "line band 0: delay does not fall with vd",
+the slow rail reading 0.0003 ps less than -0.35 V. Fix: a rail within 0.2% past the end of the tuning range is held
+flat, and a rail 1% past still fails (tests/test_trim_table.py).
+
 ## Delay line
 
 **vbp settled slowly.** Line bench after a control step: with 20 fF on vbp and a 15 uA amplifier the time constant

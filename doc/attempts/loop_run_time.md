@@ -60,6 +60,15 @@ locked to 1.83 degrees with the flag held, 1.55 ps of static phase error, 18.4% 
 run at tt and 1.6 GHz 1,845 s (8.1% from the model). At ss and 3.2 GHz, though, the settling differed from the
 model's by 28.7% (Design failures, Loop bring-up), so the release stays at 18.5 cycles.
 
+## The two-run form at 1.6 GHz
+
+The two-run form takes the settling of the 1.6 GHz rows from the model, so it waits for a model whose decay
+matches the transistors' there. With the model on the open-loop step bench's held gain and lag, it does not: at tt
+and 1.6 GHz (C at 250 fF, band 4, trim 14) the transistors keep 0.8622 of their error a cycle near lock and the
+model 0.8352, 19.6% apart in 1 - r, and the model settles in 12.4 cycles against 16.2, 23.3% apart (loop bench,
+schematic; attempts note Loop lag). A settling taken from this model would misstate the transistors' by more than
+model_agreement allows, so the 1.6 GHz rows keep the whole form.
+
 ## Best figures
 
 In the CI run of d8a5f00: 1,360 CPU seconds for the run of lock_typical at tt and 3.2 GHz, inside the plan's 25

@@ -6,5 +6,5 @@ pump.json, rc.json, step.json and window.txt from the block benches that it runs
 in rtl/strobe_ctrl_pkg.sv differs or any judged row fails the table's checks.
 
 The committed set comes from the model bench at tt, ss and ff on the design with C at 250 fF, whose step points ran
-at the trims of the previous reset values {160, 108, 84, 62, 47, 42} (band 5 first); the table from them gives
-the committed reset values. Regenerate all three corners when the line, detectors, pump or C change.
+at the trims of the first regenerated values {160, 108, 84, 62, 47, 42} (band 5 first), which were never
+committed; the table from them gives the committed reset values. Regenerate all three corners when the line, detectors, pump or C change.
