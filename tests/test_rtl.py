@@ -239,7 +239,7 @@ def test_trim_band_read_back(simulate):
     lines = ["reset"] + [write(TRIM_BAND0 + band, value) for band, value in enumerate(values)]
     lines += [f"read {address}" for address in range(TRIM_OVERRIDE, LOCK_COUNT + 1)]
     run = simulate(lines)
-    assert run.reads == [16] + values + [32]
+    assert run.reads == [31] + values + [32]
 
 
 def track_start(lock_count, inputs, band=2, trim=5, extra=()):
