@@ -372,12 +372,12 @@ def reset_search(binary):
     waiting = [record for record in run.logic if reset + 2 < record["cycle"] <= enable]
     case.check("pump held after reset", waiting and all(held(record) for record in waiting))
     case.check("outputs at their reset values", waiting and all(
-        record["band"] == 0 and record["trim"] == 16 and not record["rc_start"] and not record["lock"]
+        record["band"] == 0 and record["trim"] == 31 and not record["rc_start"] and not record["lock"]
         and not record["cal_fail"] and not record["lock_lost"] for record in waiting))
     drift = max(abs(record["vd"] - waiting[0]["vd"]) for record in waiting) if waiting else math.inf
     case.check("control held while waiting", drift < 1e-3, f"moved {drift * 1e3:.3f} mV")
     values = {address: reads(run, address)[0] for address in (11, 1, 2, 9, 10, 12)}
-    case.check("registers at reset", values == {11: 0, 1: 0, 2: 16, 9: 32, 10: 8, 12: 0}, f"{values}")
+    case.check("registers at reset", values == {11: 0, 1: 0, 2: 31, 9: 32, 10: 8, 12: 0}, f"{values}")
     result = model.outcome(run)
     case.check("lock after enable", result["lock_cycles"] is not None)
     case.check("band of the search rule", result["band"] == rule_band(line, window, 3.2e9))
