@@ -425,3 +425,12 @@ bench at ss with passives at 0.8 gave fref/bw of 62.3 to 83.4 against the specif
 522 and 650 and drift_lock 1. The transistor loop of line, bias, detectors and pump there (`pump.py loopgain`,
 band 3, trim 3, 3.2 GHz) keeps 0.8465 of its error a cycle, which is fref/bw = 37.7 where the model predicts 68.3
 for the same band and trim (Design failures, Crossings).
+
+With the model on the open-loop step bench's held gain and lag and C at 250 fF, the loop at ff and 2.3 GHz, an
+intermediate reference (`benches/loop.py --corner ff_0p735v_m40c --fref 2.3e9`, schematic without mismatch, band
+4, trim 13), settled within 0.67 degrees with the lock flag held, and the model's settling differed from the
+transistors' by 13.7% (model_agreement, at most 20%), where the model without the lag missed by 24%. Near lock
+the transistors kept 0.832 of their error a cycle and the model 0.803 (from 20 degrees, read from the printed
+errors), 17.4% apart in 1 - r. At ss and -40 C the loop did not run: the pump bench's hold deck, which the model's
+fit needs, found no operating point there (pump_operating_point), so model_agreement at that crossing, where the
+model without the lag missed by 62%, is not recorded.
