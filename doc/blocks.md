@@ -121,15 +121,16 @@ the loop gain (see the Architecture document, Operation).
 
 | Figure (block benches, as characterised inside the loop runs) | tt | ss | ff |
 |---|---|---|---|
-| steering gain, detector and pump against the law | 1.293 | 1.380 | 1.188 |
+| steering gain of the pump bench's taps against the law | 1.291 | 1.385 | 1.180 |
 | zero offset (ps) | 0.182 | 0.510 | 0.063 |
-| force_slow, force_fast (V/ns) | -0.701, +0.705 | -0.579, +0.539 | -0.899, +0.907 |
-| control rails vd (V) | -0.666, +0.679 | -0.550, +0.624 | -0.716, +0.716 |
+| force_slow, force_fast at band 0, trim 16 (V/ns) | -0.281, +0.279 | -0.229, +0.224 | -0.361, +0.361 |
+| control rails vd (V) | -0.674, +0.680 | -0.597, +0.632 | -0.716, +0.716 |
 | Icp / ibias, band 0, trim 0 / 8 / 16 / 31 | 0.132 / 0.263 / 0.393 / 0.633 | 0.134 / 0.266 / 0.396 / 0.635 | 0.134 / 0.266 / 0.397 / 0.641 |
 | rc_timer trip (ns; R Ct of the corner is 60, 86.4, 38.4) | 62.60 | 89.19 | 40.38 |
 
-Every column comes from the loop run at 3.2 GHz of one whole sign-off run (`signoff run signoff/strobe.toml` on
-this design, schematic); the block benches do not depend on the reference. The steering gain rose from about 1.08
+Every column comes from the loop run at 3.2 GHz of the CI run of 53695ea (schematic, C at 250 fF), except the
+zero offset and the rc_timer trip, which are from the run before C changed; the block benches do not depend on the
+reference. The model no longer takes the pump bench's steering gain, but the open-loop step bench's held gain. The steering gain rose from about 1.08
 when the detectors were sized for mismatch, because the wider limiter steers the pump's pairs more fully. In the
 loop runs at ff, releasing the pump from hold steps vd by 30 to 55 mV towards the slow end, about 20 degrees of the
 end tap, which the loop then settles; at tt there is no such step.
