@@ -189,7 +189,7 @@ sign-off run of 0e8fe70 (schematic); the worst DNL is at ss.
 
 ### CI time
 
-CI on a clean clone of 3b47b59 with an empty HOME took 3,570 s (59.5 minutes) of wall time on an 8-core machine,
+CI on a clean clone of 6bcb0bd with an empty HOME took 3,947 s (65.8 minutes) of wall time on an 8-core machine and exited 0, with the sign-off rows taking 2,455 s and the faults 1,277 s. Its first 16 minutes ran beside the end of another CI run. Before that, CI on a clean clone of 3b47b59 with an empty HOME took 3,570 s (59.5 minutes) of wall time on an 8-core machine,
 with the selector bench at tt, ss and ff and at ss with doubled wire loads, and exited 0. Lint, synthesis, the
 netlist check, the unit tests and the datasheet took about 4.3 minutes, the sign-off rows 43.7 minutes (323 CPU
 minutes) and the four faults, which rerun their rows after every row, 11.5 minutes (28 CPU minutes). Each bench
