@@ -255,7 +255,7 @@ changed plan was read against the run times and the sequence (findings 24 to 28)
 Review of the bandwidth change
 ------------------------------
 
-A reviewer who had no part in the RC-count trim read the specification, the plan before and after the change, the
+An independent review of the RC-count trim read the specification, the plan before and after the change, the
 earlier findings and the Blocks document, and worked cases through the change by arithmetic. No circuit was
 simulated in that review. Each finding was taken into the Architecture document.
 
@@ -414,7 +414,7 @@ selector and crossings work in signoff/pending.
 Review of the larger line
 -------------------------
 
-A reviewer who had no part in the change read the specification, the plan, the attempts note and the diff of the
+An independent review of the change read the specification, the plan, the attempts note and the diff of the
 cell, the bias, the band buffer and the benches, measured the loads of a tap, vcp and a band bit with small
 operating-point and AC decks at tt, and read one loop run at ss. No project bench was run in that review. The
 findings are numbered L1 to L10 here.
@@ -576,7 +576,7 @@ stands with the model's steering gain in signoff/pending.
 Review of the sizing for a whole die
 ------------------------------------
 
-A reviewer who had no part in the change read the specification, the plan, the issue's findings 51 to 59, the
+An independent review of the change read the specification, the plan, findings 51 to 59, the
 diff of the detectors, pump, delay cell, spread bench, selector and detector benches, and the documents. No bench
 was run in that review. The findings are numbered R1 to R13 here. The attempt was then run in CI and not taken
 (attempts note Die static error), so the findings on its circuits stand for the next attempt.
@@ -654,7 +654,7 @@ was run in that review. The findings are numbered R1 to R13 here. The attempt wa
      - CI on a clean clone of 75478f7: bandwidth and model_agreement failed, and the attempt was not taken.
      - The attempts note Die static error.
    * - R12
-     - Parts of the issue are not done, and pending should say so plainly.
+     - Parts of the work are not done, and pending should say so plainly.
      - serious
      - signoff/pending names the attempt, the budget and the retention.
      - signoff/pending.
@@ -737,7 +737,7 @@ each row.
 Review of the integrating capacitor and the trim table
 ------------------------------------------------------
 
-A reviewer who had no part in the change read the diff of the capacitor, the trim table and its inputs, the
+An independent review of the change read the diff of the capacitor, the trim table and its inputs, the
 detector, pump and loop benches and their tests, the attempts note Loop lag and the documents, and worked the
 committed inputs by arithmetic; no bench or test was run in that review. The findings are numbered L1 to L9.
 

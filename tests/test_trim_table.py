@@ -1,6 +1,5 @@
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -10,6 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import trim_table  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import selector_walk  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "trim_table"
 
@@ -345,9 +347,6 @@ def test_committed_reset_values():
                for row in rows if row["failures"]]
     assert not failing, "the table's checks fail: " + ", ".join(failing)
 
-    text = (ROOT / "rtl" / "strobe_ctrl_pkg.sv").read_text()
-    found = re.search(r"TRIM_BAND_RESET\s*=\s*\{([^}]*)\}", text)
-    assert found, "rtl/strobe_ctrl_pkg.sv holds no TRIM_BAND_RESET"
-    committed = [int(value) for value in re.findall(r"8'd(\d+)", found.group(1))][::-1]
+    committed = selector_walk.band_scales()
     assert committed == values, (f"TRIM_BAND_RESET is {trim_table.packed(committed)} in the logic, the table of "
                                  f"{folder} gives {trim_table.packed(values)}")
