@@ -220,6 +220,10 @@ since 2.5 ns of force at 0.28 V/ns moves vd 0.7 V. Fix: force segments of 6.5 an
 bandwidth_figures, whose list of 1 - r at the lag's shares took the name of the shares function. Fix: renamed; the
 model bench's tests did not reach bandwidth_figures.
 
+**The step deck stopped short at 2.3 GHz.** Loop bench at ff and 2.3 GHz: "the run covers 0.000 to 6.087 ns,
+0.000 to 6.087 ns asked for", since the deck's period was written to 7 figures and fourteen of them fell 1.6e-8
+short of the cycles asked for. Fix: the period is written to 13 figures (tests/test_open_loop.py).
+
 **A saturated line failed the trim table.** Trim table on the ff inputs: "line band 0: delay does not fall with vd",
 the slow rail reading 0.0003 ps less than -0.35 V. Fix: a rail within 0.2% past the end of the tuning range is held
 flat, and a rail 1% past still fails (tests/test_trim_table.py).
