@@ -48,6 +48,9 @@ LAG_SHARES = (0.9, 1.1)
 SEARCH_MARGIN_PS = 10.0
 # the window's edges for one reference's search, at the plan's 1 ps for a short block bench
 KEPT_WINDOW_STEP = "1p"
+# the kept band runs at this many divisions of the tuning range, since a shape-preserving cubic through levels 117 mV
+# apart puts a quarter more gain than the line has 50 mV to the slow side of lock
+KEPT_DIVISIONS = 24
 
 ADDRESS = {"code": 0, "mode": 1, "trim_override": 2, "lock_count": 9, "loss_count": 10, "status": 11,
            "applied_code": 12, "rc_count": 13}
@@ -756,11 +759,12 @@ def characterise_kept(folder, header, netlist, fref, keep, jobs=2):
 
     The bands run from the fastest, at the rails and the two ends of the tuning range, until the one after the
     first band whose slow rail is late by SEARCH_MARGIN_PS, past which the search never goes; only the band that
-    the search keeps runs at the levels between, which set the loop's gain near lock. A search that keeps another
-    band once that band is whole takes that band's levels too."""
+    the search keeps runs at the levels between, KEPT_DIVISIONS of the range apart, which set the loop's gain near
+    lock. A search that keeps another band once that band is whole takes that band's levels too."""
     folder = Path(folder)
     levels = [float(level) for level in line_levels()]
-    ends, inner = levels[:1] + levels[-1:], levels[1:-1]
+    ends = levels[:1] + levels[-1:]
+    inner = [round(ends[0] + (ends[1] - ends[0]) * step / KEPT_DIVISIONS, 6) + 0.0 for step in range(1, KEPT_DIVISIONS)]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {"line": pool.submit(searched_bands, folder, header, netlist, fref, ends),
                    "pump": pool.submit(block_bench, "pump.py", ("--fref", f"{fref:.6g}"), folder / "pump", header,

@@ -93,13 +93,6 @@ def _wave(time, wave, what):
     return wave
 
 
-def cycle_samples(time, wave, period, first, last):
-    """The wave at each reference cycle boundary t_n = n T, n from first to last, read between the written points."""
-    time = _covered(time, period, first, last, "cycle samples")
-    wave = _wave(time, wave, "cycle samples")
-    return np.interp(np.arange(first, last + 1) * period, time, wave)
-
-
 def cycle_means(time, wave, period, first, last):
     """The time mean of the piecewise linear wave over each reference cycle n, from first to last - 1."""
     time = _covered(time, period, first, last, "cycle means")
@@ -131,21 +124,24 @@ def _has(waves, name):
 
 
 def step_record(stepped, unstepped, period, skip, cycles):
-    """The open-loop step record over the reference cycles n from skip to cycles - 1.
+    """The open-loop step record over the reference cycles n from skip to cycles - 2.
 
     stepped and unstepped: each a pair of time and waves with hp, hn (the line's held control) and vcp, vcn (the
-    pump's outputs), from two runs alike but for the steps of the control. increments[n] is the change of
-    vd = vcp - vcn from t_n = n T to t_n+1 in the stepped run less that in the unstepped one, so that the pump's own
-    drift and its ripple at the boundaries drop out; control[n] is the time mean of hp - hn over cycle n, stepped less
-    unstepped."""
+    pump's outputs), from two runs alike but for the steps of the control. increments[n] is the change of the time
+    mean of vd = vcp - vcn from cycle n to cycle n + 1 in the stepped run less that in the unstepped one, so that
+    the pump's own drift drops out; control[n] is the time mean of hp - hn over cycle n, stepped less unstepped.
+
+    The model holds its control over a cycle, so its control is a cycle mean, and in the closed loop the line's
+    control is the pump's output. The means also leave out the pump's ripple, which a moved tap edge shifts within
+    the cycle without changing its area, where a sample at the cycle's start would take it in."""
     found = {}
     for what, run in (("stepped", stepped), ("unstepped", unstepped)):
         time, waves = _step_run(run, what)
         time = _covered(time, period, skip, cycles, f"{what} run")
-        vd = cycle_samples(time, _wave(time, waves["vcp"], what) - _wave(time, waves["vcn"], what), period, skip,
-                           cycles)
+        vd = cycle_means(time, _wave(time, waves["vcp"], what) - _wave(time, waves["vcn"], what), period, skip,
+                         cycles)
         held = cycle_means(time, _wave(time, waves["hp"], what) - _wave(time, waves["hn"], what), period, skip,
-                           cycles)
+                           cycles)[:-1]
         found[what] = (np.diff(vd), held)
     # the unstepped run holds its control, so a pair given the wrong way round shows at once
     moved = float(np.ptp(found["stepped"][1]))
@@ -156,7 +152,7 @@ def step_record(stepped, unstepped, period, skip, cycles):
                            f"against the stepped run's {moved * 1e3:.3f} mV: are the runs swapped?")
     increments = found["stepped"][0] - found["unstepped"][0]
     control = found["stepped"][1] - found["unstepped"][1]
-    return {"cycle": list(range(skip, cycles)), "increments": [float(value) for value in increments],
+    return {"cycle": list(range(skip, cycles - 1)), "increments": [float(value) for value in increments],
             "control": [float(value) for value in control]}
 
 

@@ -4,6 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -431,21 +432,35 @@ def test_kept_band_takes_its_levels_and_a_moving_search_fails(monkeypatch, tmp_p
     data = nominal_data()
     runs = []
 
+    line = data["line"]
+
+    def at(values, levels):
+        # the nominal table, straight between its levels
+        return [float(np.interp(level, line["vd"], values)) for level in levels]
+
     def bench(script, arguments, folder, header, netlist):
         runs.append((script, arguments))
         if script != "line.py":
             return data["pump" if script == "pump.py" else "rc"]
         levels = [float(level) for level in arguments[0].split("=")[1].split(",")]
-        return split_line(data["line"], levels, [int(band) for band in arguments[2].split(",")])
+        bands = [int(band) for band in arguments[2].split(",")]
+        return {"vdd": line["vdd"], "temp": line["temp"], "vd": levels, "rails": line["rails"],
+                "ibias_ua": at(line["ibias_ua"], levels),
+                "bands": [{"band": entry["band"], "delay_ps": at(entry["delay_ps"], levels),
+                           "rail_delay_ps": entry["rail_delay_ps"]} for entry in line["bands"] if entry["band"] in bands]}
 
     monkeypatch.setattr(model, "block_bench", bench)
     monkeypatch.setattr(model, "window_bench", lambda folder, header, netlist, step: data["window"])
-    monkeypatch.setattr(model, "line_levels", lambda: data["line"]["vd"])
+    monkeypatch.setattr(model, "line_levels", lambda: line["vd"])
     choices = iter([1, 2, 2])
     parameters, band = model.characterise_kept(tmp_path, "header", "cells", 1.6e9, lambda fitted: next(choices), 1)
     assert band == 2
-    whole = nominal_parameters()
-    assert parameters["line.2.x"] == whole["line.2.x"] and parameters["line.2.y"] == whole["line.2.y"]
+    # the kept band at every division of the tuning range, a band before it at the ends alone
+    levels = [-0.35 + 0.7 * step / model.KEPT_DIVISIONS for step in range(model.KEPT_DIVISIONS + 1)]
+    rails = [line["rails"]["slow"], line["rails"]["fast"]]
+    assert parameters["line.2.x"] == pytest.approx([rails[0], *levels, rails[1]], abs=1e-6)
+    assert parameters["line.2.y"][1:-1] == pytest.approx(at(line["bands"][2]["delay_ps"], levels))
+    assert parameters["bias.x"] == pytest.approx(levels, abs=1e-6)
     assert len(parameters["line.1.x"]) == 4 and len(parameters["line.0.x"]) == 4 and "line.4.x" not in parameters
     assert [arguments[2] for script, arguments in runs if script == "line.py"] == ["0,1", "2,3", "1", "2"]
 

@@ -19,7 +19,7 @@ TESTBENCH = ROOT / "tests" / "rtl" / "strobe_ctrl_tb.sv"
 CODE, MODE, TRIM_OVERRIDE, TRIM_BAND0, LOCK_COUNT, LOSS_COUNT = 0x0, 0x1, 0x2, 0x3, 0x9, 0xA
 STATUS, APPLIED_CODE, RC_COUNT = 0xB, 0xC, 0xD
 ENABLE, BAND_OVERRIDE, USE_TRIM_OVERRIDE, RELOCK, TRACK_START = 0x01, 0x02, 0x20, 0x40, 0x80
-TRIM_BAND_RESET = [45, 51, 66, 90, 114, 168]
+TRIM_BAND_RESET = [47, 51, 70, 96, 126, 189]
 
 FIELDS = ["cycle", "rc_start", "force_slow", "force_fast", "band_therm", "trim", "lock", "lock_lost", "cal_fail",
           "odd_sel", "even_sel", "weight", "status", "applied", "rc_count", "early", "late", "rc_done"]
@@ -325,7 +325,7 @@ def test_relock_repeats_the_search_and_the_count(simulate):
                     write(MODE, ENABLE | RELOCK), "run 100", "fixed 1 0", "run 4", "line 2 3", "run 120"])
     start = search_start(run)
     release = released(run)
-    assert release["cycle"] - start == 80 and band_of(release) == 3 and release["trim"] == 14
+    assert release["cycle"] - start == 80 and band_of(release) == 3 and release["trim"] == 15
     lock = run.first(lambda t: t["lock"] == 1)["cycle"]
     lost = run.first(lambda t: t["lock_lost"] == 1)["cycle"]
     assert release["cycle"] < lock < lost
@@ -333,8 +333,8 @@ def test_relock_repeats_the_search_and_the_count(simulate):
     assert rc_high(run) == list(range(start + 16, release["cycle"])) + list(range(lost + 16, lost + 80))
     again = released(run, after=lost)
     assert again["cycle"] - lost == 80 and band_of(again) == 3
-    assert again["rc_count"] == 31 and again["trim"] == 14 and again["lock_lost"] == 1 and again["cal_fail"] == 0
-    assert {t["trim"] for t in run.traces if release["cycle"] <= t["cycle"] <= again["cycle"]} == {14}
+    assert again["rc_count"] == 31 and again["trim"] == 15 and again["lock_lost"] == 1 and again["cal_fail"] == 0
+    assert {t["trim"] for t in run.traces if release["cycle"] <= t["cycle"] <= again["cycle"]} == {15}
 
 
 def search(late_band, early_band, override=None, rc_cycles=30.5, extra=(), mode=0, run=200):
@@ -345,26 +345,26 @@ def search(late_band, early_band, override=None, rc_cycles=30.5, extra=(), mode=
             write(MODE, value), f"run {run}"]
 
 
-# a count of 28 keeps every reset scale clear of the trim clamps
+# a count of 24 keeps every reset scale clear of the trim clamps
 @pytest.mark.parametrize("late_band, early_band, override, kept, cycles, trim", [
-    (0, 0, None, 0, 48, 2),
-    (2, 3, None, 3, 80, 12),
-    (2, 2, None, 2, 80, 6),
-    (4, 5, None, 5, 112, 29),
-    (5, 5, None, 5, 112, 29),
-    (2, 5, 3, 3, 47, 12),
-    (5, 5, 7, 5, 47, 29),
+    (0, 0, None, 0, 48, 1),
+    (2, 3, None, 3, 80, 10),
+    (2, 2, None, 2, 80, 5),
+    (4, 5, None, 5, 112, 27),
+    (5, 5, None, 5, 112, 27),
+    (2, 5, 3, 3, 43, 10),
+    (5, 5, 7, 5, 43, 27),
 ])
 def test_band_kept(simulate, late_band, early_band, override, kept, cycles, trim):
-    assert expected_trim(28, TRIM_BAND_RESET[kept]) == trim
-    run = simulate(search(late_band, early_band, override, rc_cycles=27.5))
+    assert expected_trim(24, TRIM_BAND_RESET[kept]) == trim
+    run = simulate(search(late_band, early_band, override, rc_cycles=23.5))
     start = search_start(run)
     assert run.at(start)["trim"] == 31
     release = released(run)
     assert release["cycle"] - start == cycles
     assert band_of(release) == kept and (release["status"] >> 3) & 7 == kept
     assert release["rc_start"] == 0 and release["status"] >> 6 == 0 and release["cal_fail"] == 0
-    assert release["rc_count"] == 28
+    assert release["rc_count"] == 24
     assert release["trim"] == trim
     assert rc_high(run) == list(range(start + 16, release["cycle"]))
     assert run.first(lambda t: t["lock"] == 1)["cycle"] > release["cycle"]

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.lag import weights  # noqa: E402
-from measure.steering import cycle_means, cycle_samples, open_gain, open_point, step_gain  # noqa: E402
+from measure.steering import cycle_means, open_gain, open_point, step_gain  # noqa: E402
 
 PS = 1e-12
 PERIOD = 312.5 * PS
@@ -103,9 +103,11 @@ def grid(spacing, extra=()):
     return np.unique(np.concatenate([points, np.arange(CYCLES + 1) * PERIOD, extra]))
 
 
-def step_runs(gain, lag, dv=4e-3):
-    """The stepped and unstepped runs of a pump that follows the lagged law exactly, with a settling drift and a
-    ripple shared by both runs, each on its own time points."""
+def step_runs(gain, lag, dv=4e-3, ripple_shift=0.0):
+    """The stepped and unstepped runs of a pump whose output's cycle means follow the lagged law exactly, with a
+    settling drift and a ripple shared by both runs, each on its own time points. Within each cycle the output
+    also carries a shape of no area, ripple_shift times the cycle's change, which is largest at the cycle's
+    boundaries."""
     corners_t, corners_v, level = [0.0], [0.0], 0
     means = np.zeros(CYCLES)
     for index, (phase, new) in enumerate(zip(PHASES, LEVELS)):
@@ -122,10 +124,10 @@ def step_runs(gain, lag, dv=4e-3):
     drift = -1.9e-3 * np.exp(-np.arange(CYCLES) / 5) - 0.4e-3
 
     def run(time, moved, control):
-        boundaries = np.concatenate([[-0.14], -0.14 + np.cumsum(moved)])
+        levels = np.concatenate([[-0.14], -0.14 + np.cumsum(moved)])
         cycle = np.minimum((time // PERIOD).astype(int), CYCLES - 1)
         share = time / PERIOD - cycle
-        vd = boundaries[cycle] + (boundaries[cycle + 1] - boundaries[cycle]) * share ** 2
+        vd = levels[cycle] + ripple_shift * moved[cycle] * np.cos(2 * np.pi * share)
         vd = vd + 0.004 * np.sin(2 * np.pi * time / PERIOD + 0.3)
         held = -0.14 + control(time)
         return time, {"hp": 0.35 + held / 2, "hn": 0.35 - held / 2, "vcp": 0.33 + vd / 2, "vcn": 0.33 - vd / 2}
@@ -135,12 +137,11 @@ def step_runs(gain, lag, dv=4e-3):
     return stepped, unstepped
 
 
-def test_cycle_means_and_samples():
+def test_cycle_means():
     time = grid(0.5 * PS, [1.2 * PERIOD, 1.2 * PERIOD + RAMP])
     wave = np.interp(time, [0, 1.2 * PERIOD, 1.2 * PERIOD + RAMP], [0, 0, 1])
     means = cycle_means(time, wave, PERIOD, 0, 3)
     assert means == pytest.approx([0, 0.8 - RAMP / 2 / PERIOD, 1], abs=1e-9)
-    assert cycle_samples(time, wave, PERIOD, 1, 3) == pytest.approx([0, 1, 1], abs=1e-12)
 
 
 @pytest.mark.parametrize("gain, lag", [(0.217, 0.0), (0.217, 0.6), (0.1, 1.3), (0.35, 2.2)])
@@ -154,9 +155,11 @@ def test_step_gain_known_gain_and_lag(gain, lag):
         assert found["lag_s"] == pytest.approx(found["lag"] * PERIOD)
         assert found["residual_share"] < 0.02
         record = found["record"]
-        assert record["cycle"] == list(range(start, CYCLES))
+        assert record["cycle"] == list(range(start, CYCLES - 1))
         assert max(record["control"]) == pytest.approx(4e-3) and min(record["control"]) == pytest.approx(-4e-3)
-        assert record["increments"][:SKIP - start] == pytest.approx([0] * (SKIP - start), abs=1e-12)
+        # the runs' levels jump at the boundaries and are written on different time points, so their means differ
+        # by a few uV, about 1% of a cycle's change after a step
+        assert record["increments"][:SKIP - start] == pytest.approx([0] * (SKIP - start), abs=5e-6)
 
 
 def test_step_gain_swapped_runs_fail():
@@ -181,3 +184,11 @@ def test_step_gain_missing_probe_or_short_run_fails():
     del unstepped[1]["hn"]
     with pytest.raises(MeasureError, match="no hn in the unstepped run"):
         step_gain(stepped, unstepped, PERIOD, SKIP, CYCLES)
+
+
+def test_step_gain_takes_cycle_means_not_boundary_samples():
+    # a shape of no area within each cycle, as large as the change at the boundaries, leaves the fit alone
+    plain = step_gain(*step_runs(0.217, 0.6, ripple_shift=0.0), PERIOD, SKIP, CYCLES)
+    shaped = step_gain(*step_runs(0.217, 0.6, ripple_shift=2.0), PERIOD, SKIP, CYCLES)
+    assert shaped["gain"] == pytest.approx(plain["gain"], rel=0.01)
+    assert shaped["lag"] == pytest.approx(plain["lag"], abs=0.02)

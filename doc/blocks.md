@@ -139,26 +139,30 @@ The open-loop bench (`make open-loop CORNER= FREF= BAND= TRIM= VD=`, benches/blo
 bench's deck with the line's bias held at each control of VD and the pump's outputs free, and prints the line's
 slope, the pump's slope and their product, the held gain a reference cycle near lock. Its step mode (`make
 open-loop-step`, and inside the model and loop benches at their own band, trim and lock control) steps the held
-control by 4 mV at three instants within the cycle, 3 cycles apart, against an unstepped run, and fits the held
-gain and the lag in the model's discrete form (measure/lag.py) from the control's increments. A loop of these
-blocks keeps the dominant root r of that lagged law a cycle. With C at 250 fF, from the model benches at tt, ss and
-ff (schematic, the step points at the trims of the reset values {160, 108, 84, 62, 47, 42}; these are the committed
-trim inputs):
+control by 4 mV at four instants within the cycle, 3 cycles apart, against an unstepped run, and fits the held
+gain and the lag in the model's discrete form (measure/lag.py). The fit takes the change of the pump output's mean
+from one reference cycle to the next against the held control's mean over each cycle. The model holds its control
+over a cycle, and in the closed loop the line's control is the pump's output, so both sides are cycle means. The
+pump's output also carries a ripple of about 2 mV that a moved tap edge shifts within the cycle, and a sample at the
+cycle's start takes that shift in, where the mean does not. A loop of these blocks keeps the dominant root r of that
+lagged law a cycle. With C at 250 fF, from the model benches at tt, ss and ff (schematic, the step points at the
+trims of the reset values {168, 114, 90, 66, 51, 45}; these are the committed trim inputs):
 
 | Corner, fref, band, trim | held gain | steering gain of the law | lag (cycles) | lag (ns) | r of the lagged law |
 |---|---|---|---|---|---|
-| tt, 3.2 GHz, 1, 11 | 0.1427 | 1.218 | 0.746 | 0.233 | 0.836 |
-| tt, 1.6 GHz, 4, 14 | 0.1350 | 1.239 | 0.617 | 0.386 | 0.850 |
-| ss, 3.2 GHz, 1, 18 | 0.1316 | 1.218 | 0.751 | 0.235 | 0.851 |
-| ss, 1.6 GHz, 3, 16 | 0.1208 | 1.131 | 0.640 | 0.400 | 0.867 |
-| ff, 3.2 GHz, 2, 8 | 0.1453 | 1.147 | 0.761 | 0.238 | 0.832 |
-| ff, 1.6 GHz, 5, 13 | 0.1530 | 1.109 | 0.611 | 0.382 | 0.828 |
+| tt, 3.2 GHz, 1, 12 | 0.1508 | 1.130 | 0.606 | 0.189 | 0.831 |
+| tt, 1.6 GHz, 4, 15 | 0.1353 | 1.184 | 0.233 | 0.146 | 0.860 |
+| ss, 3.2 GHz, 1, 21 | 0.1425 | 1.175 | 1.000 | 0.312 | 0.828 |
+| ss, 1.6 GHz, 3, 17 | 0.1234 | 1.099 | 0.450 | 0.281 | 0.868 |
+| ff, 3.2 GHz, 2, 9 | 0.1559 | 1.087 | 0.371 | 0.116 | 0.832 |
+| ff, 1.6 GHz, 5, 14 | 0.1515 | 0.983 | 0.147 | 0.092 | 0.844 |
 
-The whole transistor loop at tt (`benches/loop.py --corner tt_0p70v_25c`, schematic, the worst detector seed at
-3.2 GHz) kept 0.849 of its error a cycle near lock at 3.2 GHz and 0.863 at 1.6 GHz, fitted from 20 degrees of the
-final error, against 0.836 and 0.850 from the lagged law of the step points. At 1.6 GHz the transistors decay as a
-held gain about 10% under the step bench's would (attempts note Loop lag). With C at 100 fF the same step bench
-gave 0.2146 and 0.927 cycles at tt and 3.2 GHz, 0.1737 and 0.678 at 1.6 GHz.
+Fitted to samples at each cycle's start, the same step runs gave lags of 0.61 to 0.76 cycles at every point, and
+the model on them settled 24% faster than the transistors at tt and 1.6 GHz (attempts note Loop lag). At ss and
+3.2 GHz the transistor loop keeps 0.854 of its error a cycle near lock without mismatch and 0.857 with the worst
+detector seed, where the step point's lagged law keeps 0.828, and 0.858 only with no lag at all. The closed loop
+there acts as a held gain about 10% under the step bench's, whose line is held by a source. The cause is not
+found.
 
 A whole die's static error is wider than the detector bench's three seeds show. Fifteen dies a corner with every
 leaf mismatched (Delay line) held the end tap up to 11.03 ps from lock, with a standard deviation of 4.30 ps at tt,
@@ -219,12 +223,14 @@ taken (attempts note Die static error).
 model/ holds a SystemVerilog real-number model of each analog block (line per band, bias and V-I, detectors, pump
 with band, trim, force and hold, phase window, divider, trees and interpolator) around the unchanged logic, run in
 Verilator. Its parameters are fitted at the bench's own corner from the line, pump, rc and window benches that the
-bench runs itself; none is committed. The open-loop step bench gives the model the held gain and the lag at the
+bench runs itself; none is committed. The band that the search keeps is characterised at every 24th of the tuning
+range (29 mV), since a shape-preserving cubic through the 117 mV levels of the other bands gave up to a quarter
+more gain than the line has 50 mV to the slow side of lock. The open-loop step bench gives the model the held gain and the lag at the
 band, trim and lock control that the model's search keeps at 1.6 and 3.2 GHz (Detectors and pump); the model's
 steering gain is the held gain over the law there, its line takes its control through the lag, and both are taken
 straight between the two points by period. Neither is fitted to a closed loop. Retention, everywhere in the
 project, is the dominant root of the lagged law fitted to a settling from a consistent start (measure/lag.py): the
-model bench's bandwidth reads it from a small step of the model, and the loop bench from 10 degrees of the final
+model bench's bandwidth reads it from a small step of the model, and the loop bench from 20 degrees of the final
 error down to 0.05. The model bench prints, at each corner, fref/bw of every band at both ends of its kept share
 with 1 - r at 0.9 and 1.1 of the lag beside it. With C at 250 fF and the first regenerated reset values
 (`benches/model.py --corner NAME`, fitted to schematic block benches):

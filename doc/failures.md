@@ -204,7 +204,19 @@ while the model's fell by 0.75 a cycle above 5 degrees and by 0.80 near lock. It
 tuning levels 117 mV apart, has 16% more delay gain times ibias 32 to 52 mV from the lock control than at it (band
 4). Read from 10 degrees, the same runs give 10.4% and 2.2%, but the start of the fit stays at 20 degrees, where it
 was set before these runs, because the row is there to catch such a model. Not fixed: the next attempt
-characterises the kept band's line at levels near the lock control (attempts note Loop lag).
+characterises the kept band's line at levels near the lock control (attempts note Loop lag). Fix: the kept band
+runs at every 24th of the tuning range. Line bench at tt, band 4, 15 mV apart: between -0.19 and -0.13 V the
+line's delay gain times ibias stays within 2% of its value at lock, where the cubic through 117 mV levels gave up
+to 1.25 of it.
+
+**The step bench's samples took in the pump's ripple.** Loop bench at tt and 1.6 GHz with the kept band's fine
+line, C at 250 fF: the model kept 0.841 a cycle near lock against the transistors' 0.857, 11% apart in 1 - r,
+with the step bench's lag of 0.618 cycles. The step bench read the pump's output at each cycle's start. That
+output carries a ripple of about 2 mV in two bursts a cycle, which a moved tap edge shifts in time, so a sample
+takes in the shift while the cycle's mean does not, and the model's control is the mean of a held cycle. Fix: the
+fit takes the change of the output's cycle mean. The lags at tt became 0.233 and 0.606 cycles at 1.6 and 3.2 GHz.
+A first fix that kept the samples and subtracted where in the cycle the output moves was not taken: at ss and 3.2
+GHz the ripple put that share at -0.43 of a cycle.
 
 **The trim clamped at 0 with C at 100 fF.** Trim table on the model bench's inputs at tt, ss and ff (C at 100 fF):
 12 judged rows clamped at trim 0, band 2 at every corner with TRIM_BAND 0 (m - 8 = -8), since trim 0 already

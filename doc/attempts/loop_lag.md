@@ -50,3 +50,39 @@ V-I converter's transconductance, steer more slowly there, as the V-I converter 
 met: retention_agreement and model_agreement at 1.6 GHz stay in signoff/pending. Next: the kept band's line
 characterised at levels near the lock control, and the step bench's held gain at 1.6 GHz set beside the closed
 loop's at two trims, to find which of the two terms carries the 10%.
+
+## Attempt 3: the kept band's line at 24 divisions and the step bench on cycle means
+
+Two changes, both from the open loop and the line bench alone. The band that the model's search keeps is
+characterised at every 24th of the tuning range (29 mV), since the line bench at tt, band 4, 15 mV apart, showed
+the cubic through 117 mV levels giving up to 1.25 times the lock's gain between -0.19 and -0.13 V, where the line
+stays within 2% of it. The open-loop step bench fits the change of the pump output's cycle mean against the held
+control's cycle mean, in place of the output sampled at each cycle's start, which took in the output's ripple
+(Design failures, Model). At tt the lag fell from 0.618 to 0.233 cycles at 1.6 GHz and from 0.742 to 0.606 at
+3.2 GHz. The trim inputs were regenerated, and TRIM_BAND_RESET moved from {168, 114, 90, 66, 51, 45} to
+{189, 126, 96, 70, 51, 47}.
+
+A first form kept the samples and subtracted where in the cycle the output moves (the output share, 0.06 to 0.53
+of a cycle). It met the row at tt and ff but put the share at -0.43 at ss and 3.2 GHz (39.4%), and an independent
+review found its translation first order only (Design review, S1 to S10). It was not taken.
+
+Loop bench on the committed code before CI (`benches/loop.py --corner C --fref F`, schematic, six runs side by
+side, the worst detector seed at 3.2 GHz):
+
+| Corner, fref | band, trim | transistors | model | retention_error_pct | settling_error_pct |
+|---|---|---|---|---|---|
+| tt, 3.2 GHz | 1, 12 | 0.8424 | 0.8283 | 8.9 | 0.3 |
+| tt, 1.6 GHz | 4, 18 | 0.8347 | 0.8381 | 2.1 | 1.6 |
+| ss, 3.2 GHz | 1, 21 | 0.8572 | 0.8203 | 25.8 (miss) | 5.6 |
+| ss, 1.6 GHz | 3, 19 | 0.8621 | 0.8560 | 4.4 | 5.1 |
+| ff, 3.2 GHz | 2, 10 | 0.8247 | 0.8178 | 4.0 | 0.8 |
+| ff, 1.6 GHz | 5, 17 | 0.8128 | 0.8166 | 2.1 | 5.2 |
+
+At ss and 3.2 GHz the transistors keep 0.854 of their error a cycle without mismatch and 0.857 with the worst
+seed, while the step point's lagged law (held gain 0.1425) keeps 0.828 at its lag of 1.000 and 0.858 only at a lag
+of 0. The closed loop there acts as the step bench's gain with no lag, or as a gain about 10% under it with the
+lag. The step bench holds the
+line's bias with a source, so any path from the pump's ripple into the line other than its cycle mean is absent
+there, and the lock control at ss and 3.2 GHz (-0.05 V) lies 70 to 90 mV above the other points'. Which of these
+carries the 10% is not shown, and no lag or gain is chosen to meet the row. retention_agreement stays in
+signoff/pending after three attempts with this figure as its best.

@@ -63,11 +63,11 @@ model's by 28.7% (Design failures, Loop bring-up), so the release stays at 18.5 
 ## The two-run form at 1.6 GHz
 
 The two-run form takes the settling of the 1.6 GHz rows from the model, so it waits for a model whose decay
-matches the transistors' there. With the model on the open-loop step bench's held gain and lag, it does not: at tt
-and 1.6 GHz (C at 250 fF, band 4, trim 14) the transistors keep 0.8622 of their error a cycle near lock and the
-model 0.8352, 19.6% apart in 1 - r, and the model settles in 12.4 cycles against 16.2, 23.3% apart (loop bench,
-schematic; attempts note Loop lag). A settling taken from this model would misstate the transistors' by more than
-model_agreement allows, so the 1.6 GHz rows keep the whole form.
+matches the transistors' there. With the model on the step bench's cycle means and the kept band at 24 divisions
+(attempts note Loop lag, attempt 3) it does: at 1.6 GHz the model's 1 - r lies 2.1, 4.4 and 2.1% from the
+transistors' at tt, ss and ff, and its settling 1.6, 5.1 and 5.2% (loop bench, schematic). The form itself, a
+settling run on the model and ten reference cycles on transistors started in lock, with the 1.6 GHz rows named by
+their run, is not built yet, so those rows keep the whole form.
 
 ## Best figures
 
