@@ -33,12 +33,11 @@ Every block of the plan is a kit-transistor subcircuit with ideal resistors and 
 synthesisable SystemVerilog. Figures marked schematic come from ngspice on the schematic with estimated wire loads,
 none from a layout. Figures marked model come from the real-number model in Verilator, fitted at its corner to
 schematic block benches that the same run performs. Unless a line says otherwise, every figure comes from the
-whole sign-off run of commit 53695ea in CI (`signoff run signoff/strobe.toml`), which differs from the commit that
-lands only in signoff/pending and the documents; the landed commit's own CI run reads SIGNOFF OPEN with dnl,
-die_static_error, model_agreement and retention_agreement open. Its loop runs at 3.2 GHz carry the worst mismatch
+whole sign-off run of commit 0855cdc in CI (`signoff run signoff/strobe.toml`), which differs from the commit that
+lands only in the documents; that run reads SIGNOFF OPEN with dnl, die_static_error and retention_agreement open. Its loop runs at 3.2 GHz carry the worst mismatch
 seed of the detector bench on the detectors and pump. The line and its bias are at sixteen times their first size
-(attempts note Line split, attempt 3). 53695ea puts the integrating capacitors at 250 fF, the trim table on the
-open-loop step bench's held gain and lag, and that lag into the model (attempts note Loop lag). tt is tt_0p70v_25c,
+(attempts note Line split, attempt 3). The integrating capacitors are 250 fF, and the model and the trim table
+take the open-loop step bench's held gain and lag, fitted to cycle means (attempts note Loop lag, attempt 3). tt is tt_0p70v_25c,
 ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
 
 | Row | Limit | tt | ss | ff | Source |
@@ -47,27 +46,27 @@ ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
 | band_high, highest reference of the bands (GHz) | at least 3.2 | 7.97 | 5.99 | 9.97 | bands, schematic |
 | band_overlap, worst adjacent pair | at least 10% | 84% | 79% | 86% | bands, schematic |
 | kept_overlap (project row), worst adjacent kept pair | at least 10% | 82% | 76% | 86% | bands, schematic |
-| bandwidth, fref/bw over every band and both ends of its kept share | 20 to 60 | 29.6 to 37.1 | 34.3 to 42.4 | 31.4 to 35.6 | model |
-| lock_time, reference cycles from reset release at 1.6 and 3.2 GHz | at most 1024 | 458 to 566 | 502 to 538 | 438 to 630 | model |
+| bandwidth, fref/bw over every band and both ends of its kept share | 20 to 60 | 28.9 to 36.4 | 33.3 to 41.0 | 30.9 to 35.8 | model |
+| lock_time, reference cycles from reset release at 1.6 and 3.2 GHz | at most 1024 | 458 to 562 | 502 to 542 | 434 to 630 | model |
 | drift_lock (project row), lock held after drift between the temperature and supply ends | 1 | 1 | 1 | 1 | model |
-| static_phase_error, worst seed at 3.2 GHz (ps) | at most 3 | 1.14 | 2.16 | 1.15 | loop, schematic with mismatch |
+| static_phase_error, worst seed at 3.2 GHz (ps) | at most 3 | 1.15 | 2.16 | 1.02 | loop, schematic with mismatch |
 | detector_offset (project row), worst of three seeds (ps) | at most 2.5 | 1.14 | 1.97 | 1.30 | detector, schematic with mismatch |
 | detector_nominal (project row), without mismatch (ps) | at most 3 | 0.76 | 1.10 | 0.47 | detector, schematic |
-| die_static_error (project row), end tap's rising edge, worst of three whole dies (ps) | at most 3 | 6.29 | 7.19 | 6.41 | selector, schematic with mismatch |
-| lock_typical and lock_corners at 3.2 GHz, end tap error (deg) | at most 5 | 1.57 | 2.94 | 1.55 | loop, schematic with mismatch |
-| lock_corners at 1.6 GHz (deg) | at most 5 | 1.02 | 1.63 | 0.55 | loop, schematic |
+| die_static_error (project row), end tap's rising edge, worst of three whole dies (ps) | at most 3 | 6.29 | 7.19 | 6.21 | selector, schematic with mismatch |
+| lock_typical and lock_corners at 3.2 GHz, end tap error (deg) | at most 5 | 1.58 | 2.94 | 1.34 | loop, schematic with mismatch |
+| lock_corners at 1.6 GHz (deg) | at most 5 | 0.99 | 1.70 | 0.54 | loop, schematic |
 | lock_flag at 3.2 and 1.6 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | loop, schematic with the logic |
 | duty_cycle at 3.2 GHz | 47 to 53% | 50.19% | 50.21% | 50.12% | loop, schematic |
-| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 2.0%, 24.2% (missed) | 1.6%, 16.6% | 0.8%, 11.3% | loop, model against schematic |
-| retention_agreement (project row), near-lock 1 - r of the model against the transistors, 3.2 and 1.6 GHz | at most 10% | 12.0%, 36.1% (missed) | 19.5%, 24.2% (missed) | 11.5%, 14.7% (missed) | loop, model against schematic |
-| power at 3.2 GHz, analog and logic (mW) | at most 20 (tt) | 13.76 | 12.89 | 17.94 | loop, schematic and an OpenSTA estimate |
+| model_agreement, settling time of the model against the transistors, 3.2 and 1.6 GHz | at most 20% | 0.3%, 1.6% | 5.6%, 5.1% | 0.8%, 5.2% | loop, model against schematic |
+| retention_agreement (project row), near-lock 1 - r of the model against the transistors, 3.2 and 1.6 GHz | at most 10% | 8.9%, 2.1% | 25.8% (missed), 4.4% | 4.0%, 2.1% | loop, model against schematic |
+| power at 3.2 GHz, analog and logic (mW) | at most 20 (tt) | 13.75 | 12.89 | 17.95 | loop, schematic and an OpenSTA estimate |
 | random_jitter, added rms jitter 1 MHz to 1.6 GHz at 3.2 GHz (ps) | at most 4 | 0.81 | 1.56 | 0.59 | budget, estimate from .noise and charge-kick sensitivities (schematic) |
-| ripple_jitter (stretch), peak-to-peak jitter at 3.2 GHz with 10 mV of 100 MHz supply ripple, code 64 (ps) | at most 3 | 1.04 | 1.78 | 0.61 | loop, schematic without mismatch |
+| ripple_jitter (stretch), peak-to-peak jitter at 3.2 GHz with 10 mV of 100 MHz supply ripple, code 64 (ps) | at most 3 | 1.04 | 1.78 | 0.63 | loop, schematic without mismatch |
 | line_split (project row), worst crossing split of the end tap over three seeds (ps) | at most 5 | 2.37 | 2.05 | 3.00 | selector, schematic with mismatch |
 | logic_bench, failures over 22 cases | 0 | 0 | | | logic, model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | reset, Icarus |
-| logic_setup, worst setup slack of the routed logic, slow library, 5% derate (ns) | at least 0 | 0.0206 | | | flow, routed layout |
-| logic_hold, worst hold slack of the routed logic, fast library, 5% derate (ns) | at least 0 | 0.0181 | | | flow, routed layout |
+| logic_setup, worst setup slack of the routed logic, slow library, 5% derate (ns) | at least 0 | 0.0294 | | | flow, routed layout |
+| logic_hold, worst hold slack of the routed logic, fast library, 5% derate (ns) | at least 0 | 0.0187 | | | flow, routed layout |
 | logic_route, violations left by the detailed router | 0 | 0 | | | flow, routed layout |
 
 The power row is the analog supply power of the loop run (13.56 mW at tt) and the logic's power at 800 MHz (0.17 mW),
@@ -112,37 +111,35 @@ ps, CI run of 75478f7), but took the model's bandwidth at tt under fref/20 and m
 was not taken (attempts note Die static error; Blocks document, Detectors and pump).
 
 With doubled wire loads (stretch rows, ss unless marked, from the same sign-off run) the bands reach 0.645 to
-5.85 GHz with at least 79% overlap, the model's fref/bw lies between 32.4 and 41.5 and its lock time between 498
+5.85 GHz with at least 79% overlap, the model's fref/bw lies between 31.4 and 40.0 and its lock time between 498
 and 538 cycles, the loop at 3.2 GHz with the worst seed settles 2.05 ps from lock, with an end tap error of 2.75
-degrees over its last 16 cycles, the lock flag held, a duty cycle of 50.08% and 4.2% from the model's settling
-time, the power at tt is 13.95 mW, and the random jitter estimate is 1.92 ps. DNL reaches +0.582 / -0.594 LSB and
-INL +1.996 / -1.875 LSB. At tt with doubled wire loads, where no row judges it, the model's settling differs from
-the transistors' by 1.2%. `make wireload SCALE=2` prints
+degrees over its last 16 cycles, the lock flag held, a duty cycle of 50.08% and 8.3% from the model's settling
+time (26.8% apart in near-lock 1 - r, as without them), the power at tt is 13.94 mW, and the random jitter estimate
+is 1.92 ps. DNL reaches +0.582 / -0.594 LSB and INL +1.996 / -1.875 LSB. At tt with doubled wire loads, where no row
+judges it, the model's settling differs from the transistors' by 2.1% and its 1 - r by 4.3%. `make wireload SCALE=2` prints
 every row at both loads side by side.
 
 The loop bench runs at any reference from 1.6 to 3.2 GHz. Every loop row comes from the whole transistor loop,
-from a preset 45 degrees out until the lock flag has held. Each loop run takes 995 to 1,080 CPU seconds at 3.2 GHz
-with the kit's wire loads, its block benches, the open-loop step and the seed search included, 1,247 to 1,297 at
-1.6 GHz, 759 and 791 with doubled wire loads and 545 to 664 for the ripple runs (the CI run above). The run of
-lock_typical (1,013 s)
-is inside the plan's 25 CPU minutes, and the
-specification's two-run form, which would shorten them, is not built: the model now takes the open-loop step
-bench's held gain and lag (Blocks document, Real-number model), which hold the transistors' near-lock decay within
-6.4% of 1 - r at tt and 3.2 GHz but not at 1.6 GHz, where the model settles 23% faster (attempts note Loop lag;
-signoff/pending).
+from a preset 45 degrees out until the lock flag has held. Each loop run takes 1,166 to 1,283 CPU seconds at 3.2
+GHz with the kit's wire loads, its block benches, the open-loop step and the seed search included, 1,498 to 1,519
+at 1.6 GHz, 1,184 and 1,224 with doubled wire loads and 804 to 894 for the ripple runs (the CI run above). The run
+of lock_typical (1,235 s) is inside the plan's 25 CPU minutes. The model on the open-loop step bench's held gain and
+lag (Blocks document, Real-number model) holds the transistors' near-lock 1 - r within 2.1 to 8.9% and their
+settling within 0.3 to 5.6% at every loop run but ss at 3.2 GHz, where 1 - r lies 25.8% apart (attempts note Loop
+lag). The specification's two-run form, which would shorten the 1.6 GHz runs, is not built (signoff/pending).
 
 DNL and INL over 128 codes and the wrap come from the selector bench of the sign-off run (benches/selector.py),
 three seeds at each corner. It locks the line, detectors and pump with a seed's mismatch on every leaf, then runs
 the trees, interpolator and output buffer on the recorded taps, each select and weight driven by a select
 inverter as the retime flops drive them in the strobe, and composes the codes. Over the seeds DNL reaches +0.423 /
--0.496 LSB at tt, +0.500 / -0.561 at ss and +0.461 / -0.478 at ff, and INL +1.559 / -1.836, +1.839 / -1.842 and
-+1.591 / -1.923 LSB, so DNL misses at ss and INL is met, with little margin. Seed three, whose detectors and pump
-hold the end tap 6.3 to 7.2 ps from lock, sets the DNL of -0.561 LSB at ss, and seed two reaches +0.5001 there
+-0.496 LSB at tt, +0.500 / -0.561 at ss and +0.459 / -0.472 at ff, and INL +1.559 / -1.836, +1.839 / -1.842 and
++1.558 / -1.886 LSB, so DNL misses at ss and INL is met, with little margin. Seed three, whose detectors and pump
+hold the end tap 6.2 to 7.2 ps from lock, sets the DNL of -0.561 LSB at ss, and seed two reaches +0.5001 there
 (die_static_error in signoff/pending). The line's split
 (line_split, 5 ps) reaches 2.37, 2.05 and 3.00 ps, and over fifteen seeds a corner its standard deviation is 0.99
 to 1.27 ps, while those dies hold the end tap with a standard deviation of 4.3 to 4.8 ps (Blocks document, Delay
 line). Without mismatch the interpolator's steps bow by about +-0.2 LSB, from the tree's
-edge (Blocks document, Selector; attempts note DNL). A seed takes 301 to 368 CPU seconds. The walk with the logic in
+edge (Blocks document, Selector; attempts note DNL). A seed takes 338 to 372 CPU seconds. The walk with the logic in
 co-simulation (`make selector`, 4,961 CPU seconds at ff with seed one, commit d83c6d2, schematic, with the
 first-size line) agrees with the composed bench on that die within 0.126 LSB of DNL and 0.189 LSB of INL code by
 code, and within 0.045 and 0.054 LSB over codes 0 to 56, against the 0.05 and 0.1 LSB that the plan asks (Blocks
@@ -189,7 +186,9 @@ sign-off run of 0e8fe70 (schematic); the worst DNL is at ss.
 
 ### CI time
 
-CI on a clean clone of 6bcb0bd with an empty HOME took 3,947 s (65.8 minutes) of wall time on an 8-core machine and exited 0, with the sign-off rows taking 2,455 s and the faults 1,277 s. Its first 16 minutes ran beside the end of another CI run. Before that, CI on a clean clone of 3b47b59 with an empty HOME took 3,570 s (59.5 minutes) of wall time on an 8-core machine,
+CI on a clean clone of 0855cdc with an empty HOME took 5,049 s (84.2 minutes) of wall time on an 8-core machine
+and exited 0, with the sign-off rows taking 3,265 s and the faults 1,532 s, over the plan's 75 minutes
+(signoff_run_time in signoff/pending). CI on a clean clone of 6bcb0bd had taken 3,947 s (65.8 minutes). Before that, CI on a clean clone of 3b47b59 with an empty HOME took 3,570 s (59.5 minutes) of wall time on an 8-core machine,
 with the selector bench at tt, ss and ff and at ss with doubled wire loads, and exited 0. Lint, synthesis, the
 netlist check, the unit tests and the datasheet took about 4.3 minutes, the sign-off rows 43.7 minutes (323 CPU
 minutes) and the four faults, which rerun their rows after every row, 11.5 minutes (28 CPU minutes). Each bench

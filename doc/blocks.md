@@ -232,16 +232,18 @@ straight between the two points by period. Neither is fitted to a closed loop. R
 project, is the dominant root of the lagged law fitted to a settling from a consistent start (measure/lag.py): the
 model bench's bandwidth reads it from a small step of the model, and the loop bench from 20 degrees of the final
 error down to 0.05. The model bench prints, at each corner, fref/bw of every band at both ends of its kept share
-with 1 - r at 0.9 and 1.1 of the lag beside it. With C at 250 fF and the first regenerated reset values
-(`benches/model.py --corner NAME`, fitted to schematic block benches):
+with 1 - r at 0.9 and 1.1 of the lag beside it. With C at 250 fF and the committed reset values (the model benches
+of the CI run of 0855cdc, fitted to schematic block benches):
 
 | Corner | fref/bw, every band at both ends of its kept share | lock_cycles at 1.6 and 3.2 GHz | drift_lock | CPU (s) |
 |---|---|---|---|---|
-| tt | 32.4 to 39.1 | 566, 462 | 1 | 558 |
-| ss | 39.0 to 44.5 | 502, 542 | 1 | 567 |
-| ff | 33.2 to 38.2 | 634, 438 | 1 | 554 |
+| tt | 28.9 to 36.4 | 562, 458 | 1 | 649 |
+| ss | 33.3 to 41.0 | 502, 542 | 1 | 711 |
+| ff | 30.9 to 35.8 | 630, 434 | 1 | 684 |
 
-Near 3.2 GHz 10% of lag moves 1 - r by 1.5 to 3% (tt, band 1 at 3.2 GHz: 0.1631, and 0.1607 and 0.1656).
+Near 3.2 GHz 10% of lag moves 1 - r by about 1.3% (tt, band 1 at 3.2 GHz: 0.1690, and 0.1669 and 0.1712). The
+step lags are short, down to 0.09 ns at ff and 1.6 GHz, so 10% of them says less there than the lag's own spread
+of about 0.05 cycles as the cycle boundaries move (Design review, S4).
 
 drift_lock is the case that calibrates at one end of temperature and supply (-40 C and 0.735 V, or 125 C and
 0.665 V) and drifts to the other, with the line measured at both ends.
@@ -433,11 +435,11 @@ bench at ss with passives at 0.8 gave fref/bw of 62.3 to 83.4 against the specif
 band 3, trim 3, 3.2 GHz) keeps 0.8465 of its error a cycle, which is fref/bw = 37.7 where the model predicts 68.3
 for the same band and trim (Design failures, Crossings).
 
-With the model on the open-loop step bench's held gain and lag and C at 250 fF, the loop at ff and 2.3 GHz, an
-intermediate reference (`benches/loop.py --corner ff_0p735v_m40c --fref 2.3e9`, schematic without mismatch, band
-4, trim 13), settled within 0.67 degrees with the lock flag held, and the model's settling differed from the
-transistors' by 13.7% (model_agreement, at most 20%), where the model without the lag missed by 24%. Near lock
-the transistors kept 0.832 of their error a cycle and the model 0.803 (from 20 degrees, read from the printed
-errors), 17.4% apart in 1 - r. At ss and -40 C the loop did not run: the pump bench's hold deck, which the model's
+With the model on the open-loop step bench's held gain and lag fitted to cycle means, the kept band at 24
+divisions and C at 250 fF (commit 0855cdc), the loop at ff and 2.3 GHz, an intermediate reference (`benches/loop.py
+--corner ff_0p735v_m40c --fref 2.3e9`, schematic without mismatch, band 4, trim 16), settled within 0.66 degrees
+with the lock flag held, and the model's settling differed from the transistors' by 3.5% (model_agreement, at most
+20%), where the model without the lag missed by 24% and the model on samples at each cycle's start by 13.7%. Near
+lock the transistors kept 0.806 of their error a cycle and the model 0.813, 3.6% apart in 1 - r. At ss and -40 C the loop did not run: the pump bench's hold deck, which the model's
 fit needs, found no operating point there (pump_operating_point), so model_agreement at that crossing, where the
 model without the lag missed by 62%, is not recorded.

@@ -218,6 +218,12 @@ fit takes the change of the output's cycle mean. The lags at tt became 0.233 and
 A first fix that kept the samples and subtracted where in the cycle the output moves was not taken: at ss and 3.2
 GHz the ripple put that share at -0.43 of a cycle.
 
+**The model decays faster than the transistors at ss and 3.2 GHz.** CI run of 0855cdc, loop at ss and 3.2 GHz
+(band 1, trim 21, lock control -0.05 V): the model keeps 0.820 a cycle near lock and the transistors 0.857, 25.8%
+apart in 1 - r, with the step point's held gain of 0.1425 and lag of 1.000 cycle. Without mismatch the transistors
+keep 0.854, so the detector seed is not the cause. The transistors decay as that gain would with no lag. Not fixed:
+retention_agreement stands in signoff/pending (attempts note Loop lag).
+
 **The trim clamped at 0 with C at 100 fF.** Trim table on the model bench's inputs at tt, ss and ff (C at 100 fF):
 12 judged rows clamped at trim 0, band 2 at every corner with TRIM_BAND 0 (m - 8 = -8), since trim 0 already
 gave fref/bw 21 to 57 there. The trim cannot lower Icp under i1 8 / 64. Fix: C at 250 fF, with the scales 45 to 168

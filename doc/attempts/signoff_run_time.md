@@ -81,3 +81,10 @@ and the four selector runs took 56 CPU minutes in the CI run of 70e4ad9. That CI
 8 cores, the rows 42.5 minutes and the faults 11.0, on a machine that ran the same loop runs in 0.61 of their CPU
 time in the CI run of 1b2cb48 and 0.76 of it in that of 88d73c4. On those machines the same CI would take about
 72 to 88 minutes, so the bound stays open.
+
+CI on a clean clone of 0855cdc took 5,049 s (84.2 minutes) on 8 cores, the rows 54.4 minutes and the faults 25.5,
+where that of 6bcb0bd took 3,947 s. Its loop runs took 1,166 to 1,283 CPU seconds at 3.2 GHz and 1,498 to 1,519 at
+1.6 GHz, against 995 to 1,297 there. At 1.6 GHz the model now settles as slowly as the transistors (attempts note
+Loop lag, attempt 3), so the run length that its lock cycle sets grew from 77 to 82 reference cycles at tt, and
+the kept band's line runs at 23 levels in place of 5, about 40 CPU seconds a loop run. The same model allows the
+two-run form at 1.6 GHz, which is not built, so the bound stays open.
