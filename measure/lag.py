@@ -186,9 +186,9 @@ def fit_law(errors):
 
 
 def fit_step(increments, control):
-    """Held gain and lag from the open loop: the pump's change of vd in each reference cycle, less that of the
-    unstepped run, against the held control of the line in each cycle (its time mean over the cycle), less the
-    unstepped one. Within the model's form the change is -g sum_k w_k control[n - k]."""
+    """Held gain and lag from the open loop: the change of the pump's mean vd from each reference cycle to the next,
+    less that of the unstepped run, against the held control of the line in each cycle (its time mean over the
+    cycle), less the unstepped one. Within the model's form the change is -g sum_k w_k control[n - k]."""
     change = _checked(increments, "step increments")
     held = _checked(control, "step control")
     if len(change) != len(held):

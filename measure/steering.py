@@ -1,6 +1,6 @@
 """Open loop: the pump's output rate with the line held at one control, and the loop gain that a few such controls
-give; and the open-loop step record, the pump's change of vd a cycle against the line's held control when that
-control steps, from which measure.lag.fit_step finds the held gain and the lag."""
+give; and the open-loop step record, the change of the pump's mean vd from cycle to cycle against the line's held
+control when that control steps, from which measure.lag.fit_step finds the held gain and the lag."""
 
 import numpy as np
 

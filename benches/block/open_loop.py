@@ -5,8 +5,8 @@ cycle at each, and the line's slope, the pump's slope and the loop gain per cycl
 
 Mode step runs two decks of the same length side by side at one control (the lock control, found from two short
 held runs when --vd is not given): one with the control held, one in which it steps by a few mV at a few phases of
-the reference cycle. The pump's change of vd a cycle, stepped less unstepped, against the held control's mean a
-cycle gives the held gain and the lag of the line, its bias and the pump's integrator (measure.lag.fit_step).
+the reference cycle. The change of the pump's mean vd from cycle to cycle, stepped less unstepped, against the
+held control's mean a cycle gives the held gain and the lag of the line, its bias and the pump's integrator (measure.lag.fit_step).
 
 Under signoff the model header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it they come
 from --header and --netlist, or from tools/corner.py and analog/.
