@@ -25,12 +25,14 @@ build/netlist.ok: $(LEAVES:%=analog/%.sp) $(HIERARCHY:%=analog/%.sp) benches/loo
 	touch $@
 
 # SEED=worst (or a seed of the detector bench) puts that seed's mismatch on the detectors and pump, and
-# RIPPLE=0.01 puts that 100 MHz ripple (V) on the strobe's supply and prints pp_jitter_ps in place of the lock plot
+# RIPPLE=0.01 puts that 100 MHz ripple (V) on the strobe's supply and prints pp_jitter_ps in place of the lock plot;
+# FORM=two-run takes the sign-off run's form at 1.6 GHz, the model's settling and a short transistor run
 SEED ?=
 RIPPLE ?=
+FORM ?= whole
 loop: netlist
 	$(PYTHON) benches/loop.py --corner $(CORNER) --fref $(FREF) \
-	  $(if $(RIPPLE),--ripple $(RIPPLE),--plot doc/plots/lock_$(CORNER)_$(FREF).png) $(if $(SEED),--seed $(SEED))
+	  $(if $(RIPPLE),--ripple $(RIPPLE),--plot doc/plots/lock_$(CORNER)_$(FREF).png --form $(FORM)) $(if $(SEED),--seed $(SEED))
 
 unit: $(PYTHON_OK)
 	$(PYTHON) -m pytest -q tests

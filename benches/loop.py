@@ -22,11 +22,12 @@ import corner as corners  # noqa: E402
 import detector  # noqa: E402
 import logic_power  # noqa: E402
 from measure import (MeasureError, Waves, divide_ratio, end_tap_record, lock_flag, read_waves,  # noqa: E402
-                     release_time, settling_cycles, settling_error_pct)
+                     release_time, settling_cycles, settling_error_pct, settling_to_cycles)
 from measure.__main__ import frequency  # noqa: E402
 from measure import lag  # noqa: E402
 from measure.loop import loop_figures  # noqa: E402
 from measure.ripple import ripple_jitter, tone_amplitude  # noqa: E402
+from measure.timing import lock_error_deg  # noqa: E402
 from mismatch import MismatchError, mismatched  # noqa: E402
 
 LEAVES = ["delay_cell", "band_buffer", "bias_vi", "xor_detector", "charge_pump", "rc_timer", "mux2", "edge_shaper", "interpolator",
@@ -91,6 +92,18 @@ WATCH_CYCLES = 8
 VCM = 0.35
 SUMMING_DROP = 0.26
 
+# two-run form: the settling run on the model from the preset, and a transistor run released STEP_DEG slow of
+# the line's fitted lock control, long enough for the step to fall under a tenth with STEP_AFTER cycles to spare
+# at a retention of 0.88 a cycle, where the model keeps 0.82 to 0.86 at 1.6 ghz. the sign-off run keeps the whole
+# form, because the short run's decay still carries the release and the bias's settling from power-up
+STEP_DEG = 10.0
+STEP_CYCLES = 24
+STEP_WINDOW = 8
+STEP_AFTER = 4
+DIVIDE = 4
+COUNT_TOLERANCE = 0.01
+SPACING_TOLERANCE = 0.05
+
 # supply ripple run
 RIPPLE_HZ = 100e6
 RIPPLE_PERIODS = 1
@@ -101,8 +114,8 @@ DECOUPLING_F = 50e-12
 
 
 RTL_BUILD = ROOT / "build" / "rtl"
-# signoff hands each command one core
-JOBS = 1 if "SIGNOFF_DIR" in os.environ else 2
+# two ngspice runs at a time, under signoff too, since its last rows and its faults leave cores idle
+JOBS = 2
 
 
 class BenchError(Exception):
@@ -256,7 +269,7 @@ def harness_lines(period, sim_args):
                       for name in SENSES + CONTROLS + ["strobe_p", "strobe_n"])]
 
 
-def deck(header, cells, fref, vd, cycles, vdd, step, hierarchy=None, ripple=None):
+def deck(header, cells, fref, vd, cycles, vdd, step, hierarchy=None, ripple=None, stop=True):
     period = 1 / fref
     hierarchy = hierarchy or [ROOT / "analog" / (name + ".sp") for name in HIERARCHY]
     lines = [f"* loop run at {fref / 1e9:g} GHz with the logic in co-simulation",
@@ -281,7 +294,7 @@ def deck(header, cells, fref, vd, cycles, vdd, step, hierarchy=None, ripple=None
               f".tran {step:.6g} {cycles * period:.6g} 0 {step:.6g} uic",
               ".control",
               *(stop_rule(period, cycles, vdd, ripple_tail(fref) if ripple else HELD_CYCLES + 0.5)
-                if cycles > WATCH_CYCLES + HELD_CYCLES + 1 else ["run"]),
+                if stop and cycles > WATCH_CYCLES + HELD_CYCLES + 1 else ["run"]),
               "set wr_singlescale",
               "wrdata waves.txt " + " ".join(probe for probe, _ in probes(ripple)),
               "rusage all",
@@ -454,6 +467,80 @@ def retention_figures(transistor_errors, model_errors):
     return found
 
 
+def measure_step(folder, fref, cycles, model_errors, settling):
+    """Figures of the two-run form: the transistors' short run from the stepped lock control against the model's
+    run from the same control, and the model's settling run from the preset."""
+    try:
+        waves = read_waves(folder / "waves.txt", [name for _, name in PROBES], single_scale=True)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    period = 1 / fref
+    if waves.time[-1] < (cycles - 0.5) * period:
+        raise BenchError(f"ngspice stopped at {waves.time[-1] * 1e9:.3f} ns of {cycles * period * 1e9:.3f} ns")
+    kept = waves.time >= START_CYCLES * period
+    waves = Waves(waves.time[kept], {name: vector[kept] for name, vector in waves.vectors.items()})
+    vdd = vdd_of(waves)
+    logic_mw = logic_power_mw(folder, fref)
+    figures, failures = loop_figures(waves, fref, vdd, window=STEP_WINDOW, logic_power_mw=logic_mw)
+    values = dict(figures)
+    for name, reason in failures:
+        print(f"loop.py: {name} not computed: {reason}", file=sys.stderr)
+    if "lock_error_deg" not in values:
+        raise BenchError("the end tap's phase error could not be measured")
+
+    try:
+        record = end_tap_record(waves, fref)
+        release = release_time(waves.time, waves["force_slow"], waves["force_fast"], vdd / 2)
+        flag, rise = lock_flag(waves.time, waves["lock"], vdd / 2, period, HELD_CYCLES)
+        divided, departure = divide_ratio(waves.time, waves["clk_div"], vdd / 2, period, release)
+        errors = released_errors(record, release)[:STEP_CYCLES]
+        found = step_figures(errors, model_errors[:len(errors)])
+        settled = lock_error_deg(settling["errors"], 16)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    if abs(divided - DIVIDE) > COUNT_TOLERANCE or departure > SPACING_TOLERANCE:
+        raise BenchError(f"clk_div comes every {divided:.4f} reference cycles after release, one spacing "
+                         f"{departure:.4f} off, where the divider counts {DIVIDE}")
+
+    results = {"lock_error_deg": values["lock_error_deg"], "lock_flag": flag, "step_error_deg": errors[0],
+               "duty_pct": values.get("duty_pct", math.nan), "spe_nominal_ps": values.get("spe_ps", math.nan),
+               "analog_power_mw": values.get("analog_power_mw", math.nan), "logic_power_mw": logic_mw,
+               "power_mw": values.get("power_mw", math.nan), "divide_ratio": divided,
+               "model_initial_error_deg": abs(settling["errors"][0]), "model_lock_cycles": settling["lock"],
+               "model_lock_error_deg": settled, "two_run_form": 1} | found
+    log = [f"settling run on the model from vd {settling['vd']:+.4f} V: lock flag {settling['lock']} cycles after "
+           f"release, largest error over its last 16 of {len(settling['errors'])} cycles {settled:.3f} deg",
+           "model error from release in the settling run, deg: "
+           + " ".join(f"{value:+.2f}" for value in settling["errors"][:settling["lock"] + 8]),
+           f"transistor run from the stepped lock control: release at {release * 1e9:.3f} ns, reference cycle "
+           f"{release * fref:.1f}",
+           f"lock flag {'rose at ' + format(rise * 1e9, '.3f') + ' ns' if rise else 'low at the end'}",
+           f"clk_div every {divided:.4f} reference cycles after release, no spacing off by more than {departure:.4f}",
+           "end tap error from release, deg: " + " ".join(f"{value:+.2f}" for value in errors),
+           "model error from release, deg: " + " ".join(f"{value:+.2f}" for value in model_errors[:len(errors)]),
+           "tap-to-tap delays over the last 8 cycles, ps: "
+           + " ".join(f"{values[name]:.2f}" for name in values if name.startswith("delay_"))]
+    return results, log
+
+
+def step_figures(transistor_errors, model_errors):
+    """Settling and retention of a short step from the same control, transistors against model: the lagged law is
+    fitted to each whole sequence, whose fixed point is its settled value, since the run ends before the error has
+    stayed at it for the 16 cycles that the whole form averages."""
+    found = {}
+    for name, errors in (("transistor", transistor_errors), ("model", model_errors)):
+        fitted = lag.fit_law(errors)
+        final = fitted["static"] / fitted["gain"]
+        found |= {f"retention_{name}": fitted["retention"], f"fitted_gain_{name}": fitted["gain"],
+                  f"fitted_lag_{name}": fitted["lag"], f"settled_error_{name}_deg": final,
+                  f"settling_cycles_{name}": settling_to_cycles(errors, final, SETTLE_SHARE, STEP_AFTER)}
+    found["settling_error_pct"] = settling_error_pct(found["settling_cycles_transistor"],
+                                                     found["settling_cycles_model"])
+    transistor, model = 1 - found["retention_transistor"], 1 - found["retention_model"]
+    found["retention_error_pct"] = abs(transistor - model) / transistor * 100
+    return found
+
+
 def measure_ripple(folder, fref, vdd, ripple):
     """Peak-to-peak jitter of the strobe over whole ripple periods from the lock flag's rise, and the ripple
     that reached the strobe's pins over the same periods."""
@@ -486,11 +573,12 @@ def measure_ripple(folder, fref, vdd, ripple):
     return results, log
 
 
-def judged_figures(fref, ripple, seeded, modelled):
-    """Figures that a row reads from this run, and the start error that the run itself is held to."""
+def judged_figures(fref, ripple, seeded, modelled, two_run=False):
+    """Figures that a row reads from this run, and the start errors that the run itself is held to."""
     if ripple:
         return ["pp_jitter_ps"]
-    names = ["lock_error_deg", "lock_flag", "initial_error_deg"]
+    names = ["lock_error_deg", "lock_flag"]
+    names += ["step_error_deg", "model_initial_error_deg", "model_lock_cycles"] if two_run else ["initial_error_deg"]
     if abs(fref - SEED_FREF) < 1e6:
         names += ["duty_pct", "power_mw"] + (["spe_ps"] if seeded else [])
     return names + (["settling_error_pct", "retention_error_pct"] if modelled else [])
@@ -537,16 +625,21 @@ def main():
                         help="100 MHz supply ripple on the strobe, V: the run starts at the model's lock control "
                         "and prints pp_jitter_ps")
     parser.add_argument("--code", type=int, help=f"development: code of the ripple run ({RIPPLE_CODE})")
+    parser.add_argument("--form", choices=["whole", "two-run"], default="whole",
+                        help="whole: the transistor loop from the preset until the lock flag holds; two-run: the "
+                        "settling run on the model and a short transistor run from the stepped lock control")
     args = parser.parse_args()
     manual = [value for value in (args.band, args.trim, args.vd, args.cycles) if value is not None]
-    if "SIGNOFF_DIR" in os.environ and (manual or args.check or args.seed or args.code is not None):
-        raise SystemExit("loop.py: band, trim, preset, code and run length come from the model under signoff")
+    if "SIGNOFF_DIR" in os.environ and (manual or args.check or args.seed or args.code is not None
+                                        or args.form != "whole"):
+        raise SystemExit("loop.py: band, trim, preset, code, form and run length come from the model under signoff")
     if args.code is not None and (args.ripple is None or not 0 <= args.code <= 127):
         raise SystemExit("loop.py: --code takes 0 to 127, in a ripple run")
     ripple = args.ripple
     code = RIPPLE_CODE if args.code is None else args.code
     if manual and len(manual) != 4:
         raise SystemExit("loop.py: --band, --trim, --vd and --cycles go together")
+    two_run = not (manual or args.check or ripple) and args.form == "two-run"
 
     name = corners.ALIASES.get(args.corner, args.corner)
     if "SIGNOFF_DIR" in os.environ:
@@ -564,38 +657,44 @@ def main():
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        model_errors, vd_lock = None, None
+        model_errors, vd_lock, settling = None, None, None
         if args.check:
             band, trim, vd, cycles = 0, 16, 0.0, CHECK_CYCLES
         elif manual:
             band, trim, vd, cycles = args.band, args.trim, args.vd, args.cycles
         else:
-            band, trim, vd, cycles, model_errors, vd_lock = from_model(folder, header, cells, args.fref,
-                                                                       from_lock=bool(ripple))
+            found = from_model(folder, header, cells, args.fref, from_lock=bool(ripple), step=two_run)
+            band, trim, vd, cycles = found["band"], found["trim"], found["vd"], found["cycles"]
+            model_errors, vd_lock, settling = found["errors"], found["vd_lock"], found.get("settling")
         if not (0 <= band <= 5 and 0 <= trim <= 31):
             raise BenchError(f"band {band} or trim {trim} out of range")
         print(f"band {band}, trim {trim}, preset vd {vd:+.4f} V, {cycles} reference cycles"
-              + (f", code {code}, {ripple * 1e3:g} mV of ripple" if ripple else ""), file=sys.stderr)
+              + (f", code {code}, {ripple * 1e3:g} mV of ripple" if ripple else "")
+              + (f", two-run form with a step of {STEP_DEG:g} deg" if two_run else ""), file=sys.stderr)
         hierarchy, seeding = None, None
         # the ripple run leaves out the detector seeds' search, which takes more than a quarter of a loop run, so it
         # runs without mismatch unless a seed is named
-        worst = abs(args.fref - SEED_FREF) < 1e6 and not manual and not ripple
+        worst = abs(args.fref - SEED_FREF) < 1e6 and not manual and not ripple and not two_run
         seed = args.seed or ("worst" if worst else "none")
         if seed != "none" and not args.check:
             if vd_lock is None:
                 raise BenchError("a seed needs the model's lock control, so it runs only from the model's search")
             seeding = worst_seed(folder, header, cells, args.fref, band, trim, vd_lock, seed)
             hierarchy = seeded_hierarchy(folder, cells, seeding["seed"])
+        from_lock = bool(ripple) or two_run
         compile_logic(folder, band, trim, args.fref, code if ripple else 0,
-                      FROM_LOCK_COUNT if ripple else LOCK_COUNT, preset_band=bool(ripple))
+                      FROM_LOCK_COUNT if from_lock else LOCK_COUNT, preset_band=from_lock)
         step = min(1 / args.fref / STEPS_PER_CYCLE, LONGEST_STEP)
-        simulate(folder, deck(header, cells, args.fref, vd, cycles, header_vdd(header), step, hierarchy, ripple))
+        simulate(folder, deck(header, cells, args.fref, vd, cycles, header_vdd(header), step, hierarchy, ripple,
+                              stop=not two_run))
         if args.check:
             print(f"netlist check: the strobe ran {cycles} cycles from power-up", file=sys.stderr)
             return 0
         if ripple:
             results, log = measure_ripple(folder, args.fref, header_vdd(header), ripple)
             results = {"code": code} | results
+        elif two_run:
+            results, log = measure_step(folder, args.fref, cycles, model_errors, settling)
         else:
             results, log = measure(folder, args.fref, cycles, model_errors)
         log.insert(0, f"step {step * 1e12:.5g} ps")
@@ -603,7 +702,7 @@ def main():
             log[1:1] = seeding["log"]
             results = with_seed(results, seeding)
         results = printed_figures(results, judged_figures(args.fref, ripple, seeding is not None,
-                                                          model_errors is not None))
+                                                          model_errors is not None, two_run))
     except BenchError as error:
         raise SystemExit(f"loop.py: {error}")
     finally:
@@ -627,15 +726,24 @@ def main():
                                "--title", f"loop run, {name}, {args.fref / 1e9:g} GHz (schematic)"])
         if plot.returncode:
             raise SystemExit("loop.py: the lock plot failed")
-    if not ripple and results["initial_error_deg"] < LEAST_DEG:
+    if two_run:
+        if results["model_initial_error_deg"] < LEAST_DEG:
+            raise SystemExit(f"loop.py: the model's settling run started {results['model_initial_error_deg']:.2f} "
+                             f"deg from lock, less than the {LEAST_DEG:g} deg that it must start from")
+        if not STEP_DEG / 2 <= results["step_error_deg"] <= 2 * STEP_DEG:
+            raise SystemExit(f"loop.py: the transistor run started {results['step_error_deg']:+.2f} deg from lock, "
+                             f"where its step is {STEP_DEG:+g} deg")
+    elif not ripple and results["initial_error_deg"] < LEAST_DEG:
         raise SystemExit(f"loop.py: the run started {results['initial_error_deg']:.2f} deg from lock, "
                          f"less than the {LEAST_DEG:g} deg that it must start from")
     return 0
 
 
-def from_model(folder, header, cells, fref, from_lock=False):
+
+def from_model(folder, header, cells, fref, from_lock=False, step=False):
     """Band, trim, preset and run length from the model at the bench's own corner and reference; from_lock
-    starts at the search's lock control in place of the preset."""
+    starts at the search's lock control in place of the preset, and step at the line's lock control STEP_DEG slow,
+    after the model's settling run from the preset."""
     import model
 
     try:
@@ -656,6 +764,11 @@ def from_model(folder, header, cells, fref, from_lock=False):
                                            fref)
         errors, lock = model.settle(binary, parameters, fref, band, trim, vd, MODEL_CYCLES,
                                     FROM_LOCK_COUNT if from_lock else LOCK_COUNT)
+        if step and lock is not None:
+            stepped, _ = preset_control(lambda vd: model.hermite(x, y, slopes, vd), parameters["pump.vd_range"],
+                                        fref, target=STEP_DEG, least=STEP_DEG / 2)
+            step_errors, _ = model.settle(binary, parameters, fref, band, trim, stepped, RELEASE_CYCLES + STEP_CYCLES,
+                                          FROM_LOCK_COUNT)
     except model.ModelError as error:
         raise BenchError(f"model: {error}") from None
     if lock is None:
@@ -663,9 +776,13 @@ def from_model(folder, header, cells, fref, from_lock=False):
     print(f"model: band {band}, trim {trim}, lock {found['lock_cycles']} cycles after a cold start at vd "
           f"{found['vd_lock']:+.4f} V; preset vd {vd:+.4f} V for {predicted:+.1f} deg, lock {lock} cycles after "
           f"release", file=sys.stderr)
+    chosen = {"band": band, "trim": trim, "vd": vd, "vd_lock": found["vd_lock"]}
     if from_lock:
-        return band, trim, vd, ripple_cycles(lock, fref), None, found["vd_lock"]
-    return band, trim, vd, run_cycles(lock), errors, found["vd_lock"]
+        return chosen | {"cycles": ripple_cycles(lock, fref), "errors": None}
+    if step:
+        return chosen | {"vd": stepped, "cycles": RELEASE_CYCLES + STEP_CYCLES, "errors": step_errors,
+                         "settling": {"errors": errors, "lock": lock, "vd": vd}}
+    return chosen | {"cycles": run_cycles(lock), "errors": errors}
 
 
 def worst_seed(folder, header, cells, fref, band, trim, vd_lock, wanted="worst"):

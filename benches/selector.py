@@ -29,6 +29,8 @@ from measure.linearity import extremes  # noqa: E402
 from mismatch import SIGMA_ONE_FIN_V  # noqa: E402
 
 FREF = 3.2e9
+# two ngspice runs at a time, under signoff too, since its last rows and its faults leave cores idle
+JOBS = 2
 SEEDS = walk.SEEDS
 LEAVES = sorted(set(lock.LEAVES) | set(replay.LEAVES) | {"rc_timer"})
 
@@ -37,10 +39,10 @@ child_cpu = walk.child_cpu
 
 def run(folder, header, cells, seeds, vdd):
     """Settings, the locked line of every seed and its replay: the figures of each seed and the log."""
-    band, vd, trim, log = walk.find_settings(folder / "settings", header, cells, FREF, jobs=1)
+    band, vd, trim, log = walk.find_settings(folder / "settings", header, cells, FREF, jobs=JOBS)
     log.append(f"band {band}, trim {trim}, lock control {vd:+.4f} V")
     locked = lock.lock_seeds(folder / "lock", header, cells, FREF, band, trim, vd,
-                             [seed for seed in seeds if seed != "nominal"], jobs=1)
+                             [seed for seed in seeds if seed != "nominal"], jobs=JOBS)
     results = {}
     for seed in seeds:
         begin = child_cpu()

@@ -142,7 +142,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
     parser.add_argument("--out", help="run folder outside signoff")
     parser.add_argument("--seeds", nargs="*", default=list(SEEDS))
-    parser.add_argument("--jobs", type=int, default=1 if "SIGNOFF_DIR" in os.environ else 2)
+    # two ngspice runs at a time, under signoff too, since its last rows and its faults leave cores idle
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     name = corners.ALIASES.get(args.corner, args.corner)
     folder, header, cells = corners.run_folder(args.out or ROOT / "build" / "selector_lock" / name, name,

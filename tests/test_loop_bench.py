@@ -318,6 +318,49 @@ JUDGED_3G2 = ["lock_error_deg", "lock_flag", "initial_error_deg", "duty_pct", "p
               "settling_error_pct", "retention_error_pct"]
 
 
+def test_step_figures_of_known_loops():
+    # the two-run form's short sequences: 24 cycles from a 10 deg step about a static error
+    from measure import lag
+    faster, slower = settling(0.28, 0.7, 24, 10.0, 0.6), settling(0.236, 0.0, 24, 10.0, -0.4)
+    found = loop.step_figures(faster, slower)
+    r_transistor, r_model = lag.retention(0.28, 0.7)[0], 1 - 0.236
+    assert found["retention_transistor"] == pytest.approx(r_transistor, abs=1e-4)
+    assert found["retention_model"] == pytest.approx(r_model, abs=1e-4)
+    assert found["settled_error_transistor_deg"] == pytest.approx(0.6, abs=1e-3)
+    assert found["settled_error_model_deg"] == pytest.approx(-0.4, abs=1e-3)
+    expected = abs((1 - r_transistor) - (1 - r_model)) / (1 - r_transistor) * 100
+    assert found["retention_error_pct"] == pytest.approx(expected, abs=0.05)
+
+    # each settling time as the long sequence of the same loop gives it about its mean
+    from measure import settling_cycles
+    for name, gain, lag_cycles in (("transistor", 0.28, 0.7), ("model", 0.236, 0.0)):
+        assert found[f"settling_cycles_{name}"] == pytest.approx(
+            settling_cycles(settling(gain, lag_cycles, 80, 10.0, 0.0)), abs=2e-3)
+    transistor, model = found["settling_cycles_transistor"], found["settling_cycles_model"]
+    assert found["settling_error_pct"] == pytest.approx(abs(transistor - model) / transistor * 100)
+
+    swapped = loop.step_figures(slower, faster)
+    assert swapped["retention_error_pct"] == pytest.approx(expected * (1 - r_transistor) / (1 - r_model), abs=0.05)
+    assert swapped["settling_error_pct"] == pytest.approx(abs(transistor - model) / model * 100)
+
+
+def test_step_figures_fail_on_a_short_garbled_or_rising_step():
+    from measure import MeasureError
+    with pytest.raises(MeasureError):
+        loop.step_figures(settling(0.25, 0.5, 10, 10.0), settling(0.25, 0.5, 24, 10.0))
+    with pytest.raises(MeasureError):
+        loop.step_figures(settling(0.25, 0.5, 24, 10.0), [float("nan")] * 24)
+    with pytest.raises(MeasureError):
+        loop.step_figures([10.0 * 1.1 ** n for n in range(24)], settling(0.25, 0.5, 24, 10.0))
+
+
+def test_short_deck_runs_its_whole_length(deck):
+    short = loop.deck(Path("header.spice"), Path("cells.spice"), FREF, -0.2, 44, 0.7, 1.5625e-12, stop=False)
+    control = short.split(".control", 1)[1]
+    assert "stop when" not in control and re.search(r"^run$", control, re.M)
+    assert "stop when" in deck
+
+
 def test_judged_figures_of_each_run():
     assert sorted(loop.judged_figures(3.2e9, None, True, True)) == sorted(JUDGED_3G2)
     assert sorted(loop.judged_figures(1.6e9, None, False, True)) == sorted(
@@ -326,6 +369,9 @@ def test_judged_figures_of_each_run():
     assert "settling_error_pct" not in loop.judged_figures(3.2e9, None, True, False)
     assert "retention_error_pct" not in loop.judged_figures(3.2e9, None, True, False)
     assert loop.judged_figures(3.2e9, 0.01, False, False) == ["pp_jitter_ps"]
+    assert sorted(loop.judged_figures(1.6e9, None, False, True, True)) == sorted(
+        ["lock_error_deg", "lock_flag", "step_error_deg", "model_initial_error_deg", "model_lock_cycles",
+         "settling_error_pct", "retention_error_pct"])
 
 
 def run_figures():
@@ -361,7 +407,7 @@ def bench_without_runs(monkeypatch, tmp_path, figures):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     monkeypatch.setattr(sys, "argv", ["loop.py", "--corner", "tt", "--fref", "3.2G", "--out", str(tmp_path)])
-    model = (3, 21, -0.2, 60, [40.0 - n for n in range(40)], 0.1)
+    model = {"band": 3, "trim": 21, "vd": -0.2, "cycles": 60, "errors": [40.0 - n for n in range(40)], "vd_lock": 0.1}
     seeding = {"seed": "cedar", "index": 2, "offsets": [0.5, -1.0, 1.5], "nominal": 0.2, "log": ["seeds"]}
     monkeypatch.setattr(loop, "from_model", lambda *args, **kwargs: model)
     monkeypatch.setattr(loop, "worst_seed", lambda *args, **kwargs: seeding)
@@ -392,3 +438,44 @@ def test_bench_fails_when_a_judged_figure_was_not_computed(monkeypatch, tmp_path
     assert stopped.value.code == f"loop.py: judged figures missing or not finite: {name} nan"
     printed = capsys.readouterr().out
     assert "cpu_seconds" in printed and "lock_error_deg" not in printed and " = nan" not in printed
+
+
+def step_run_figures():
+    return {"lock_error_deg": 0.9, "lock_flag": 1, "step_error_deg": 9.6, "model_initial_error_deg": 44.0,
+            "model_lock_cycles": 41, "settling_error_pct": 3.0, "retention_error_pct": 2.0, "two_run_form": 1}
+
+
+def two_run_bench(monkeypatch, tmp_path, figures):
+    """main() at tt and 1.6 GHz in the two-run form, the model and the transistor run replaced by figures."""
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--corner", "tt", "--fref", "1.6G", "--out", str(tmp_path),
+                                      "--form", "two-run"])
+    model = {"band": 4, "trim": 15, "vd": -0.1, "cycles": 44, "errors": [10.0 * 0.8 ** n for n in range(44)],
+             "vd_lock": -0.12, "settling": {"errors": [45.0 * 0.8 ** n for n in range(256)], "lock": 41, "vd": 0.2}}
+    calls = []
+    monkeypatch.setattr(loop, "from_model", lambda *args, **kwargs: calls.append(kwargs) or model)
+    monkeypatch.setattr(loop, "worst_seed", lambda *args, **kwargs: pytest.fail("no seed in the two-run form"))
+    monkeypatch.setattr(loop, "compile_logic", lambda *args, **kwargs: calls.append(kwargs))
+    monkeypatch.setattr(loop, "simulate", lambda folder, text: calls.append(text))
+    monkeypatch.setattr(loop, "measure_step", lambda *args, **kwargs: (dict(figures), ["run"]))
+    return calls
+
+
+def test_bench_takes_the_two_run_form_when_asked(monkeypatch, tmp_path, capsys):
+    calls = two_run_bench(monkeypatch, tmp_path, step_run_figures())
+    assert loop.main() == 0
+    assert calls[0] == {"from_lock": False, "step": True}
+    assert calls[1] == {"preset_band": True}
+    assert "stop when" not in calls[2].split(".control", 1)[1]
+    printed = capsys.readouterr().out
+    assert "two_run_form = 1" in printed and "retention_error_pct = 2.0000" in printed
+
+
+@pytest.mark.parametrize("name, value, message", [("step_error_deg", -9.6, r"started -9\.60 deg"),
+                                                   ("step_error_deg", 4.0, r"started \+4\.00 deg"),
+                                                   ("model_initial_error_deg", 20.0, "settling run started 20.00")])
+def test_bench_fails_a_two_run_start_off_its_step(monkeypatch, tmp_path, name, value, message):
+    two_run_bench(monkeypatch, tmp_path, step_run_figures() | {name: value})
+    with pytest.raises(SystemExit, match=message):
+        loop.main()

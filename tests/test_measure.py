@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import (COLUMNS, MeasureError, average_power_mw, crossings, differential_crossings, divide_ratio,
                      duty_cycle_pct, edge_delays, end_tap_phase, lock_error_deg, lock_flag, read_waves, release_time,
-                     settle_cycles, settling_cycles, settling_error_pct, stage_delays, static_phase_error_ps)
+                     settle_cycles, settling_cycles, settling_error_pct, settling_to_cycles, stage_delays,
+                     static_phase_error_ps)
 
 CASES = ROOT / "tests" / "cases" / "measure"
 PS = 1e-12
@@ -285,6 +286,32 @@ def test_settling_fails_without_a_step_or_an_end():
         settling_cycles([40.0, float("nan")] + [0.0] * 20)
     with pytest.raises(MeasureError, match="share"):
         settling_cycles(decay(40.0, 0.8, 60), share=1.5)
+
+
+def test_settling_to_a_given_final_value():
+    # a short run, 24 cycles of 0.8 a cycle about a static 1.5 deg, settles as the long run does about its mean
+    expected = settling_cycles(decay(10.0, 0.8, 60, final=1.5))
+    assert settling_to_cycles(decay(10.0, 0.8, 24, final=1.5), 1.5) == pytest.approx(expected, abs=2e-3)
+    assert settling_to_cycles(decay(10.0, 0.64, 24, final=1.5), 1.5) == pytest.approx(expected / 2, abs=0.3)
+    assert settling_to_cycles(decay(-10.0, 0.8, 24, final=1.5), 1.5) == pytest.approx(
+        settling_cycles(decay(-10.0, 0.8, 60, final=1.5)), abs=2e-3)
+    # a final value on the wrong side of the static error moves the band, and the error never settles into it
+    assert settling_to_cycles(decay(10.0, 0.8, 24, final=1.5), 1.0) > expected
+    with pytest.raises(MeasureError, match="last 4 cycles"):
+        settling_to_cycles(decay(10.0, 0.8, 24, final=1.5), -1.5)
+
+
+def test_settling_to_a_given_final_value_fails_short_or_garbled():
+    with pytest.raises(MeasureError, match="last 4 cycles"):
+        settling_to_cycles(decay(10.0, 0.9, 24), 0.0)
+    with pytest.raises(MeasureError, match="at least 6"):
+        settling_to_cycles(decay(10.0, 0.5, 5), 0.0)
+    with pytest.raises(MeasureError, match="finite"):
+        settling_to_cycles(decay(10.0, 0.8, 24), float("nan"))
+    with pytest.raises(MeasureError, match="finite"):
+        settling_to_cycles([10.0, None] + [0.0] * 20, 0.0)
+    with pytest.raises(MeasureError, match="no step"):
+        settling_to_cycles(np.full(24, 3.0), 3.0)
 
 
 def test_settling_error_is_relative_to_the_transistors():
