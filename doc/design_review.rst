@@ -352,11 +352,12 @@ selector and crossings work in signoff/pending.
        2,940 CPU seconds, 450 of them in block fits, and the four faults after every row.
      - serious
      - Four in-window samples and four held cycles in the loop runs, the line at every level only in the kept
-       band, one ngspice a command under signoff, one ripple period. The
-       two-run form at 1.6 GHz was built and run, and taken out again, because it showed the model's small-signal
-       decay 24 to 29% slower than the transistors' (attempts note Sign-off run time).
-     - CI's own time and the cpu_seconds of every bench (README); signoff_run_time and loop_run_time in
-       signoff/pending with their attempts.
+       band, one ripple period, and two ngspice a bench under signoff, since the rows' tail and the faults leave
+       cores idle. The two-run form at 1.6 GHz is built (``--form two-run``) and kept out of the sign-off run,
+       because its short transistor run from power-up still carries the pump's release and the bias's settling
+       (attempts note Loop run time).
+     - CI's own time and the cpu_seconds of every bench (README); loop_run_time in signoff/pending with its
+       attempts.
    * - 48
      - The named levers take a loop run from 2,050 to about 1,430 CPU seconds at best, and eleven loops with
        twelve selector seeds reach about 79 minutes of packing on 8 cores.
@@ -365,7 +366,7 @@ selector and crossings work in signoff/pending.
        and run once, at 275 to 286 CPU seconds a seed, and CI took 54.7 minutes with it on a machine that ran the
        loop runs in 0.61 to 0.76 of their CPU time on the earlier ones, where the same CI would take about 72 to
        88 minutes.
-     - As for 44; the CI time in the README; signoff_run_time in signoff/pending.
+     - As for 44; the CI time in the README (61.2 minutes for the CI run of 623f24b).
    * - 41, 49
      - The model takes its steering gain from the pump on its own tap sources, and at ss with passives at 0.8 its
        bandwidth disagrees with the transistor loop.

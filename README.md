@@ -33,8 +33,8 @@ Every block of the plan is a kit-transistor subcircuit with ideal resistors and 
 synthesisable SystemVerilog. Figures marked schematic come from ngspice on the schematic with estimated wire loads,
 none from a layout. Figures marked model come from the real-number model in Verilator, fitted at its corner to
 schematic block benches that the same run performs. Unless a line says otherwise, every figure comes from the
-whole sign-off run of commit 0855cdc in CI (`signoff run signoff/strobe.toml`), which differs from the commit that
-lands only in the documents; that run reads SIGNOFF OPEN with dnl, die_static_error and retention_agreement open. Its loop runs at 3.2 GHz carry the worst mismatch
+whole sign-off run of commit 623f24b in CI (`signoff run signoff/strobe.toml`), whose figures equal those of the
+run of 0855cdc to the last digit, and which differs from the commit that lands only in the documents; that run reads SIGNOFF OPEN with dnl, die_static_error and retention_agreement open. Its loop runs at 3.2 GHz carry the worst mismatch
 seed of the detector bench on the detectors and pump. The line and its bias are at sixteen times their first size
 (attempts note Line split, attempt 3). The integrating capacitors are 250 fF, and the model and the trim table
 take the open-loop step bench's held gain and lag, fitted to cycle means (attempts note Loop lag, attempt 3). tt is tt_0p70v_25c,
@@ -120,13 +120,15 @@ judges it, the model's settling differs from the transistors' by 2.1% and its 1 
 every row at both loads side by side.
 
 The loop bench runs at any reference from 1.6 to 3.2 GHz. Every loop row comes from the whole transistor loop,
-from a preset 45 degrees out until the lock flag has held. Each loop run takes 1,166 to 1,283 CPU seconds at 3.2
-GHz with the kit's wire loads, its block benches, the open-loop step and the seed search included, 1,498 to 1,519
-at 1.6 GHz, 1,184 and 1,224 with doubled wire loads and 804 to 894 for the ripple runs (the CI run above). The run
-of lock_typical (1,235 s) is inside the plan's 25 CPU minutes. The model on the open-loop step bench's held gain and
+from a preset 45 degrees out until the lock flag has held. Each loop run takes 1,004 to 1,132 CPU seconds at 3.2
+GHz with the kit's wire loads, its block benches, the open-loop step and the seed search included, 1,251 to 1,304
+at 1.6 GHz, 921 and 992 with doubled wire loads and 671 to 768 for the ripple runs (the CI run of 623f24b). The run
+of lock_typical (1,066 s) is inside the plan's 25 CPU minutes. The model on the open-loop step bench's held gain and
 lag (Blocks document, Real-number model) holds the transistors' near-lock 1 - r within 2.1 to 8.9% and their
 settling within 0.3 to 5.6% at every loop run but ss at 3.2 GHz, where 1 - r lies 25.8% apart (attempts note Loop
-lag). The specification's two-run form, which would shorten the 1.6 GHz runs, is not built (signoff/pending).
+lag). The specification's two-run form is built (`make loop FORM=two-run`) and kept out of the sign-off run,
+because its short transistor run from power-up still carries the pump's release and the bias's settling, and its
+retention lies 9 to 26% from the model's at tt and ss (attempts note Loop run time).
 
 DNL and INL over 128 codes and the wrap come from the selector bench of the sign-off run (benches/selector.py),
 three seeds at each corner. It locks the line, detectors and pump with a seed's mismatch on every leaf, then runs
@@ -186,29 +188,25 @@ sign-off run of 0e8fe70 (schematic); the worst DNL is at ss.
 
 ### CI time
 
-CI on a clean clone of 0855cdc with an empty HOME took 5,049 s (84.2 minutes) of wall time on an 8-core machine
-and exited 0, with the sign-off rows taking 3,265 s and the faults 1,532 s, over the plan's 75 minutes
-(signoff_run_time in signoff/pending). CI on a clean clone of 6bcb0bd had taken 3,947 s (65.8 minutes). Before that, CI on a clean clone of 3b47b59 with an empty HOME took 3,570 s (59.5 minutes) of wall time on an 8-core machine,
-with the selector bench at tt, ss and ff and at ss with doubled wire loads, and exited 0. Lint, synthesis, the
-netlist check, the unit tests and the datasheet took about 4.3 minutes, the sign-off rows 43.7 minutes (323 CPU
-minutes) and the four faults, which rerun their rows after every row, 11.5 minutes (28 CPU minutes). Each bench
-runs one ngspice at a time, since signoff hands a command one core. The CI run of 0e8fe70 took 52.9 minutes: since
-then the detector bench and the loop's seed search preset for 40 cycles and the selector's seeds run 30 cycles, and
-the benches that did not change (model, bands, budget, flow) took 1.1 to 1.4 times their CPU time there, so the
-machine ran slower in this run. On the machines of the CI runs of 88d73c4 and 1b2cb48 the same CI would take about
-63 to 78 minutes (signoff_run_time in signoff/pending).
+CI on a clean clone of 623f24b with an empty HOME took 3,674 s (61.2 minutes) of wall time on an 8-core machine
+and exited 0, inside the plan's 75 minutes with the selector bench. Lint, synthesis, the netlist check and the
+unit tests took 3.8 minutes, the sign-off rows 46.1 minutes (328 CPU minutes) and the four faults, which rerun
+their rows after every row, 11.3 minutes (57 CPU minutes). Each bench runs two ngspice at a time, under signoff
+too, so the rows' tail and the faults use the cores that stand idle there. On the machine of the CI run of
+0855cdc, whose loop runs took 1.12 to 1.20 times the CPU time of these, the same CI would take about 71 minutes
+(attempts note Sign-off run time).
 
 | Bench | Runs | CPU minutes | Longest run (s) |
 |---|---|---|---|
-| loop | 11 | 175.2 | 1,280 (ff, 1.6 GHz) |
-| selector | 4 | 67.9 | 1,104 (ff) |
-| model | 4 | 24.8 | 388 |
-| detector | 3 | 19.9 | 415 |
-| bands | 4 | 17.3 | 298 |
-| budget | 4 | 9.6 | 185 |
-| flow | 1 | 8.1 | 486 |
-| logic, reset | 2 | 0.3 | 15 |
-| faults (model 2, detector 2, flow, logic) | 6 | 28.0 | 405 (flow) |
+| loop | 11 | 184.3 | 1,304 (ff, 1.6 GHz) |
+| selector | 4 | 54.6 | 841 (ff) |
+| model | 4 | 39.5 | 609 (tt) |
+| detector | 3 | 18.3 | 394 (ff) |
+| bands | 4 | 15.0 | 235 (ss) |
+| flow | 1 | 9.2 | 552 |
+| budget | 4 | 6.7 | 131 (ff) |
+| logic, reset | 2 | 0.2 | 12 |
+| faults (model 3, detector 3, flow, logic) | 8 | 57.1 | 668 (model, ff) |
 
 ## Use
 

@@ -273,10 +273,11 @@ A run from a preset writes LOCK_COUNT 4, so that its last 16 reference cycles fo
 holds the line in band 0 until release as track start does, and ends once the lock flag has held for 4 reference
 cycles; the model from the same preset gives the settling comparison. The ripple run starts at the model's lock
 control, holds the line in its band and the pump at its trim from time zero, as in lock, writes LOCK_COUNT 1 and
-measures one ripple period from the flag. Under signoff each bench runs one ngspice at a time, since signoff hands
-a command one core. Every loop row is judged on the whole transistor loop: the specification's two-run form was
-tried at 1.6 GHz and is not taken, because the model's decay for a small step differs from the transistors' by 24
-to 29% there (attempts note Sign-off run time).
+measures one ripple period from the flag. Each bench runs two ngspice at a time, under signoff too, since the
+sign-off run's last rows and its faults leave cores idle. Every loop row is judged on the whole transistor loop.
+The specification's two-run form (`--form two-run`) is built and not taken at 1.6 GHz, because its short transistor
+run from power-up carries the pump's release and the bias's settling, and its retention lies 9 to 26% from the
+model's at tt and ss (attempts note Loop run time).
 
 Mismatch is a threshold offset (delvtrand) of 10 mV for one fin over the root of the fin count on every transistor
 of detectors a and b and the pump, drawn from the named seeds alder, birch and cedar. The detector bench gives each

@@ -104,6 +104,13 @@ and the pump's own release transient moved the error by more than the step. Fix:
 lock control, holds the line in its band and the pump at its trim from time zero; no sign-off run uses such a short
 run.
 
+**The two-run form's short run kept the start's transients.** Loop bench at 1.6 GHz in the two-run form, 24
+reference cycles from power-up, released 10 or 20 degrees from the line's lock control: the pump's release took a
+third of the step in one cycle and the bias was still settling at the end, so the retention fitted to the short
+sequence lay 9 to 26% from the model's at tt and ss where the whole form agrees within 4.4%. The strobe's operating
+point, which would have removed the power-up, does not solve. Fix: none; the sign-off run keeps the whole form at
+1.6 GHz (attempts note Loop run time).
+
 ## Logic
 
 **Icarus took no packed array parameters.** iverilog -g2012: "sorry: packed array parameters are not supported

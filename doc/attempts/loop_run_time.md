@@ -64,10 +64,39 @@ model's by 28.7% (Design failures, Loop bring-up), so the release stays at 18.5 
 
 The two-run form takes the settling of the 1.6 GHz rows from the model, so it waits for a model whose decay
 matches the transistors' there. With the model on the step bench's cycle means and the kept band at 24 divisions
-(attempts note Loop lag, attempt 3) it does: at 1.6 GHz the model's 1 - r lies 2.1, 4.4 and 2.1% from the
-transistors' at tt, ss and ff, and its settling 1.6, 5.1 and 5.2% (loop bench, schematic). The form itself, a
-settling run on the model and ten reference cycles on transistors started in lock, with the 1.6 GHz rows named by
-their run, is not built yet, so those rows keep the whole form.
+(attempts note Loop lag, attempt 3) it does in the whole form: at 1.6 GHz the model's 1 - r lies 2.1, 4.4 and 2.1%
+from the transistors' at tt, ss and ff, and its settling 1.6, 5.1 and 5.2% (CI run of 0855cdc, schematic).
+
+The form is built as `benches/loop.py --form two-run` (`make loop FORM=two-run`). The model settles from the
+45 degree preset until its lock flag, and the transistors run with the logic from power-up, released at the line's
+fitted lock control moved STEP_DEG slow, for 24 reference cycles after release with the band and trim preset and a
+lock count of one. Settling and retention of the step are read from the lagged law fitted to each whole short
+sequence, whose fixed point stands for the settled value (measure.settling.settling_to_cycles), and the bench
+fails a run whose divided clock does not come every 4 reference cycles after release. Runs at 1.6 GHz without
+mismatch, commit 623f24b's bench (schematic):
+
+| Step | Corner | CPU s | Settling apart | 1 - r apart | Lock flag |
+|---|---|---|---|---|---|
+| 10 deg | tt | 1,183 | 0.2% | 22.6% | low |
+| 10 deg | ss | 1,114 | no figure | no figure | |
+| 10 deg | ff | 1,221 | 4.9% | 7.5% | high |
+| 20 deg | tt | 977 | 2.9% | 9.1% | low |
+| 20 deg | ss | 967 | 4.6% | 25.7% | low |
+| 20 deg | ff | 1,027 | 4.3% | 3.4% | low |
+
+The whole-form runs of the same corners took 1,498 to 1,519 CPU seconds, so the form saves about a third of a run,
+not more, because the model's block fits (about 580 s, half of it the open-loop step bench) and the 17 cycles from
+power-up to release stay. The short sequence does not show the near-lock decay that the whole form reads. Its
+first cycle carries the pump's release (12.3 to 7.7 degrees at tt, where the loop's gain alone takes about 1.4),
+and its tail still carries the bias's settling from power-up, which the whole form has left behind by the time it
+nears lock: at ss the error falls 0.1 degree a cycle at the end of the run with a ratio near 0.9 where the model
+keeps 0.86, and with the settled value free in the fit the transistors' retention comes out 0.885. At ss with the
+10 degree step the error never stays within a tenth of its step about that fixed point, so the run gives no
+figure, and with 24 cycles the lock flag rises at one corner of six. A start from an operating point in place of
+power-up, which would remove both the bias's settling and most of the cycles before release, was tried on the tt
+deck: the whole strobe's operating point failed in gmin and source stepping and in ngspice's transient operating
+point (Design failures, Loop bring-up). The sign-off run therefore keeps the whole form at 1.6 GHz, and the two-run
+form stays a development option.
 
 ## Best figures
 

@@ -88,3 +88,17 @@ where that of 6bcb0bd took 3,947 s. Its loop runs took 1,166 to 1,283 CPU second
 Loop lag, attempt 3), so the run length that its lock cycle sets grew from 77 to 82 reference cycles at tt, and
 the kept band's line runs at 23 levels in place of 5, about 40 CPU seconds a loop run. The same model allows the
 two-run form at 1.6 GHz, which is not built, so the bound stays open.
+
+## Two ngspice a bench under signoff
+
+In the CI run of 0855cdc the faults took 25.5 minutes after the rows, although each fault reruns only its own
+row, and the model bench, whose 600 CPU seconds a corner set the longest fault, ran one ngspice at a time while
+most of the machine's cores stood idle. The rows' tail had the same idle cores. Every bench now runs two ngspice
+at a time under signoff too, as it does outside. Where all cores are busy the two share one, so the rows' CPU
+time does not grow. The figures are those of the run of 0855cdc to the last digit. CI on a clean clone of 623f24b
+with an empty HOME took 3,674 s (61.2 minutes) on 8 cores: 3.8 minutes before the sign-off run, the rows 46.1
+minutes (328 CPU minutes, 184 of them in the eleven loop runs) and the faults 11.3 minutes (57 CPU minutes, the
+longest the model bench at ff with the pump's mirror halved, 668 s). The same loop runs took 0.83 to 0.89 of the CPU time
+that they took in the run of 0855cdc, so on that machine the same CI would take about 71 minutes. The bound of 75
+minutes with the selector is met. The two-run form at 1.6 GHz, built in the same commit, is not taken (attempts
+note Loop run time).
