@@ -75,6 +75,8 @@ def lock_control(delays, levels, half_period):
 class Bench:
     def __init__(self, folder, header, cells, jobs):
         self.folder, self.header, self.cells, self.jobs = folder, header, cells, jobs
+        # the summing-node guess that the runs took, 1 for the first of SUM_LEVELS, the largest over the runs
+        self.guess = 1
 
     def pick(self, fref):
         """Band whose lock control lies nearest AIM_VD, from the line's delay at a few controls."""
@@ -135,12 +137,13 @@ class Bench:
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         # a run whose operating point fails takes the pump bench's other guesses of the summing nodes
-        for level in SUM_LEVELS:
+        for attempt, level in enumerate(SUM_LEVELS):
             (folder / "loop.sp").write_text(self.deck({**params, "sumlevel": level}, seed, snapshot, raw))
             run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
             log = run.stdout + run.stderr
             if "operating point could not be simulated" not in log:
                 break
+        self.guess = max(self.guess, attempt + 1)
         (folder / "ngspice.log").write_text(log)
         bad = [line for line in log.splitlines()
                if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]
@@ -212,8 +215,10 @@ def main():
                                                netlist=args.netlist)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench = Bench(folder, header, cells, args.jobs)
     try:
-        figures, log = measure(Bench(folder, header, cells, args.jobs), FREF)
+        figures, log = measure(bench, FREF)
+        figures["sum_guess"] = bench.guess
     except (BenchError, MeasureError) as error:
         raise SystemExit(f"detector.py: {error}")
     finally:

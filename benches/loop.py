@@ -393,11 +393,21 @@ def released_errors(record, release):
     return list(record.error_deg[first:])
 
 
-def measure(folder, fref, cycles, model_errors):
+def run_waves(folder, names=None):
     try:
-        waves = read_waves(folder / "waves.txt", [name for _, name in PROBES], single_scale=True)
+        return read_waves(folder / "waves.txt", names or [name for _, name in PROBES], single_scale=True)
     except MeasureError as error:
         raise BenchError(str(error)) from None
+
+
+def after_start(waves, period):
+    """The run from START_CYCLES on, since the line's first edges come out of the static operating point."""
+    kept = waves.time >= START_CYCLES * period
+    return Waves(waves.time[kept], {name: vector[kept] for name, vector in waves.vectors.items()})
+
+
+def measure(folder, fref, cycles, model_errors):
+    waves = run_waves(folder)
     period = 1 / fref
     if waves.time[-1] < (cycles - 0.5) * period:
         # a run may end early only by its stop rule, once the lock flag has held for the held cycles
@@ -409,9 +419,7 @@ def measure(folder, fref, cycles, model_errors):
             raise BenchError(f"ngspice stopped at {waves.time[-1] * 1e9:.3f} ns of {cycles * period * 1e9:.3f} ns "
                              "without the lock flag held")
 
-    # the line's first edges come out of the static operating point, so the first cycles are left out
-    kept = waves.time >= START_CYCLES * period
-    waves = Waves(waves.time[kept], {name: vector[kept] for name, vector in waves.vectors.items()})
+    waves = after_start(waves, period)
     vdd = vdd_of(waves)
     logic_mw = logic_power_mw(folder, fref)
     figures, failures = loop_figures(waves, fref, vdd, logic_power_mw=logic_mw)
@@ -470,15 +478,11 @@ def retention_figures(transistor_errors, model_errors):
 def measure_step(folder, fref, cycles, model_errors, settling):
     """Figures of the two-run form: the transistors' short run from the stepped lock control against the model's
     run from the same control, and the model's settling run from the preset."""
-    try:
-        waves = read_waves(folder / "waves.txt", [name for _, name in PROBES], single_scale=True)
-    except MeasureError as error:
-        raise BenchError(str(error)) from None
+    waves = run_waves(folder)
     period = 1 / fref
     if waves.time[-1] < (cycles - 0.5) * period:
         raise BenchError(f"ngspice stopped at {waves.time[-1] * 1e9:.3f} ns of {cycles * period * 1e9:.3f} ns")
-    kept = waves.time >= START_CYCLES * period
-    waves = Waves(waves.time[kept], {name: vector[kept] for name, vector in waves.vectors.items()})
+    waves = after_start(waves, period)
     vdd = vdd_of(waves)
     logic_mw = logic_power_mw(folder, fref)
     figures, failures = loop_figures(waves, fref, vdd, window=STEP_WINDOW, logic_power_mw=logic_mw)
@@ -544,10 +548,7 @@ def step_figures(transistor_errors, model_errors):
 def measure_ripple(folder, fref, vdd, ripple):
     """Peak-to-peak jitter of the strobe over whole ripple periods from the lock flag's rise, and the ripple
     that reached the strobe's pins over the same periods."""
-    try:
-        waves = read_waves(folder / "waves.txt", [name for _, name in probes(ripple)], single_scale=True)
-    except MeasureError as error:
-        raise BenchError(str(error)) from None
+    waves = run_waves(folder, [name for _, name in probes(ripple)])
     period = 1 / fref
     try:
         flag, rise = lock_flag(waves.time, waves["lock"], vdd / 2, period, HELD_CYCLES)

@@ -943,6 +943,8 @@ def main():
             folder = Path(args.out or ROOT / "build" / "model" / name).resolve()
             header, netlist = local_inputs(folder, name)
         data = characterise(folder / "blocks", header, netlist, args.jobs, drift=True)
+        guess = number(field(data["raw"]["pump"], "sum_guess", "pump"), "pump sum_guess", 1, 3)
+        print(f"pump_sum_guess = {int(guess)}")
         for band in range(BANDS):
             delays = data["line"]["bands"][band]["delay_ps"]
             print(f"line band {band}: {min(delays):.1f} to {max(delays):.1f} ps over the tuning levels")

@@ -41,8 +41,9 @@ def run(folder, header, cells, seeds, vdd):
     """Settings, the locked line of every seed and its replay: the figures of each seed and the log."""
     band, vd, trim, log = walk.find_settings(folder / "settings", header, cells, FREF, jobs=JOBS)
     log.append(f"band {band}, trim {trim}, lock control {vd:+.4f} V")
-    locked = lock.lock_seeds(folder / "lock", header, cells, FREF, band, trim, vd,
-                             [seed for seed in seeds if seed != "nominal"], jobs=JOBS)
+    locked, guess = lock.lock_seeds(folder / "lock", header, cells, FREF, band, trim, vd,
+                                    [seed for seed in seeds if seed != "nominal"], jobs=JOBS)
+    log.append(f"summing-node guess {guess} of the lock runs")
     results = {}
     for seed in seeds:
         begin = child_cpu()
@@ -51,7 +52,26 @@ def run(folder, header, cells, seeds, vdd):
                                         None if seed == "nominal" else seed, fref=FREF, vdd=vdd)
         results[seed] = {"lock": locked[seed][1], "figures": figures, "settle": settle,
                          "replay_cpu": child_cpu() - begin}
-    return band, trim, vd, locked, results, log
+    return band, trim, vd, locked, guess, results, log
+
+
+def worst(results):
+    """The worst of each sign of DNL and INL over the seeds, the largest split, the die whose end tap's rising edge
+    lies furthest from lock (the specification's static phase error on a whole die, its mismatch on every leaf) and
+    the largest settling figure and replay step count. The nominal run is no die, so a run of it alone has no die
+    figure."""
+    if not results:
+        raise MeasureError("no seeds")
+    dnl, inl = [], []
+    for result in results.values():
+        dnl += extremes([value for _, value in result["figures"]["dnl"]])
+        inl += extremes([value for _, value in result["figures"]["inl"]])
+    dies = {seed: result["lock"]["rise_s"] for seed, result in results.items() if seed != "nominal"}
+    return {"dnl": (max(dnl), min(dnl)), "inl": (max(inl), min(inl)),
+            "split_s": max(abs(result["lock"]["split_s"]) for result in results.values()),
+            "die": die_error(dies) if dies else None,
+            "settling_s": max((result["settle"]["worst_s"] for result in results.values()), key=abs),
+            "replay_steps": max(result["settle"]["steps"] for result in results.values())}
 
 
 def table(results):
@@ -85,7 +105,7 @@ def main():
           f"buffer; seeds {', '.join(args.seeds)}", file=sys.stderr)
     before = child_cpu()
     try:
-        band, trim, vd, locked, results, log = run(folder, header, cells, args.seeds, vdd)
+        band, trim, vd, locked, guess, results, log = run(folder, header, cells, args.seeds, vdd)
     except (lock.BenchError, replay.BenchError, walk.BenchError, detector.BenchError, MeasureError) as error:
         print(f"cpu_seconds = {child_cpu() - before:.1f}")
         raise SystemExit(f"selector.py: {error}")
@@ -93,12 +113,9 @@ def main():
         print(line, file=sys.stderr)
     print(f"e_nominal_ps = {locked['nominal'][1]['error_s'] * 1e12:.4f}")
     print(f"split_nominal_ps = {locked['nominal'][1]['split_s'] * 1e12:.4f}")
-    dnl, inl = [], []
     for seed, result in results.items():
         steps = extremes([value for _, value in result["figures"]["dnl"]])
         levels = extremes([value for _, value in result["figures"]["inl"]])
-        dnl += steps
-        inl += levels
         settle = result["settle"]
         print(f"seed {seed}: DNL {steps[0]:+.3f} / {steps[1]:+.3f} LSB, INL {levels[0]:+.3f} / {levels[1]:+.3f} LSB, "
               f"end tap {result['lock']['error_s'] * 1e12:+.2f} ps, split {result['lock']['split_s'] * 1e12:+.2f} ps, "
@@ -112,22 +129,23 @@ def main():
         print(f"dnl_{seed}_lsb = {steps[1]:.4f}")
         print(f"inl_{seed}_lsb = {levels[0]:.4f}")
         print(f"inl_{seed}_lsb = {levels[1]:.4f}")
-    # the worst of each sign over the seeds
-    print(f"dnl_lsb = {max(dnl):.4f}")
-    print(f"dnl_lsb = {min(dnl):.4f}")
-    print(f"inl_lsb = {max(inl):.4f}")
-    print(f"inl_lsb = {min(inl):.4f}")
-    print(f"split_ps = {max(abs(result['lock']['split_s']) for result in results.values()) * 1e12:.4f}")
     try:
-        seed, error = die_error({seed: result["lock"]["rise_s"] for seed, result in results.items() if seed != "nominal"})
+        found = worst(results)
     except MeasureError as error:
         raise SystemExit(f"selector.py: {error}")
-    # the specification's static phase error on a whole die: the end tap's rising edge, the seed's mismatch on every leaf
-    print(f"die_static_error_ps = {abs(error) * 1e12:.4f}")
-    print(f"die_static_error_signed_ps = {error * 1e12:.4f}")
-    print(f"die_static_error_seed = {SEEDS.index(seed) + 1}")
-    worst = max((result["settle"] for result in results.values()), key=lambda settle: abs(settle["worst_s"]))
-    print(f"settling_ps = {worst['worst_s'] * 1e12:.4f}")
+    print(f"dnl_lsb = {found['dnl'][0]:.4f}")
+    print(f"dnl_lsb = {found['dnl'][1]:.4f}")
+    print(f"inl_lsb = {found['inl'][0]:.4f}")
+    print(f"inl_lsb = {found['inl'][1]:.4f}")
+    print(f"split_ps = {found['split_s'] * 1e12:.4f}")
+    if found["die"] is not None:
+        seed, error = found["die"]
+        print(f"die_static_error_ps = {abs(error) * 1e12:.4f}")
+        print(f"die_static_error_signed_ps = {error * 1e12:.4f}")
+        print(f"die_static_error_seed = {SEEDS.index(seed) + 1}")
+    print(f"settling_ps = {found['settling_s'] * 1e12:.4f}")
+    print(f"sum_guess = {guess}")
+    print(f"replay_steps = {found['replay_steps']}")
     print(f"band = {band}")
     print(f"trim = {trim}")
     (folder / "linearity.txt").write_text(table(results))

@@ -117,7 +117,8 @@ def settled(folder, fref, cycles):
 
 
 def lock_seeds(folder, header, cells, fref, band, trim, vd, seeds=SEEDS, jobs=1, steps=200):
-    """The nominal and every seed locked: their end tap errors, splits and errors over the last cycles."""
+    """The nominal and every seed locked: their end tap errors, splits and errors over the last cycles, and the
+    summing-node guess that the runs took (1 for the first)."""
     period = 1 / fref
     params = {"tclk": f"{period:.6e}", "step": f"{min(period / steps, LONGEST_STEP):.4e}",
               **{f"b{n}": int(band >= n) for n in range(1, 6)}, **{f"t{n}": (trim >> n) & 1 for n in range(5)}}
@@ -134,7 +135,7 @@ def lock_seeds(folder, header, cells, fref, band, trim, vd, seeds=SEEDS, jobs=1,
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         folders = list(pool.map(lambda seed: bench.run(seed, continued, seed, snapshot), seeds))
     found.update({seed: settled(path, fref, SEED_CYCLES) for seed, path in zip(seeds, folders)})
-    return found
+    return found, bench.guess
 
 
 def main():
@@ -151,7 +152,7 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         band, vd, trim, log = walk.find_settings(folder / "settings", header, cells, FREF)
-        found = lock_seeds(folder, header, cells, FREF, band, trim, vd, args.seeds, args.jobs)
+        found, guess = lock_seeds(folder, header, cells, FREF, band, trim, vd, args.seeds, args.jobs)
     except (BenchError, detector.BenchError, walk.BenchError, MeasureError) as error:
         raise SystemExit(f"selector_lock.py: {error}")
     finally:
@@ -164,6 +165,7 @@ def main():
         print(f"{case}: end tap " + " ".join(f"{value * 1e12:+.2f}" for value in errors) + " ps", file=sys.stderr)
         print(f"e_{case}_ps = {figures['error_s'] * 1e12:.4f}")
         print(f"split_{case}_ps = {figures['split_s'] * 1e12:.4f}")
+    print(f"sum_guess = {guess}")
     seeds = [case for case in found if case != "nominal"]
     if seeds:
         print(f"split_ps = {max(abs(found[case][1]['split_s']) for case in seeds) * 1e12:.4f}")

@@ -891,3 +891,39 @@ the cycle means of the output in place of the subtracted share.
      - minor
      - Not changed: the rows read r alone.
      - retention_agreement.
+
+Findings 74 and 75 of the same review, on second guesses and on worst-of checks, are taken ahead of the detectors'
+resizing. Findings 62 to 64, 66 and 69 wait for that resizing, with die_static_error, pump_operating_point and
+corner_crossings in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 74
+     - The detector, selector lock and pump benches rerun a deck at another summing-node guess when the first
+       finds no operating point, the replay at finer steps, and the pump's dc law swallowed every failure of
+       its batched run.
+     - serious
+     - The model bench prints pump_sum_guess, the detector and selector benches sum_guess and the selector bench
+       replay_steps, and project rows hold them at the first; the dc law's handler is removed. The bench's
+       reference diode starts near its level, so the pump's hold decks at ss and -40 C solve at the first
+       guess; the dc law deck there still loses settings (pump_operating_point).
+     - pump_first_guess, detector_first_guess, selector_first_guess and replay_steps.
+   * - 75
+     - The die_error test puts the worst seed second in both cases; the selector lock's settled check, the
+       replay's assignment of edges to paths and states and the worst over seeds have no known-answer tests.
+     - moderate
+     - The worst die first in one case and last in the other; the worst over the seeds is a function of the
+       selector bench, tested with the worst in each position; the settled check is tested on synthetic taps
+       with a known end tap error, a rising edge and a falling edge moved apart, a drift and an early stop; the
+       replay's assignment of edges to trees, paths and states on synthetic tree and output edges with one path
+       late, the trees 3 ps apart and every weight in both orientations, and a record cut short.
+     - tests/test_compose.py, tests/test_selector_bench.py, tests/test_selector_lock.py,
+       tests/test_selector_replay.py.
+

@@ -131,6 +131,9 @@ def test_settling_bound_and_missing_second_edge():
 def test_die_error_takes_the_largest_rising_edge_in_both_orders():
     assert die_error({"one": 1.2e-12, "two": -2.5e-12, "three": 2.4e-12}) == ("two", -2.5e-12)
     assert die_error({"one": -2.4e-12, "two": 2.5e-12, "three": 1.2e-12}) == ("two", 2.5e-12)
+    # the worst die first, then last, with a close second of the other sign
+    assert die_error({"one": -3.1e-12, "two": 3.0e-12, "three": 0.4e-12}) == ("one", -3.1e-12)
+    assert die_error({"one": 0.4e-12, "two": 3.0e-12, "three": -3.1e-12}) == ("three", -3.1e-12)
     with pytest.raises(MeasureError):
         die_error({})
     with pytest.raises(MeasureError):

@@ -105,3 +105,76 @@ def test_state_table_lists_both_orientations_and_the_paths():
     assert rows[18].split() == ["odd", "8", "18.0000", "19.5000"]
     assert rows[19].split()[0] == "tree" and rows[21].split() == ["odd", "1", "1.0000"]
     assert rows[-1].split() == ["even", "7", "-7.0000"]
+
+
+# assignment of edges to trees and states, on synthetic waves
+
+def edges_wave(time, rises, period, ramp=5e-12):
+    """A differential clock, +1 after each rise and -1 half a period later, with linear edges of ramp."""
+    points, levels = [], []
+    for rise in sorted(rises):
+        for edge, level in ((rise, 1.0), (rise + period / 2, -1.0)):
+            points += [edge - ramp / 2, edge + ramp / 2]
+            levels += [-level, level]
+    return np.interp(time, points, levels, left=-1.0, right=-1.0)
+
+
+def synthetic_replay(order, odd_base, even_base, late=(), step_ps=1.0):
+    """Taps and tree outputs of a replay: tap0 rises 0.1 of a period into each cycle, each tree's edge follows it by
+    its base delay and its select's phase (plus late[select] for a late path), and the output follows the leading
+    tree by OUTPUT_PS plus step_ps a unit on the lagging input."""
+    from measure import Waves
+    from measure.compose import even_phase, odd_phase
+    begins, length = replay.starts(order)
+    time = np.arange(0, (length + 2) * PERIOD, 0.25e-12)
+    references = [(cycle + 0.1) * PERIOD for cycle in range(length + 1)]
+    rises = {"odd": [], "even": [], "strobe": []}
+    for cycle, reference in enumerate(references):
+        index = max([0] + [number for number, begin in enumerate(begins) if begin <= cycle])
+        kind, osel, esel, units = order[index]
+        odd = reference + odd_base + odd_phase(osel) * PERIOD / 16 + dict(late).get(osel, 0.0)
+        even = reference + even_base + even_phase(esel) * PERIOD / 16
+        rises["odd"].append(odd)
+        rises["even"].append(even)
+        rises["strobe"].append(min(odd, even) + replay.OUTPUT_PS * 1e-12 + units * step_ps * 1e-12)
+    vectors = {}
+    for name, times in (("tap0", references), ("odd", rises["odd"]), ("even", rises["even"]),
+                        ("strobe_", rises["strobe"])):
+        level = edges_wave(time, times, PERIOD)
+        vectors[f"{name}p"], vectors[f"{name}n"] = 0.35 + 0.1 * level, 0.35 - 0.1 * level
+    return Waves(time, vectors)
+
+
+def test_measure_states_assigns_each_tree_and_a_late_path():
+    order = replay.states()
+    waves = synthetic_replay(order, 30e-12, 33e-12, late=[(5, 2e-12)])
+    found = replay.measure_states(waves, order, PERIOD)
+    assert len(found) == len(order)
+    _, _, odd_paths, even_paths, _ = replay.composed(order, found, PERIOD)
+    # odd phases lie an eighth of a period apart but for select 5, which is 2 ps late
+    steps = [odd_paths[select + 1] - odd_paths[select] for select in range(7)]
+    assert steps[4] == pytest.approx(PERIOD / 8 + 2e-12, abs=0.05e-12)
+    assert steps[5] == pytest.approx(PERIOD / 8 - 2e-12, abs=0.05e-12)
+    assert all(step == pytest.approx(PERIOD / 8, abs=0.05e-12) for index, step in enumerate(steps) if index not in (4, 5))
+    # the even tree is 3 ps later than the odd one at the same phase, so a swapped pair of trees shows
+    assert even_paths[0] - (odd_paths[0] - PERIOD / 16) == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_measure_states_reads_each_weight_in_both_orientations():
+    order = replay.states()
+    found = replay.measure_states(synthetic_replay(order, 30e-12, 33e-12, step_ps=1.5), order, PERIOD)
+    _, _, _, _, states = replay.composed(order, found, PERIOD)
+    for units in range(replay.UNITS + 1):
+        for lead in ("even", "odd"):
+            delay, _ = states[(units, lead)]
+            assert delay == pytest.approx(replay.OUTPUT_PS * 1e-12 + units * 1.5e-12, abs=0.05e-12)
+
+
+def test_measure_states_fails_where_an_edge_is_missing():
+    order = replay.states()
+    waves = synthetic_replay(order, 30e-12, 33e-12)
+    cut = waves.time < 20 * PERIOD
+    from measure import Waves
+    short = Waves(waves.time[cut], {name: vector[cut] for name, vector in waves.vectors.items()})
+    with pytest.raises(replay.BenchError):
+        replay.measure_states(short, order, PERIOD)

@@ -320,6 +320,8 @@ class Bench:
             self.cells.write_text("".join((ROOT / "analog" / f"{leaf}.sp").read_text() + "\n" for leaf in CELLS))
         self.count = 0
         self.lock = threading.Lock()
+        # the summing-node guess of the pump's decks, 1 for the first of SUM_LEVELS, the largest that any run took
+        self.guess = 1
 
     def deck(self, name, params, straight=False, seed=None, control=""):
         text = (HERE / f"{name}.sp").read_text()
@@ -377,6 +379,8 @@ class Bench:
             (folder / f"{name}.log").write_text(log)
             if "operating point could not be simulated" not in log:
                 break
+        with self.lock:
+            self.guess = max(self.guess, attempt + 1)
         # a measure that finds no crossing is reported by the missing result, if that result is asked for
         bad = [line for line in log.splitlines()
                if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)
@@ -426,20 +430,8 @@ def supply_of(bench):
 
 
 def law(bench, settings):
-    try:
-        values, _, log = bench.run_log("pump_law", {}, ["c_farad"], control=law_control(settings, supply_of(bench)))
-        return law_rows(log, len(settings)), values["c_farad"]
-    except BenchError:
-        pass
-
-    # at ss and -40 c a few settings solve only from another guess of the summing nodes, so each setting is run
-    # alone and takes the other guesses that run_log tries
-    rows, capacitance = [], None
-    for setting in settings:
-        values, _, log = bench.run_log("pump_law", {}, ["c_farad"], control=law_control([setting], supply_of(bench)))
-        rows += law_rows(log, 1)
-        capacitance = values["c_farad"]
-    return rows, capacitance
+    values, _, log = bench.run_log("pump_law", {}, ["c_farad"], control=law_control(settings, supply_of(bench)))
+    return law_rows(log, len(settings)), values["c_farad"]
 
 
 def force_run(bench):
@@ -683,7 +675,7 @@ def characterise(bench, period=PERIOD, other_periods=()):
             "rails": {"slow": forced["rail_slow"], "fast": forced["rail_fast"]},
             "hold_v_per_ns": forced["hold_v_per_ns"],
             "vd_range": held_range(HOLD_VD, [run["apart_v"] * 1e3 for run in holds]),
-            "sign": 1 if sense > 0 else -1}
+            "sign": 1 if sense > 0 else -1, "sum_guess": bench.guess}
 
 
 def selftest():
