@@ -430,8 +430,20 @@ def supply_of(bench):
 
 
 def law(bench, settings):
-    values, _, log = bench.run_log("pump_law", {}, ["c_farad"], control=law_control(settings, supply_of(bench)))
-    return law_rows(log, len(settings)), values["c_farad"]
+    try:
+        values, _, log = bench.run_log("pump_law", {}, ["c_farad"], control=law_control(settings, supply_of(bench)))
+        return law_rows(log, len(settings)), values["c_farad"]
+    except BenchError:
+        pass
+
+    # at ss and -40 c a few settings solve only from another guess of the summing nodes, so each setting is run
+    # alone and takes the other guesses that run_log tries; the guess that the batched run reached is kept
+    rows, capacitance = [], None
+    for setting in settings:
+        values, _, log = bench.run_log("pump_law", {}, ["c_farad"], control=law_control([setting], supply_of(bench)))
+        rows += law_rows(log, 1)
+        capacitance = values["c_farad"]
+    return rows, capacitance
 
 
 def force_run(bench):

@@ -52,8 +52,6 @@ xdd tap8p tap8n tap0p tap0n dummyp dummyn vdd 0 xor_detector
 * tail copy as bias_vi sinks it
 iref vdd ibd {ib}
 Nibd ibd ibd 0 0 nmos_lvt nfin=8 l=42n
-* newton from 0 v overshoots the reference diode at ss and -40 c, so it starts near its level
-.nodeset v(ibd)={vdd/2} v(ibias)={vdd/2}
 Nibm ibias ibd 0 0 nmos_lvt nfin=8 l=42n
 
 * controls through the output resistance of a logic gate

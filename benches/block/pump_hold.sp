@@ -16,8 +16,6 @@ vxbn xbn 0 {vdd-hi}
 
 iref vdd ibd {ib}
 Nibd ibd ibd 0 0 nmos_lvt nfin=8 l=42n
-* newton from 0 v overshoots the reference diode at ss and -40 c, so it starts near its level
-.nodeset v(ibd)={vdd/2} v(ibias)={vdd/2}
 Nibm ibias ibd 0 0 nmos_lvt nfin=8 l=42n
 
 vff force_fast 0 0
