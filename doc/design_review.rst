@@ -911,9 +911,9 @@ corner_crossings in signoff/pending.
        its batched run.
      - serious
      - The model bench prints pump_sum_guess, the detector and selector benches sum_guess and the selector bench
-       replay_steps, and project rows hold them at the first; the dc law's handler is removed. The bench's
-       reference diode starts near its level, so the pump's hold decks at ss and -40 C solve at the first
-       guess; the dc law deck there still loses settings (pump_operating_point).
+       replay_steps, and project rows hold them at the first. The dc law's per-setting fallback stays, and the
+       guess that its runs reach is counted: with it removed, the fault with the pump's mirror halved stopped
+       the model bench at ff in the batched law, so the fault no longer reached its row (pump_operating_point).
      - pump_first_guess, detector_first_guess, selector_first_guess and replay_steps.
    * - 75
      - The die_error test puts the worst seed second in both cases; the selector lock's settled check, the

@@ -566,15 +566,17 @@ bench runs each setting alone, so that a failed one takes the other levels as th
 bench retries its runs at the same levels. Both benches then ran at every crossing. At the sign-off corners the
 first deck solves, and the pump bench's figures at tt are unchanged.
 
-**The pump's hold decks lost their operating point at ss and -40 C at every guess.** Pump bench at ss and -40 C
-with the line at sixteen times its first size: the hold decks at vd of -0.35 and +0.35 V failed gmin, source and
+**The pump's decks lost their operating point at ss and -40 C at every guess.** Pump bench at ss and -40 C with
+the line at sixteen times its first size: the hold decks at vd of -0.35 and +0.35 V failed gmin, source and
 transient stepping at all three summing-node guesses, and Newton left the bench's reference diode (ibd) at nan. A
 shunt of 1 Tohm on any one of two dozen nodes let the deck solve, and on all of them it failed, so the failure is a
-Newton path, not a floating node. Fix: the decks start the reference diode and the pump's ibias near vdd/2 with a
-nodeset, and every hold deck then solves at the first guess. The batched dc law deck there still loses 2 to 7 of
-its 25 settings at any guess, with ibd at nan and a singular matrix at the thermal node of the integrator's output
-device, which a nodeset of the amplifier's nodes, a larger gmin or a different summing level does not cure
-(pump_operating_point in signoff/pending).
+Newton path, not a floating node. A nodeset of the reference diode and the pump's ibias at vdd/2 let every hold deck
+solve at the first guess, but the batched dc law deck there still lost 2 to 7 of its 25 settings at any guess, with
+ibd at nan and a singular matrix at the thermal node of the integrator's output device, which a nodeset of the
+amplifier's nodes, a larger gmin or another summing level did not cure. With the law's per-setting fallback removed
+as well, the fault that halves the pump's input diode stopped the model bench at ff in the batched law deck, so the
+fault was no catch (CI run of 732d60d). Fix: none yet; the decks and the fallback are as before, and the guess that
+the runs reach is now a figure (pump_operating_point in signoff/pending).
 
 **The pump bench steered 0.79 of the law at ss with passives at 0.8.** Pump bench at ss_0p665v_125c with res_scale
 and cap_scale at 0.8: steering gain 0.791, against 1.380 at ss. With the detectors' own resistors and capacitors at
