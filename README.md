@@ -63,6 +63,7 @@ ss is ss_0p665v_125c and ff is ff_0p735v_m40c.
 | random_jitter, added rms jitter 1 MHz to 1.6 GHz at 3.2 GHz (ps) | at most 4 | 0.81 | 1.56 | 0.59 | budget, estimate from .noise and charge-kick sensitivities (schematic) |
 | ripple_jitter (stretch), peak-to-peak jitter at 3.2 GHz with 10 mV of 100 MHz supply ripple, code 64 (ps) | at most 3 | 1.04 | 1.78 | 0.63 | loop, schematic without mismatch |
 | line_split (project row), worst crossing split of the end tap over three seeds (ps) | at most 5 | 2.37 | 2.05 | 3.00 | selector, schematic with mismatch |
+| pump_first_guess, detector_first_guess, selector_first_guess and replay_steps (project rows), summing-node guess of the pump, detector and selector lock runs, and the replay's steps a period | 1, 1, 1, at most 256 | 1, 1, 1, 256 | 1, 1, 1, 256 | 1, 1, 1, 256 | model, detector and selector, schematic (CI run of 4c4aff1) |
 | logic_bench, failures over 22 cases | 0 | 0 | | | logic, model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | reset, Icarus |
 | logic_setup, worst setup slack of the routed logic, slow library, 5% derate (ns) | at least 0 | 0.0294 | | | flow, routed layout |
